@@ -9,11 +9,11 @@ XSCHEM := xschem -q -x -n -s --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 BENCHES := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/*.sch))
 CONFIGS := ota_sky130
 
-.PHONY: all netlists layouts install demo test pytest signoff pending clean
+.PHONY: all netlists layouts install demo test pytest signoff pending clean hand
 
 all: netlists layouts
 
-netlists: build/sky130/sym_cascode_ota.spice $(BENCHES)
+netlists: build/sky130/sym_cascode_ota.spice build/sky130/sym_cascode_ota.subckt.spice $(BENCHES)
 
 layouts: build/sky130/sym_cascode_ota.gds
 
@@ -22,9 +22,13 @@ build/sky130/sym_cascode_ota.spice: xschem/sky130/sym_cascode_ota.sch xschem/sky
 	cd $(<D) && $(XSCHEM) -o $(CURDIR)/$(@D) -N $(@F) $(<F) > /dev/null
 	@grep -q '^\*\*\.subckt sym_cascode_ota VDD VSS INP INN OUT IBIAS' $@ || { echo "netlist $@ lacks its ports"; exit 1; }
 
-build/benches/%.spice: benches/%.sch xschem/sky130/sym_cascode_ota.sym
+# The same netlist with its top cell as a plain subcircuit, for decks of our own
+build/sky130/sym_cascode_ota.subckt.spice: build/sky130/sym_cascode_ota.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $< > $@
+
+build/benches/%.spice: benches/%.sch xschem/sky130/sym_cascode_ota.sym xschem/sky130/sym_cascode_ota.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	cd benches && $(XSCHEM) -o $(CURDIR)/$(@D) -N $(@F) $(<F) > /dev/null
+	cd benches && $(XSCHEM) --tcl 'append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem/sky130' -o $(CURDIR)/$(@D) -N $(@F) $(<F) > /dev/null
 	@test -s $@
 
 build/sky130/sym_cascode_ota.gds: layout/sky130/sym_cascode_ota.tcl build/sky130/sym_cascode_ota.spice
@@ -37,22 +41,37 @@ build/sky130/sym_cascode_ota.gds: layout/sky130/sym_cascode_ota.tcl build/sky130
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 
+# Until the sizer exists the demo simulates the hand-sized OTA on its schematic.
 demo: install netlists
-	$(PYTHON) -m pongm demo
+	signoff sim signoff/ota_sky130.toml op --corner tt --schematic
+	signoff sim signoff/ota_sky130.toml iout --corner tt --schematic
 
-pytest: install netlists
+pytest: netlists
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists layouts
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run signoff/$$config.toml"; \
+	  begin=$$(date +%s); \
 	  signoff run signoff/$$config.toml || status=1; \
+	  echo "== signoff $$config took $$(( $$(date +%s) - begin )) s"; \
 	done; exit $$status
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: pytest signoff pending
+# Each step is timed; the pending list is printed even when a step fails.
+test: install
+	@status=0; for step in netlists layouts pytest signoff; do \
+	  begin=$$(date +%s); \
+	  $(MAKE) --no-print-directory $$step || status=1; \
+	  echo "== $$step took $$(( $$(date +%s) - begin )) s"; \
+	  [ $$status = 0 ] || break; \
+	done; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build
+
+hand: build/sky130/sym_cascode_ota.subckt.spice
+	ngspice -b doc/hand_sizing.sp 2>&1 | grep -E '^(v|@)'
