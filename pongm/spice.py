@@ -1,0 +1,92 @@
+import os
+import re
+import subprocess
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+from pongm.spice_numbers import parse
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+TROUBLE = re.compile(r"\b(error|fatal)\b", re.IGNORECASE)
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclass
+class Run:
+    log: str
+    figures: dict
+
+    def figure(self, name):
+        """Return the value printed under name, which must be printed exactly once."""
+        values = self.figures.get(name, [])
+        if len(values) != 1:
+            raise SpiceError(f"{name} was printed {len(values)} times, expected once")
+        return values[0]
+
+
+def make_deck(netlist_text, process="tt", temp=27, vdd=1.8, params=None, gmin=1e-15):
+    lines = netlist_text.splitlines()
+    if lines and lines[0].startswith("*"):
+        lines = lines[1:]
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if lines and lines[-1].strip().lower() == ".end":
+        lines.pop()
+
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    settings = {"vdd": vdd, **(params or {})}
+    # Our values go after the bench body as well, because the last .param
+    # of a name wins and the bench holds its own defaults.
+    overrides = [f".param {name}={value}" for name, value in settings.items()]
+    header = [
+        f"* pongm run at {process}, {vdd} V, {temp} C",
+        f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {process}",
+        f".option gmin={gmin} abstol=1e-15",
+        f".temp {temp}",
+    ]
+    return "\n".join(header + overrides + lines + overrides + [".end", ""])
+
+
+def read_figures(log):
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            value = parse(match.group(2))
+        except ValueError:
+            continue
+        figures.setdefault(match.group(1), []).append(value)
+    return figures
+
+
+def run(netlist, process="tt", temp=27, vdd=1.8, params=None, gmin=1e-15, timeout=120):
+    """Simulate a bench netlist with ngspice on one thread and return its log and figures."""
+    deck = make_deck(Path(netlist).read_text(), process, temp, vdd, params, gmin)
+    with tempfile.TemporaryDirectory(prefix="pongm_spice_") as folder:
+        Path(folder, ".spiceinit").write_text("set num_threads=1\n")
+        Path(folder, "run.sp").write_text(deck)
+        try:
+            result = subprocess.run(
+                ["ngspice", "-b", "run.sp"],
+                cwd=folder,
+                capture_output=True,
+                text=True,
+                errors="replace",
+                timeout=timeout,
+            )
+        except subprocess.TimeoutExpired:
+            raise SpiceError(f"ngspice ran past {timeout} s on {netlist}")
+
+    log = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited with {result.returncode} on {netlist}:\n{log[-2000:]}")
+    trouble = [line for line in log.splitlines() if TROUBLE.search(line)]
+    if trouble:
+        raise SpiceError(f"ngspice reported trouble on {netlist}:\n" + "\n".join(trouble[:10]))
+    return Run(log, read_figures(log))
