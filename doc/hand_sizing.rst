@@ -103,16 +103,22 @@ MR.
 Expected margins
 ----------------
 
-These are the figures of the prototype runs on the schematic, at
-Ib = 1, 10 and 50 nA and at all six corners of the locked specification.
+The benches were then run on the schematic at all six corners of the locked
+specification (``signoff sim signoff/ota_sky130.toml BENCH --schematic`` for
+``op``, ``iout`` and ``ac``, run on 2026-12-23 with the sizes above).
 
-============  ===========  =================  ============
-row           limit        expected           margin
-============  ===========  =================  ============
-asymmetry     3 %          0.03 to 0.11 %     about 2.9 %
-dc_gain       60 dB        81.9 to 85.0 dB    about 22 dB
-quiescent     3 Ib         2.64 to 2.75 Ib    0.25 Ib
-============  ===========  =================  ============
+============  ===========  =================  ==============
+row           limit        schematic          least margin
+============  ===========  =================  ==============
+asymmetry     3 %          0.069 to 0.123 %   2.88 % (ss_vmax)
+dc_gain       60 dB        81.6 to 83.5 dB    21.6 dB (ss_vmin)
+quiescent     3 Ib         2.645 to 2.726 Ib  0.27 Ib (ff_vmax)
+============  ===========  =================  ==============
+
+The stretch rows at Ib = 100 pA gave a least gain of 76.9 dB, but an
+asymmetry of 5.0 % at ss_vmin and 5.1 % at ss_vmax. At 85 C about 5 pA
+of leakage reaches ``OUT`` that the mirrors do not cancel, which is 5 % of
+100 pA and only 0.5 % of 1 nA. The stretch asymmetry row is left open.
 
 The signed-off figures, after extraction, are in the README.
 
