@@ -94,6 +94,8 @@ set trunk_pitch 0.8
 set trunk_width 0.4
 set ring_width 0.41
 set ring_margin 0.6
+set bar_clearance 0.45
+set latchup_reach 14.0
 set well_margin 0.2
 set well_gap 1.2
 set rail_width 1.2
@@ -168,8 +170,8 @@ proc check_devices {} {
         }
         set w [dict get $device w]
         set l [dict get $device l]
-        # Contacts and the gate via are placed by formula, which holds above these sizes.
-        if {$w < 0.42 || $l < 0.5} {fail "device $name W=$w L=$l is below what this layout draws"}
+        # The gate via sits between the two diffusion stubs, which needs L of 0.52 um or more.
+        if {$w < 0.42 || $l < 0.52} {fail "device $name W=$w L=$l is below what this layout draws"}
         foreach size [list $w $l] {
             if {abs($size / $grid - round($size / $grid)) > 1e-6} {fail "device $name size $size is off the grid"}
         }
@@ -557,11 +559,76 @@ proc channel_height {track_count} {
     return [expr {2 * $track_clearance + ($track_count - 1) * $track_pitch}]
 }
 
+# Rows and channels upwards from the ring's bottom edge at zero, with a tap
+# bar at the top of each channel listed in bars
+proc stack_group {plan bars} {
+    global ring_width track_clearance track_pitch cell_half_height bar_clearance
+    set kind [dict get $plan kind]
+    set y $ring_width
+    set rows {}
+    set channels {}
+    set bar_centres {}
+    set taps [list [expr {$ring_width / 2.0}]]
+    set index 0
+    foreach channel [dict get $plan channels] {
+        set track_y [expr {$y + $track_clearance}]
+        set placed_tracks {}
+        foreach track $channel {
+            dict set track y $track_y
+            lappend placed_tracks $track
+            set track_y [expr {$track_y + $track_pitch}]
+        }
+        lappend channels $placed_tracks
+        set y [expr {$y + [channel_height [llength $channel]]}]
+        if {[lsearch -exact $bars $index] >= 0} {
+            lappend bar_centres [expr {$y + $ring_width / 2.0}]
+            lappend taps [expr {$y + $ring_width / 2.0}]
+            set y [expr {$y + $ring_width + $bar_clearance}]
+        }
+        if {$index < [llength [dict get $plan rows]]} {
+            set row [lindex [dict get $plan rows] $index]
+            set half 0
+            foreach island [dict get $row islands] {
+                set island_half [expr {[dict get $island w] / 2.0 + [dict get $cell_half_height $kind]}]
+                if {$island_half > $half} {set half $island_half}
+            }
+            dict set row y [expr {$y + $half}]
+            lappend rows $row
+            set y [expr {$y + 2 * $half}]
+        }
+        incr index
+    }
+    set top [expr {$y + $ring_width}]
+    lappend taps [expr {$top - $ring_width / 2.0}]
+    return [dict create rows $rows channels $channels top $top taps $taps bars $bar_centres]
+}
+
+# First row with diffusion beyond the latch-up distance from the taps above
+# and below it, or -1
+proc latchup_row {rows taps} {
+    global latchup_reach
+    set index 0
+    foreach row $rows {
+        set half 0
+        foreach island [dict get $row islands] {
+            if {[dict get $island w] / 2.0 > $half} {set half [expr {[dict get $island w] / 2.0}]}
+        }
+        set low [expr {[dict get $row y] - $half}]
+        set high [expr {[dict get $row y] + $half}]
+        set below [lindex [lsort -real [lmap tap $taps {expr {$tap < $low ? $tap : [continue]}}]] end]
+        set above [lindex [lsort -real [lmap tap $taps {expr {$tap > $high ? $tap : [continue]}}]] 0]
+        set middle [expr {min(max(($below + $above) / 2.0, $low), $high)}]
+        if {min($middle - $below, $above - $middle) > $latchup_reach} {return $index}
+        incr index
+    }
+    return -1
+}
+
 proc main {} {
     global env devices topology groups cells ports rail_of
     global poly_contact_offset cell_half_height cell_side_margin stub_width via_size
     global track_width track_pitch track_clearance inner_pitch inner_width
-    global trunk_pitch trunk_width ring_width ring_margin well_margin well_gap rail_width
+    global trunk_pitch trunk_width ring_width ring_margin well_margin well_gap rail_width stub_clearance
 
     set devices [read_netlist [expr {[info exists env(NETLIST)] ? $env(NETLIST) : ""}]]
     check_devices
@@ -673,6 +740,27 @@ proc main {} {
         dict set plans $group_name inner_x $inner_x
     }
 
+    # Tap bars where a row would sit too far from the ring's own taps
+    dict for {group_name plan} $plans {
+        set bars {}
+        set channel_count [llength [dict get $plan channels]]
+        while 1 {
+            set stack [stack_group $plan $bars]
+            set row_index [latchup_row [dict get $stack rows] [dict get $stack taps]]
+            if {$row_index < 0} break
+            set choice {}
+            foreach channel_index [list $row_index [expr {$row_index + 1}]] {
+                if {$channel_index >= 1 && $channel_index < $channel_count - 1 && [lsearch -exact $bars $channel_index] < 0} {
+                    set choice $channel_index
+                    break
+                }
+            }
+            if {$choice eq ""} {fail "row [expr {$row_index + 1}] of $group_name is too far from any tap"}
+            lappend bars $choice
+        }
+        dict set plans $group_name stack $stack
+    }
+
     # Vertical stack: main ring, input pair ring sharing its top bar, pmos ring in its well
     set y 0.0
     dict for {group_name plan} $plans {
@@ -681,42 +769,27 @@ proc main {} {
         } elseif {$group_name eq "pair"} {
             set y [expr {$y - $ring_width}]
         }
-        set kind [dict get $plan kind]
-        set bottom $y
-        set y [expr {$y + $ring_width}]
+        set stack [dict get $plan stack]
         set rows {}
-        set channels {}
-        set row_index 0
-        foreach channel [dict get $plan channels] {
-            set height [channel_height [llength $channel]]
-            set track_y [expr {$y + $track_clearance}]
-            set placed_tracks {}
-            foreach track $channel {
-                dict set track y $track_y
-                lappend placed_tracks $track
-                set track_y [expr {$track_y + $track_pitch}]
-            }
-            lappend channels $placed_tracks
-            set y [expr {$y + $height}]
-            if {$row_index < [llength [dict get $plan rows]]} {
-                set row [lindex [dict get $plan rows] $row_index]
-                set half 0
-                foreach island [dict get $row islands] {
-                    set island_half [expr {[dict get $island w] / 2.0 + [dict get $cell_half_height $kind]}]
-                    if {$island_half > $half} {set half $island_half}
-                }
-                dict set row y [expr {$y + $half}]
-                lappend rows $row
-                set y [expr {$y + 2 * $half}]
-                incr row_index
-            }
+        foreach row [dict get $stack rows] {
+            dict set row y [expr {[dict get $row y] + $y}]
+            lappend rows $row
         }
-        set top [expr {$y + $ring_width}]
-        set y $top
-        dict set plans $group_name bottom $bottom
-        dict set plans $group_name top $top
+        set channels {}
+        foreach channel [dict get $stack channels] {
+            set tracks {}
+            foreach track $channel {
+                dict set track y [expr {[dict get $track y] + $y}]
+                lappend tracks $track
+            }
+            lappend channels $tracks
+        }
+        dict set plans $group_name bottom $y
+        dict set plans $group_name top [expr {[dict get $stack top] + $y}]
         dict set plans $group_name rows $rows
         dict set plans $group_name channels $channels
+        dict set plans $group_name bars [lmap bar [dict get $stack bars] {expr {$bar + $y}}]
+        set y [dict get $plans $group_name top]
         if {$group_name eq "pmos"} {set y [expr {$y + $well_margin}]}
     }
 
@@ -852,6 +925,16 @@ proc main {} {
                     via1_at $x $track_y
                     dict lappend trunk_span [list $group_name $net] $track_y
                 }
+                # Stubs of one net from both rows that nearly meet are bridged, as a gap
+                # between them would be under the metal1 spacing.
+                foreach below_x [dict get $track below] {
+                    foreach above_x [dict get $track above] {
+                        if {abs($below_x - $above_x) > 0 && abs($below_x - $above_x) < $stub_clearance} {
+                            paint_box metal1 [expr {min($below_x, $above_x) - $half_stub}] [expr {$track_y - $via_reach}] \
+                                [expr {max($below_x, $above_x) + $half_stub}] [expr {$track_y + $via_reach}]
+                        }
+                    }
+                }
                 set xs [lsort -real $xs]
                 paint_box metal2 [expr {[lindex $xs 0] - 0.2}] [expr {$track_y - $half_track}] \
                     [expr {[lindex $xs end] + 0.2}] [expr {$track_y + $half_track}]
@@ -894,6 +977,12 @@ proc main {} {
             foreach layer [list $contact mcon] {
                 paint_box $layer [expr {$x1 + $inset}] [expr {$y1 + $corner}] [expr {$x2 - $inset}] [expr {$y2 - $corner}]
             }
+        }
+        foreach centre [dict get $plan bars] {
+            set y1 [expr {$centre - $ring_width / 2.0}]
+            set y2 [expr {$centre + $ring_width / 2.0}]
+            foreach layer [list $diffusion locali] {paint_box $layer $left $y1 $right $y2}
+            paint_box $contact [expr {$left + $corner}] [expr {$y1 + $inset}] [expr {$right - $corner}] [expr {$y2 - $inset}]
         }
         if {$kind eq "p"} {
             paint_box nwell [expr {$left - $well_margin}] [expr {$bottom - $well_margin}] \
