@@ -71,14 +71,16 @@ set groups {
     }}
 }
 
-# Drawing rules in um
+# Geometry in um. The first group repeats where the kit's generator puts
+# contacts and pads; every placed cell's width is checked against it.
 set grid 0.005
-set contact_pitch 0.29
+set gate_spacing 0.29
 set gate_to_contact 0.145
 set diffusion_end 0.29
 set poly_contact_offset {n 0.275 p 0.32}
 set cell_half_height {n 0.44 p 0.5}
 set cell_side_margin {n 0 p 0.18}
+
 set island_gap 0.5
 set segment_gap 1.0
 set stub_width 0.26
@@ -110,6 +112,11 @@ proc paint_box {layer x1 y1 x2 y2} {
     if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
     box values [snap_um $x1]um [snap_um $y1]um [snap_um $x2]um [snap_um $y2]um
     paint $layer
+}
+
+# Magic's internal unit is 5 nm with this kit's scaling
+proc box_um {} {
+    return [lmap value [box values] {expr {$value * 0.005}}]
 }
 
 proc via1_at {x y} {
@@ -293,9 +300,9 @@ proc same_size {first second} {
 }
 
 # Neighbouring fingers share a diffusion where their nets allow. A break costs
-# far more than a drain left at an island end, so drains end up inside, and
-# among equal choices breaks go outwards, which keeps symmetric rows symmetric,
-# and dummies share a diffusion with the device beside them.
+# far more than a drain at an island end, so drains stay inside. Ties go to
+# breaks further out, which keeps symmetric rows symmetric, and then to a
+# dummy sharing its diffusion with the device beside it.
 proc split_islands {fingers} {
     set count [llength $fingers]
     set cost {}
@@ -363,10 +370,10 @@ proc split_islands {fingers} {
 
 # Device cells
 proc island_width {island} {
-    global contact_pitch diffusion_end
+    global gate_spacing diffusion_end
     set count [llength [dict get $island fingers]]
     set l [dict get $island l]
-    return [expr {($count - 1) * ($l + $contact_pitch) + $l + 2 * $diffusion_end}]
+    return [expr {($count - 1) * ($l + $gate_spacing) + $l + 2 * $diffusion_end}]
 }
 
 proc island_cell {island} {
@@ -384,7 +391,7 @@ proc island_cell {island} {
 
 # Rows: fingers, islands and terminals in x
 proc build_row {group_kind spec} {
-    global island_gap segment_gap contact_pitch gate_to_contact diffusion_end
+    global island_gap segment_gap gate_spacing gate_to_contact diffusion_end
     set islands {}
     set x 0.0
     set first_segment 1
@@ -417,7 +424,7 @@ proc build_row {group_kind spec} {
     foreach island $shifted {
         set l [dict get $island l]
         set left_edge [expr {[dict get $island x] - [island_width $island] / 2.0}]
-        set pitch [expr {$l + $contact_pitch}]
+        set pitch [expr {$l + $gate_spacing}]
         set index 0
         foreach net [dict get $island nets] {
             set x [expr {$left_edge + $diffusion_end - $gate_to_contact + $index * $pitch}]
@@ -699,7 +706,7 @@ proc main {} {
                 set net [dict get $track net]
                 if {$net eq [dict get $plan rail]} continue
                 dict lappend net_tracks $net $group_name
-                if {[lsearch -exact [expr {[dict exists $net_groups $net] ? [dict get $net_groups $net] : {}}] $group_name] < 0} {
+                if {![dict exists $net_groups $net] || [lsearch -exact [dict get $net_groups $net] $group_name] < 0} {
                     dict lappend net_groups $net $group_name
                 }
                 foreach x [concat [dict get $track below] [dict get $track above]] {dict lappend net_stubs $net $x}
@@ -717,7 +724,6 @@ proc main {} {
     }
 
     # Ring extents in x
-    set extents [dict create]
     dict for {group_name plan} $plans {
         set width 0
         foreach row [dict get $plan rows] {
@@ -843,7 +849,7 @@ proc main {} {
                 set cell [island_cell $island]
                 select clear
                 getcell $cell child 0 0 parent [snap_um [dict get $island x]]um [snap_um [dict get $row y]]um
-                set bounds [lmap value [box values] {expr {$value * 0.005}}]
+                set bounds [box_um]
                 set expected_half [expr {[island_width $island] / 2.0 + [dict get $cell_side_margin $kind]}]
                 if {abs(([lindex $bounds 2] - [lindex $bounds 0]) / 2.0 - $expected_half) > 0.01} {
                     fail "generated cell $cell is [expr {[lindex $bounds 2] - [lindex $bounds 0]}] um wide, expected [expr {2 * $expected_half}]"
@@ -956,28 +962,30 @@ proc main {} {
             set diffusion nsd
             set contact nsc
         }
-        set bars [list \
+        set sides [list \
             [list $left $bottom $right [expr {$bottom + $ring_width}]] \
             [list $left [expr {$top - $ring_width}] $right $top] \
             [list $left $bottom [expr {$left + $ring_width}] $top] \
             [list [expr {$right - $ring_width}] $bottom $right $top]]
-        foreach bar $bars {
-            foreach layer [list $diffusion locali metal1] {paint_box $layer {*}$bar}
+        foreach side $sides {
+            foreach layer [list $diffusion locali metal1] {paint_box $layer {*}$side}
         }
+        # Contact strips stop short of the corners so the cut arrays of two sides never meet
         set inset [expr {($ring_width - 0.17) / 2.0}]
         set corner [expr {$ring_width + 0.2}]
-        foreach bar [lrange $bars 0 1] {
-            lassign $bar x1 y1 x2 y2
+        foreach side [lrange $sides 0 1] {
+            lassign $side x1 y1 x2 y2
             foreach layer [list $contact mcon] {
                 paint_box $layer [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
             }
         }
-        foreach bar [lrange $bars 2 3] {
-            lassign $bar x1 y1 x2 y2
+        foreach side [lrange $sides 2 3] {
+            lassign $side x1 y1 x2 y2
             foreach layer [list $contact mcon] {
                 paint_box $layer [expr {$x1 + $inset}] [expr {$y1 + $corner}] [expr {$x2 - $inset}] [expr {$y2 - $corner}]
             }
         }
+        # Tap bars carry no metal, so stubs cross them on metal1
         foreach centre [dict get $plan bars] {
             set y1 [expr {$centre - $ring_width / 2.0}]
             set y2 [expr {$centre + $ring_width / 2.0}]
@@ -1025,7 +1033,7 @@ proc main {} {
     }
 
     select top cell
-    set bounds [lmap value [box values] {expr {$value * 0.005}}]
+    set bounds [box_um]
     set width [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
     set height [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
     puts [format "sym_cascode_ota: %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
