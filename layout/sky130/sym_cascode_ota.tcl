@@ -826,6 +826,7 @@ proc main {} {
     set chip_right [expr {$outer_right + ($right_count + 0.5) * $trunk_pitch + $trunk_width}]
 
     # Drawing
+    cellname create sym_cascode_ota
     load sym_cascode_ota
     drc off
     box values 0 0 0 0
