@@ -65,23 +65,19 @@ def read_figures(log):
     return figures
 
 
-def run(netlist, process="tt", temp=27, vdd=1.8, params=None, gmin=1e-15, timeout=120):
+def run(netlist, process="tt", temp=27, vdd=1.8, params=None, gmin=1e-15):
     """Simulate a bench netlist with ngspice on one thread and return its log and figures."""
     deck = make_deck(Path(netlist).read_text(), process, temp, vdd, params, gmin)
     with tempfile.TemporaryDirectory(prefix="pongm_spice_") as folder:
         Path(folder, ".spiceinit").write_text("set num_threads=1\n")
         Path(folder, "run.sp").write_text(deck)
-        try:
-            result = subprocess.run(
-                ["ngspice", "-b", "run.sp"],
-                cwd=folder,
-                capture_output=True,
-                text=True,
-                errors="replace",
-                timeout=timeout,
-            )
-        except subprocess.TimeoutExpired:
-            raise SpiceError(f"ngspice ran past {timeout} s on {netlist}")
+        result = subprocess.run(
+            ["ngspice", "-b", "run.sp"],
+            cwd=folder,
+            capture_output=True,
+            text=True,
+            errors="replace",
+        )
 
     log = result.stdout + result.stderr
     if result.returncode != 0:

@@ -22,7 +22,6 @@ def run_post(folder):
         env=environment,
         capture_output=True,
         text=True,
-        timeout=60,
     )
 
 

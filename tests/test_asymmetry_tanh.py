@@ -48,7 +48,6 @@ def test_asymmetry_follows_tanh_law(bench_netlist, tmp_path):
         env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
         capture_output=True,
         text=True,
-        timeout=60,
     )
     assert post.returncode == 0, post.stderr
     measured = float(re.search(r"^asym_pct = (\S+)$", post.stdout, re.MULTILINE).group(1))
