@@ -116,9 +116,11 @@ quiescent     3 Ib         2.645 to 2.726 Ib  0.27 Ib (ff_vmax)
 ============  ===========  =================  ==============
 
 The stretch rows at Ib = 100 pA gave a least gain of 76.9 dB, but an
-asymmetry of 5.0 % at ss_vmin and 5.1 % at ss_vmax. At 85 C about 5 pA
-of leakage reaches ``OUT`` that the mirrors do not cancel, which is 5 % of
-100 pA and only 0.5 % of 1 nA. The stretch asymmetry row is left open.
+asymmetry of 5.0 % at ss_vmin and 5.1 % at ss_vmax. At 85 C the junction
+leakage of the schematic's drains, whose areas come from the symbol's default
+formula, does not cancel at ``OUT``, and a few picoamps are 5 % of 100 pA
+but only 0.5 % of 1 nA. On the extracted layout, with the drawn diffusion
+areas, the same row gave 0.86 % (README).
 
 The signed-off figures, after extraction, are in the README.
 

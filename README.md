@@ -42,7 +42,36 @@ includes the locked limits.
 
 ## Results
 
-RESULTS_TABLE
+The figures below are from `signoff run signoff/ota_sky130.toml` in a clean
+clone of commit 6733b5c (`.ci/run`, 2026-12-23), on the extracted layout
+(`parasitics = "rc"`) at all six corners of the locked specification. The
+verdict was `SIGNOFF OPEN`: drc, lvs and pex passed, and the rows that fail
+stand in `signoff/pending` because their benches are not built yet.
+
+| row | limit | worst | where | margin |
+|---|---|---|---|---|
+| asymmetry | at most 3 % | 0.0986 % | ff_vmax, Ib = 1 nA | 2.90 % |
+| dc_gain | at least 60 dB | 81.38 dB | ss_vmin | 21.4 dB |
+| quiescent | at most 3 | 2.726 | ff_vmax, Ib = 10 nA | 0.274 |
+| gm_over_ib_error | at most 20 % | not measured | | the `gm` bench comes with the sizer |
+| offset_3sigma | within 15 mV | not measured | | the `mc` bench comes later |
+| yield | at least 0.95 | not measured | | the `mc` bench comes later |
+| asymmetry_100p (stretch) | at most 3 % | 0.862 % | ss_vmax, Ib = 100 pA | 2.14 % |
+| dc_gain_100p (stretch) | at least 60 dB | 75.27 dB | ss_vmin | 15.3 dB |
+| area (stretch) | at most 10,000 um2 | 3,904.6 um2 | bounding box | 6,095 um2 |
+
+The same run at each corner (asymmetry in % at Ib = 1 nA and 100 pA, least
+gain in dB over the Ib sweep from 1 nA and from 100 pA, quiescent current
+over Ib at 10 nA):
+
+| corner | asymmetry | dc_gain | quiescent | asymmetry_100p | dc_gain_100p |
+|---|---|---|---|---|---|
+| tt | 0.0774 | 83.14 | 2.672 | 0.130 | 81.24 |
+| tt_vmin | 0.0683 | 82.63 | 2.669 | 0.118 | 80.75 |
+| ss_vmin | 0.0360 | 81.38 | 2.644 | 0.798 | 75.27 |
+| ff_vmin | 0.0740 | 82.54 | 2.714 | 0.103 | 81.36 |
+| ss_vmax | 0.0200 | 82.45 | 2.650 | 0.862 | 76.42 |
+| ff_vmax | 0.0986 | 83.53 | 2.726 | 0.131 | 82.34 |
 
 ## Layout of the repository
 
