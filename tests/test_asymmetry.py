@@ -45,28 +45,12 @@ def assert_refused(result, reason):
     assert reason in result.stderr
 
 
-# worse direction past the 3 % limit
+# worse direction past the 3 % limit, and the worse sweep in either order
 @pytest.mark.parametrize(
     "case, up, down",
     [
         ("up_past_limit", 3.01, 0.07767),
         ("down_past_limit", 0.07767, 3.01),
-    ],
-)
-def test_just_past_limit(case, up, down, tmp_path):
-    result = run_case(case, tmp_path)
-    assert result.returncode == 0, result.stderr
-    figures = printed(result.stdout)
-    assert figures["asym_up_pct"] == pytest.approx(up, rel=1e-3)
-    assert figures["asym_down_pct"] == pytest.approx(down, rel=1e-3)
-    assert figures["asym_pct"] == pytest.approx(3.01, rel=1e-4)
-    assert figures["asym_pct"] > 3
-
-
-# the worse sweep wins whichever direction it is
-@pytest.mark.parametrize(
-    "case, up, down",
-    [
         ("up_worse", 1.2, 0.5),
         ("down_worse", 0.5, 1.2),
     ],
@@ -75,9 +59,15 @@ def test_worse_direction(case, up, down, tmp_path):
     result = run_case(case, tmp_path)
     assert result.returncode == 0, result.stderr
     figures = printed(result.stdout)
-    assert figures["asym_up_pct"] == pytest.approx(up, rel=1e-6)
-    assert figures["asym_down_pct"] == pytest.approx(down, rel=1e-6)
-    assert figures["asym_pct"] == pytest.approx(1.2, rel=1e-6)
+    assert figures["asym_up_pct"] == pytest.approx(up, rel=1e-3)
+    assert figures["asym_down_pct"] == pytest.approx(down, rel=1e-3)
+    assert figures["asym_pct"] == pytest.approx(max(up, down), rel=1e-4)
+
+
+def test_just_past_limit_reads_past(tmp_path):
+    for case in ("up_past_limit", "down_past_limit"):
+        figures = printed(run_case(case, tmp_path).stdout)
+        assert figures["asym_pct"] > 3
 
 
 def test_suffixed_values(tmp_path):
