@@ -1,0 +1,54 @@
+CI budget
+=========
+
+``.ci/run`` must end within 60 minutes on a 2-core machine. We measured it
+twice on 2026-12-23, each time in a clean clone of commit 6733b5c with an
+empty HOME and ``CI=true``: once on all 8 cores of the session's machine, and
+once under ``taskset -c 0,1``, which holds the whole run to two cores.
+
+Stage times
+-----------
+
+===================================  ==========  ==========
+stage                                8 cores     2 cores
+===================================  ==========  ==========
+tool check                           0 s         0 s
+install (pip, editable)              7 s         5 s
+netlists (xschem, OTA and 3 benches) under 1 s   under 1 s
+layout (Magic script to GDS)         1 s         1 s
+pytest (38 tests)                    41 s        39 s
+``signoff run`` ota_sky130           92 s        259 s
+total                                148 s       309 s
+===================================  ==========  ==========
+
+In the signoff run, drc took 5 to 6 s (KLayout deck and Magic's full rules),
+lvs 1 s and pex 3 to 4 s. Everything else is the spec check.
+
+ngspice runs
+------------
+
+================================  =====  ===================================
+bench                             runs   time per run, one core
+================================  =====  ===================================
+``op``                            6      1 to 2 s
+``iout`` (1 nA and 100 pA)        12     about 38 s
+``ac`` (1 nA and 100 pA sweeps)   12     8 to 13 s
+pytest                            7      (the whole stage 38 to 41 s)
+================================  =====  ===================================
+
+The ``iout`` bench dominates. On the extracted netlist every point of its DC
+sweep converges only after ngspice's dynamic gmin stepping, which costs
+about 0.9 s a point. Its first version stepped 1 mV, 402 points in all, and
+ran 200 to 440 s; at 10 mV (42 points) it takes about 38 s and gives the
+same currents at +-50 mV to four digits. The spec check took about 9 CPU
+minutes in all.
+
+Projection
+----------
+
+The sky130 OTA configuration needs about 5 minutes on 2 cores today. The
+plan adds the ``gm`` and ``mc`` benches, the SG13G2 OTA and two bias
+generators. If an ``mc`` sample of the extracted OTA ran the ``iout`` sweep,
+40 samples would add about 25 CPU minutes per kit, so that bench must get
+its asymmetry from a few operating points rather than a sweep. With that,
+the estimate of the plan (about 45 minutes on 2 cores) still holds.
