@@ -1,0 +1,208 @@
+import json
+import zipfile
+import zlib
+from pathlib import Path
+
+import numpy as np
+
+KITS = {
+    "sky130": ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"),
+    "ihp-sg13g2": ("sg13_lv_nmos", "sg13_lv_pmos"),
+}
+
+# Quantity axes in storage order, then the axes that are interpolated
+DIMENSIONS = ("corner", "length_um", "width_um", "vsb", "vds", "vgs")
+SWEPT = ("vsb", "vds", "vgs")
+SIZES = ("length_um", "width_um")
+AXES = ("length_um", "width_um", "corner", "process", "temp_c", "vsb", "vds", "vgs")
+QUANTITIES = ("id", "ib", "gm", "gds", "gmb", "cgg", "cgs", "cgd")
+METADATA = ("kit", "device", "polarity", "ngspice_version", "model_hashes", "format")
+FORMAT = 1
+ZIP_START = b"PK\x03\x04"
+
+# L, W and a point's distance past an axis end are forgiven up to this much,
+# so sums such as 0.1 + 0.2 still land on the grid.
+TOLERANCE = 1e-9
+
+
+class TableError(LookupError):
+    pass
+
+
+def read_archive(path):
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"no table at {path}")
+    with open(path, "rb") as handle:
+        if handle.read(4) != ZIP_START:
+            raise TableError(f"{path} is not an npz table (it has no zip header)")
+    try:
+        with np.load(path, allow_pickle=False) as archive:
+            return {name: archive[name] for name in archive.files}
+    except (OSError, ValueError, EOFError, zipfile.BadZipFile, zlib.error) as error:
+        raise TableError(f"{path} is not a readable npz table ({type(error).__name__}: {error})") from None
+
+
+def metadata_text(arrays, name, path):
+    value = arrays[name]
+    if value.shape != () or value.dtype.kind != "U":
+        raise TableError(f"{path}: metadata {name} must be a single string, found {value.dtype} {value.shape}")
+    return str(value)
+
+
+class Table:
+    def __init__(self, arrays, path="table"):
+        self.path = Path(path)
+
+        missing = [name for name in AXES + QUANTITIES + METADATA if name not in arrays]
+        if missing:
+            raise TableError(f"{path} lacks {', '.join(missing)}")
+
+        # Metadata
+        self.kit = metadata_text(arrays, "kit", path)
+        self.device = metadata_text(arrays, "device", path)
+        self.polarity = metadata_text(arrays, "polarity", path)
+        self.ngspice_version = metadata_text(arrays, "ngspice_version", path)
+        if self.polarity not in ("n", "p"):
+            raise TableError(f"{path}: polarity is {self.polarity!r}, expected 'n' or 'p'")
+        try:
+            self.model_hashes = json.loads(metadata_text(arrays, "model_hashes", path))
+        except json.JSONDecodeError as error:
+            raise TableError(f"{path}: model_hashes is not JSON ({error})") from None
+        table_format = arrays["format"]
+        if table_format.shape != () or table_format.dtype.kind not in "iu" or int(table_format) != FORMAT:
+            raise TableError(f"{path}: format is {table_format!r}, this reader takes format {FORMAT}")
+
+        # Axes
+        self.axes = {}
+        for name in AXES:
+            axis = arrays[name]
+            if axis.ndim != 1 or axis.size == 0:
+                raise TableError(f"{path}: axis {name} must be a non-empty list, found shape {axis.shape}")
+            if name in ("corner", "process"):
+                if axis.dtype.kind != "U":
+                    raise TableError(f"{path}: axis {name} must hold strings, found {axis.dtype}")
+                self.axes[name] = [str(value) for value in axis]
+                continue
+            if axis.dtype.kind not in "fiu" or not np.all(np.isfinite(axis)):
+                raise TableError(f"{path}: axis {name} must hold finite numbers")
+            axis = axis.astype(float)
+            if name != "temp_c" and np.any(np.diff(axis) <= 0):
+                raise TableError(f"{path}: axis {name} is not strictly increasing: {axis.tolist()}")
+            self.axes[name] = axis
+        vars(self).update(self.axes)
+
+        corners = self.axes["corner"]
+        if len(set(corners)) != len(corners):
+            raise TableError(f"{path}: corner names repeat: {corners}")
+        for name in ("process", "temp_c"):
+            if len(self.axes[name]) != len(corners):
+                raise TableError(f"{path}: {name} has {len(self.axes[name])} entries for {len(corners)} corners")
+        for name in ("vsb", "vds"):
+            if self.axes[name][0] < 0:
+                raise TableError(f"{path}: axis {name} starts below zero at {self.axes[name][0]:g}")
+
+        # Quantities
+        self.shape = tuple(len(self.axes[name]) for name in DIMENSIONS)
+        self.quantities = {}
+        for name in QUANTITIES:
+            values = arrays[name]
+            if values.shape != self.shape:
+                raise TableError(f"{path}: {name} has shape {values.shape}, the axes give {self.shape}")
+            if values.dtype.kind != "f" or not np.all(np.isfinite(values)):
+                raise TableError(f"{path}: {name} must hold finite floats")
+            self.quantities[name] = values.astype(float)
+
+    @classmethod
+    def load(cls, path):
+        return cls(read_archive(path), path)
+
+    def corner_index(self, corner):
+        if corner not in self.axes["corner"]:
+            raise TableError(
+                f"{self.path}: corner {corner!r} is not in the table; it has {', '.join(self.axes['corner'])}"
+            )
+        return self.axes["corner"].index(corner)
+
+    def size_index(self, name, value):
+        axis = self.axes[name]
+        matches = np.flatnonzero(np.abs(axis - value) <= TOLERANCE)
+        if matches.size != 1:
+            values = ", ".join(f"{entry:g}" for entry in axis)
+            raise TableError(f"{self.path}: {name} {value:g} is not in the table; it has {values}")
+        return int(matches[0])
+
+    def sweep(self, quantity, corner, length_um, width_um):
+        """Return the (vsb, vds, vgs) block of a quantity at one corner, L and W."""
+        if quantity not in self.quantities:
+            raise TableError(f"unknown quantity {quantity!r}; the table has {', '.join(QUANTITIES)}")
+        return self.quantities[quantity][
+            self.corner_index(corner),
+            self.size_index("length_um", length_um),
+            self.size_index("width_um", width_um),
+        ]
+
+    def bracket(self, name, values):
+        axis = self.axes[name]
+        values = np.asarray(values, dtype=float)
+        if not np.all(np.isfinite(values)):
+            raise TableError(f"{self.path}: {name} must be finite, got {values}")
+        low, high = axis[0], axis[-1]
+        outside = (values < low - TOLERANCE) | (values > high + TOLERANCE)
+        if np.any(outside):
+            value = values[outside].flat[0]
+            raise TableError(f"{self.path}: {name} = {value:g} V is outside the table, {low:g} to {high:g} V")
+        values = np.clip(values, low, high)
+
+        if axis.size == 1:
+            index = np.zeros(values.shape, dtype=int)
+            return index, index, np.zeros(values.shape)
+        index = np.clip(np.searchsorted(axis, values, side="right") - 1, 0, axis.size - 2)
+        fraction = (values - axis[index]) / (axis[index + 1] - axis[index])
+        return index, index + 1, fraction
+
+    def lookup(self, quantity, corner, length_um, width_um, vgs, vds, vsb=0.0):
+        """Interpolate a quantity at one corner, L and W.
+
+        Interpolation is linear in Vsb, Vds and Vgs, except that id is
+        interpolated as log(id) along Vgs. Where either Vgs neighbour of id is
+        zero or negative (Vds = 0, or leakage at the bottom of the sweep) that
+        step falls back to linear. Arrays of vgs, vds and vsb are broadcast.
+        """
+        block = self.sweep(quantity, corner, length_um, width_um)
+        vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)))
+        scalar = vgs.ndim == 0
+
+        bulk_low, bulk_high, bulk_fraction = self.bracket("vsb", vsb)
+        drain_low, drain_high, drain_fraction = self.bracket("vds", vds)
+        gate_low, gate_high, gate_fraction = self.bracket("vgs", vgs)
+
+        def along_gate(bulk, drain):
+            below = block[bulk, drain, gate_low]
+            above = block[bulk, drain, gate_high]
+            linear = (1 - gate_fraction) * below + gate_fraction * above
+            if quantity != "id":
+                return linear
+            positive = (below > 0) & (above > 0)
+            with np.errstate(divide="ignore", invalid="ignore"):
+                logarithmic = np.exp((1 - gate_fraction) * np.log(below) + gate_fraction * np.log(above))
+            # Grid points come back exactly, which exp(log()) would not give
+            logarithmic = np.where(gate_fraction == 0, below, np.where(gate_fraction == 1, above, logarithmic))
+            return np.where(positive, logarithmic, linear)
+
+        def along_drain(bulk):
+            return (1 - drain_fraction) * along_gate(bulk, drain_low) + drain_fraction * along_gate(bulk, drain_high)
+
+        result = (1 - bulk_fraction) * along_drain(bulk_low) + bulk_fraction * along_drain(bulk_high)
+        return float(result) if scalar else result
+
+
+def load(kit, device, root=Path("build/lut")):
+    if kit not in KITS:
+        raise TableError(f"unknown kit {kit!r}; kits are {', '.join(KITS)}")
+    if device not in KITS[kit]:
+        raise TableError(f"unknown device {device!r} for {kit}; devices are {', '.join(KITS[kit])}")
+    table = Table.load(Path(root) / kit / f"{device}.npz")
+    if (table.kit, table.device) != (kit, device):
+        raise TableError(f"{table.path} holds {table.kit} {table.device}, not {kit} {device}")
+    return table

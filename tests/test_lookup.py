@@ -1,0 +1,308 @@
+import json
+
+import numpy as np
+import pytest
+
+from pongm import lookup
+from pongm.lookup import Table, TableError
+
+KIT = "sky130"
+DEVICE = "sky130_fd_pr__nfet_01v8"
+SLOPE = 0.035  # volts per e-fold of id along Vgs
+CURRENT = 1e-9
+
+
+def synthetic_axes():
+    return {
+        "corner": np.array(["tt_27", "ss_85"]),
+        "process": np.array(["tt", "ss"]),
+        "temp_c": np.array([27.0, 85.0]),
+        "length_um": np.array([1.0, 4.0]),
+        "width_um": np.array([2.0]),
+        "vsb": np.array([0.0, 0.2, 0.4]),
+        "vds": np.array([0.0, 0.05, 0.2, 0.6]),
+        "vgs": np.array([-0.1, 0.0, 0.1, 0.2, 0.3]),
+    }
+
+
+def synthetic_arrays():
+    """Quantities with known shapes: id exponential in Vgs, the rest multilinear."""
+    axes = synthetic_axes()
+    corner = np.arange(2.0).reshape(2, 1, 1, 1, 1, 1)
+    length = axes["length_um"].reshape(1, 2, 1, 1, 1, 1)
+    vsb = axes["vsb"].reshape(1, 1, 1, 3, 1, 1)
+    vds = axes["vds"].reshape(1, 1, 1, 1, 4, 1)
+    vgs = axes["vgs"].reshape(1, 1, 1, 1, 1, 5)
+    shape = (2, 2, 1, 3, 4, 5)
+
+    scale = (1 + corner) / length
+    current = scale * CURRENT * np.exp(vgs / SLOPE) * (1 - np.exp(-vds / 0.026)) * np.exp(-vsb / 0.1)
+    linear = scale * (1 + 2 * vgs + 3 * vds + 4 * vsb + 5 * vgs * vds * vsb)
+    arrays = dict(axes)
+    arrays["id"] = np.broadcast_to(current, shape).copy()
+    for offset, name in enumerate(("ib", "gm", "gds", "gmb", "cgg", "cgs", "cgd")):
+        arrays[name] = np.broadcast_to(linear * (offset + 1), shape).copy()
+    arrays.update(
+        kit=np.array(KIT),
+        device=np.array(DEVICE),
+        polarity=np.array("n"),
+        ngspice_version=np.array("45"),
+        model_hashes=np.array(json.dumps({"sky130.lib.spice": "0" * 64})),
+        format=np.array(1),
+    )
+    return arrays
+
+
+def write(path, arrays):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    np.savez_compressed(path, **arrays)
+    return path
+
+
+@pytest.fixture
+def table_path(tmp_path):
+    return write(tmp_path / KIT / f"{DEVICE}.npz", synthetic_arrays())
+
+
+@pytest.fixture
+def table(table_path):
+    return Table.load(table_path)
+
+
+# Loading
+def test_load_by_kit_and_device(table_path, tmp_path):
+    table = lookup.load(KIT, DEVICE, root=tmp_path)
+    assert (table.kit, table.device, table.polarity) == (KIT, DEVICE, "n")
+    assert table.corner == ["tt_27", "ss_85"]
+    assert table.shape == (2, 2, 1, 3, 4, 5)
+
+
+def test_unknown_kit(tmp_path):
+    with pytest.raises(TableError, match="unknown kit 'nokit'.*sky130.*ihp-sg13g2"):
+        lookup.load("nokit", DEVICE, root=tmp_path)
+
+
+def test_unknown_device(tmp_path):
+    with pytest.raises(TableError, match="unknown device 'nodevice' for sky130.*sky130_fd_pr__nfet_01v8"):
+        lookup.load(KIT, "nodevice", root=tmp_path)
+
+
+def test_table_of_another_device(tmp_path):
+    arrays = synthetic_arrays()
+    arrays["device"] = np.array("sky130_fd_pr__pfet_01v8")
+    write(tmp_path / KIT / f"{DEVICE}.npz", arrays)
+    with pytest.raises(TableError, match="holds sky130 sky130_fd_pr__pfet_01v8, not sky130 sky130_fd_pr__nfet_01v8"):
+        lookup.load(KIT, DEVICE, root=tmp_path)
+
+
+# Broken files
+def test_missing_file(tmp_path):
+    with pytest.raises(TableError, match="no table at .*sky130_fd_pr__nfet_01v8.npz"):
+        lookup.load(KIT, DEVICE, root=tmp_path)
+
+
+def test_truncated_file(table_path):
+    content = table_path.read_bytes()
+    table_path.write_bytes(content[: len(content) // 2])
+    with pytest.raises(TableError, match="is not a readable npz table"):
+        Table.load(table_path)
+
+
+def test_garbled_file(table_path):
+    table_path.write_bytes(np.random.default_rng(20240).bytes(4096))
+    with pytest.raises(TableError, match="is not an npz table (it has no zip header)"):
+        Table.load(table_path)
+
+
+def test_empty_file(table_path):
+    table_path.write_bytes(b"")
+    with pytest.raises(TableError, match="is not an npz table"):
+        Table.load(table_path)
+
+
+def test_garbled_middle(table_path):
+    content = bytearray(table_path.read_bytes())
+    middle = len(content) // 2
+    content[middle : middle + 64] = bytes(64)
+    table_path.write_bytes(bytes(content))
+    with pytest.raises(TableError, match="is not a readable npz table"):
+        Table.load(table_path)
+
+
+def test_single_array_file(tmp_path):
+    path = tmp_path / "table.npz"
+    with open(path, "wb") as handle:
+        np.save(handle, np.zeros(3))
+    with pytest.raises(TableError, match="is not an npz table"):
+        Table.load(path)
+
+
+@pytest.mark.parametrize("name", ["gm", "vgs", "corner", "temp_c", "model_hashes", "format"])
+def test_missing_array(tmp_path, name):
+    arrays = synthetic_arrays()
+    del arrays[name]
+    path = write(tmp_path / "table.npz", arrays)
+    with pytest.raises(TableError, match=f"lacks {name}$"):
+        Table.load(path)
+
+
+def broken(name, value):
+    arrays = synthetic_arrays()
+    arrays[name] = value
+    return arrays
+
+
+@pytest.mark.parametrize(
+    "arrays, message",
+    [
+        (broken("gds", np.zeros((2, 2, 1, 3, 4, 4))), r"gds has shape \(2, 2, 1, 3, 4, 4\), the axes give \(2, 2, 1, 3, 4, 5\)"),
+        (broken("vgs", np.array([-0.1, 0.0, 0.1, 0.1, 0.3])), "axis vgs is not strictly increasing"),
+        (broken("vds", np.array([0.0, 0.2, 0.05, 0.6])), "axis vds is not strictly increasing"),
+        (broken("length_um", np.array([4.0, 1.0])), "axis length_um is not strictly increasing"),
+        (broken("vsb", np.array([-0.2, 0.0, 0.2])), "axis vsb starts below zero"),
+        (broken("temp_c", np.array([27.0])), "temp_c has 1 entries for 2 corners"),
+        (broken("corner", np.array(["tt_27", "tt_27"])), "corner names repeat"),
+        (broken("format", np.array(2)), "this reader takes format 1"),
+        (broken("polarity", np.array("x")), "polarity is 'x'"),
+        (broken("model_hashes", np.array("{not json")), "model_hashes is not JSON"),
+        (broken("kit", np.array(3.0)), "metadata kit must be a single string"),
+    ],
+)
+def test_invalid_table(tmp_path, arrays, message):
+    path = write(tmp_path / "table.npz", arrays)
+    with pytest.raises(TableError, match=message):
+        Table.load(path)
+
+
+def test_not_finite_quantity(tmp_path):
+    arrays = synthetic_arrays()
+    arrays["gm"][0, 0, 0, 0, 0, 0] = np.nan
+    path = write(tmp_path / "table.npz", arrays)
+    with pytest.raises(TableError, match="gm must hold finite floats"):
+        Table.load(path)
+
+
+# Grid points
+@pytest.mark.parametrize("quantity", lookup.QUANTITIES)
+def test_grid_points_exact(table, quantity):
+    stored = table.quantities[quantity]
+    vsb, vds, vgs = np.meshgrid(table.vsb, table.vds, table.vgs, indexing="ij")
+    for corner_index, corner in enumerate(table.corner):
+        for length_index, length in enumerate(table.length_um):
+            found = table.lookup(quantity, corner, length, 2.0, vgs, vds, vsb)
+            assert np.array_equal(found, stored[corner_index, length_index, 0])
+
+
+def test_scalar_grid_point(table):
+    value = table.lookup("id", "ss_85", 4.0, 2.0, vgs=0.2, vds=0.6, vsb=0.4)
+    assert isinstance(value, float)
+    assert value == table.quantities["id"][1, 1, 0, 2, 3, 3]
+
+
+# Interpolation
+def test_exponential_recovered(table):
+    vgs = np.linspace(-0.1, 0.3, 41)
+    found = table.lookup("id", "tt_27", 1.0, 2.0, vgs, vds=0.6, vsb=0.0)
+    expected = CURRENT * np.exp(vgs / SLOPE) * (1 - np.exp(-0.6 / 0.026))
+    assert np.max(np.abs(found / expected - 1)) < 1e-6
+
+
+def test_exponential_not_linear(table):
+    # A linear step would sit 40 % high halfway between 0.1 V and 0.2 V
+    found = table.lookup("id", "tt_27", 1.0, 2.0, vgs=0.15, vds=0.6)
+    below, above = (table.lookup("id", "tt_27", 1.0, 2.0, vgs=vgs, vds=0.6) for vgs in (0.1, 0.2))
+    assert found == pytest.approx(np.sqrt(below * above), rel=1e-12)
+    assert found < 0.8 * (below + above) / 2
+
+
+@pytest.mark.parametrize("quantity", ["ib", "gm", "gds", "gmb", "cgg", "cgs", "cgd"])
+def test_multilinear_recovered(table, quantity):
+    vgs, vds, vsb = np.meshgrid(np.linspace(-0.1, 0.3, 9), np.linspace(0, 0.6, 7), np.linspace(0, 0.4, 5), indexing="ij")
+    factor = lookup.QUANTITIES.index(quantity)
+    expected = 2 / 4 * factor * (1 + 2 * vgs + 3 * vds + 4 * vsb + 5 * vgs * vds * vsb)
+    found = table.lookup(quantity, "ss_85", 4.0, 2.0, vgs, vds, vsb)
+    assert np.allclose(found, expected, rtol=1e-12, atol=0)
+
+
+def test_id_linear_in_vds_and_vsb(table):
+    corners = [
+        table.lookup("id", "tt_27", 1.0, 2.0, vgs=0.15, vds=vds, vsb=vsb)
+        for vsb in (0.0, 0.2)
+        for vds in (0.05, 0.2)
+    ]
+    found = table.lookup("id", "tt_27", 1.0, 2.0, vgs=0.15, vds=0.1, vsb=0.05)
+    drain = 1 / 3
+    bulk = 1 / 4
+    expected = (1 - bulk) * ((1 - drain) * corners[0] + drain * corners[1]) + bulk * (
+        (1 - drain) * corners[2] + drain * corners[3]
+    )
+    assert found == pytest.approx(expected, rel=1e-12)
+
+
+def test_id_linear_where_not_positive(tmp_path):
+    arrays = synthetic_arrays()
+    arrays["id"][0, 0, 0, 0, 1, 0] = -2e-15
+    arrays["id"][0, 0, 0, 0, 1, 1] = 6e-15
+    table = Table.load(write(tmp_path / "table.npz", arrays))
+    found = table.lookup("id", "tt_27", 1.0, 2.0, vgs=-0.075, vds=0.05)
+    assert found == pytest.approx(0.0, abs=1e-27)
+    assert table.lookup("id", "tt_27", 1.0, 2.0, vgs=0.05, vds=0.0) == 0.0
+
+
+def test_axis_ends_included(table):
+    for vgs, vds, vsb in [(-0.1, 0.0, 0.0), (0.3, 0.6, 0.4)]:
+        assert np.isfinite(table.lookup("gm", "tt_27", 1.0, 2.0, vgs, vds, vsb))
+
+
+# Points outside the table
+@pytest.mark.parametrize(
+    "axis, value",
+    [
+        ("vgs", -0.100001),
+        ("vgs", 0.300001),
+        ("vds", -0.000001),
+        ("vds", 0.600001),
+        ("vsb", -0.000001),
+        ("vsb", 0.400001),
+    ],
+)
+def test_outside_swept_axes(table, axis, value):
+    point = {"vgs": 0.1, "vds": 0.2, "vsb": 0.2, axis: value}
+    low, high = table.axes[axis][0], table.axes[axis][-1]
+    message = f"{axis} = {value:g} V is outside the table, {low:g} to {high:g} V"
+    with pytest.raises(TableError, match=message):
+        table.lookup("gm", "tt_27", 1.0, 2.0, **point)
+
+
+def test_outside_in_an_array(table):
+    with pytest.raises(TableError, match="vgs = 0.31 V is outside"):
+        table.lookup("id", "tt_27", 1.0, 2.0, vgs=[0.1, 0.2, 0.31], vds=0.2)
+
+
+def test_not_finite_point(table):
+    with pytest.raises(TableError, match="vds must be finite"):
+        table.lookup("id", "tt_27", 1.0, 2.0, vgs=0.1, vds=np.nan)
+
+
+def test_size_within_tolerance(table):
+    assert table.lookup("gm", "tt_27", 1.0 + 5e-10, 2.0 - 5e-10, 0.1, 0.2) == table.lookup("gm", "tt_27", 1.0, 2.0, 0.1, 0.2)
+
+
+@pytest.mark.parametrize(
+    "corner, length, width, message",
+    [
+        ("ff_m40", 1.0, 2.0, "corner 'ff_m40' is not in the table; it has tt_27, ss_85"),
+        ("tt", 1.0, 2.0, "corner 'tt' is not in the table"),
+        ("tt_27", 2.0, 2.0, "length_um 2 is not in the table; it has 1, 4"),
+        ("tt_27", 1.0 + 2e-9, 2.0, "length_um 1 is not in the table; it has 1, 4"),
+        ("tt_27", 1.0, 3.0, "width_um 3 is not in the table; it has 2"),
+    ],
+)
+def test_size_or_corner_not_in_table(table, corner, length, width, message):
+    with pytest.raises(TableError, match=message):
+        table.lookup("id", corner, length, width, vgs=0.1, vds=0.2)
+
+
+def test_unknown_quantity(table):
+    with pytest.raises(TableError, match="unknown quantity 'vth'"):
+        table.lookup("vth", "tt_27", 1.0, 2.0, vgs=0.1, vds=0.2)
