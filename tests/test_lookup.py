@@ -110,7 +110,7 @@ def test_truncated_file(table_path):
 
 def test_garbled_file(table_path):
     table_path.write_bytes(np.random.default_rng(20240).bytes(4096))
-    with pytest.raises(TableError, match="is not an npz table (it has no zip header)"):
+    with pytest.raises(TableError, match=r"is not an npz table \(it has no zip header\)"):
         Table.load(table_path)
 
 
