@@ -18,7 +18,8 @@ DEVICES = [
 
 # Subthreshold target for the compared point
 TARGET_CURRENT = 3e-9
-THERMAL_VOLTAGE_27C = 1.380649e-23 * 300.15 / 1.602176634e-19
+BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
+THERMAL_VOLTAGE_27C = BOLTZMANN_OVER_CHARGE * 300.15
 
 # Allowed relative errors, all well below a factor of 2
 DIRECT_TOLERANCE = 0.02
@@ -54,7 +55,7 @@ def subthreshold_point(table):
     current = table.quantities["id"][0, 0, 0, 0, vds_index]
     inner = np.arange(1, len(table.vgs) - 1)
     assert inner.size, f"{table.device}: the slice needs at least three Vgs points, has {table.vgs}"
-    distance = np.abs(np.log(np.clip(current[inner], 1e-30, None) / TARGET_CURRENT))
+    distance = np.abs(np.log(np.clip(np.abs(current[inner]), 1e-30, None) / TARGET_CURRENT))
     gate_index = int(inner[np.argmin(distance)])
     return {
         "corner": corner,
@@ -168,11 +169,13 @@ def describe(table, point):
 
 
 @pytest.mark.parametrize("kit, device, polarity", DEVICES)
-def test_point_in_subthreshold(slices, kit, device, polarity):
+def test_point_in_weak_inversion(slices, kit, device, polarity):
     table, point = slices(kit, device, polarity)
     current = table_value(table, point, "id")
-    print(f"{describe(table, point)}: id {current:.4g} A")
-    assert 0.3e-9 < current < 30e-9, f"{describe(table, point)}: id {current:.3g} A is far from {TARGET_CURRENT:g} A"
+    thermal_voltage = BOLTZMANN_OVER_CHARGE * (table.temp_c[0] + 273.15)
+    slope = current / (table_value(table, point, "gm") * thermal_voltage)
+    print(f"{describe(table, point)}: id {current:.4g} A, id/(gm Vt) {slope:.4f}")
+    assert 1 < slope < 2, f"{describe(table, point)} is not in weak inversion, id/(gm Vt) = {slope:.3f}"
 
 
 @pytest.mark.parametrize("kit, device, polarity", DEVICES)
