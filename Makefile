@@ -9,7 +9,7 @@ XSCHEM := xschem -q -x -n -s --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 BENCHES := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/*.sch))
 CONFIGS := ota_sky130
 
-.PHONY: all netlists layouts install demo test pytest signoff pending clean hand
+.PHONY: all netlists layouts install demo test pytest signoff pending clean hand lut
 
 all: netlists layouts
 
@@ -69,6 +69,10 @@ test: install
 	  [ $$status = 0 ] || break; \
 	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# Every table of both kits; JOBS=n limits the parallel ngspice runs
+lut:
+	$(PYTHON) -m pongm lut $(if $(JOBS),--jobs $(JOBS))
 
 clean:
 	rm -rf build

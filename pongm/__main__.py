@@ -1,0 +1,5 @@
+import sys
+
+from pongm.cli import main
+
+sys.exit(main())

@@ -1,0 +1,67 @@
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+from pongm import kits, lut
+
+
+def cores():
+    return len(os.sched_getaffinity(0))
+
+
+def run_lut(arguments):
+    chosen = []
+    for kit_data in kits.KITS.values():
+        for device in kit_data.devices:
+            if arguments.kit and kit_data.name not in arguments.kit:
+                continue
+            if arguments.device and device.name not in arguments.device:
+                continue
+            chosen.append((kit_data.name, device.name))
+    for name in arguments.kit or []:
+        kits.kit(name)
+    known = {device for _, device in chosen}
+    for name in arguments.device or []:
+        if name not in known:
+            raise kits.KitError(f"no kit of {', '.join(arguments.kit or kits.KITS)} has a device {name!r}")
+
+    begin = time.monotonic()
+    total_points = 0
+    for kit, device in chosen:
+        grid = lut.slice_grid(kit, device) if arguments.slice else lut.default_grid(kit, device)
+        path = Path(arguments.out) / kit / f"{device}.npz"
+        start = time.monotonic()
+        lut.build(kit, device, grid, path, jobs=arguments.jobs, progress=not arguments.quiet)
+        seconds = time.monotonic() - start
+        total_points += grid.points
+        shape = " x ".join(str(size) for size in grid.shape)
+        print(
+            f"{path}: {shape} = {grid.points} points, {grid.table_bytes / 1e6:.1f} MB in memory, "
+            f"{path.stat().st_size / 1e6:.1f} MB on disk, {seconds:.1f} s, {grid.points / seconds:.0f} points/s"
+        )
+    seconds = time.monotonic() - begin
+    print(f"lut: {len(chosen)} tables, {total_points} points in {seconds:.1f} s with {arguments.jobs} jobs, {total_points / seconds:.0f} points/s")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="pongm")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    lut_parser = commands.add_parser("lut", help="build the lookup tables with batch ngspice")
+    lut_parser.add_argument("--kit", action="append", help="only this kit (repeatable)")
+    lut_parser.add_argument("--device", action="append", help="only this device (repeatable)")
+    lut_parser.add_argument("--slice", action="store_true", help="build the coarse CI slice instead of the full grid")
+    lut_parser.add_argument("--out", default="build/lut", help="output folder (default build/lut)")
+    lut_parser.add_argument("--jobs", type=int, default=cores(), help="parallel ngspice runs (default: every core)")
+    lut_parser.add_argument("--quiet", action="store_true", help="no progress bar")
+    lut_parser.set_defaults(handler=run_lut)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.handler(arguments)
+    except (kits.KitError, lut.LutError) as error:
+        print(f"pongm {arguments.command}: {error}", file=sys.stderr)
+        return 1
