@@ -5,10 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-KITS = {
-    "sky130": ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"),
-    "ihp-sg13g2": ("sg13_lv_nmos", "sg13_lv_pmos"),
-}
+from pongm import kits
 
 # Quantity axes in storage order, then the axes that are interpolated
 DIMENSIONS = ("corner", "length_um", "width_um", "vsb", "vds", "vgs")
@@ -198,11 +195,13 @@ class Table:
 
 
 def load(kit, device, root=Path("build/lut")):
-    if kit not in KITS:
-        raise TableError(f"unknown kit {kit!r}; kits are {', '.join(KITS)}")
-    if device not in KITS[kit]:
-        raise TableError(f"unknown device {device!r} for {kit}; devices are {', '.join(KITS[kit])}")
+    try:
+        polarity = kits.device(kit, device).polarity
+    except kits.KitError as error:
+        raise TableError(str(error)) from None
     table = Table.load(Path(root) / kit / f"{device}.npz")
-    if (table.kit, table.device) != (kit, device):
-        raise TableError(f"{table.path} holds {table.kit} {table.device}, not {kit} {device}")
+    if (table.kit, table.device, table.polarity) != (kit, device, polarity):
+        raise TableError(
+            f"{table.path} holds {table.kit} {table.device} ({table.polarity}), not {kit} {device} ({polarity})"
+        )
     return table

@@ -78,12 +78,12 @@ def test_load_by_kit_and_device(table_path, tmp_path):
 
 
 def test_unknown_kit(tmp_path):
-    with pytest.raises(TableError, match="unknown kit 'nokit'.*sky130.*ihp-sg13g2"):
+    with pytest.raises(TableError, match="unknown kit 'nokit'; known kits are sky130, ihp-sg13g2"):
         lookup.load("nokit", DEVICE, root=tmp_path)
 
 
 def test_unknown_device(tmp_path):
-    with pytest.raises(TableError, match="unknown device 'nodevice' for sky130.*sky130_fd_pr__nfet_01v8"):
+    with pytest.raises(TableError, match="kit sky130 has no device 'nodevice'; it has sky130_fd_pr__nfet_01v8"):
         lookup.load(KIT, "nodevice", root=tmp_path)
 
 
@@ -91,7 +91,15 @@ def test_table_of_another_device(tmp_path):
     arrays = synthetic_arrays()
     arrays["device"] = np.array("sky130_fd_pr__pfet_01v8")
     write(tmp_path / KIT / f"{DEVICE}.npz", arrays)
-    with pytest.raises(TableError, match="holds sky130 sky130_fd_pr__pfet_01v8, not sky130 sky130_fd_pr__nfet_01v8"):
+    with pytest.raises(TableError, match=r"holds sky130 sky130_fd_pr__pfet_01v8 \(n\), not sky130 sky130_fd_pr__nfet_01v8"):
+        lookup.load(KIT, DEVICE, root=tmp_path)
+
+
+def test_table_of_another_polarity(tmp_path):
+    arrays = synthetic_arrays()
+    arrays["polarity"] = np.array("p")
+    write(tmp_path / KIT / f"{DEVICE}.npz", arrays)
+    with pytest.raises(TableError, match=r"sky130_fd_pr__nfet_01v8 \(p\), not sky130 sky130_fd_pr__nfet_01v8 \(n\)"):
         lookup.load(KIT, DEVICE, root=tmp_path)
 
 

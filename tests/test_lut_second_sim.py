@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from pongm import kits
 from pongm.lookup import Table
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -71,15 +72,16 @@ def subthreshold_point(table):
 
 def deck(kit, device, polarity, process, temp_c, length_um, width_um, vgs, vds, vsb):
     # Source at ground. PMOS biases are the table's magnitudes with the sign turned.
+    # The instance is X1 because the op names of pongm.kits assume it.
     sign = 1 if polarity == "n" else -1
     if kit == "sky130":
         library = f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice {process}"
-        instance = f"xdevice d g 0 b {device} w={width_um:.6g} l={length_um:.6g}"
-        inner = f"m.xdevice.m{device}"
+        instance = f"X1 d g 0 b {device} w={width_um:.6g} l={length_um:.6g}"
     else:
         library = f".lib cornerMOSlv.lib mos_{process}"
-        instance = f"xdevice d g 0 b {device} w={width_um:.6g}u l={length_um:.6g}u"
-        inner = f"n.xdevice.n{device}"
+        instance = f"X1 d g 0 b {device} w={width_um:.6g}u l={length_um:.6g}u"
+    kit_data = kits.kit(kit)
+    gm = " + ".join(f"{factor} * {kit_data.op_vector(device, name)}" for factor, name in kit_data.op_names["gm"])
 
     # Drain current in the conducting sense, at the point and 1 mV either side
     steps = []
@@ -98,7 +100,7 @@ def deck(kit, device, polarity, process, temp_c, length_um, width_um, vgs, vds, 
             ".control",
             "op",
             f"let id_direct = {-sign} * i(vd)",
-            f"let gm_direct = @{inner}[gm]",
+            f"let gm_direct = {gm}",
             "print id_direct gm_direct",
             *steps,
             ".endc",
@@ -213,6 +215,7 @@ def test_gm_against_table_difference(slices, kit, device, polarity):
 
 
 def test_slope_factor_sky130_nmos(slices):
+    # The slice gave n = 1.425 at L = W = 1 um, Vgs = 0.40 V, Vds = 1 V (id 3.2 nA)
     table, point = slices(*DEVICES[0])
     assert point["corner"] == "tt_27"
     slope = table_value(table, point, "id") / (table_value(table, point, "gm") * THERMAL_VOLTAGE_27C)
