@@ -7,10 +7,8 @@ import numpy as np
 
 from pongm import kits
 
-# Quantity axes in storage order, then the axes that are interpolated
+# Axes of every quantity, in storage order
 DIMENSIONS = ("corner", "length_um", "width_um", "vsb", "vds", "vgs")
-SWEPT = ("vsb", "vds", "vgs")
-SIZES = ("length_um", "width_um")
 AXES = ("length_um", "width_um", "corner", "process", "temp_c", "vsb", "vds", "vgs")
 QUANTITIES = ("id", "ib", "gm", "gds", "gmb", "cgg", "cgs", "cgd")
 METADATA = ("kit", "device", "polarity", "ngspice_version", "model_hashes", "format")
@@ -165,6 +163,7 @@ class Table:
         interpolated as log(id) along Vgs. Where either Vgs neighbour of id is
         zero or negative (Vds = 0, or leakage at the bottom of the sweep) that
         step falls back to linear. Arrays of vgs, vds and vsb are broadcast.
+        PMOS biases are magnitudes in the conducting sense (Vsg, Vsd, Vbs).
         """
         block = self.sweep(quantity, corner, length_um, width_um)
         vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)))
