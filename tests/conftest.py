@@ -18,3 +18,27 @@ def bench_netlist():
         return netlist
 
     return find
+
+
+# Known misses stand in signoff/pending as rows "tests:NODEID  reason". They
+# run as strict xfails, so CI prints them, and one that starts to pass fails
+# until its row is taken out.
+def known_misses():
+    misses = {}
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.startswith("tests:"):
+            key, _, reason = line.partition(" ")
+            misses[key.removeprefix("tests:")] = reason.strip()
+    return misses
+
+
+def pytest_collection_modifyitems(config, items):
+    misses = known_misses()
+    for item in items:
+        if item.nodeid in misses:
+            item.add_marker(pytest.mark.xfail(strict=True, reason="listed miss in signoff/pending: " + misses[item.nodeid]))
+    collected = {item.nodeid for item in items}
+    files = {nodeid.split("::")[0] for nodeid in collected}
+    unknown = [nodeid for nodeid in misses if nodeid.split("::")[0] in files and nodeid not in collected]
+    if unknown and not config.getoption("keyword"):
+        raise pytest.UsageError("signoff/pending lists tests that do not exist: " + ", ".join(sorted(unknown)))
