@@ -29,6 +29,8 @@ QUANTITIES = ("id", "ib", "gm", "gds", "gmb", "cgg", "cgs", "cgd")
 SIGN = {"n": 1, "p": -1}
 
 TROUBLE = re.compile(r"\b(error|fatal)\b", re.IGNORECASE)
+HELP = re.compile(r"^Note: Starting (dynamic gmin|true gmin|source) stepping|^Note: Transient op started", re.MULTILINE)
+GATE_SIEMENS = 1e3
 
 
 class LutError(Exception):
@@ -260,7 +262,11 @@ def make_deck(kit_data, device, grid, corner, length_um, width_um, pdk_root):
     vectors, _ = saved_vectors(kit_data, device)
 
     # Each bias comes from a PWL of an index source, so every point lands
-    # exactly on the grid and Vds can be finer near zero.
+    # exactly on the grid and Vds can be finer near zero. The gate is driven
+    # through 1 kS rather than by a voltage source, because that source's
+    # branch current (the gate tunnelling current) does not settle to
+    # abstol = 1e-15 on large SG13G2 PMOS, and every miss cost a gmin
+    # stepping or a transient op. The gate voltage moves by Ig/1 kS.
     lines = [
         f"* pongm lut {kit_data.name} {device} {corner_name(process, temp)} L={length_um:g} W={width_um:g}",
         kit_data.model_line(process, pdk_root),
@@ -269,7 +275,7 @@ def make_deck(kit_data, device, grid, corner, length_um, width_um, pdk_root):
         kit_data.instance_line(device, length_um, width_um),
         "vgate_index gi 0 0",
         "vdrain_index di 0 0",
-        f"bgate g 0 v={pwl('gi', grid.vgs, sign)}",
+        f"bgate 0 g i={GATE_SIEMENS:g}*({pwl('gi', grid.vgs, sign)}-v(g))",
         f"bdrain dd 0 v={pwl('di', grid.vds, sign)}",
         "vdrain dd d 0",
         "vsource s 0 0",
@@ -326,6 +332,7 @@ def run_deck(kit_data, device, grid, position, folder, pdk_root):
     trouble = [line for line in text.splitlines() if TROUBLE.search(line)]
     if trouble:
         raise LutError(f"ngspice reported {trouble[0].strip()!r}; see {log}")
+    helped = len(HELP.findall(text))
 
     sign = SIGN[kit_data.device(device).polarity]
     _, op_names = saved_vectors(kit_data, device)
@@ -341,7 +348,7 @@ def run_deck(kit_data, device, grid, position, folder, pdk_root):
         result["ib"][index] = sign * data[:, :, 1]
         for quantity in ("gm", "gds", "gmb", "cgg", "cgs", "cgd"):
             result[quantity][index] = sum(factor * data[:, :, column[name]] for factor, name in kit_data.op_names[quantity])
-    return result
+    return result, helped, log
 
 
 class Progress:
@@ -401,6 +408,7 @@ def build(kit, device, grid, path, jobs=1, progress=False):
     lock = threading.Lock()
     stop = threading.Event()
     failures = []
+    helps = []
     meter = Progress(f"{kit} {device}", len(positions), grid.points, progress)
 
     def work(folder):
@@ -411,7 +419,7 @@ def build(kit, device, grid, path, jobs=1, progress=False):
                 return
             position = positions[index]
             try:
-                result = run_deck(kit_data, device, grid, position, folder, pdk_root)
+                result, helped, log = run_deck(kit_data, device, grid, position, folder, pdk_root)
             except Exception as error:
                 with lock:
                     failures.append((index, error))
@@ -419,6 +427,9 @@ def build(kit, device, grid, path, jobs=1, progress=False):
                 return
             for quantity in QUANTITIES:
                 tables[quantity][position] = result[quantity]
+            if helped:
+                with lock:
+                    helps.append((index, helped, log.name))
             meter.step()
 
     threads = [threading.Thread(target=work, args=(folder,)) for folder in folders]
@@ -431,6 +442,9 @@ def build(kit, device, grid, path, jobs=1, progress=False):
             sys.stderr.write("\n")
         _, error = min(failures, key=lambda failure: failure[0])
         raise error if isinstance(error, LutError) else LutError(str(error))
+    if helps:
+        named = ", ".join(f"{name} ({count})" for _, count, name in sorted(helps))
+        sys.stderr.write(f"{kit} {device}: gmin, source or transient stepping in {named}\n")
 
     # Table
     corners = grid.corners

@@ -11,9 +11,11 @@ from pongm import cli, kits, lut
 #   python3 -m pongm lut --slice --out tests/cases/lut
 CASES = Path(__file__).resolve().parent / "cases" / "lut"
 
-# A rebuilt slice passes when |new - case| <= RELATIVE * |case| + FLOOR * max |case| for every quantity
+# A rebuilt slice passes when |new - case| <= RELATIVE * |case| + FLOOR * max |case| for every
+# quantity, and for currents never below CURRENT_FLOOR, since ngspice settles currents to abstol only
 RELATIVE = 1e-6
 FLOOR = 1e-9
+CURRENT_FLOOR = 2e-15
 
 DEVICES = [(kit.name, device.name) for kit in kits.KITS.values() for device in kit.devices]
 AXES = ("length_um", "width_um", "corner", "process", "temp_c", "vsb", "vds", "vgs")
@@ -36,6 +38,8 @@ def test_slice_matches_case(kit, device, tmp_path):
         for quantity in lut.QUANTITIES:
             expected = case[quantity]
             limit = RELATIVE * np.abs(expected) + FLOOR * np.abs(expected).max()
+            if quantity in ("id", "ib"):
+                limit = np.maximum(limit, CURRENT_FLOOR)
             worst = np.abs(new[quantity] - expected) - limit
             assert worst.max() <= 0, f"{quantity} differs from the case by {worst.max():.3g} beyond the limit"
 
@@ -76,6 +80,15 @@ def test_failed_run_stops_the_build_and_names_its_log(tmp_path, monkeypatch):
     assert log.is_file()
     assert "sg13_planted_bad_nmos" in log.read_text()
     assert not path.exists()
+
+
+def test_large_sg13g2_pmos_needs_no_stepping(tmp_path, capfd):
+    # With the gate on a voltage source these points fell back to gmin stepping or a transient op
+    grid = dataclasses.replace(
+        lut.slice_grid("ihp-sg13g2", "sg13_lv_pmos"), length_um=(10,), width_um=(4,), vds=(0.45, 1.0)
+    )
+    lut.build("ihp-sg13g2", "sg13_lv_pmos", grid, tmp_path / "large.npz")
+    assert "stepping" not in capfd.readouterr().err
 
 
 def test_short_sweep_fails(tmp_path):
