@@ -15,6 +15,7 @@ On a fresh machine of the project's kind, two commands do everything:
 ```
 make demo    # installs, netlists the OTA and simulates it at tt on its schematic
 make test    # installs, builds every netlist and layout, runs pytest and signoff, prints the pending list
+make lut     # builds the lookup tables of both kits in build/lut (JOBS=n limits the cores)
 ```
 
 Until the sizer exists, `make demo` runs the `op` and `iout` benches of the
