@@ -22,7 +22,8 @@ class Kit:
     instance_format: str
     op_prefix: str
     # Table quantity to the sum of (factor, op name) that gives it, with
-    # factors that make every capacitance positive and include the overlap.
+    # capacitances in the -dQg/dV sense and overlap included. ids is the
+    # channel current alone, since the table's id is the drain pin current.
     op_names: dict
     vdd_max: float
     spiceinit: str = ""

@@ -24,8 +24,9 @@ QUANTITIES = ("id", "ib", "gm", "gds", "gmb", "cgg", "cgs", "cgd")
 # Signs. id is the drain pin current in the conducting direction (into the
 # NMOS drain, out of the PMOS drain). ib is the bulk pin current taken
 # positive out of the NMOS bulk and into the PMOS bulk, so reverse junction
-# leakage is positive on both. gm, gds and gmb are positive, and cgs and cgd
-# are -dQg/dVs and -dQg/dVd, overlap included.
+# leakage is positive on both. gm, gds and gmb are in the same sense, so
+# positive wherever the channel current dominates (GIDL and gate tunnelling
+# can turn them), and cgs and cgd are -dQg/dVs and -dQg/dVd, overlap included.
 SIGN = {"n": 1, "p": -1}
 
 TROUBLE = re.compile(r"\b(error|fatal)\b", re.IGNORECASE)
