@@ -43,7 +43,11 @@ class Kit:
         return f".lib {self.library_path(pdk_root)} {self.section.format(process=process)}"
 
     def instance_line(self, device, length_um, width_um):
-        return self.instance_format.format(device=self.device(device).name, length=f"{length_um:g}", width=f"{width_um:g}")
+        # Drain and source as the schematic symbol draws one finger, so junction leakage is in id
+        area = width_um * DIFFUSION_LENGTH_UM
+        perimeter = 2 * (width_um + DIFFUSION_LENGTH_UM)
+        return self.instance_format.format(device=self.device(device).name, length=f"{length_um:g}", width=f"{width_um:g}",
+                                           area=f"{area:g}", perimeter=f"{perimeter:g}")
 
     def op_vector(self, device, op_name):
         return f"@{self.op_prefix.format(device=self.device(device).name)}[{op_name}]"
@@ -57,6 +61,9 @@ class Kit:
         return {"PDK_ROOT": str(pdk_root or default_pdk_root()), **dict(self.environment)}
 
 
+DIFFUSION_LENGTH_UM = 0.29
+
+
 def default_pdk_root():
     return os.environ.get("PDK_ROOT", "/opt/pdk")
 
@@ -68,7 +75,7 @@ SKY130 = Kit(
     library="sky130A/libs.tech/combined/sky130.lib.spice",
     section="{process}",
     devices=(Device("sky130_fd_pr__nfet_01v8", "n"), Device("sky130_fd_pr__pfet_01v8", "p")),
-    instance_format="X1 d g s b {device} W={width} L={length} nf=1",
+    instance_format="X1 d g s b {device} W={width} L={length} nf=1 ad={area} as={area} pd={perimeter} ps={perimeter}",
     op_prefix="m.x1.m{device}",
     op_names={
         "ids": ((1, "id"),),

@@ -35,7 +35,7 @@ def test_model_lines():
 def test_instance_lines():
     sky130 = kits.kit("sky130")
     ihp = kits.kit("ihp-sg13g2")
-    assert sky130.instance_line("sky130_fd_pr__pfet_01v8", 0.5, 2) == "X1 d g s b sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1"
+    assert sky130.instance_line("sky130_fd_pr__pfet_01v8", 0.5, 2) == "X1 d g s b sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
     assert ihp.instance_line("sg13_lv_nmos", 0.13, 1) == "X1 d g s b sg13_lv_nmos w=1u l=0.13u ng=1"
 
 

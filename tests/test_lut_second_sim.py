@@ -76,7 +76,9 @@ def deck(kit, device, polarity, process, temp_c, length_um, width_um, vgs, vds, 
     sign = 1 if polarity == "n" else -1
     if kit == "sky130":
         library = f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice {process}"
-        instance = f"X1 d g 0 b {device} w={width_um:.6g} l={length_um:.6g}"
+        # one finger's drain and source, 0.29 um long, as the table builder draws them
+        area, perimeter = 0.29 * width_um, 2 * (width_um + 0.29)
+        instance = f"X1 d g 0 b {device} w={width_um:.6g} l={length_um:.6g} ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}"
     else:
         library = f".lib cornerMOSlv.lib mos_{process}"
         instance = f"X1 d g 0 b {device} w={width_um:.6g}u l={length_um:.6g}u"
