@@ -71,7 +71,7 @@ test: install
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # Every table of both kits; JOBS=n limits the parallel ngspice runs
-lut:
+lut: install
 	$(PYTHON) -m pongm lut $(if $(JOBS),--jobs $(JOBS))
 
 clean:

@@ -24,7 +24,9 @@ First review
      - severe
      - Series stacks of narrow devices or level-shifted gates; the sizer
        refuses a mirror device below Vds = 4Vt; tables reach negative Vgs.
-     - Not covered yet: the SG13G2 OTA, the tables and the sizer.
+     - Partly: the ``sg13_lv_nmos`` table starts at Vgs = -0.2 V
+       (``pongm/lut.py``). The SG13G2 OTA and the sizer's 4Vt rule come
+       later.
    * - R2
      - Default gmin (1 pS) and abstol (1 pA) swamp the output conductance and
        the asymmetry budget at nanoamps.
@@ -78,7 +80,9 @@ First review
      - Crossings were missing, and predictions were keyed by corner name.
      - serious
      - ``make crossings``; tables cover the crossings' temperatures.
-     - Not covered yet: the tables and ``make crossings``.
+     - Partly: the tables carry the crossings (ss at -40 C, ff at 85 C),
+       read from the limits files (``tests/test_lut.py``). Predictions and
+       ``make crossings`` come later.
    * - R10
      - The start-up row passed a reference that never starts.
      - serious

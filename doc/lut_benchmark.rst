@@ -60,6 +60,12 @@ cgs       ``-cgs + cgso``                ``cgs + cgsol``
 cgd       ``-cgd + cgdo``                ``cgd + cgdol``
 ========  =============================  =============================
 
+On sky130 each finger is given a drain and a source 0.29 um long (``ad``,
+``as``, ``pd`` and ``ps``, as the schematic symbol draws one finger), so the
+drain current carries the junction leakage. The SG13G2 model computes its
+own junction areas when none are given. The sky130 decks gained these areas
+after the benchmark below, which changes no grid or run count.
+
 The op names are prefixed by ``@m.x1.m<device>`` on sky130 and by
 ``@n.x1.n<device>`` on SG13G2. The channel current alone is ``id`` in BSIM4
 and ``ids`` in PSP. The sums were checked against an AC analysis of the gate

@@ -10,13 +10,23 @@ Circuits* (section 3.3), with its bias generator.
 
 ## Set-up
 
-On a fresh machine of the project's kind, two commands do everything:
+On a fresh machine of the project's kind, two commands do all the set-up:
 
 ```
 make demo    # installs, netlists the OTA and simulates it at tt on its schematic
 make test    # installs, builds every netlist and layout, runs pytest and signoff, prints the pending list
-make lut     # builds the lookup tables of both kits in build/lut (JOBS=n limits the cores)
 ```
+
+The lookup tables of both kits are built apart, since they take about two
+minutes on 8 cores and 440 MB of disk:
+
+```
+make lut     # tables in build/lut/<kit>/<device>.npz (JOBS=n limits the cores)
+```
+
+The tables are described in `doc/lut_benchmark.rst`, and `pongm.lookup`
+reads them. A lookup interpolates in Vgs, Vds and Vsb, never across L, finger
+width or corner.
 
 Until the sizer exists, `make demo` runs the `op` and `iout` benches of the
 hand-sized sky130 OTA at tt with `signoff sim --schematic` and prints their
@@ -81,7 +91,7 @@ over Ib at 10 nA):
 | `xschem/sky130/` | OTA schematic and symbol |
 | `benches/` | xschem testbenches shared by both kits |
 | `layout/sky130/` | Magic Tcl layout script |
-| `pongm/` | Python package: bench post scripts and the ngspice runner |
+| `pongm/` | Python package: kits, lookup tables and their lookup, bench post scripts, the ngspice runner |
 | `signoff/` | sign-off configurations, copies of the locked limits, the pending list |
-| `doc/` | hand sizing, design review table, CI budget |
+| `doc/` | hand sizing, design review table, CI budget, table benchmark |
 | `tests/` | pytest, with `cases/` for the project's own inputs |
