@@ -20,6 +20,22 @@ def bench_netlist():
     return find
 
 
+@pytest.fixture(scope="session")
+def lut_slice(tmp_path_factory):
+    """Build each coarse table slice once per run."""
+    from pongm import lut
+
+    built = {}
+
+    def get(kit, device):
+        if (kit, device) not in built:
+            path = tmp_path_factory.mktemp(f"lut_{kit}") / f"{device}.npz"
+            built[kit, device] = lut.build(kit, device, lut.slice_grid(kit, device), path, jobs=1)
+        return built[kit, device]
+
+    return get
+
+
 # Known misses stand in signoff/pending as rows "tests:NODEID  reason". They
 # run as strict xfails, so CI prints them, and one that starts to pass fails
 # until its row is taken out.

@@ -87,19 +87,18 @@ def test_unknown_device(tmp_path):
         lookup.load(KIT, "nodevice", root=tmp_path)
 
 
-def test_table_of_another_device(tmp_path):
+@pytest.mark.parametrize(
+    "key, value, message",
+    [
+        ("device", "sky130_fd_pr__pfet_01v8", r"holds sky130 sky130_fd_pr__pfet_01v8 \(n\), not sky130 sky130_fd_pr__nfet_01v8"),
+        ("polarity", "p", r"sky130_fd_pr__nfet_01v8 \(p\), not sky130 sky130_fd_pr__nfet_01v8 \(n\)"),
+    ],
+)
+def test_table_of_another_device(tmp_path, key, value, message):
     arrays = synthetic_arrays()
-    arrays["device"] = np.array("sky130_fd_pr__pfet_01v8")
+    arrays[key] = np.array(value)
     write(tmp_path / KIT / f"{DEVICE}.npz", arrays)
-    with pytest.raises(TableError, match=r"holds sky130 sky130_fd_pr__pfet_01v8 \(n\), not sky130 sky130_fd_pr__nfet_01v8"):
-        lookup.load(KIT, DEVICE, root=tmp_path)
-
-
-def test_table_of_another_polarity(tmp_path):
-    arrays = synthetic_arrays()
-    arrays["polarity"] = np.array("p")
-    write(tmp_path / KIT / f"{DEVICE}.npz", arrays)
-    with pytest.raises(TableError, match=r"sky130_fd_pr__nfet_01v8 \(p\), not sky130 sky130_fd_pr__nfet_01v8 \(n\)"):
+    with pytest.raises(TableError, match=message):
         lookup.load(KIT, DEVICE, root=tmp_path)
 
 

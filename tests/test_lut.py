@@ -25,10 +25,10 @@ METADATA = ("kit", "device", "polarity", "format")
 # Slices against the cases
 
 @pytest.mark.parametrize("kit, device", DEVICES)
-def test_slice_matches_case(kit, device, tmp_path):
+def test_slice_matches_case(kit, device, lut_slice):
     case_path = CASES / kit / f"{device}.npz"
     assert case_path.is_file(), f"{case_path} is missing"
-    built = lut.build(kit, device, lut.slice_grid(kit, device), tmp_path / f"{device}.npz")
+    built = lut_slice(kit, device)
 
     with np.load(case_path) as case, np.load(built) as new:
         assert sorted(new.files) == sorted(case.files)

@@ -31,17 +31,13 @@ PRINTED = re.compile(r"^(\w+) = (\S+)$")
 
 
 @pytest.fixture(scope="session")
-def slices(tmp_path_factory):
-    """Build each coarse slice once per run and pick its compared point."""
+def slices(lut_slice):
+    """Load each coarse slice and pick its compared point."""
     built = {}
 
     def get(kit, device, polarity):
         if device not in built:
-            from pongm import lut
-
-            path = tmp_path_factory.mktemp(f"lut_{kit}") / f"{device}.npz"
-            written = lut.build(kit, device, lut.slice_grid(kit, device), path, jobs=1)
-            table = Table.load(written)
+            table = Table.load(lut_slice(kit, device))
             assert (table.kit, table.device, table.polarity) == (kit, device, polarity)
             built[device] = table, subthreshold_point(table)
         return built[device]
