@@ -6,13 +6,12 @@ from pathlib import Path
 import numpy as np
 
 from pongm import kits
+from pongm.lut import FORMAT, QUANTITIES
 
 # Axes of every quantity, in storage order
 DIMENSIONS = ("corner", "length_um", "width_um", "vsb", "vds", "vgs")
 AXES = ("length_um", "width_um", "corner", "process", "temp_c", "vsb", "vds", "vgs")
-QUANTITIES = ("id", "ib", "gm", "gds", "gmb", "cgg", "cgs", "cgd")
 METADATA = ("kit", "device", "polarity", "ngspice_version", "model_hashes", "format")
-FORMAT = 1
 ZIP_START = b"PK\x03\x04"
 
 # L, W and a point's distance past an axis end are forgiven up to this much,
