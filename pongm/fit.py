@@ -1,0 +1,551 @@
+import datetime
+import hashlib
+import json
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from pongm import kits, model
+from pongm.lookup import Table, TableError, load
+
+FORMAT = 1
+ROOT = Path(__file__).resolve().parent.parent
+
+# Fitted region: Vgs from the gm/id peak upward while gm/id stays above this
+# fraction of the peak, at Vds of at least this many Vt.
+PEAK_FRACTION = 0.8
+THERMAL_VOLTAGES = 4
+MINIMUM_POINTS = 3
+
+# VA is tabulated at these Vds and at the table's last Vds. The first point is
+# above 4 Vt at every corner (0.1227 V at 85 C).
+VA_VDS = (0.125, 0.15, 0.2, 0.3, 0.4, 0.6, 0.8, 1.0, 1.2)
+
+QUANTITIES = ("id", "gm_over_id", "gds")
+
+# Bounds on the RMS residual of each entry over its region, in percent. gm/id
+# sets Gm and gds sets the gain, which the sizer must predict within 15 %;
+# 25 % of id is 0.2 n Vt of Vgs.
+BOUNDS = {
+    "id": {"rms": 25.0},
+    "gm_over_id": {"rms": 10.0},
+    "gds": {"rms": 20.0},
+}
+
+ENTRY_KEYS = ("corner", "temp_c", "length_um", "vsb", "n", "i0", "va", "vgs_range", "points", "residuals")
+
+
+class FitError(Exception):
+    pass
+
+
+class ModelError(ValueError):
+    pass
+
+
+# Region
+
+def region(current, gm):
+    """Mask of the Vgs points fitted in one column: from the gm/id peak up to the last point above PEAK_FRACTION of it."""
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratio = np.where((current > 0) & (gm > 0), gm / current, 0.0)
+    mask = np.zeros(ratio.shape, dtype=bool)
+    if not np.any(ratio > 0):
+        return mask
+    peak = int(np.argmax(ratio))
+    index = peak
+    while index < ratio.size and ratio[index] >= PEAK_FRACTION * ratio[peak]:
+        mask[index] = True
+        index += 1
+    return mask
+
+
+def va_points(vds_axis, temp_c):
+    """Indices of the table Vds at which VA is tabulated."""
+    lowest = THERMAL_VOLTAGES * float(model.thermal_voltage(temp_c))
+    indices = []
+    for value in VA_VDS + (float(vds_axis[-1]),):
+        if value < lowest or value > vds_axis[-1] + 1e-9:
+            continue
+        matches = np.flatnonzero(np.abs(vds_axis - value) <= 1e-9)
+        if matches.size != 1:
+            raise FitError(f"Vds = {value:g} V is not on the table's Vds axis")
+        if int(matches[0]) not in indices:
+            indices.append(int(matches[0]))
+    if len(indices) < 2:
+        raise FitError(f"the table has fewer than two Vds points above {lowest:.3f} V for the Early voltage")
+    return indices
+
+
+# One corner, L, W and Vsb
+
+def fit_block(vgs, vds_axis, current, gm, gds, temp_c, w_over_l, label="block"):
+    """Fit n, I0 and VA(Vds) to one (vds, vgs) block of a table."""
+    vt = float(model.thermal_voltage(temp_c))
+    indices = va_points(vds_axis, temp_c)
+    va_vds = vds_axis[indices]
+
+    # VA at each tabulated Vds as id/gds - Vds, the value a constant VA would
+    # give. The ideal diffusion term of 2.13 overstates gds near 4 Vt (0.31 /V
+    # of 0.34 /V in all for a long sky130 nfet at 0.125 V, and more than all
+    # of it at 85 C), so it is left inside VA rather than added apart.
+    va = []
+    masks = {}
+    for index in indices:
+        mask = region(current[index], gm[index]) & (gds[index] > 0)
+        if mask.sum() < MINIMUM_POINTS:
+            raise FitError(f"{label}: only {mask.sum()} points in the fitted region at Vds = {vds_axis[index]:g} V")
+        masks[index] = mask
+        mean_ratio = math.exp(np.mean(np.log(gds[index][mask] / current[index][mask])))
+        va.append(1 / mean_ratio - vds_axis[index])
+        if va[-1] <= 0:
+            raise FitError(f"{label}: id/gds at Vds = {vds_axis[index]:g} V is below Vds, so VA would not be positive")
+    va = np.array(va)
+
+    # n and I0 from log id against Vgs over every tabulated Vds
+    gates, logs = [], []
+    for position, index in enumerate(indices):
+        mask = masks[index]
+        vds = vds_axis[index]
+        logs.append(np.log(current[index][mask]) - np.log(-np.expm1(-vds / vt)) - np.log(1 + vds / va[position]) - np.log(w_over_l))
+        gates.append(vgs[mask])
+    slope, intercept = np.polyfit(np.concatenate(gates), np.concatenate(logs), 1)
+    if slope <= 0:
+        raise FitError(f"{label}: id does not rise with Vgs in the fitted region")
+    n = 1 / (slope * vt)
+    i0 = math.exp(intercept)
+
+    # Residuals at every table Vds from 4 Vt up, VA interpolated between its points
+    errors = {quantity: [] for quantity in QUANTITIES}
+    low_gate, high_gate = np.inf, -np.inf
+    for index, vds in enumerate(vds_axis):
+        if vds < va_vds[0] - 1e-9:
+            continue
+        mask = region(current[index], gm[index]) & (gds[index] > 0)
+        if not mask.any():
+            continue
+        low_gate = min(low_gate, vgs[mask].min())
+        high_gate = max(high_gate, vgs[mask].max())
+        early = model.early_voltage(vds, va_vds, va)
+        table_current = current[index][mask]
+        predicted = model.drain_current(vgs[mask], vds, n, i0, w_over_l, temp_c, early)
+        errors["id"].append(predicted / table_current - 1)
+        errors["gm_over_id"].append(model.gm_over_id(n, temp_c) * table_current / gm[index][mask] - 1)
+        # gds at the table's own current, since the sizer sets each current
+        errors["gds"].append(model.output_conductance(table_current, vds, temp_c, early, diffusion=False) / gds[index][mask] - 1)
+    residuals = {}
+    for quantity, parts in errors.items():
+        values = np.concatenate(parts)
+        residuals[quantity] = {"rms": float(100 * np.sqrt(np.mean(values**2))), "worst": float(100 * np.max(np.abs(values)))}
+    return {
+        "n": float(n),
+        "i0": float(i0),
+        "va_vds": [float(value) for value in va_vds],
+        "va": [float(value) for value in va],
+        "vgs_range": [float(low_gate), float(high_gate)],
+        "points": int(np.concatenate(errors["id"]).size),
+        "residuals": residuals,
+    }
+
+
+def fit_table(table, width_um=None):
+    """Fit every corner, L and Vsb of a table at one finger width (the narrowest unless given)."""
+    width_um = float(min(table.width_um) if width_um is None else width_um)
+    width_index = table.size_index("width_um", width_um)
+    entries = []
+    skipped = []
+    va_vds = None
+    for corner_index, corner in enumerate(table.corner):
+        temp_c = float(table.temp_c[corner_index])
+        for length_index, length_um in enumerate(table.length_um):
+            for vsb_index, vsb in enumerate(table.vsb):
+                block = (corner_index, length_index, width_index, vsb_index)
+                label = f"{table.device} {corner} L={length_um:g} W={width_um:g} Vsb={vsb:g}"
+                # A block the thesis's form cannot hold is listed with its reason
+                try:
+                    result = fit_block(
+                        table.vgs, table.vds,
+                        table.quantities["id"][block], table.quantities["gm"][block], table.quantities["gds"][block],
+                        temp_c, width_um / length_um, label,
+                    )
+                except FitError as error:
+                    skipped.append({"corner": corner, "length_um": float(length_um), "vsb": float(vsb),
+                                    "reason": str(error).removeprefix(label + ": ")})
+                    continue
+                # One Vds list per device, so VA columns line up; it differs only if a corner drops 0.125 V
+                entry_vds = result.pop("va_vds")
+                if va_vds is None:
+                    va_vds = entry_vds
+                elif entry_vds != va_vds:
+                    raise FitError(f"{label}: VA is tabulated at {entry_vds}, other entries at {va_vds}")
+                entries.append({"corner": corner, "temp_c": temp_c, "length_um": float(length_um), "vsb": float(vsb), **result})
+    if not entries:
+        raise FitError(f"{table.device}: no corner, L and Vsb could be fitted")
+    return {"width_um": width_um, "va_vds": va_vds, "entries": entries, "skipped": skipped}
+
+
+# Kit
+
+def file_hash(path):
+    digest = hashlib.sha256()
+    with open(path, "rb") as handle:
+        for chunk in iter(lambda: handle.read(1 << 20), b""):
+            digest.update(chunk)
+    return digest.hexdigest()
+
+
+def git_commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    return result.stdout.strip() if result.returncode == 0 else "unknown"
+
+
+def fit_kit(kit, root="build/lut", command="python3 -m pongm fit"):
+    """Fit every device of a kit from its tables and return the model as a dict."""
+    kit_data = kits.kit(kit)
+    devices = {}
+    for device in kit_data.devices:
+        try:
+            table = load(kit, device.name, root)
+        except TableError as error:
+            raise FitError(f"{error}; run make lut first") from None
+        fitted = fit_table(table)
+        devices[device.name] = {
+            "polarity": device.polarity,
+            "width_um": fitted["width_um"],
+            "va_vds": fitted["va_vds"],
+            "table": {
+                "path": f"{Path(root).name}/{kit}/{device.name}.npz",
+                "sha256": file_hash(table.path),
+                "ngspice_version": table.ngspice_version,
+                "model_hashes": table.model_hashes,
+            },
+            "skipped": fitted["skipped"],
+            "entries": fitted["entries"],
+        }
+    return {
+        "format": FORMAT,
+        "kit": kit,
+        "command": command,
+        "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"),
+        "commit": git_commit(),
+        "region": {
+            "gate": f"from the gm/id peak of each Vgs column upward while gm/id is at least {PEAK_FRACTION:g} of that peak",
+            "drain": f"Vds of at least {THERMAL_VOLTAGES} Vt; VA tabulated at the listed Vds and held beyond either end",
+            "peak_fraction": PEAK_FRACTION,
+            "thermal_voltages": THERMAL_VOLTAGES,
+            "width": "the narrowest finger width of the table",
+        },
+        "bounds_pct": BOUNDS,
+        "devices": devices,
+    }
+
+
+def rounded(entry):
+    significant = lambda value, digits: float(f"{value:.{digits}g}")
+    return {
+        "corner": entry["corner"],
+        "temp_c": entry["temp_c"],
+        "length_um": entry["length_um"],
+        "vsb": entry["vsb"],
+        "n": significant(entry["n"], 5),
+        "i0": significant(entry["i0"], 5),
+        "va": [significant(value, 4) for value in entry["va"]],
+        "vgs_range": [round(value, 3) for value in entry["vgs_range"]],
+        "points": entry["points"],
+        "residuals": {
+            quantity: {key: round(value, 2) for key, value in figures.items()} for quantity, figures in entry["residuals"].items()
+        },
+    }
+
+
+def dumps(fitted):
+    """JSON with one line per entry, so a refit diffs by entry."""
+    head = {key: value for key, value in fitted.items() if key != "devices"}
+    text = json.dumps(head, indent=1)[:-2] + ',\n "devices": {\n'
+    blocks = []
+    for name, device in fitted["devices"].items():
+        fields = {key: value for key, value in device.items() if key != "entries"}
+        inner = json.dumps(fields, indent=1)[:-2].replace("\n", "\n  ")
+        lines = ",\n".join("    " + json.dumps(rounded(entry)) for entry in device["entries"])
+        blocks.append(f'  {json.dumps(name)}: {inner},\n   "entries": [\n{lines}\n   ]\n  }}')
+    return text + ",\n".join(blocks) + "\n }\n}\n"
+
+
+def write_model(fitted, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = dumps(fitted)
+    json.loads(text)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    partial.replace(path)
+    return path
+
+
+# Reading
+
+def finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def validate(fitted, path="model"):
+    if not isinstance(fitted, dict):
+        raise ModelError(f"{path}: the top level must be an object")
+    missing = [key for key in ("format", "kit", "devices", "region", "command") if key not in fitted]
+    if missing:
+        raise ModelError(f"{path} lacks {', '.join(missing)}")
+    if fitted["format"] != FORMAT:
+        raise ModelError(f"{path}: format is {fitted['format']!r}, this reader takes format {FORMAT}")
+    try:
+        kit_data = kits.kit(fitted["kit"])
+    except kits.KitError as error:
+        raise ModelError(f"{path}: {error}") from None
+    devices = fitted["devices"]
+    for device in kit_data.devices:
+        if device.name not in devices:
+            raise ModelError(f"{path} has no device {device.name}")
+        data = devices[device.name]
+        for key in ("width_um", "va_vds", "entries", "polarity"):
+            if key not in data:
+                raise ModelError(f"{path}: {device.name} lacks {key}")
+        va_vds = data["va_vds"]
+        if not va_vds or not all(finite(value) for value in va_vds) or any(b <= a for a, b in zip(va_vds, va_vds[1:])):
+            raise ModelError(f"{path}: {device.name} va_vds must be increasing finite numbers")
+        if not data["entries"]:
+            raise ModelError(f"{path}: {device.name} has no entries")
+        for number, entry in enumerate(data["entries"]):
+            where = f"{path}: {device.name} entry {number}"
+            if not isinstance(entry, dict):
+                raise ModelError(f"{where} is not an object")
+            lacking = [key for key in ENTRY_KEYS if key not in entry]
+            if lacking:
+                raise ModelError(f"{where} lacks {', '.join(lacking)}")
+            for key in ("temp_c", "length_um", "vsb", "n", "i0"):
+                if not finite(entry[key]):
+                    raise ModelError(f"{where}: {key} is {entry[key]!r}, not a finite number")
+            if entry["n"] <= 0 or entry["i0"] <= 0:
+                raise ModelError(f"{where}: n and i0 must be positive")
+            va = entry["va"]
+            if not isinstance(va, list) or len(va) != len(va_vds) or not all(finite(value) and value > 0 for value in va):
+                raise ModelError(f"{where}: va must hold {len(va_vds)} positive numbers, one per va_vds")
+    return fitted
+
+
+def load_model(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no model at {path}; run make fit")
+    try:
+        fitted = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ModelError(f"{path} is not valid JSON, perhaps truncated or garbled ({error})") from None
+    return validate(fitted, path)
+
+
+def model_path(kit, root=ROOT / "designs"):
+    return Path(root) / kit / "model.json"
+
+
+def entry(fitted, device, corner, length_um, vsb=0.0):
+    """The fitted entry of one device, corner, L and Vsb."""
+    if device not in fitted["devices"]:
+        raise ModelError(f"the {fitted['kit']} model has no device {device!r}")
+    entries = fitted["devices"][device]["entries"]
+    for candidate in entries:
+        if candidate["corner"] == corner and abs(candidate["length_um"] - length_um) < 1e-9 and abs(candidate["vsb"] - vsb) < 1e-9:
+            return candidate
+    lengths = sorted({candidate["length_um"] for candidate in entries})
+    raise ModelError(f"{device} has no entry at {corner}, L = {length_um:g} um, Vsb = {vsb:g} V; lengths are {lengths}")
+
+
+def predict(fitted, device, corner, length_um, vgs, vds, width_um=None, vsb=0.0):
+    """id, gm/id and gds of the fitted model at one corner, L and Vsb."""
+    data = fitted["devices"][device]
+    chosen = entry(fitted, device, corner, length_um, vsb)
+    width_um = data["width_um"] if width_um is None else width_um
+    early = model.early_voltage(vds, data["va_vds"], chosen["va"])
+    current = model.drain_current(vgs, vds, chosen["n"], chosen["i0"], width_um / length_um, chosen["temp_c"], early)
+    return {
+        "id": current,
+        "gm_over_id": model.gm_over_id(chosen["n"], chosen["temp_c"]) * np.ones_like(current),
+        "gds": model.output_conductance(current, vds, chosen["temp_c"], early, diffusion=False),
+    }
+
+
+# Residual checks and summaries
+
+def check_residuals(fitted, bounds=BOUNDS):
+    """Raise FitError naming every entry whose RMS or worst residual is past its bound (in percent)."""
+    failures = []
+    for name, data in fitted["devices"].items():
+        for chosen in data["entries"]:
+            for quantity, limits in bounds.items():
+                for kind, limit in limits.items():
+                    value = chosen["residuals"][quantity][kind]
+                    if not value <= limit:
+                        failures.append(
+                            f"{name} {chosen['corner']} L={chosen['length_um']:g} Vsb={chosen['vsb']:g}: "
+                            f"{quantity} {kind} {value:.2f} % is past {limit:g} %"
+                        )
+    if failures:
+        shown = failures[:20] + ([f"... and {len(failures) - 20} more"] if len(failures) > 20 else [])
+        raise FitError(f"{len(failures)} residuals past their bounds:\n" + "\n".join(shown))
+
+
+def pooled(entries, quantity):
+    points = sum(chosen["points"] for chosen in entries)
+    square = sum(chosen["points"] * chosen["residuals"][quantity]["rms"] ** 2 for chosen in entries) / points
+    return math.sqrt(square), max(chosen["residuals"][quantity]["worst"] for chosen in entries)
+
+
+def rst_table(header, rows):
+    columns = list(zip(header, *rows))
+    widths = [max(len(str(cell)) for cell in column) for column in columns]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+    return "\n".join([rule, line(header), rule, *(line(row) for row in rows), rule])
+
+
+def residual_summary(fitted):
+    """RST table of pooled RMS and worst residuals per device and L, over every corner and Vsb."""
+    header = ("device", "L (um)", "id RMS", "id worst", "gm/id RMS", "gm/id worst", "gds RMS", "gds worst")
+    rows = []
+    for name, data in fitted["devices"].items():
+        lengths = sorted({chosen["length_um"] for chosen in data["entries"]})
+        for length in lengths + [None]:
+            chosen = [item for item in data["entries"] if length is None or item["length_um"] == length]
+            cells = []
+            for quantity in QUANTITIES:
+                rms, worst = pooled(chosen, quantity)
+                cells += [f"{rms:.1f} %", f"{worst:.1f} %"]
+            rows.append((f"``{name}``", "all" if length is None else f"{length:g}", *cells))
+    return rst_table(header, rows)
+
+
+def typical_summary(fitted, corner="tt_27", vsb=0.0):
+    """RST table of n, the Vgs range and VA at the tabulated Vds, at one corner and Vsb."""
+    rows = []
+    header = None
+    for name, data in fitted["devices"].items():
+        va_vds = data["va_vds"]
+        header = ("device", "L (um)", "n", "Vgs (V)", *(f"VA@{value:g}" for value in va_vds))
+        for chosen in data["entries"]:
+            if chosen["corner"] != corner or abs(chosen["vsb"] - vsb) > 1e-9:
+                continue
+            low, high = chosen["vgs_range"]
+            rows.append((f"``{name}``", f"{chosen['length_um']:g}", f"{chosen['n']:.3f}", f"{low:.2f}–{high:.2f}",
+                         *(f"{value:.2f}" for value in chosen["va"])))
+    return rst_table(header, rows)
+
+
+def n_ranges(fitted, corner="tt_27", vsb=0.0):
+    ranges = {}
+    for name, data in fitted["devices"].items():
+        values = [chosen["n"] for chosen in data["entries"] if chosen["corner"] == corner and abs(chosen["vsb"] - vsb) < 1e-9]
+        ranges[name] = (min(values), max(values))
+    return ranges
+
+
+# Figures
+
+def plot_device(fitted, table, device, path, lengths_um, corner="tt_27", label=""):
+    """Model against table at one corner and Vsb = 0: id and gm/id against Vgs, gds against Vds."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    data = fitted["devices"][device]
+    width_um = data["width_um"]
+    width_index = table.size_index("width_um", width_um)
+    corner_index = table.corner_index(corner)
+    temp_c = float(table.temp_c[corner_index])
+    figure, axes = plt.subplots(1, 3, figsize=(10.5, 3.4), dpi=72)
+    colours = ("tab:blue", "tab:red", "tab:green")
+    shown_vds = (0.2, 1.0)
+    for colour, length_um in zip(colours, lengths_um):
+        chosen = entry(fitted, device, corner, length_um)
+        block = (corner_index, table.size_index("length_um", length_um), width_index, 0)
+        current, gm, gds = (table.quantities[name][block] for name in ("id", "gm", "gds"))
+        low, high = chosen["vgs_range"]
+        for style, vds in zip(("-", "--"), shown_vds):
+            index = int(np.argmin(np.abs(table.vds - vds)))
+            inside = (table.vgs >= low - 1e-9) & (table.vgs <= high + 1e-9)
+            predicted = predict(fitted, device, corner, length_um, table.vgs[inside], table.vds[index])
+            axes[0].semilogy(table.vgs, np.abs(current[index]), style, color=colour, lw=1,
+                             label=f"L={length_um:g} um, Vds={table.vds[index]:g} V")
+            axes[0].semilogy(table.vgs[inside], predicted["id"], "o", color=colour, ms=2)
+            if style == "--":
+                with np.errstate(divide="ignore", invalid="ignore"):
+                    axes[1].plot(table.vgs, gm[index] / current[index], style, color=colour, lw=1, label=f"L={length_um:g} um")
+                axes[1].plot(table.vgs[inside], predicted["gm_over_id"], "o", color=colour, ms=2)
+        # gds against Vds at the middle of the fitted Vgs range
+        gate_index = int(np.argmin(np.abs(table.vgs - (low + high) / 2)))
+        drain = table.vds >= data["va_vds"][0] - 1e-9
+        early = model.early_voltage(table.vds[drain], data["va_vds"], chosen["va"])
+        model_gds = model.output_conductance(current[drain, gate_index], table.vds[drain], temp_c, early, diffusion=False)
+        axes[2].semilogy(table.vds, gds[:, gate_index], "-", color=colour, lw=1,
+                         label=f"L={length_um:g} um, Vgs={table.vgs[gate_index]:.2f} V")
+        axes[2].semilogy(table.vds[drain], model_gds, "o", color=colour, ms=2)
+    sense = "sg" if table.polarity == "p" else "gs"
+    axes[0].set(xlabel=f"V{sense} (V)", ylabel="|id| (A)", title="id: lines table, dots model")
+    axes[1].set(xlabel=f"V{sense} (V)", ylabel="gm/id (1/V)", title=f"gm/id at Vds = {shown_vds[1]:g} V")
+    axes[2].set(xlabel=f"V{'sd' if table.polarity == 'p' else 'ds'} (V)", ylabel="gds (S)", title="gds")
+    axes[0].set_ylim(1e-15, None)
+    for axis in axes:
+        axis.grid(True, lw=0.3)
+        axis.legend(fontsize=6)
+    figure.suptitle(f"{fitted['kit']} {device}, W = {width_um:g} um, {corner}, Vsb = 0. {label}", fontsize=8)
+    figure.tight_layout()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=72)
+    plt.close(figure)
+    return path
+
+
+# Command
+
+FIGURE_LENGTHS_UM = {"sky130": (1, 2), "ihp-sg13g2": (1, 2)}
+
+
+def run(arguments, argv=None):
+    import sys
+
+    words = sys.argv[1:] if argv is None else list(argv)
+    command = "python3 -m pongm " + " ".join(words)
+    status = 0
+    for kit in arguments.kit or list(kits.KITS):
+        try:
+            kits.kit(kit)
+            fitted = fit_kit(kit, arguments.lut, command)
+            path = write_model(fitted, model_path(kit, arguments.out))
+        except (FitError, kits.KitError) as error:
+            print(f"pongm fit: {error}", file=sys.stderr)
+            return 1
+        print(f"{path}: {sum(len(data['entries']) for data in fitted['devices'].values())} entries, "
+              f"{sum(len(data['skipped']) for data in fitted['devices'].values())} skipped")
+        print(residual_summary(fitted))
+        print(typical_summary(fitted))
+
+        if not arguments.no_figures:
+            try:
+                import matplotlib  # noqa: F401
+            except ImportError:
+                print("pongm fit: the figures need matplotlib (pip install -e '.[plot]'), or pass --no-figures", file=sys.stderr)
+                return 1
+            label = f"{command}, {fitted['date']}, commit {fitted['commit']}"
+            for device in fitted["devices"]:
+                table = load(kit, device, arguments.lut)
+                figure = plot_device(fitted, table, device, Path(arguments.figures) / f"fit_{kit}_{device}.png",
+                                     FIGURE_LENGTHS_UM[kit], label=label)
+                print(f"{figure}: {figure.stat().st_size / 1e3:.0f} kB")
+
+        try:
+            check_residuals(fitted)
+        except FitError as error:
+            print(f"pongm fit: {kit}: {error}", file=sys.stderr)
+            status = 1
+    return status
