@@ -50,6 +50,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="pongm")
     commands = parser.add_subparsers(dest="command", required=True)
 
+    # Mismatch coefficients
+    from pongm import mismatch
+
+    mismatch_parser = commands.add_parser("mismatch", help="Monte Carlo of device pairs from the kits' mismatch models, written to designs/<kit>/mismatch.json")
+    mismatch_parser.add_argument("--kit", action="append", help="only this kit (repeatable)")
+    mismatch_parser.add_argument("--pairs", type=int, default=mismatch.PAIRS, help=f"pairs per geometry (default {mismatch.PAIRS})")
+    mismatch_parser.add_argument("--seed", type=int, default=mismatch.SEED, help=f"base seed (default {mismatch.SEED})")
+    mismatch_parser.add_argument("--out", default="designs", help="record folder (default designs)")
+    mismatch_parser.add_argument("--jobs", type=int, default=cores(), help="parallel ngspice runs (default: every core)")
+    mismatch_parser.add_argument("--quiet", action="store_true", help="no progress bar")
+    mismatch_parser.set_defaults(handler=lambda arguments: mismatch.run(arguments, argv))
+
     lut_parser = commands.add_parser("lut", help="build the lookup tables with batch ngspice")
     lut_parser.add_argument("--kit", action="append", help="only this kit (repeatable)")
     lut_parser.add_argument("--device", action="append", help="only this device (repeatable)")
@@ -58,22 +70,6 @@ def main(argv=None):
     lut_parser.add_argument("--jobs", type=int, default=cores(), help="parallel ngspice runs (default: every core)")
     lut_parser.add_argument("--quiet", action="store_true", help="no progress bar")
     lut_parser.set_defaults(handler=run_lut)
-
-    # Model fit and the thesis's delta-band point
-    from pongm import fit, thesis
-
-    fit_parser = commands.add_parser("fit", help="fit the thesis's subthreshold model to the tables and write designs/<kit>/model.json")
-    fit_parser.add_argument("--kit", action="append", help="only this kit (repeatable)")
-    fit_parser.add_argument("--lut", default="build/lut", help="table folder (default build/lut)")
-    fit_parser.add_argument("--out", default="designs", help="model folder (default designs)")
-    fit_parser.add_argument("--figures", default="doc/figures", help="figure folder (default doc/figures)")
-    fit_parser.add_argument("--no-figures", action="store_true", help="write no figures (no matplotlib needed)")
-    fit_parser.set_defaults(handler=lambda arguments: fit.run(arguments, argv))
-
-    thesis_parser = commands.add_parser("thesis", help="recompute the thesis's delta-band Gm from the fitted n of each kit")
-    thesis_parser.add_argument("--kit", action="append", help="only this kit (repeatable)")
-    thesis_parser.add_argument("--models", default="designs", help="model folder (default designs)")
-    thesis_parser.set_defaults(handler=thesis.run)
 
     arguments = parser.parse_args(argv)
     try:

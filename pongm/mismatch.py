@@ -1,0 +1,456 @@
+import datetime
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from pongm import kits, lut
+
+ROOT = Path(__file__).resolve().parent.parent
+FORMAT = 1
+
+# Statistical sections and bias of the pairs
+MISMATCH_PROCESS = {"sky130": "tt_mm", "ihp-sg13g2": "tt_mismatch"}
+STRONG_VGS = {"sky130": 1.8, "ihp-sg13g2": 1.2}
+GEOMETRIES = ((1, 0.5), (2, 1), (2.5, 2), (4, 4), (10, 5))
+TEMP_C = 27.0
+VDS = 0.1
+WEAK_CURRENT_PER_SQUARE = 1e-9
+VGS_START = -0.3
+VGS_STEP = 0.005
+PAIRS = 1000
+PAIRS_PER_RUN = 200
+SEED = 1
+THERMAL_VOLTAGE = 1.380649e-23 * (273.15 + TEMP_C) / 1.602176634e-19
+
+TROUBLE = re.compile(r"\b(error|fatal)\b", re.IGNORECASE)
+
+
+class MismatchError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Plan:
+    kit: str
+    device: str
+    width_um: float
+    length_um: float
+    first_pair: int
+    pairs: int
+    seed: int
+
+    @property
+    def stem(self):
+        return f"W{self.width_um:g}_L{self.length_um:g}_seed{self.seed}"
+
+
+def plan(kit, device, pairs=PAIRS, seed=SEED, geometries=GEOMETRIES, pairs_per_run=PAIRS_PER_RUN):
+    """Runs of one device in their fixed order, each with its own seed."""
+    kit_data = kits.kit(kit)
+    device_index = [entry.name for entry in kit_data.devices].index(kit_data.device(device).name)
+    if pairs < 2:
+        raise MismatchError(f"{pairs} pairs cannot give a standard deviation; ask for at least 2")
+    runs = []
+    index = 0
+    for width_um, length_um in geometries:
+        for first in range(0, pairs, pairs_per_run):
+            count = min(pairs_per_run, pairs - first)
+            runs.append(Plan(kit, device, width_um, length_um, first, count, seed + 1000 * device_index + index))
+            index += 1
+    return runs
+
+
+# Decks
+
+def make_deck(run, pdk_root):
+    """Every pair member is its own instance, so each draws its own mismatch; all share one gate sweep."""
+    kit_data = kits.kit(run.kit)
+    sign = lut.SIGN[kit_data.device(run.device).polarity]
+    strong = STRONG_VGS[run.kit]
+    members = 2 * run.pairs
+    drains = [f"i(vd{member})" for member in range(members)]
+    lines = [
+        f"* pongm mismatch {run.kit} {run.device} W={run.width_um:g} L={run.length_um:g} pairs={run.pairs} seed={run.seed}",
+        kit_data.model_line(MISMATCH_PROCESS[run.kit], pdk_root),
+        f".option seed={run.seed}",
+        ".option gmin=1e-15 abstol=1e-15",
+        f".temp {TEMP_C:g}",
+        ".subckt member d g s b",
+        kit_data.instance_line(run.device, run.length_um, run.width_um),
+        ".ends member",
+    ]
+    for member in range(members):
+        lines += [f"X{member} d{member} g 0 0 member", f"vd{member} d{member} 0 {sign * VDS:g}"]
+    lines += [
+        "vgate g 0 0",
+        ".control",
+        "set wr_singlescale",
+        "save v(g) " + " ".join(drains),
+        f"dc vgate {sign * VGS_START:g} {sign * (strong + VGS_STEP):g} {sign * VGS_STEP:g}",
+        "wrdata sweep.txt v(g) " + " ".join(drains),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def simulate(run, folder, pdk_root):
+    """Run one deck in its own folder and return the gate voltages and drain currents, both as magnitudes."""
+    kit_data = kits.kit(run.kit)
+    sign = lut.SIGN[kit_data.device(run.device).polarity]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit = kit_data.spiceinit_path(pdk_root)
+    text = spiceinit.read_text() if spiceinit else ""
+    (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+    (folder / "run.sp").write_text(make_deck(run, pdk_root))
+    sweep = folder / "sweep.txt"
+    sweep.unlink(missing_ok=True)
+
+    log = folder / "run.log"
+    environment = {**os.environ, **kit_data.run_environment(pdk_root)}
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT, env=environment)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise MismatchError(f"ngspice exited with {result.returncode}; see {log}")
+    trouble = [line for line in text.splitlines() if TROUBLE.search(line)]
+    if trouble:
+        raise MismatchError(f"ngspice reported {trouble[0].strip()!r}; see {log}")
+    if not sweep.is_file():
+        raise MismatchError(f"ngspice wrote no sweep.txt; see {log}")
+
+    data = np.loadtxt(sweep, ndmin=2)
+    expected = round((STRONG_VGS[run.kit] + VGS_STEP - VGS_START) / VGS_STEP) + 1
+    if data.shape != (expected, 2 + 2 * run.pairs):
+        raise MismatchError(f"sweep.txt holds {data.shape[0]} x {data.shape[1]} values, expected {expected} x {2 + 2 * run.pairs}; see {log}")
+    return sign * data[:, 1], -sign * data[:, 2:]
+
+
+# Extraction
+
+def weak_gate_voltage(vgs, current, target):
+    """Gate voltage of each member at the target current, interpolated in log current, and the slope there."""
+    log_current = np.log(np.maximum(current, 1e-30))
+    log_target = math.log(target)
+    voltages = np.empty(current.shape[1])
+    slopes = np.empty(current.shape[1])
+    for member in range(current.shape[1]):
+        column = log_current[:, member]
+        above = np.nonzero(column >= log_target)[0]
+        if len(above) == 0 or above[0] == 0:
+            raise MismatchError(f"member {member} does not cross {target:.3g} A inside the gate sweep")
+        upper = above[0]
+        lower = upper - 1
+        slope = (column[upper] - column[lower]) / (vgs[upper] - vgs[lower])
+        voltages[member] = vgs[lower] + (log_target - column[lower]) / slope
+        slopes[member] = slope
+    return voltages, slopes
+
+
+def extract(run, vgs, current):
+    """Per pair: dVT in mV at equal weak-inversion current, dbeta/beta in % from the strong-inversion current."""
+    strong = STRONG_VGS[run.kit]
+    target = WEAK_CURRENT_PER_SQUARE * run.width_um / run.length_um
+    weak, slopes = weak_gate_voltage(vgs, current, target)
+
+    at = int(np.argmin(np.abs(vgs - strong)))
+    if abs(vgs[at] - strong) > 1e-6 or at + 1 >= len(vgs):
+        raise MismatchError(f"the gate sweep misses {strong} V")
+    log_current = np.log(current)
+    strong_log = log_current[at]
+    gm_over_id = (log_current[at + 1] - log_current[at - 1]) / (vgs[at + 1] - vgs[at - 1])
+
+    # Take out the part of the strong-inversion current ratio that dVT explains
+    delta_vt = weak[0::2] - weak[1::2]
+    ratio = strong_log[0::2] - strong_log[1::2]
+    pair_gm_over_id = 0.5 * (gm_over_id[0::2] + gm_over_id[1::2])
+    delta_beta = ratio + pair_gm_over_id * delta_vt
+    return {
+        "delta_vt_mv": 1e3 * delta_vt,
+        "delta_beta_pct": 1e2 * delta_beta,
+        "strong_ratio_pct": 1e2 * ratio,
+        "weak_slope_factor": float(np.mean(1 / (slopes * THERMAL_VOLTAGE))),
+        "strong_gm_over_id": float(np.mean(gm_over_id)),
+        "weak_current_a": target,
+    }
+
+
+# Line fit
+
+def fit_line(areas_um2, sigmas, samples):
+    """Pelgrom line sigma = A/sqrt(WL) through the origin, weighted for equal relative error at every area.
+
+    With weights 1/x^2 the slope is the mean of sigma*sqrt(WL) over the geometries. The standard error
+    comes from the scatter of those values; the sampling error from the spread of each sigma estimate.
+    """
+    areas = np.asarray(areas_um2, dtype=float)
+    sigmas = np.asarray(sigmas, dtype=float)
+    samples = np.asarray(samples, dtype=float)
+    if not (len(areas) == len(sigmas) == len(samples)) or len(areas) < 2:
+        raise MismatchError("the line fit needs at least two geometries with one sigma and one count each")
+    if np.any(areas <= 0) or np.any(samples < 2) or not np.all(np.isfinite(sigmas)):
+        raise MismatchError("the line fit needs positive areas, at least two samples and finite sigmas")
+    x = 1 / np.sqrt(areas)
+    coefficients = sigmas / x
+    slope = float(coefficients.mean())
+    count = len(areas)
+    standard_error = float(coefficients.std(ddof=1) / math.sqrt(count))
+    sampling_error = float(math.sqrt(np.sum(coefficients**2 / (2 * (samples - 1)))) / count)
+    residuals_pct = 100 * (sigmas - slope * x) / (slope * x) if slope else np.zeros(count)
+
+    # Same weights with an intercept, as a check on the origin
+    weights = 1 / x**2
+    design = np.stack([np.ones(count), x], axis=1) * np.sqrt(weights)[:, None]
+    solution, _, _, _ = np.linalg.lstsq(design, sigmas * np.sqrt(weights), rcond=None)
+    scatter = np.sum((design @ solution - sigmas * np.sqrt(weights)) ** 2) / max(count - 2, 1)
+    covariance = scatter * np.linalg.inv(design.T @ design)
+    return {
+        "value": slope,
+        "standard_error": standard_error,
+        "sampling_error": sampling_error,
+        "residuals_pct": [float(value) for value in residuals_pct],
+        "with_intercept": {
+            "slope": float(solution[1]),
+            "slope_error": float(math.sqrt(covariance[1, 1])),
+            "intercept": float(solution[0]),
+            "intercept_error": float(math.sqrt(covariance[0, 0])),
+        },
+    }
+
+
+def spread(values):
+    values = np.asarray(values)
+    count = len(values)
+    sigma = float(values.std(ddof=1))
+    return {"mean": float(values.mean()), "sigma": sigma, "sigma_error": sigma / math.sqrt(2 * (count - 1))}
+
+
+# Build
+
+def git_commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        return "unknown"
+    # Only the files that shape the result count, since others may be in the middle of their own work
+    dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "pongm/mismatch.py", "pongm/kits.py", "pongm/lut.py"], cwd=ROOT)
+    return result.stdout.strip() + ("-dirty" if dirty.returncode else "")
+
+
+def run_all(runs, folder, jobs, pdk_root, progress):
+    """Simulate the runs, each in its own folder, and return their extractions in the order given."""
+    meter = lut.Progress(f"{runs[0].kit} mismatch", len(runs), 0, progress)
+
+    def work(item):
+        index, run = item
+        vgs, current = simulate(run, Path(folder) / f"{index:03d}_{run.device}_{run.stem}", pdk_root)
+        result = extract(run, vgs, current)
+        meter.step()
+        return result
+
+    with ThreadPoolExecutor(max_workers=max(1, int(jobs))) as pool:
+        return list(pool.map(work, enumerate(runs)))
+
+
+def check_repeat(run, first, folder, pdk_root):
+    """Run one deck again with its seed: the draws must come back exactly."""
+    vgs, current = simulate(run, folder, pdk_root)
+    again = extract(run, vgs, current)
+    identical = bool(np.array_equal(again["delta_vt_mv"], first["delta_vt_mv"]) and np.array_equal(again["delta_beta_pct"], first["delta_beta_pct"]))
+    if not identical:
+        raise MismatchError(f"{run.device} seed {run.seed} gave other draws on a second run; see {folder}")
+    return {"seed": run.seed, "width_um": run.width_um, "length_um": run.length_um, "identical": identical}
+
+
+def build(kit, out=None, pairs=PAIRS, seed=SEED, jobs=1, command=None, progress=False, geometries=GEOMETRIES):
+    """Monte Carlo of device pairs for every device of the kit; writes <out>/<kit>/mismatch.json."""
+    kit_data = kits.kit(kit)
+    pdk_root = kits.default_pdk_root()
+    if not kit_data.library_path(pdk_root).is_file():
+        raise MismatchError(f"model library {kit_data.library_path(pdk_root)} is missing")
+    process = MISMATCH_PROCESS[kit]
+    out = Path(out or ROOT / "designs")
+    work = ROOT / "build" / "mismatch" / kit
+    shutil.rmtree(work, ignore_errors=True)
+
+    plans = {device.name: plan(kit, device.name, pairs, seed, geometries) for device in kit_data.devices}
+    ordered = [run for device in kit_data.devices for run in plans[device.name]]
+    results = run_all(ordered, work, jobs, pdk_root, progress)
+
+    devices = {}
+    position = 0
+    for device in kit_data.devices:
+        runs = plans[device.name]
+        found = results[position:position + len(runs)]
+        position += len(runs)
+
+        repeat = check_repeat(runs[0], found[0], work / f"repeat_{device.name}", pdk_root)
+        if len(runs) > 1 and np.array_equal(found[0]["delta_vt_mv"], found[1]["delta_vt_mv"]):
+            raise MismatchError(f"{device.name}: seeds {runs[0].seed} and {runs[1].seed} gave the same draws")
+
+        rows = []
+        for width_um, length_um in geometries:
+            members = [(run, result) for run, result in zip(runs, found) if (run.width_um, run.length_um) == (width_um, length_um)]
+            delta_vt = np.concatenate([result["delta_vt_mv"] for _, result in members])
+            delta_beta = np.concatenate([result["delta_beta_pct"] for _, result in members])
+            ratio = np.concatenate([result["strong_ratio_pct"] for _, result in members])
+            vt = spread(delta_vt)
+            beta = spread(delta_beta)
+            if vt["sigma"] <= 0 or beta["sigma"] <= 0:
+                raise MismatchError(f"{device.name} at W={width_um:g} L={length_um:g}: the draws do not vary")
+            rows.append({
+                "width_um": width_um,
+                "length_um": length_um,
+                "area_um2": width_um * length_um,
+                "pairs": len(delta_vt),
+                "seeds": [run.seed for run, _ in members],
+                "sigma_dvt_mv": vt["sigma"],
+                "sigma_dvt_error_mv": vt["sigma_error"],
+                "mean_dvt_mv": vt["mean"],
+                "sigma_dbeta_pct": beta["sigma"],
+                "sigma_dbeta_error_pct": beta["sigma_error"],
+                "mean_dbeta_pct": beta["mean"],
+                "sigma_strong_ratio_pct": spread(ratio)["sigma"],
+                "correlation_dvt_dbeta": float(np.corrcoef(delta_vt, delta_beta)[0, 1]),
+                "weak_current_a": members[0][1]["weak_current_a"],
+                "weak_slope_factor": float(np.mean([result["weak_slope_factor"] for _, result in members])),
+                "strong_gm_over_id": float(np.mean([result["strong_gm_over_id"] for _, result in members])),
+            })
+
+        areas = [row["area_um2"] for row in rows]
+        counts = [row["pairs"] for row in rows]
+        devices[device.name] = {
+            "polarity": device.polarity,
+            "a_vt_mv_um": fit_line(areas, [row["sigma_dvt_mv"] for row in rows], counts),
+            "a_beta_pct_um": fit_line(areas, [row["sigma_dbeta_pct"] for row in rows], counts),
+            "geometries": rows,
+            "repeat": repeat,
+        }
+
+    record = {
+        "generator": "pongm mismatch",
+        "command": command or f"python3 -m pongm mismatch --kit {kit} --pairs {pairs} --seed {seed}",
+        "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ"),
+        "commit": git_commit(),
+        "format": FORMAT,
+        "kit": kit,
+        "model_line": kit_data.model_line(process, "$PDK_ROOT"),
+        "section": kit_data.section.format(process=process),
+        "ngspice_version": lut.ngspice_version(),
+        "model_hashes": lut.model_hashes(kit_data, [process], pdk_root),
+        "method": {
+            "pairs_per_geometry": pairs,
+            "pairs_per_run": PAIRS_PER_RUN,
+            "base_seed": seed,
+            "temp_c": TEMP_C,
+            "vds_v": VDS,
+            "weak_current_per_square_a": WEAK_CURRENT_PER_SQUARE,
+            "strong_vgs_v": STRONG_VGS[kit],
+            "gate_step_v": VGS_STEP,
+            "delta_vt": "gate voltage difference at equal weak-inversion current",
+            "delta_beta": "log ratio of strong-inversion currents plus gm/ID times delta VT",
+            "fit": "sigma = A/sqrt(WL) through the origin, weights 1/x^2",
+        },
+        "devices": devices,
+    }
+
+    path = out / kit / "mismatch.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(json.dumps(record, indent=1) + "\n")
+    os.replace(partial, path)
+    shutil.rmtree(work)
+    return path
+
+
+# Reading
+
+def path_of(kit, folder=None):
+    kits.kit(kit)
+    return Path(folder or ROOT / "designs") / kit / "mismatch.json"
+
+
+def load(kit, folder=None):
+    """Read and check a kit's mismatch.json; any missing or unreadable part is an error."""
+    kit_data = kits.kit(kit)
+    path = path_of(kit, folder)
+    if not path.is_file():
+        raise MismatchError(f"{path} is missing; run make mismatch")
+    try:
+        record = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise MismatchError(f"{path} is not valid JSON (truncated or garbled): {error}") from None
+    if not isinstance(record, dict):
+        raise MismatchError(f"{path} does not hold a JSON object")
+    if record.get("format") != FORMAT:
+        raise MismatchError(f"{path} has format {record.get('format')!r}, expected {FORMAT}")
+    if record.get("kit") != kit:
+        raise MismatchError(f"{path} is for kit {record.get('kit')!r}, not {kit}")
+    devices = record.get("devices")
+    if not isinstance(devices, dict):
+        raise MismatchError(f"{path} has no devices")
+    for device in kit_data.devices:
+        entry = devices.get(device.name)
+        if not isinstance(entry, dict):
+            raise MismatchError(f"{path} has no entry for {device.name}")
+        for name in ("a_vt_mv_um", "a_beta_pct_um"):
+            fit = entry.get(name)
+            value = fit.get("value") if isinstance(fit, dict) else None
+            error = fit.get("standard_error") if isinstance(fit, dict) else None
+            if not all(isinstance(number, (int, float)) and math.isfinite(number) and number >= 0 for number in (value, error)):
+                raise MismatchError(f"{path}: {device.name} {name} needs a finite value and standard_error, not {fit!r}")
+        rows = entry.get("geometries")
+        if not isinstance(rows, list) or len(rows) < 2:
+            raise MismatchError(f"{path}: {device.name} needs at least two geometries")
+        for row in rows:
+            for key in ("width_um", "length_um", "pairs", "sigma_dvt_mv", "sigma_dbeta_pct"):
+                if not isinstance(row, dict) or not isinstance(row.get(key), (int, float)):
+                    raise MismatchError(f"{path}: {device.name} has a geometry without {key}")
+    return record
+
+
+def coefficients(kit, device, folder=None):
+    """A_VT in mV um and A_beta in % um of one device from the committed record."""
+    kits.kit(kit).device(device)
+    entry = load(kit, folder)["devices"][device]
+    return entry["a_vt_mv_um"]["value"], entry["a_beta_pct_um"]["value"]
+
+
+# Command
+
+def run(arguments, argv=None):
+    """The pongm mismatch command: one record per kit, and a table of the coefficients."""
+    names = arguments.kit or list(kits.KITS)
+    for name in names:
+        kits.kit(name)
+    words = list(sys.argv[1:] if argv is None else argv)
+    command = "python3 -m pongm " + " ".join(words)
+    begin = time.monotonic()
+    try:
+        for name in names:
+            path = build(name, arguments.out, arguments.pairs, arguments.seed, arguments.jobs, command, not arguments.quiet)
+            record = load(name, arguments.out)
+            for device, entry in record["devices"].items():
+                vt = entry["a_vt_mv_um"]
+                beta = entry["a_beta_pct_um"]
+                print(
+                    f"{name} {device}: A_VT = {vt['value']:.3f} +- {vt['standard_error']:.3f} mV um, "
+                    f"A_beta = {beta['value']:.3f} +- {beta['standard_error']:.3f} % um"
+                )
+            print(f"wrote {path}")
+    except (MismatchError, lut.LutError) as error:
+        print(f"pongm mismatch: {error}", file=sys.stderr)
+        return 1
+    print(f"mismatch: {len(names)} kits in {time.monotonic() - begin:.1f} s with {arguments.jobs} jobs")
+    return 0
