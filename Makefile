@@ -9,7 +9,7 @@ XSCHEM := xschem -q -x -n -s --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 BENCHES := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/*.sch))
 CONFIGS := ota_sky130
 
-.PHONY: all netlists layouts install demo test pytest signoff pending clean hand lut mismatch
+.PHONY: all netlists layouts install demo test pytest signoff pending clean hand lut fit thesis mismatch
 
 all: netlists layouts
 
@@ -77,6 +77,14 @@ lut: install
 # A_VT and A_beta of every device from the kits' mismatch models; JOBS=n limits the parallel ngspice runs
 mismatch: install
 	$(PYTHON) -m pongm mismatch $(if $(JOBS),--jobs $(JOBS))
+
+# Model fit from the full tables of make lut, with its figures
+fit: install
+	$(PYTHON) -m pip install --quiet -e '.[plot]'
+	$(PYTHON) -m pongm fit
+
+thesis: install
+	$(PYTHON) -m pongm thesis
 
 clean:
 	rm -rf build

@@ -71,6 +71,22 @@ def main(argv=None):
     lut_parser.add_argument("--quiet", action="store_true", help="no progress bar")
     lut_parser.set_defaults(handler=run_lut)
 
+    # Model fit and the thesis's delta-band point
+    from pongm import fit, thesis
+
+    fit_parser = commands.add_parser("fit", help="fit the thesis's subthreshold model to the tables and write designs/<kit>/model.json")
+    fit_parser.add_argument("--kit", action="append", help="only this kit (repeatable)")
+    fit_parser.add_argument("--lut", default="build/lut", help="table folder (default build/lut)")
+    fit_parser.add_argument("--out", default="designs", help="model folder (default designs)")
+    fit_parser.add_argument("--figures", default="doc/figures", help="figure folder (default doc/figures)")
+    fit_parser.add_argument("--no-figures", action="store_true", help="write no figures (no matplotlib needed)")
+    fit_parser.set_defaults(handler=lambda arguments: fit.run(arguments, argv))
+
+    thesis_parser = commands.add_parser("thesis", help="recompute the thesis's delta-band Gm from the fitted n of each kit")
+    thesis_parser.add_argument("--kit", action="append", help="only this kit (repeatable)")
+    thesis_parser.add_argument("--models", default="designs", help="model folder (default designs)")
+    thesis_parser.set_defaults(handler=thesis.run)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
