@@ -1,0 +1,75 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from pongm import fit, model, spice
+from pongm.lookup import Table
+
+ROOT = Path(__file__).resolve().parent.parent
+SLICE = ROOT / "tests" / "cases" / "lut" / "sky130" / "sky130_fd_pr__nfet_01v8.npz"
+DEVICE = "sky130_fd_pr__nfet_01v8"
+
+# Within this of the fitted n, which still catches a factor of 2
+HAND_TOLERANCE = 0.10
+PAIR_TOLERANCE = 0.15
+
+
+@pytest.fixture(scope="module")
+def sky130_model():
+    return fit.load_model(fit.model_path("sky130"))
+
+
+def test_slope_factor_by_hand_from_one_slice_column(sky130_model):
+    table = Table.load(SLICE)
+    assert (table.corner, list(table.length_um), list(table.width_um), list(table.vsb)) == (["tt_27"], [1.0], [1.0], [0.0])
+
+    # Two points of the Vds = 1 V column, about a decade apart in id
+    column = table.sweep("id", "tt_27", 1.0, 1.0)[0, list(table.vds).index(1.0)]
+    low_gate, low_current = 0.36, 1.071e-9
+    high_gate, high_current = 0.45, 1.207e-8
+    assert column[round((low_gate - table.vgs[0]) / 0.01)] == pytest.approx(low_current, rel=1e-3)
+    assert column[round((high_gate - table.vgs[0]) / 0.01)] == pytest.approx(high_current, rel=1e-3)
+
+    # n = dVgs / (Vt ln(id ratio)) = 0.09 / (25.865 mV x ln 11.27) = 1.437
+    vt = float(model.thermal_voltage(27.0))
+    by_hand = (high_gate - low_gate) / (vt * math.log(high_current / low_current))
+    assert by_hand == pytest.approx(1.437, abs=0.001)
+
+    fitted = fit.entry(sky130_model, DEVICE, "tt_27", 1.0)["n"]
+    assert fitted == pytest.approx(by_hand, rel=HAND_TOLERANCE)
+
+
+PAIR_DECK = """* nfet differential pair, ideal tail and drain sources
+X1 d1 g1 s s sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+X2 d2 g2 s s sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+itail s 0 {ib}
+vsupply supply 0 1.2
+vd1 supply d1 0
+vd2 supply d2 0
+vcommon common 0 0.6
+vdiff difference 0 0
+e1 g1 common difference 0 0.5
+e2 g2 common difference 0 -0.5
+.control
+dc vdiff -1m 1m 1m
+let split = i(vd1) - i(vd2)
+let gm_pair = (split[2] - split[0]) / 2m
+print gm_pair
+.endc
+.end
+"""
+
+
+def test_pair_transconductance_in_ngspice_against_the_fitted_n(sky130_model, tmp_path):
+    # Bulk tied to the common source, so the pair sits at the Vsb = 0 entry
+    ib = 1e-9
+    netlist = tmp_path / "pair.spice"
+    netlist.write_text(PAIR_DECK.replace("{ib}", f"{ib:g}"))
+    run = spice.run(netlist, process="tt", temp=27)
+    simulated = run.figure("gm_pair")
+
+    n = fit.entry(sky130_model, DEVICE, "tt_27", 1.0)["n"]
+    predicted = float(model.transconductance(ib, n, 27.0))
+    print(f"Gm simulated {simulated * 1e9:.4f} nA/V, Ib/(2nVt) with n = {n} gives {predicted * 1e9:.4f} nA/V")
+    assert simulated == pytest.approx(predicted, rel=PAIR_TOLERANCE)

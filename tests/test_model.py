@@ -1,0 +1,93 @@
+import numpy as np
+import pytest
+
+from pongm import model
+
+TEMP_C = 27.0
+VT = model.thermal_voltage(TEMP_C)
+
+
+def test_thermal_voltage_at_27c():
+    assert VT == pytest.approx(25.865e-3, rel=1e-4)
+
+
+def test_slope_constant_and_gm_over_id():
+    assert model.slope_constant(1.3, TEMP_C) == pytest.approx(1 / (1.3 * VT))
+    assert model.gm_over_id(1.3, TEMP_C) == model.slope_constant(1.3, TEMP_C)
+
+
+def test_drain_current_saturates_and_scales_with_w_over_l():
+    current = model.drain_current(0.3, [0.05 * VT, 10 * VT, 20 * VT], 1.4, 1e-12, 2.0, TEMP_C)
+    saturated = model.saturation_current(0.3, 1.4, 1e-12, 2.0, TEMP_C)
+    assert current[0] == pytest.approx(saturated * (1 - np.exp(-0.05)))
+    assert current[2] == pytest.approx(saturated, rel=1e-8)
+    assert model.drain_current(0.3, 0.5, 1.4, 1e-12, 4.0, TEMP_C) == pytest.approx(2 * model.drain_current(0.3, 0.5, 1.4, 1e-12, 2.0, TEMP_C))
+
+
+def test_one_decade_takes_n_vt_ln10():
+    step = 1.4 * VT * np.log(10)
+    low, high = model.saturation_current(np.array([0.2, 0.2 + step]), 1.4, 1e-12, 1.0, TEMP_C)
+    assert high / low == pytest.approx(10)
+
+
+def test_channel_length_modulation_term():
+    short = model.drain_current(0.3, 0.5, 1.4, 1e-12, 1.0, TEMP_C, va=5.0)
+    long = model.drain_current(0.3, 0.5, 1.4, 1e-12, 1.0, TEMP_C)
+    assert short / long == pytest.approx(1.1)
+
+
+def test_gds_is_the_derivative_of_the_current():
+    vds = np.array([0.08, 0.125, 0.3, 1.0])
+    step = 1e-6
+    for va in (3.0, 20.0):
+        above = model.drain_current(0.3, vds + step, 1.3, 1e-12, 1.0, TEMP_C, va)
+        below = model.drain_current(0.3, vds - step, 1.3, 1e-12, 1.0, TEMP_C, va)
+        current = model.drain_current(0.3, vds, 1.3, 1e-12, 1.0, TEMP_C, va)
+        numeric = (above - below) / (2 * step)
+        assert model.output_conductance(current, vds, TEMP_C, va) == pytest.approx(numeric, rel=1e-6)
+
+
+def test_fitted_va_leaves_gds_as_current_over_va_plus_vds():
+    assert model.output_conductance(2e-9, 0.2, TEMP_C, 3.0, diffusion=False) == pytest.approx(2e-9 / 3.2)
+
+
+def test_early_voltage_interpolates_and_holds_its_ends():
+    vds, va = [0.125, 0.2, 0.4], [3.0, 6.0, 8.0]
+    assert model.early_voltage([0.05, 0.125, 0.3, 1.0], vds, va) == pytest.approx([3.0, 3.0, 7.0, 8.0])
+
+
+def test_shortened_current():
+    assert model.shortened_current(1e-9, 2.0, 0.1) == pytest.approx(1e-9 * 2 / 1.9)
+
+
+def test_mirror_ratio_is_equation_3_13_by_default():
+    assert model.mirror_ratio(10 / 3, 12 / 3, 0.5, 10.0) == pytest.approx((10 / 12) / 1.05)
+    # both sides at the same Vds copy the geometric ratio
+    assert model.mirror_ratio(2.0, 4.0, 0.3, 5.0, 0.3, 5.0) == pytest.approx(0.5)
+
+
+def test_pair_law_slope_is_the_transconductance():
+    step = 1e-6
+    slope = (model.pair_difference(step, 1e-9, 1.3, TEMP_C) - model.pair_difference(-step, 1e-9, 1.3, TEMP_C)) / (2 * step)
+    assert slope == pytest.approx(model.transconductance(1e-9, 1.3, TEMP_C), rel=1e-6)
+    assert model.pair_difference(1.0, 1e-9, 1.3, TEMP_C) == pytest.approx(1e-9)
+
+
+def test_transconductance_at_the_architecture_point():
+    # n = 1.3 and B = 0.5 at 27 C give Gm/Ib near 7.4 /V
+    assert model.transconductance(1.0, 1.3, TEMP_C, 0.5) == pytest.approx(7.44, abs=0.01)
+
+
+def test_thesis_gain_is_half_of_gm_times_the_output_resistance():
+    printed = model.thesis_gain(10.0, 20.0, 1.4, TEMP_C)
+    assert printed == pytest.approx(1 / ((0.1 + 0.05) * 2 * 1.4 * VT))
+    assert model.simple_ota_gain(10.0, 20.0, 1.4, TEMP_C, ib=3e-9) == pytest.approx(2 * printed)
+
+
+def test_cascode_resistance_and_gain():
+    gm, ro = 1e-8, 1e9
+    assert model.cascode_resistance(gm, ro, ro) == pytest.approx(gm * ro * ro, rel=0.25)
+    assert model.cascode_resistance(gm, ro, ro) == pytest.approx(ro + ro * (1 + gm * ro))
+    side = {"gm_cascode": gm, "ro_cascode": ro, "ro_mirror": ro}
+    resistance = model.cascode_resistance(**side)
+    assert model.cascode_ota_gain(2e-8, side, side) == pytest.approx(2e-8 * resistance / 2)

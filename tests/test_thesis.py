@@ -1,0 +1,50 @@
+import copy
+
+import pytest
+
+from pongm import fit, model, thesis
+from pongm.cli import main
+
+
+@pytest.fixture(scope="module")
+def models():
+    return thesis.load_models()
+
+
+def test_ratio_is_that_of_table_4_1():
+    assert thesis.DELTA_RATIO == pytest.approx(0.925)
+
+
+def test_delta_band_uses_the_input_nmos_at_2_um(models):
+    for fitted in models:
+        row = thesis.delta_band(fitted)
+        assert row["length_um"] == 2.0 and row["corner"] == "tt_27"
+        n = fit.entry(fitted, row["device"], "tt_27", 2.0)["n"]
+        vt = float(model.thermal_voltage(27.0))
+        assert row["gm"] == pytest.approx(0.925 * 92e-12 / (2 * n * vt))
+
+
+def test_thesis_own_n_gives_0_935_na_per_v():
+    # 0.925 x 92 pA / (2 x 1.76 x 25.865 mV)
+    assert thesis.thesis_own() == pytest.approx(0.935e-9, rel=1e-3)
+
+
+def test_nearest_length_when_2_um_is_missing(models):
+    fitted = copy.deepcopy(models[0])
+    device = thesis.INPUT_DEVICE[fitted["kit"]]
+    entries = fitted["devices"][device]["entries"]
+    fitted["devices"][device]["entries"] = [entry for entry in entries if entry["length_um"] != 2.0]
+    # 1 and 4 um are listed on sky130, and 1 um is the nearer
+    assert thesis.input_length(fitted, device) == 1.0
+
+
+def test_thesis_command_prints_both_kits(capsys):
+    assert main(["thesis"]) == 0
+    text = capsys.readouterr().out
+    assert "for comparison only" in text
+    assert "sky130_fd_pr__nfet_01v8" in text and "sg13_lv_nmos" in text
+
+
+def test_thesis_command_reports_a_missing_model(tmp_path, capsys):
+    assert main(["thesis", "--models", str(tmp_path)]) == 1
+    assert "no model at" in capsys.readouterr().err
