@@ -3,12 +3,13 @@ import hashlib
 import json
 import math
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 
 from pongm import kits, model
-from pongm.lookup import Table, TableError, load
+from pongm.lookup import TableError, load
 
 FORMAT = 1
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,8 +27,8 @@ VA_VDS = (0.125, 0.15, 0.2, 0.3, 0.4, 0.6, 0.8, 1.0, 1.2)
 QUANTITIES = ("id", "gm_over_id", "gds")
 
 # Bounds on the RMS residual of each entry over its region, in percent. gm/id
-# sets Gm and gds sets the gain, which the sizer must predict within 15 %;
-# 25 % of id is 0.2 n Vt of Vgs.
+# sets Gm and gds sets the gain, which the sizer must predict within 15 %.
+# An id error of 25 % is 0.2 n Vt of Vgs.
 BOUNDS = {
     "id": {"rms": 25.0},
     "gm_over_id": {"rms": 10.0},
@@ -174,7 +175,7 @@ def fit_table(table, width_um=None):
                     skipped.append({"corner": corner, "length_um": float(length_um), "vsb": float(vsb),
                                     "reason": str(error).removeprefix(label + ": ")})
                     continue
-                # One Vds list per device, so VA columns line up; it differs only if a corner drops 0.125 V
+                # One Vds list per device, so that the VA columns line up
                 entry_vds = result.pop("va_vds")
                 if va_vds is None:
                     va_vds = entry_vds
@@ -512,8 +513,6 @@ FIGURE_LENGTHS_UM = {"sky130": (1, 2), "ihp-sg13g2": (1, 2)}
 
 
 def run(arguments, argv=None):
-    import sys
-
     words = sys.argv[1:] if argv is None else list(argv)
     command = "python3 -m pongm " + " ".join(words)
     status = 0

@@ -1,3 +1,5 @@
+import sys
+
 from pongm import fit, kits, model
 
 # Delta band of Table 4.4 (simple symmetric OTA, sizes of Table 4.1)
@@ -5,8 +7,8 @@ DELTA_GM = 1.1e-9
 DELTA_IB = 92e-12
 DELTA_TEMP_C = 27.0
 
-# B = (W/L)6 / (W/L)4 of Table 4.1, equation 3.12. The other output path,
-# M3 to M5, is 10/12; the thesis made the two unequal to balance channel-length
+# B = (W/L)6 / (W/L)4 of Table 4.1, equation 3.12. The other output path, M3
+# to M5, is 10/12. The thesis made the two unequal to balance channel-length
 # modulation, and 3.12 names M4 and M6.
 DELTA_RATIO = 11.1 / 12
 
@@ -78,8 +80,6 @@ def load_models(kit_names=None, root=None):
 
 
 def run(arguments):
-    import sys
-
     try:
         _, text = comparison(load_models(arguments.kit, arguments.models))
     except (fit.ModelError, fit.FitError, kits.KitError) as error:
