@@ -33,6 +33,7 @@ SEED = 1
 THERMAL_VOLTAGE = 1.380649e-23 * (273.15 + TEMP_C) / 1.602176634e-19
 
 TROUBLE = re.compile(r"\b(error|fatal)\b", re.IGNORECASE)
+STEPPING = re.compile(r"Starting (dynamic gmin|true gmin|source) stepping|Transient op started")
 
 
 class MismatchError(Exception):
@@ -91,8 +92,11 @@ def make_deck(run, pdk_root):
     ]
     for member in range(members):
         lines += [f"X{member} d{member} g 0 0 member", f"vd{member} d{member} 0 {sign * VDS:g}"]
+    # The gate is driven through 1 kS, as in the lookup decks, because the summed gate tunnelling current
+    # in a voltage source's branch does not settle to abstol on large SG13G2 PMOS and forces stepping
     lines += [
-        "vgate g 0 0",
+        "vgate gs 0 0",
+        f"bgate 0 g i={lut.GATE_SIEMENS:g}*(v(gs)-v(g))",
         ".control",
         "set wr_singlescale",
         "save v(g) " + " ".join(drains),
@@ -106,7 +110,7 @@ def make_deck(run, pdk_root):
 
 
 def simulate(run, folder, pdk_root):
-    """Run one deck in its own folder and return the gate voltages and drain currents, both as magnitudes."""
+    """Run one deck in its own folder; return gate voltages and drain currents as magnitudes, and the stepping count."""
     kit_data = kits.kit(run.kit)
     sign = lut.SIGN[kit_data.device(run.device).polarity]
     folder = Path(folder)
@@ -135,7 +139,10 @@ def simulate(run, folder, pdk_root):
     expected = round((STRONG_VGS[run.kit] + VGS_STEP - VGS_START) / VGS_STEP) + 1
     if data.shape != (expected, 2 + 2 * run.pairs):
         raise MismatchError(f"sweep.txt holds {data.shape[0]} x {data.shape[1]} values, expected {expected} x {2 + 2 * run.pairs}; see {log}")
-    return sign * data[:, 1], -sign * data[:, 2:]
+    shift = np.abs(data[:, 1] - data[:, 0]).max()
+    if shift > 1e-6:
+        raise MismatchError(f"the gate current moved the gate by {shift:.3g} V; see {log}")
+    return sign * data[:, 1], -sign * data[:, 2:], len(STEPPING.findall(text))
 
 
 # Extraction
@@ -254,8 +261,9 @@ def run_all(runs, folder, jobs, pdk_root, progress):
 
     def work(item):
         index, run = item
-        vgs, current = simulate(run, Path(folder) / f"{index:03d}_{run.device}_{run.stem}", pdk_root)
+        vgs, current, stepping = simulate(run, Path(folder) / f"{index:03d}_{run.device}_{run.stem}", pdk_root)
         result = extract(run, vgs, current)
+        result["stepping"] = stepping
         meter.step()
         return result
 
@@ -265,7 +273,7 @@ def run_all(runs, folder, jobs, pdk_root, progress):
 
 def check_repeat(run, first, folder, pdk_root):
     """Run one deck again with its seed: the draws must come back exactly."""
-    vgs, current = simulate(run, folder, pdk_root)
+    vgs, current, _ = simulate(run, folder, pdk_root)
     again = extract(run, vgs, current)
     identical = bool(np.array_equal(again["delta_vt_mv"], first["delta_vt_mv"]) and np.array_equal(again["delta_beta_pct"], first["delta_beta_pct"]))
     if not identical:
@@ -326,6 +334,7 @@ def build(kit, out=None, pairs=PAIRS, seed=SEED, jobs=1, command=None, progress=
                 "weak_current_a": members[0][1]["weak_current_a"],
                 "weak_slope_factor": float(np.mean([result["weak_slope_factor"] for _, result in members])),
                 "strong_gm_over_id": float(np.mean([result["strong_gm_over_id"] for _, result in members])),
+                "stepping_notes": sum(result["stepping"] for _, result in members),
             })
 
         areas = [row["area_um2"] for row in rows]
