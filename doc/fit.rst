@@ -87,8 +87,8 @@ error when any entry is past a bound, after writing the model and the figures.
 sky130
 ------
 
-``make fit`` wrote ``designs/sky130/model.json`` on 2026-12-23 at commit
-79569d6, from the tables of ngspice-45 whose SHA-256 and model-file hashes
+``make fit`` wrote ``designs/sky130/model.json`` on 2026-12-24 at commit
+12a4486, from the tables of ngspice-45 whose SHA-256 and model-file hashes
 are in the file. All 280 entries (5 corners, 7 lengths, 4 Vsb, 2 devices)
 were fitted, and every one is within its bounds.
 
@@ -153,8 +153,8 @@ device, which is the behaviour finding R8 describes.
 ihp-sg13g2
 ----------
 
-``make fit`` wrote ``designs/ihp-sg13g2/model.json`` on 2026-12-23 at commit
-6f4b86e, from the tables of ngspice-45. Of 280 blocks, 257 were fitted and 23
+``make fit`` wrote ``designs/ihp-sg13g2/model.json`` on 2026-12-24 at commit
+12a4486, from the tables of ngspice-45. Of 280 blocks, 257 were fitted and 23
 skipped, and 81 residuals are past a bound, so ``make fit`` ends with an
 error on this kit. The skipped blocks are the L = 0.13 um PMOS at every corner
 and Vsb except ff_85 at Vsb = 0, the L = 0.13 um NMOS at ss_m40 and
