@@ -134,8 +134,9 @@ def test_a_missing_residual_value_fails(synthetic_fit):
         fit.check_residuals(bounded_model(synthetic_fit, "id", float("nan")))
 
 
-def test_the_committed_sky130_model_is_within_its_bounds():
-    fit.check_residuals(fit.load_model(MODEL))
+@pytest.mark.parametrize("kit", ["sky130", "ihp-sg13g2"])
+def test_the_committed_model_is_within_its_bounds(kit):
+    fit.check_residuals(fit.load_model(MODEL.parent.parent / kit / "model.json"))
 
 
 # Broken inputs
