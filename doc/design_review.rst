@@ -75,7 +75,9 @@ First review
      - serious
      - VA fitted against Vds; gain predicted from table gds at each
        device's own Vds.
-     - Not covered yet: the tables and the model fit.
+     - Partly: ``pongm/fit.py`` tabulates VA against Vds (sky130 nfet at
+       L = 8 um: 2.97 V at 0.125 V, 8.30 V at 0.4 V), and ``doc/fit.rst``
+       gives the gds residuals. Gain predictions come with the sizer.
    * - R9
      - Crossings were missing, and predictions were keyed by corner name.
      - serious

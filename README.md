@@ -21,8 +21,14 @@ The lookup tables of both kits are built apart, since they take about two
 minutes on 8 cores and 440 MB of disk:
 
 ```
-make lut     # tables in build/lut/<kit>/<device>.npz (JOBS=n limits the cores)
+make lut       # tables in build/lut/<kit>/<device>.npz (JOBS=n limits the cores)
+make fit       # the thesis's subthreshold model fitted to the tables, designs/<kit>/model.json
+make thesis    # the thesis's delta-band point recomputed from the fitted n, for comparison only
+make mismatch  # A_VT and A_beta from the kits' statistical models, designs/<kit>/mismatch.json
 ```
+
+The fit and its residuals are in `doc/fit.rst`, and the mismatch
+coefficients in `doc/mismatch.rst`.
 
 The tables are described in `doc/lut_benchmark.rst`, and `pongm.lookup`
 reads them. A lookup interpolates in Vgs, Vds and Vsb, never across L, finger
@@ -91,7 +97,8 @@ over Ib at 10 nA):
 | `xschem/sky130/` | OTA schematic and symbol |
 | `benches/` | xschem testbenches shared by both kits |
 | `layout/sky130/` | Magic Tcl layout script |
-| `pongm/` | Python package: kits, lookup tables and their lookup, bench post scripts, the ngspice runner |
+| `pongm/` | Python package: kits, lookup tables and their lookup, the thesis's model and its fit, mismatch coefficients, bench post scripts, the ngspice runner |
 | `signoff/` | sign-off configurations, copies of the locked limits, the pending list |
-| `doc/` | hand sizing, design review table, CI budget, table benchmark |
+| `designs/<kit>/` | fitted model and mismatch coefficients (generated, committed) |
+| `doc/` | hand sizing, design review table, CI budget, table benchmark, fit and mismatch reports |
 | `tests/` | pytest, with `cases/` for the project's own inputs |
