@@ -167,7 +167,7 @@ def test_small_run_varies_and_repeats(tmp_path):
 
 
 def test_failed_run_names_its_log(tmp_path, monkeypatch):
-    run = mismatch.plan("sky130", "sky130_fd_pr__nfet_01v8", pairs=2, geometries=((2, 1),))[0]
-    monkeypatch.setattr(mismatch, "MISMATCH_PROCESS", {"sky130": "no_such_section"})
+    run = mismatch.plan("ihp-sg13g2", "sg13_lv_nmos", pairs=2, geometries=((2, 1),))[0]
+    monkeypatch.setattr(mismatch, "MISMATCH_PROCESS", {"ihp-sg13g2": "no_such_section"})
     with pytest.raises(mismatch.MismatchError, match=r"see .*run\.log"):
         mismatch.simulate(run, tmp_path / "run", kits.default_pdk_root())
