@@ -42,7 +42,9 @@ First review
      - serious
      - Deterministic sigma in CI from a stepped series gate source per
        device; 500 samples in ``make yield``.
-     - Not covered yet: the prediction check and the ``mc`` bench.
+     - Partly: ``designs/<kit>/mismatch.json`` gives each device's sigma(VT)
+       coefficient for the stepped gate sources (``doc/mismatch.rst``). The
+       prediction check and the ``mc`` bench come later.
    * - R4
      - Mismatch at ss and ff at the minimum supply was not gated.
      - serious
