@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pongm import kits
+from pongm import kits, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 FORMAT = 1
@@ -29,7 +29,6 @@ QUANTITIES = ("id", "ib", "gm", "gds", "gmb", "cgg", "cgs", "cgd")
 # can turn them), and cgs and cgd are -dQg/dVs and -dQg/dVd, overlap included.
 SIGN = {"n": 1, "p": -1}
 
-TROUBLE = re.compile(r"\b(error|fatal)\b", re.IGNORECASE)
 HELP = re.compile(r"^Note: Starting (dynamic gmin|true gmin|source) stepping|^Note: Transient op started", re.MULTILINE)
 GATE_SIEMENS = 1e3
 
@@ -325,14 +324,10 @@ def run_deck(kit_data, device, grid, position, folder, pdk_root):
         old.unlink()
 
     environment = {**os.environ, **kit_data.run_environment(pdk_root)}
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT, env=environment)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise LutError(f"ngspice exited with {result.returncode}; see {log}")
-    trouble = [line for line in text.splitlines() if TROUBLE.search(line)]
-    if trouble:
-        raise LutError(f"ngspice reported {trouble[0].strip()!r}; see {log}")
+    try:
+        text = spice.run_in_folder(folder, deck.name, environment)
+    except spice.SpiceError as error:
+        raise LutError(str(error)) from None
     helped = len(HELP.findall(text))
 
     sign = SIGN[kit_data.device(device).polarity]

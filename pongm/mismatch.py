@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pongm import kits, lut
+from pongm import kits, lut, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 FORMAT = 1
@@ -32,7 +32,6 @@ PAIRS_PER_RUN = 200
 SEED = 1
 THERMAL_VOLTAGE = 1.380649e-23 * (273.15 + TEMP_C) / 1.602176634e-19
 
-TROUBLE = re.compile(r"\b(error|fatal)\b", re.IGNORECASE)
 STEPPING = re.compile(r"Starting (dynamic gmin|true gmin|source) stepping|Transient op started")
 
 
@@ -124,14 +123,10 @@ def simulate(run, folder, pdk_root):
 
     log = folder / "run.log"
     environment = {**os.environ, **kit_data.run_environment(pdk_root)}
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT, env=environment)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise MismatchError(f"ngspice exited with {result.returncode}; see {log}")
-    trouble = [line for line in text.splitlines() if TROUBLE.search(line)]
-    if trouble:
-        raise MismatchError(f"ngspice reported {trouble[0].strip()!r}; see {log}")
+    try:
+        text = spice.run_in_folder(folder, "run.sp", environment)
+    except spice.SpiceError as error:
+        raise MismatchError(str(error)) from None
     if not sweep.is_file():
         raise MismatchError(f"ngspice wrote no sweep.txt; see {log}")
 

@@ -86,3 +86,18 @@ def run(netlist, process="tt", temp=27, vdd=1.8, params=None, gmin=1e-15):
     if trouble:
         raise SpiceError(f"ngspice reported trouble on {netlist}:\n" + "\n".join(trouble[:10]))
     return Run(log, read_figures(log))
+
+
+def run_in_folder(folder, deck_name, environment):
+    """Run a deck already written in folder and return its log text; the log sits beside the deck."""
+    folder = Path(folder)
+    log = folder / f"{Path(deck_name).stem}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT, env=environment)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited with {result.returncode}; see {log}")
+    trouble = [line for line in text.splitlines() if TROUBLE.search(line)]
+    if trouble:
+        raise SpiceError(f"ngspice reported {trouble[0].strip()!r}; see {log}")
+    return text
