@@ -46,6 +46,11 @@ minutes in all.
 Projection
 ----------
 
+Later the tables, the fit and the mismatch tests grew pytest to 234 tests.
+A second run under ``taskset -c 0,1``, in a clean clone of commit 703dae9,
+took 299 s in all: pytest 66 s and ``signoff run`` 223 s. The pytest stage
+runs on one core, so two cores change little there.
+
 The sky130 OTA configuration needs about 5 minutes on 2 cores today. The
 plan adds the ``gm`` and ``mc`` benches, the SG13G2 OTA and two bias
 generators. If an ``mc`` sample of the extracted OTA ran the ``iout`` sweep,
