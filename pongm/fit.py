@@ -1,14 +1,12 @@
 import datetime
-import hashlib
 import json
 import math
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from pongm import kits, model
+from pongm import kits, lut, model
 from pongm.lookup import TableError, load
 
 FORMAT = 1
@@ -189,19 +187,6 @@ def fit_table(table, width_um=None):
 
 # Kit
 
-def file_hash(path):
-    digest = hashlib.sha256()
-    with open(path, "rb") as handle:
-        for chunk in iter(lambda: handle.read(1 << 20), b""):
-            digest.update(chunk)
-    return digest.hexdigest()
-
-
-def git_commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    return result.stdout.strip() if result.returncode == 0 else "unknown"
-
-
 def fit_kit(kit, root="build/lut", command="python3 -m pongm fit"):
     """Fit every device of a kit from its tables and return the model as a dict."""
     kit_data = kits.kit(kit)
@@ -218,7 +203,7 @@ def fit_kit(kit, root="build/lut", command="python3 -m pongm fit"):
             "va_vds": fitted["va_vds"],
             "table": {
                 "path": f"{Path(root).name}/{kit}/{device.name}.npz",
-                "sha256": file_hash(table.path),
+                "sha256": lut.file_hash(table.path),
                 "ngspice_version": table.ngspice_version,
                 "model_hashes": table.model_hashes,
             },
@@ -230,7 +215,7 @@ def fit_kit(kit, root="build/lut", command="python3 -m pongm fit"):
         "kit": kit,
         "command": command,
         "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"),
-        "commit": git_commit(),
+        "commit": lut.git_commit(("pongm/fit.py", "pongm/model.py", "pongm/lookup.py", "pongm/lut.py")),
         "region": {
             "gate": f"from the gm/id peak of each Vgs column upward while gm/id is at least {PEAK_FRACTION:g} of that peak",
             "drain": f"Vds of at least {THERMAL_VOLTAGES} Vt; VA tabulated at the listed Vds and held beyond either end",

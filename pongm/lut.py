@@ -230,8 +230,26 @@ def model_hashes(kit_data, processes, pdk_root):
     for path in files:
         path = Path(os.path.normpath(path))
         key = f"$PDK_ROOT/{path.relative_to(root)}" if path.is_relative_to(root) else str(path)
-        hashes[key] = hashlib.sha256(path.read_bytes()).hexdigest()
+        hashes[key] = file_hash(path)
     return hashes
+
+
+def file_hash(path):
+    digest = hashlib.sha256()
+    with open(path, "rb") as handle:
+        for chunk in iter(lambda: handle.read(1 << 20), b""):
+            digest.update(chunk)
+    return digest.hexdigest()
+
+
+def git_commit(paths=()):
+    """The short commit of the work tree, marked dirty where any of these files differ from it."""
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        return "unknown"
+    # Only the files that shape a result count, since others may be in the middle of their own work
+    dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", *paths], cwd=ROOT).returncode if paths else 0
+    return result.stdout.strip() + ("-dirty" if dirty else "")
 
 
 def ngspice_version():

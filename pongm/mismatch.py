@@ -2,9 +2,7 @@ import datetime
 import json
 import math
 import os
-import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pongm import kits, lut, spice
+from pongm import kits, lut, model, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 FORMAT = 1
@@ -30,9 +28,8 @@ VGS_STEP = 0.005
 PAIRS = 1000
 PAIRS_PER_RUN = 200
 SEED = 1
-THERMAL_VOLTAGE = 1.380649e-23 * (273.15 + TEMP_C) / 1.602176634e-19
+THERMAL_VOLTAGE = float(model.thermal_voltage(TEMP_C))
 
-STEPPING = re.compile(r"Starting (dynamic gmin|true gmin|source) stepping|Transient op started")
 
 
 class MismatchError(Exception):
@@ -137,7 +134,7 @@ def simulate(run, folder, pdk_root):
     shift = np.abs(data[:, 1] - data[:, 0]).max()
     if shift > 1e-6:
         raise MismatchError(f"the gate current moved the gate by {shift:.3g} V; see {log}")
-    return sign * data[:, 1], -sign * data[:, 2:], len(STEPPING.findall(text))
+    return sign * data[:, 1], -sign * data[:, 2:], len(lut.HELP.findall(text))
 
 
 # Extraction
@@ -241,15 +238,6 @@ def spread(values):
 
 # Build
 
-def git_commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        return "unknown"
-    # Only the files that shape the result count, since others may be in the middle of their own work
-    dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "pongm/mismatch.py", "pongm/kits.py", "pongm/lut.py"], cwd=ROOT)
-    return result.stdout.strip() + ("-dirty" if dirty.returncode else "")
-
-
 def run_all(runs, folder, jobs, pdk_root, progress):
     """Simulate the runs, each in its own folder, and return their extractions in the order given."""
     meter = lut.Progress(f"{runs[0].kit} mismatch", len(runs), 0, progress)
@@ -346,7 +334,7 @@ def build(kit, out=None, pairs=PAIRS, seed=SEED, jobs=1, command=None, progress=
         "generator": "pongm mismatch",
         "command": command or f"python3 -m pongm mismatch --kit {kit} --pairs {pairs} --seed {seed}",
         "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ"),
-        "commit": git_commit(),
+        "commit": lut.git_commit(("pongm/mismatch.py", "pongm/kits.py", "pongm/lut.py")),
         "format": FORMAT,
         "kit": kit,
         "model_line": kit_data.model_line(process, "$PDK_ROOT"),
