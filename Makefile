@@ -17,22 +17,29 @@ netlists: build/sky130/sym_cascode_ota.spice build/sky130/sym_cascode_ota.subckt
 
 layouts: build/sky130/sym_cascode_ota.gds
 
+# Each rule removes its old output first, so a failed rebuild leaves nothing stale that passes
 build/sky130/sym_cascode_ota.spice: xschem/sky130/sym_cascode_ota.sch xschem/sky130/sym_cascode_ota.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
+	@rm -f $@
 	cd $(<D) && $(XSCHEM) -o $(CURDIR)/$(@D) -N $(@F) $(<F) > /dev/null
 	@grep -q '^\*\*\.subckt sym_cascode_ota VDD VSS INP INN OUT IBIAS' $@ || { echo "netlist $@ lacks its ports"; exit 1; }
 
 # The same netlist with its top cell as a plain subcircuit, for decks of our own
 build/sky130/sym_cascode_ota.subckt.spice: build/sky130/sym_cascode_ota.spice
-	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $< > $@
+	@rm -f $@
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $< > $@.partial
+	@grep -q '^\.subckt sym_cascode_ota ' $@.partial || { echo "$@ lacks its .subckt line"; rm -f $@.partial; exit 1; }
+	@mv $@.partial $@
 
 build/benches/%.spice: benches/%.sch xschem/sky130/sym_cascode_ota.sym xschem/sky130/sym_cascode_ota.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
+	@rm -f $@
 	cd benches && $(XSCHEM) --tcl 'append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem/sky130' -o $(CURDIR)/$(@D) -N $(@F) $(<F) > /dev/null
 	@test -s $@
 
 build/sky130/sym_cascode_ota.gds: layout/sky130/sym_cascode_ota.tcl build/sky130/sym_cascode_ota.spice
 	@mkdir -p $(@D)
+	@rm -f $@
 	cd $(@D) && NETLIST=$(CURDIR)/build/sky130/sym_cascode_ota.spice GDS_OUT=$(CURDIR)/$@ \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > magic_layout.log 2>&1 \
 	  || { tail -20 magic_layout.log; exit 1; }

@@ -16,8 +16,8 @@ copies I1 to ``OUT`` and MP4/MP4C copies I2 into the NMOS mirror MN4/MN4C,
 whose output MN5/MN5C sinks it from ``OUT``. So Iout = B (I1 - I2), with
 B = 0.5 set by fingers (two unit fingers in MP1, one in MP3).
 
-The cascode gates are made inside the block. MB1 copies about Ib/8 into the
-PMOS stack MBPA/MBPB, whose gate is ``vcp``; MBQA/MBQB copy that current into
+The cascode gates are made inside the block. MB1 (1/16 um against the
+reference's 2/4 um) was meant to copy about Ib/8 into the PMOS stack MBPA/MBPB, whose gate is ``vcp``; MBQA/MBQB copy that current into
 the NMOS stack MBNA/MBNB, whose gate is ``vcn``. The stacks are long
 (2 x 20 um at W = 1 um), so their current density is a few hundred times
 that of the cascodes. With every body on its rail, the cascode sources then
@@ -96,9 +96,27 @@ Quiescent current
 
 The block draws Ib into ``IBIAS``, Ib in the tail, B Ib in the two output
 branches and two bias branches. With B = 0.5 and bias branches of Ib/8 the
-total is 2.75 Ib against the 3 Ib row. The bias branches came out at 0.09 to
-0.12 Ib each over the corners, because MB1 sits at a much larger Vds than
-MR.
+total would be 2.75 Ib against the 3 Ib row. At the drawn sizes each bias
+branch takes less than Ib/8, because a 1/16 um finger carries less than an
+eighth of a 2/4 um one (the kit does not scale current with W/L). The
+operating point of the schematic gives these shares of Ib for the branch
+of MB1 and for the branch of MBNA, which copies it:
+
+===========  ======  ===============  ===============  ==========
+corner       Ib      MB1 branch       MBNA branch      total / Ib
+===========  ======  ===============  ===============  ==========
+tt, 1.8 V    1 nA    0.092            0.093            2.687
+tt, 1.8 V    10 nA   0.086            0.086            2.672
+ss_vmin      10 nA   0.072            0.073            2.648
+ff_vmin      10 nA   0.106            0.106            2.711
+ff_vmax      1 nA    0.125            0.126            2.751
+===========  ======  ===============  ===============  ==========
+
+So each branch takes about 0.085 Ib at tt and 10 nA, and 0.072 to 0.126 Ib
+over the six corners at 1 and 10 nA. These are ``op`` runs on the
+schematic netlist (``build/sky130/sym_cascode_ota.subckt.spice``) with the
+tail current source on ``IBIAS``, reading the drain currents of MB1 and
+MBNA, run on 2026-12-24 at commit 5698380's schematic.
 
 Expected margins
 ----------------
