@@ -27,7 +27,19 @@ make thesis    # the thesis's delta-band point recomputed from the fitted n, for
 make mismatch  # A_VT and A_beta from the kits' statistical models, designs/<kit>/mismatch.json
 ```
 
-The fit and its residuals are in `doc/fit.rst`, and the mismatch
+Each of these commands rewrites its own outputs and nothing else:
+
+| command | rewrites | committed |
+|---|---|---|
+| `make lut` | `build/lut/<kit>/<device>.npz` | no |
+| `make fit` | `designs/<kit>/model.json` of both kits and `doc/figures/fit_*.png` | yes |
+| `make mismatch` | `designs/<kit>/mismatch.json` of both kits | yes |
+| `make thesis` | nothing, it prints | |
+
+`make fit` writes both models and then exits non-zero, because the SG13G2
+model has residuals past the bounds that the fit states (the listed miss
+`pongm:fit:sg13g2` in `signoff/pending`). The sky130 model is within its
+bounds. The fit and its residuals are in `doc/fit.rst`, and the mismatch
 coefficients in `doc/mismatch.rst`.
 
 The tables are described in `doc/lut_benchmark.rst`, and `pongm.lookup`
