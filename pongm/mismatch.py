@@ -7,6 +7,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from typing import NamedTuple
 from pathlib import Path
 
 import numpy as np
@@ -14,12 +15,11 @@ import numpy as np
 from pongm import kits, lut, model, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-FORMAT = 1
+FORMAT = 2
 
 # Statistical sections and bias of the pairs
 MISMATCH_PROCESS = {"sky130": "tt_mm", "ihp-sg13g2": "tt_mismatch"}
 STRONG_VGS = {"sky130": 1.8, "ihp-sg13g2": 1.2}
-GEOMETRIES = ((1, 0.5), (2, 1), (2.5, 2), (4, 4), (10, 5))
 TEMP_C = 27.0
 VDS = 0.1
 WEAK_CURRENT_PER_SQUARE = 1e-9
@@ -28,8 +28,15 @@ VGS_STEP = 0.005
 PAIRS = 1000
 PAIRS_PER_RUN = 200
 SEED = 1
+SEEDS_PER_DEVICE = 1000
 THERMAL_VOLTAGE = float(model.thermal_voltage(TEMP_C))
 
+# Measured widths and lengths of one device per kit. They hold the tables' finger widths and lengths, so
+# every finger the layout draws sits on a node, and widths up to 10 um for one-device geometries.
+GRID = {
+    "sky130": {"width_um": (1, 2, 4, 10), "length_um": (0.5, 1, 2, 4, 8, 16, 20)},
+    "ihp-sg13g2": {"width_um": (1, 4, 10), "length_um": (0.13, 0.25, 0.5, 1, 2, 4, 10)},
+}
 
 
 class MismatchError(Exception):
@@ -51,7 +58,13 @@ class Plan:
         return f"W{self.width_um:g}_L{self.length_um:g}_seed{self.seed}"
 
 
-def plan(kit, device, pairs=PAIRS, seed=SEED, geometries=GEOMETRIES, pairs_per_run=PAIRS_PER_RUN):
+def geometries_of(kit, grid=None):
+    """Every (W, L) of a grid, W first, in the record's order."""
+    grid = grid or GRID[kits.kit(kit).name]
+    return [(width_um, length_um) for width_um in grid["width_um"] for length_um in grid["length_um"]]
+
+
+def plan(kit, device, pairs=PAIRS, seed=SEED, geometries=None, pairs_per_run=PAIRS_PER_RUN):
     """Runs of one device in their fixed order, each with its own seed."""
     kit_data = kits.kit(kit)
     device_index = [entry.name for entry in kit_data.devices].index(kit_data.device(device).name)
@@ -59,11 +72,14 @@ def plan(kit, device, pairs=PAIRS, seed=SEED, geometries=GEOMETRIES, pairs_per_r
         raise MismatchError(f"{pairs} pairs cannot give a standard deviation; ask for at least 2")
     runs = []
     index = 0
-    for width_um, length_um in geometries:
+    for width_um, length_um in geometries or geometries_of(kit):
         for first in range(0, pairs, pairs_per_run):
             count = min(pairs_per_run, pairs - first)
-            runs.append(Plan(kit, device, width_um, length_um, first, count, seed + 1000 * device_index + index))
+            runs.append(Plan(kit, device, width_um, length_um, first, count, seed + SEEDS_PER_DEVICE * device_index + index))
             index += 1
+    # Each device owns a block of seeds, so no two devices of a kit share a draw
+    if index > SEEDS_PER_DEVICE:
+        raise MismatchError(f"{index} runs per device would reach the next device's seeds; use fewer geometries or more pairs per run")
     return runs
 
 
@@ -264,9 +280,11 @@ def check_repeat(run, first, folder, pdk_root):
     return {"seed": run.seed, "width_um": run.width_um, "length_um": run.length_um, "identical": identical}
 
 
-def build(kit, out=None, pairs=PAIRS, seed=SEED, jobs=1, command=None, progress=False, geometries=GEOMETRIES):
-    """Monte Carlo of device pairs for every device of the kit; writes <out>/<kit>/mismatch.json."""
+def build(kit, out=None, pairs=PAIRS, seed=SEED, jobs=1, command=None, progress=False, grid=None):
+    """Monte Carlo of device pairs for every device of the kit on its grid; writes <out>/<kit>/mismatch.json."""
     kit_data = kits.kit(kit)
+    grid = grid or GRID[kit]
+    geometries = geometries_of(kit, grid)
     pdk_root = kits.default_pdk_root()
     if not kit_data.library_path(pdk_root).is_file():
         raise MismatchError(f"model library {kit_data.library_path(pdk_root)} is missing")
@@ -324,9 +342,13 @@ def build(kit, out=None, pairs=PAIRS, seed=SEED, jobs=1, command=None, progress=
         counts = [row["pairs"] for row in rows]
         devices[device.name] = {
             "polarity": device.polarity,
-            "a_vt_mv_um": fit_line(areas, [row["sigma_dvt_mv"] for row in rows], counts),
-            "a_beta_pct_um": fit_line(areas, [row["sigma_dbeta_pct"] for row in rows], counts),
+            "width_um": list(grid["width_um"]),
+            "length_um": list(grid["length_um"]),
             "geometries": rows,
+            "pelgrom_summary": {
+                "a_vt_mv_um": fit_line(areas, [row["sigma_dvt_mv"] for row in rows], counts),
+                "a_beta_pct_um": fit_line(areas, [row["sigma_dbeta_pct"] for row in rows], counts),
+            },
             "repeat": repeat,
         }
 
@@ -352,7 +374,8 @@ def build(kit, out=None, pairs=PAIRS, seed=SEED, jobs=1, command=None, progress=
             "gate_step_v": VGS_STEP,
             "delta_vt": "gate voltage difference at equal weak-inversion current",
             "delta_beta": "log ratio of strong-inversion currents plus gm/ID times delta VT",
-            "fit": "sigma = A/sqrt(WL) through the origin, weights 1/x^2",
+            "lookup": "A = sigma*sqrt(WL) bilinear in log W and log L between grid nodes, refused outside the grid",
+            "summary_fit": "sigma = A/sqrt(WL) through the origin, weights 1/x^2, a summary only",
         },
         "devices": devices,
     }
@@ -373,8 +396,116 @@ def path_of(kit, folder=None):
     return Path(folder or ROOT / "designs") / kit / "mismatch.json"
 
 
+# Field checks. A measured figure is a real number, never a boolean (JSON true reads as 1 in Python).
+def is_real(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+KINDS = {
+    "positive": (lambda value: is_real(value) and value > 0, "a finite number above zero"),
+    "real": (is_real, "a finite number"),
+    "correlation": (lambda value: is_real(value) and -1 <= value <= 1, "a number from -1 to 1"),
+    "count": (lambda value: isinstance(value, int) and not isinstance(value, bool) and value >= 0, "a whole number"),
+    "pairs": (lambda value: isinstance(value, int) and not isinstance(value, bool) and value >= 2, "a whole number of at least 2"),
+    "text": (lambda value: isinstance(value, str) and value != "", "a text"),
+}
+
+RECORD_FIELDS = {
+    "generator": "text", "command": "text", "date": "text", "commit": "text", "format": None, "kit": None,
+    "model_line": "text", "section": "text", "ngspice_version": "text", "model_hashes": None, "method": None, "devices": None,
+}
+METHOD_FIELDS = {
+    "pairs_per_geometry": "pairs", "pairs_per_run": "pairs", "base_seed": "count", "temp_c": "real", "vds_v": "positive",
+    "weak_current_per_square_a": "positive", "strong_vgs_v": "positive", "gate_step_v": "positive",
+    "delta_vt": "text", "delta_beta": "text", "lookup": "text", "summary_fit": "text",
+}
+DEVICE_FIELDS = ("polarity", "width_um", "length_um", "geometries", "pelgrom_summary", "repeat")
+ROW_FIELDS = {
+    "width_um": "positive", "length_um": "positive", "area_um2": "positive", "pairs": "pairs", "seeds": None,
+    "sigma_dvt_mv": "positive", "sigma_dvt_error_mv": "positive", "mean_dvt_mv": "real",
+    "sigma_dbeta_pct": "positive", "sigma_dbeta_error_pct": "positive", "mean_dbeta_pct": "real",
+    "sigma_strong_ratio_pct": "positive", "correlation_dvt_dbeta": "correlation", "weak_current_a": "positive",
+    "weak_slope_factor": "positive", "strong_gm_over_id": "positive", "stepping_notes": "count",
+}
+SUMMARY_FIELDS = {"value": "positive", "standard_error": "positive", "sampling_error": "positive", "residuals_pct": None, "with_intercept": None}
+INTERCEPT_FIELDS = {"slope": "real", "slope_error": "positive", "intercept": "real", "intercept_error": "positive"}
+REPEAT_FIELDS = {"seed": "count", "width_um": "positive", "length_um": "positive", "identical": None}
+
+
+def check_fields(table, fields, where):
+    """Every field present, none unknown, and each of its kind."""
+    if not isinstance(table, dict):
+        raise MismatchError(f"{where} is not an object")
+    missing = [name for name in fields if name not in table]
+    unknown = [name for name in table if name not in fields]
+    if missing:
+        raise MismatchError(f"{where} has no {', '.join(missing)}")
+    if unknown:
+        raise MismatchError(f"{where} has unknown fields {', '.join(unknown)}")
+    for name, kind in fields.items():
+        if kind is None:
+            continue
+        test, wanted = KINDS[kind]
+        if not test(table[name]):
+            raise MismatchError(f"{where}: {name} must be {wanted}, not {table[name]!r}")
+
+
+def check_axis(axis, name, where):
+    if not isinstance(axis, list) or len(axis) < 2:
+        raise MismatchError(f"{where}: {name} must list at least two values, not {axis!r}")
+    for value in axis:
+        if not KINDS["positive"][0](value):
+            raise MismatchError(f"{where}: {name} must hold finite numbers above zero, not {value!r}")
+    if any(upper <= lower for lower, upper in zip(axis, axis[1:])):
+        raise MismatchError(f"{where}: {name} must rise strictly, not {axis!r}")
+
+
+def check_device(entry, device, pairs, where):
+    check_fields(entry, dict.fromkeys(DEVICE_FIELDS), where)
+    if entry["polarity"] != device.polarity:
+        raise MismatchError(f"{where}: polarity {entry['polarity']!r}, expected {device.polarity!r}")
+    widths, lengths = entry["width_um"], entry["length_um"]
+    check_axis(widths, "width_um", where)
+    check_axis(lengths, "length_um", where)
+
+    # Rows form the full grid, W first
+    rows = entry["geometries"]
+    expected = [(width, length) for width in widths for length in lengths]
+    if not isinstance(rows, list) or len(rows) != len(expected):
+        count = len(rows) if isinstance(rows, list) else rows
+        raise MismatchError(f"{where}: the grid of {len(widths)} widths and {len(lengths)} lengths needs {len(expected)} geometries, found {count}")
+    seeds = []
+    for row, (width, length) in zip(rows, expected):
+        place = f"{where} geometry W={width:g} L={length:g}"
+        check_fields(row, ROW_FIELDS, place)
+        if (row["width_um"], row["length_um"]) != (width, length):
+            raise MismatchError(f"{place}: found W={row['width_um']!r} L={row['length_um']!r} in its place; the rows must form the grid, W first")
+        if not math.isclose(row["area_um2"], width * length, rel_tol=1e-12):
+            raise MismatchError(f"{place}: area_um2 {row['area_um2']!r} is not W*L")
+        if row["pairs"] != pairs:
+            raise MismatchError(f"{place}: {row['pairs']} pairs, the method says {pairs}")
+        if not isinstance(row["seeds"], list) or not row["seeds"] or not all(KINDS["count"][0](seed) for seed in row["seeds"]):
+            raise MismatchError(f"{place}: seeds must be a list of whole numbers, not {row['seeds']!r}")
+        seeds += row["seeds"]
+    if len(seeds) != len(set(seeds)):
+        raise MismatchError(f"{where}: a seed is used twice")
+
+    summaries = entry["pelgrom_summary"]
+    check_fields(summaries, dict.fromkeys(("a_vt_mv_um", "a_beta_pct_um")), f"{where} pelgrom_summary")
+    for name, summary in summaries.items():
+        check_fields(summary, SUMMARY_FIELDS, f"{where} pelgrom_summary {name}")
+        residuals = summary["residuals_pct"]
+        if not isinstance(residuals, list) or len(residuals) != len(rows) or not all(is_real(value) for value in residuals):
+            raise MismatchError(f"{where} pelgrom_summary {name}: residuals_pct must hold one finite number per geometry")
+        check_fields(summary["with_intercept"], INTERCEPT_FIELDS, f"{where} pelgrom_summary {name} with_intercept")
+
+    check_fields(entry["repeat"], REPEAT_FIELDS, f"{where} repeat")
+    if entry["repeat"]["identical"] is not True:
+        raise MismatchError(f"{where}: the repeated run did not give the same draws")
+
+
 def load(kit, folder=None):
-    """Read and check a kit's mismatch.json; any missing or unreadable part is an error."""
+    """Read and check a kit's mismatch.json; any missing, extra or out-of-range part is an error."""
     kit_data = kits.kit(kit)
     path = path_of(kit, folder)
     if not path.is_file():
@@ -385,38 +516,102 @@ def load(kit, folder=None):
         raise MismatchError(f"{path} is not valid JSON (truncated or garbled): {error}") from None
     if not isinstance(record, dict):
         raise MismatchError(f"{path} does not hold a JSON object")
-    if record.get("format") != FORMAT:
-        raise MismatchError(f"{path} has format {record.get('format')!r}, expected {FORMAT}")
+    if record.get("format") != FORMAT or isinstance(record.get("format"), bool):
+        raise MismatchError(f"{path} has format {record.get('format')!r}, expected {FORMAT}; run make mismatch")
     if record.get("kit") != kit:
         raise MismatchError(f"{path} is for kit {record.get('kit')!r}, not {kit}")
-    devices = record.get("devices")
+    check_fields(record, RECORD_FIELDS, str(path))
+    hashes = record["model_hashes"]
+    if not isinstance(hashes, dict) or not hashes or not all(isinstance(key, str) and KINDS["text"][0](value) for key, value in hashes.items()):
+        raise MismatchError(f"{path}: model_hashes must map every model file to its hash")
+    check_fields(record["method"], METHOD_FIELDS, f"{path} method")
+
+    devices = record["devices"]
     if not isinstance(devices, dict):
         raise MismatchError(f"{path} has no devices")
+    unknown = [name for name in devices if name not in [device.name for device in kit_data.devices]]
+    if unknown:
+        raise MismatchError(f"{path} holds devices that kit {kit} does not have: {', '.join(unknown)}")
     for device in kit_data.devices:
-        entry = devices.get(device.name)
-        if not isinstance(entry, dict):
+        if device.name not in devices:
             raise MismatchError(f"{path} has no entry for {device.name}")
-        for name in ("a_vt_mv_um", "a_beta_pct_um"):
-            fit = entry.get(name)
-            value = fit.get("value") if isinstance(fit, dict) else None
-            error = fit.get("standard_error") if isinstance(fit, dict) else None
-            if not all(isinstance(number, (int, float)) and math.isfinite(number) and number >= 0 for number in (value, error)):
-                raise MismatchError(f"{path}: {device.name} {name} needs a finite value and standard_error, not {fit!r}")
-        rows = entry.get("geometries")
-        if not isinstance(rows, list) or len(rows) < 2:
-            raise MismatchError(f"{path}: {device.name} needs at least two geometries")
-        for row in rows:
-            for key in ("width_um", "length_um", "pairs", "sigma_dvt_mv", "sigma_dbeta_pct"):
-                if not isinstance(row, dict) or not isinstance(row.get(key), (int, float)):
-                    raise MismatchError(f"{path}: {device.name} has a geometry without {key}")
+        check_device(devices[device.name], device, record["method"]["pairs_per_geometry"], f"{path}: {device.name}")
     return record
 
 
-def coefficients(kit, device, folder=None):
-    """A_VT in mV um and A_beta in % um of one device from the committed record."""
+# Lookup
+
+class Sigma(NamedTuple):
+    dvt_mv: float
+    dbeta_pct: float
+
+
+class Coefficients(NamedTuple):
+    a_vt_mv_um: float
+    a_beta_pct_um: float
+
+
+def bracket(axis, value, name, device):
+    """Index of the lower node and the fraction towards the next one, in log scale."""
+    if not is_real(value) or value <= 0:
+        raise MismatchError(f"{device}: {name} must be a finite number of um above zero, not {value!r}")
+    if not axis[0] <= value <= axis[-1]:
+        raise MismatchError(
+            f"{device}: {name} = {value:g} um is outside the measured {name} of {axis[0]:g} to {axis[-1]:g} um; "
+            "add it to the grid of pongm mismatch and run it again"
+        )
+    for index in range(len(axis) - 1):
+        if value <= axis[index + 1]:
+            return index, math.log(value / axis[index]) / math.log(axis[index + 1] / axis[index])
+    raise MismatchError(f"{device}: {name} = {value:g} um found no interval")
+
+
+def nodes(record, device, width_um, length_um):
+    """Grid rows around W and L with their bilinear weights in log W and log L; a node alone has weight 1."""
+    kits.kit(record["kit"]).device(device)
+    entry = record["devices"][device]
+    widths, lengths = entry["width_um"], entry["length_um"]
+    across, across_fraction = bracket(widths, width_um, "W", device)
+    along, along_fraction = bracket(lengths, length_um, "L", device)
+    found = []
+    for width_index, width_weight in ((across, 1 - across_fraction), (across + 1, across_fraction)):
+        for length_index, length_weight in ((along, 1 - along_fraction), (along + 1, along_fraction)):
+            if width_weight * length_weight:
+                found.append((width_weight * length_weight, entry["geometries"][width_index * len(lengths) + length_index]))
+    return found
+
+
+def interpolate(found):
+    """A_VT and A_beta from the weighted rows; a node gives its own row's values."""
+    a_vt = a_beta = 0.0
+    for weight, row in found:
+        root = math.sqrt(row["area_um2"])
+        a_vt += weight * row["sigma_dvt_mv"] * root
+        a_beta += weight * row["sigma_dbeta_pct"] * root
+    return Coefficients(a_vt, a_beta)
+
+
+def sigma_from(record, device, width_um, length_um):
+    """sigma(dVT) in mV and sigma(dbeta/beta) in % of a pair of one device of W by L, from a loaded record."""
+    found = nodes(record, device, width_um, length_um)
+    if len(found) == 1:
+        row = found[0][1]
+        return Sigma(row["sigma_dvt_mv"], row["sigma_dbeta_pct"])
+    root = math.sqrt(width_um * length_um)
+    looked_up = interpolate(found)
+    return Sigma(looked_up.a_vt_mv_um / root, looked_up.a_beta_pct_um / root)
+
+
+def sigma(kit, device, width_um, length_um, folder=None):
+    """sigma(dVT) in mV and sigma(dbeta/beta) in % of a pair of one device of W by L, from the committed record."""
     kits.kit(kit).device(device)
-    entry = load(kit, folder)["devices"][device]
-    return entry["a_vt_mv_um"]["value"], entry["a_beta_pct_um"]["value"]
+    return sigma_from(load(kit, folder), device, width_um, length_um)
+
+
+def coefficients(kit, device, width_um, length_um, folder=None):
+    """A_VT in mV um and A_beta in % um looked up at W and L: sigma times sqrt(WL) of that geometry."""
+    kits.kit(kit).device(device)
+    return interpolate(nodes(load(kit, folder), device, width_um, length_um))
 
 
 # Command
@@ -434,11 +629,11 @@ def run(arguments, argv=None):
             path = build(name, arguments.out, arguments.pairs, arguments.seed, arguments.jobs, command, not arguments.quiet)
             record = load(name, arguments.out)
             for device, entry in record["devices"].items():
-                vt = entry["a_vt_mv_um"]
-                beta = entry["a_beta_pct_um"]
+                values = [row["sigma_dvt_mv"] * math.sqrt(row["area_um2"]) for row in entry["geometries"]]
+                summary = entry["pelgrom_summary"]["a_vt_mv_um"]
                 print(
-                    f"{name} {device}: A_VT = {vt['value']:.3f} +- {vt['standard_error']:.3f} mV um, "
-                    f"A_beta = {beta['value']:.3f} +- {beta['standard_error']:.3f} % um"
+                    f"{name} {device}: {len(values)} geometries, sigma*sqrt(WL) of dVT from {min(values):.2f} to {max(values):.2f} mV um, "
+                    f"Pelgrom summary {summary['value']:.2f} +- {summary['standard_error']:.2f} mV um"
                 )
             print(f"wrote {path}")
     except (MismatchError, lut.LutError) as error:
