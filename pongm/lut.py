@@ -253,7 +253,11 @@ def git_commit(paths=()):
 
 
 def ngspice_version():
-    result = subprocess.run(["ngspice", "--version"], capture_output=True, text=True)
+    try:
+        executable = spice.find_ngspice()
+    except spice.SpiceError as error:
+        raise LutError(str(error)) from None
+    result = subprocess.run([executable, "--version"], capture_output=True, text=True)
     match = re.search(r"ngspice-(\S+)", result.stdout)
     if result.returncode != 0 or not match:
         raise LutError(f"ngspice --version gave no version:\n{result.stdout}{result.stderr}")

@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import tempfile
 from dataclasses import dataclass
@@ -26,6 +27,15 @@ class Run:
         if len(values) != 1:
             raise SpiceError(f"{name} was printed {len(values)} times, expected once")
         return values[0]
+
+
+def find_ngspice(environment=None):
+    """Return the path of the ngspice that a run with this environment would start."""
+    search = (os.environ if environment is None else environment).get("PATH", os.defpath)
+    executable = shutil.which("ngspice", path=search)
+    if executable is None:
+        raise SpiceError(f"ngspice is not installed or not on PATH ({search}), so no simulation can run")
+    return executable
 
 
 def make_deck(netlist_text, process="tt", temp=27, vdd=1.8, params=None, gmin=1e-15):
@@ -67,12 +77,13 @@ def read_figures(log):
 
 def run(netlist, process="tt", temp=27, vdd=1.8, params=None, gmin=1e-15):
     """Simulate a bench netlist with ngspice on one thread and return its log and figures."""
+    executable = find_ngspice()
     deck = make_deck(Path(netlist).read_text(), process, temp, vdd, params, gmin)
     with tempfile.TemporaryDirectory(prefix="pongm_spice_") as folder:
         Path(folder, ".spiceinit").write_text("set num_threads=1\n")
         Path(folder, "run.sp").write_text(deck)
         result = subprocess.run(
-            ["ngspice", "-b", "run.sp"],
+            [executable, "-b", "run.sp"],
             cwd=folder,
             capture_output=True,
             text=True,
@@ -90,10 +101,11 @@ def run(netlist, process="tt", temp=27, vdd=1.8, params=None, gmin=1e-15):
 
 def run_in_folder(folder, deck_name, environment):
     """Run a deck already written in folder and return its log text; the log sits beside the deck."""
+    executable = find_ngspice(environment)
     folder = Path(folder)
     log = folder / f"{Path(deck_name).stem}.log"
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT, env=environment)
+        result = subprocess.run([executable, "-b", deck_name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT, env=environment)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited with {result.returncode}; see {log}")

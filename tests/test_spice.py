@@ -58,3 +58,20 @@ def test_run_fails_on_error_line(tmp_path):
     netlist.write_text(BENCH.replace("op\n", "op\ndc vsupply 0 1 0.1\nmeas dc outside find i(vsupply) at=5\n"))
     with pytest.raises(spice.SpiceError, match="out of interval"):
         spice.run(netlist)
+
+
+# ngspice off PATH
+
+def test_run_without_ngspice(tmp_path, monkeypatch):
+    netlist = tmp_path / "bench.spice"
+    netlist.write_text(BENCH)
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    with pytest.raises(spice.SpiceError, match="ngspice is not installed or not on PATH"):
+        spice.run(netlist)
+
+
+def test_run_in_folder_without_ngspice(tmp_path):
+    (tmp_path / "run.sp").write_text(spice.make_deck(BENCH))
+    with pytest.raises(spice.SpiceError, match="ngspice is not installed or not on PATH"):
+        spice.run_in_folder(tmp_path, "run.sp", {"PATH": str(tmp_path / "bin")})
+    assert not (tmp_path / "run.log").exists()

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import sys
@@ -12,6 +13,12 @@ SWEEPS = {
     "down": ("iout_down_p50", "iout_down_m50"),
 }
 BIAS = "ib_used"
+NAMES = [name for pair in SWEEPS.values() for name in pair] + [BIAS]
+
+# A healthy OTA gives |Iout| = B Ib tanh(50 mV / 2nVt), about 0.3 Ib with
+# B = 0.5, at +-50 mV. We ask for more than 0.05 Ib of the right sign, six
+# times below that, so a dead, stuck or reversed output gives no asym_pct.
+LEAST_SWING = 0.05
 
 
 class MeasureError(Exception):
@@ -34,20 +41,41 @@ def read_figures(text, names):
 
     figures = {}
     for name in names:
-        if len(set(found[name])) > 1:
-            raise MeasureError(f"run.log prints {name} more than once, with different values")
-        try:
-            figures[name] = parse(found[name][0])
-        except ValueError:
-            raise MeasureError(f"run.log prints {name} as {found[name][0]!r}, not a number")
+        values = []
+        for text in found[name]:
+            try:
+                values.append(parse(text))
+            except ValueError:
+                raise MeasureError(f"run.log prints {name} as {text!r}, not a number")
+        if len(set(values)) > 1:
+            listed = ", ".join(f"{value:g}" for value in values)
+            raise MeasureError(f"run.log prints {name} more than once, with different values ({listed})")
+        figures[name] = values[0]
     return figures
 
 
 def asymmetry(figures):
     """Return the asymmetry in percent of Ib for each sweep direction."""
+    unusable = [name for name in NAMES if not math.isfinite(figures[name])]
+    if unusable:
+        raise MeasureError(", ".join(f"{name} is {figures[name]}" for name in unusable) + ", not a finite number")
+
     bias = figures[BIAS]
     if bias <= 0:
         raise MeasureError(f"{BIAS} is {bias:g}, but Ib must be positive")
+
+    # Output swing and sign
+    least = LEAST_SWING * bias
+    weak = []
+    for plus, minus in SWEEPS.values():
+        if figures[plus] <= least:
+            weak.append(f"{plus} is {figures[plus]:g}, not above +{least:g}")
+        if figures[minus] >= -least:
+            weak.append(f"{minus} is {figures[minus]:g}, not below -{least:g}")
+    if weak:
+        raise MeasureError(
+            "; ".join(weak) + f" ({LEAST_SWING:g} Ib), so the output is dead, weak or of the wrong sign"
+        )
 
     return {
         direction: 100 * abs(figures[plus] + figures[minus]) / bias
@@ -64,8 +92,7 @@ def main():
         if not log.is_file():
             raise MeasureError(f"{log} is missing")
 
-        names = [name for pair in SWEEPS.values() for name in pair] + [BIAS]
-        figures = read_figures(log.read_text(errors="replace"), names)
+        figures = read_figures(log.read_text(errors="replace"), NAMES)
         result = asymmetry(figures)
     except MeasureError as error:
         print(f"asymmetry: {error}; no asym_pct", file=sys.stderr)
