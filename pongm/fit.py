@@ -1,6 +1,7 @@
 import datetime
 import json
 import math
+import numbers
 import sys
 from pathlib import Path
 
@@ -9,7 +10,7 @@ import numpy as np
 from pongm import kits, lut, model
 from pongm.lookup import TableError, load
 
-FORMAT = 1
+FORMAT = 2
 ROOT = Path(__file__).resolve().parent.parent
 
 # Fitted region: Vgs from the gm/id peak upward while gm/id stays above this
@@ -33,7 +34,13 @@ BOUNDS = {
     "gds": {"rms": 20.0},
 }
 
-ENTRY_KEYS = ("corner", "temp_c", "length_um", "vsb", "n", "i0", "va", "vgs_range", "points", "residuals")
+ENTRY_KEYS = ("corner", "temp_c", "width_um", "length_um", "vsb", "n", "i0", "va", "vgs_range", "points", "residuals")
+RESIDUAL_KINDS = ("rms", "worst")
+ABSOLUTE_ZERO_C = -273.15
+
+# Vgs and Vds within this of a fitted end are inside, so grid points read back
+# from the rounded record are not refused.
+BIAS_TOLERANCE = 1e-9
 
 
 class FitError(Exception):
@@ -149,40 +156,42 @@ def fit_block(vgs, vds_axis, current, gm, gds, temp_c, w_over_l, label="block"):
     }
 
 
-def fit_table(table, width_um=None):
-    """Fit every corner, L and Vsb of a table at one finger width (the narrowest unless given)."""
-    width_um = float(min(table.width_um) if width_um is None else width_um)
-    width_index = table.size_index("width_um", width_um)
+def fit_table(table):
+    """Fit every corner, finger width, L and Vsb of a table."""
     entries = []
     skipped = []
     va_vds = None
     for corner_index, corner in enumerate(table.corner):
         temp_c = float(table.temp_c[corner_index])
-        for length_index, length_um in enumerate(table.length_um):
-            for vsb_index, vsb in enumerate(table.vsb):
-                block = (corner_index, length_index, width_index, vsb_index)
-                label = f"{table.device} {corner} L={length_um:g} W={width_um:g} Vsb={vsb:g}"
-                # A block the thesis's form cannot hold is listed with its reason
-                try:
-                    result = fit_block(
-                        table.vgs, table.vds,
-                        table.quantities["id"][block], table.quantities["gm"][block], table.quantities["gds"][block],
-                        temp_c, width_um / length_um, label,
-                    )
-                except FitError as error:
-                    skipped.append({"corner": corner, "length_um": float(length_um), "vsb": float(vsb),
-                                    "reason": str(error).removeprefix(label + ": ")})
-                    continue
-                # One Vds list per device, so that the VA columns line up
-                entry_vds = result.pop("va_vds")
-                if va_vds is None:
-                    va_vds = entry_vds
-                elif entry_vds != va_vds:
-                    raise FitError(f"{label}: VA is tabulated at {entry_vds}, other entries at {va_vds}")
-                entries.append({"corner": corner, "temp_c": temp_c, "length_um": float(length_um), "vsb": float(vsb), **result})
-    if not entries:
-        raise FitError(f"{table.device}: no corner, L and Vsb could be fitted")
-    return {"width_um": width_um, "va_vds": va_vds, "entries": entries, "skipped": skipped}
+        for width_index, width_um in enumerate(table.width_um):
+            width_um = float(width_um)
+            for length_index, length_um in enumerate(table.length_um):
+                for vsb_index, vsb in enumerate(table.vsb):
+                    block = (corner_index, length_index, width_index, vsb_index)
+                    label = f"{table.device} {corner} W={width_um:g} L={length_um:g} Vsb={vsb:g}"
+                    where = {"corner": corner, "width_um": width_um, "length_um": float(length_um), "vsb": float(vsb)}
+                    # A block the thesis's form cannot hold is listed with its reason
+                    try:
+                        result = fit_block(
+                            table.vgs, table.vds,
+                            table.quantities["id"][block], table.quantities["gm"][block], table.quantities["gds"][block],
+                            temp_c, width_um / length_um, label,
+                        )
+                    except FitError as error:
+                        skipped.append({**where, "reason": str(error).removeprefix(label + ": ")})
+                        continue
+                    # One Vds list per device, so that the VA columns line up
+                    entry_vds = result.pop("va_vds")
+                    if va_vds is None:
+                        va_vds = entry_vds
+                    elif entry_vds != va_vds:
+                        raise FitError(f"{label}: VA is tabulated at {entry_vds}, other entries at {va_vds}")
+                    entries.append({"corner": corner, "temp_c": temp_c, **where, **result})
+    widths = sorted({entry["width_um"] for entry in entries})
+    lost = [float(width) for width in table.width_um if float(width) not in widths]
+    if lost:
+        raise FitError(f"{table.device}: no corner, L and Vsb could be fitted at W = {', '.join(f'{width:g}' for width in lost)} um")
+    return {"widths_um": widths, "va_vds": va_vds, "entries": entries, "skipped": skipped}
 
 
 # Kit
@@ -199,7 +208,7 @@ def fit_kit(kit, root="build/lut", command="python3 -m pongm fit"):
         fitted = fit_table(table)
         devices[device.name] = {
             "polarity": device.polarity,
-            "width_um": fitted["width_um"],
+            "widths_um": fitted["widths_um"],
             "va_vds": fitted["va_vds"],
             "table": {
                 "path": f"{Path(root).name}/{kit}/{device.name}.npz",
@@ -221,7 +230,7 @@ def fit_kit(kit, root="build/lut", command="python3 -m pongm fit"):
             "drain": f"Vds of at least {THERMAL_VOLTAGES} Vt; VA tabulated at the listed Vds and held beyond either end",
             "peak_fraction": PEAK_FRACTION,
             "thermal_voltages": THERMAL_VOLTAGES,
-            "width": "the narrowest finger width of the table",
+            "width": "every finger width of the table, one entry each; a device of f fingers carries f times one finger",
         },
         "bounds_pct": BOUNDS,
         "devices": devices,
@@ -233,6 +242,7 @@ def rounded(entry):
     return {
         "corner": entry["corner"],
         "temp_c": entry["temp_c"],
+        "width_um": entry["width_um"],
         "length_um": entry["length_um"],
         "vsb": entry["vsb"],
         "n": significant(entry["n"], 5),
@@ -273,53 +283,147 @@ def write_model(fitted, path):
 # Reading
 
 def finite(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
 
 
-def validate(fitted, path="model"):
+def text(value):
+    return isinstance(value, str) and value != ""
+
+
+def number_list(value, length=None):
+    return isinstance(value, list) and (length is None or len(value) == length) and all(finite(item) for item in value)
+
+
+def increasing(values):
+    return all(later > earlier for earlier, later in zip(values, values[1:]))
+
+
+def check_entry(chosen, where, widths, va_vds):
+    if not isinstance(chosen, dict):
+        raise ModelError(f"{where} is not an object")
+    lacking = [key for key in ENTRY_KEYS if key not in chosen]
+    if lacking:
+        raise ModelError(f"{where} lacks {', '.join(lacking)}")
+    if not text(chosen["corner"]):
+        raise ModelError(f"{where}: corner is {chosen['corner']!r}, not a corner name")
+    for key in ("temp_c", "width_um", "length_um", "vsb", "n", "i0"):
+        if not finite(chosen[key]):
+            raise ModelError(f"{where}: {key} is {chosen[key]!r}, not a finite number")
+
+    # Temperature, from the corner name as the tables spell it
+    if chosen["temp_c"] <= ABSOLUTE_ZERO_C:
+        raise ModelError(f"{where}: temp_c is {chosen['temp_c']:g} C, below absolute zero")
+    process = chosen["corner"].rpartition("_")[0]
+    if lut.corner_name(process, chosen["temp_c"]) != chosen["corner"]:
+        raise ModelError(f"{where}: temp_c is {chosen['temp_c']:g} C, which is not the temperature of corner {chosen['corner']}")
+
+    if chosen["width_um"] not in widths:
+        raise ModelError(f"{where}: W = {chosen['width_um']:g} um is not one of the fitted widths {widths}")
+    if chosen["length_um"] <= 0 or chosen["vsb"] < 0:
+        raise ModelError(f"{where}: length_um must be positive and vsb at least zero")
+    if chosen["n"] <= 0 or chosen["i0"] <= 0:
+        raise ModelError(f"{where}: n and i0 must be positive")
+    va = chosen["va"]
+    if not number_list(va, len(va_vds)) or not all(value > 0 for value in va):
+        raise ModelError(f"{where}: va must hold {len(va_vds)} positive numbers, one per va_vds")
+    if not number_list(chosen["vgs_range"], 2) or chosen["vgs_range"][1] < chosen["vgs_range"][0]:
+        raise ModelError(f"{where}: vgs_range must be two finite numbers, low then high, not {chosen['vgs_range']!r}")
+    points = chosen["points"]
+    if not isinstance(points, int) or isinstance(points, bool) or points < 1:
+        raise ModelError(f"{where}: points is {points!r}, not a positive count")
+
+    residuals = chosen["residuals"]
+    if not isinstance(residuals, dict):
+        raise ModelError(f"{where}: residuals is {residuals!r}, not an object")
+    for quantity in QUANTITIES:
+        figures = residuals.get(quantity)
+        if not isinstance(figures, dict):
+            raise ModelError(f"{where}: residuals lack {quantity}")
+        for kind in RESIDUAL_KINDS:
+            if not finite(figures.get(kind)) or figures[kind] < 0:
+                raise ModelError(f"{where}: residual {quantity} {kind} is {figures.get(kind)!r}, not a finite percentage")
+
+
+def check_device(data, where, polarity):
+    if not isinstance(data, dict):
+        raise ModelError(f"{where} is {data!r}, not an object")
+    for key in ("polarity", "widths_um", "va_vds", "table", "skipped", "entries"):
+        if key not in data:
+            raise ModelError(f"{where} lacks {key}")
+    if data["polarity"] != polarity:
+        raise ModelError(f"{where}: polarity is {data['polarity']!r}, the kit's device is {polarity!r}")
+    widths = data["widths_um"]
+    if not number_list(widths) or not widths or not increasing(widths) or widths[0] <= 0:
+        raise ModelError(f"{where}: widths_um must be increasing positive numbers, not {widths!r}")
+    va_vds = data["va_vds"]
+    if not number_list(va_vds) or not va_vds or not increasing(va_vds) or va_vds[0] <= 0:
+        raise ModelError(f"{where}: va_vds must be increasing positive numbers, not {va_vds!r}")
+    table = data["table"]
+    if not isinstance(table, dict) or not all(text(table.get(key)) for key in ("path", "sha256", "ngspice_version")) \
+            or not isinstance(table.get("model_hashes"), dict):
+        raise ModelError(f"{where}: table must name its path, sha256, ngspice_version and model_hashes")
+    skipped = data["skipped"]
+    if not isinstance(skipped, list) or not all(
+            isinstance(item, dict) and text(item.get("corner")) and text(item.get("reason"))
+            and all(finite(item.get(key)) for key in ("width_um", "length_um", "vsb")) for item in skipped):
+        raise ModelError(f"{where}: skipped must list blocks by corner, width_um, length_um and vsb, each with its reason")
+
+    entries = data["entries"]
+    if not isinstance(entries, list) or not entries:
+        raise ModelError(f"{where} has no entries")
+    seen = set()
+    for number, chosen in enumerate(entries):
+        check_entry(chosen, f"{where} entry {number}", widths, va_vds)
+        key = (chosen["corner"], chosen["width_um"], chosen["length_um"], chosen["vsb"])
+        if key in seen:
+            raise ModelError(f"{where} entry {number} repeats {chosen['corner']}, W = {chosen['width_um']:g} um, "
+                             f"L = {chosen['length_um']:g} um, Vsb = {chosen['vsb']:g} V")
+        seen.add(key)
+    empty = [width for width in widths if not any(chosen["width_um"] == width for chosen in entries)]
+    if empty:
+        raise ModelError(f"{where} has no entries at W = {', '.join(f'{width:g}' for width in empty)} um")
+
+
+def validate(fitted, kit, path="model"):
+    """Check every field of a model record, and that it is the model of the kit asked for."""
     if not isinstance(fitted, dict):
         raise ModelError(f"{path}: the top level must be an object")
-    missing = [key for key in ("format", "kit", "devices", "region", "command") if key not in fitted]
+    missing = [key for key in ("format", "kit", "command", "date", "commit", "region", "bounds_pct", "devices") if key not in fitted]
     if missing:
         raise ModelError(f"{path} lacks {', '.join(missing)}")
-    if fitted["format"] != FORMAT:
+    if type(fitted["format"]) is not int or fitted["format"] != FORMAT:
         raise ModelError(f"{path}: format is {fitted['format']!r}, this reader takes format {FORMAT}")
+    if not text(fitted["kit"]):
+        raise ModelError(f"{path}: kit is {fitted['kit']!r}, not a kit name")
     try:
         kit_data = kits.kit(fitted["kit"])
     except kits.KitError as error:
         raise ModelError(f"{path}: {error}") from None
+    if fitted["kit"] != kit:
+        raise ModelError(f"{path} holds the {fitted['kit']} model, not the {kit} model asked for")
+    for key in ("command", "date", "commit"):
+        if not text(fitted[key]):
+            raise ModelError(f"{path}: {key} is {fitted[key]!r}, not a text")
+    region_fields = fitted["region"]
+    if not isinstance(region_fields, dict) or not all(text(region_fields.get(key)) for key in ("gate", "drain", "width")) \
+            or not all(finite(region_fields.get(key)) for key in ("peak_fraction", "thermal_voltages")):
+        raise ModelError(f"{path}: region must describe the gate, drain and width and give peak_fraction and thermal_voltages")
+    bounds = fitted["bounds_pct"]
+    if not isinstance(bounds, dict) or not all(isinstance(bounds.get(quantity), dict) and finite(bounds[quantity].get("rms"))
+                                               for quantity in QUANTITIES):
+        raise ModelError(f"{path}: bounds_pct must give an rms bound for each of {', '.join(QUANTITIES)}")
+
     devices = fitted["devices"]
+    if not isinstance(devices, dict):
+        raise ModelError(f"{path}: devices is {devices!r}, not an object")
     for device in kit_data.devices:
         if device.name not in devices:
             raise ModelError(f"{path} has no device {device.name}")
-        data = devices[device.name]
-        for key in ("width_um", "va_vds", "entries", "polarity"):
-            if key not in data:
-                raise ModelError(f"{path}: {device.name} lacks {key}")
-        va_vds = data["va_vds"]
-        if not va_vds or not all(finite(value) for value in va_vds) or any(b <= a for a, b in zip(va_vds, va_vds[1:])):
-            raise ModelError(f"{path}: {device.name} va_vds must be increasing finite numbers")
-        if not data["entries"]:
-            raise ModelError(f"{path}: {device.name} has no entries")
-        for number, entry in enumerate(data["entries"]):
-            where = f"{path}: {device.name} entry {number}"
-            if not isinstance(entry, dict):
-                raise ModelError(f"{where} is not an object")
-            lacking = [key for key in ENTRY_KEYS if key not in entry]
-            if lacking:
-                raise ModelError(f"{where} lacks {', '.join(lacking)}")
-            for key in ("temp_c", "length_um", "vsb", "n", "i0"):
-                if not finite(entry[key]):
-                    raise ModelError(f"{where}: {key} is {entry[key]!r}, not a finite number")
-            if entry["n"] <= 0 or entry["i0"] <= 0:
-                raise ModelError(f"{where}: n and i0 must be positive")
-            va = entry["va"]
-            if not isinstance(va, list) or len(va) != len(va_vds) or not all(finite(value) and value > 0 for value in va):
-                raise ModelError(f"{where}: va must hold {len(va_vds)} positive numbers, one per va_vds")
+        check_device(devices[device.name], f"{path}: {device.name}", device.polarity)
     return fitted
 
 
-def load_model(path):
+def load_model(path, kit):
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"no model at {path}; run make fit")
@@ -327,32 +431,61 @@ def load_model(path):
         fitted = json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise ModelError(f"{path} is not valid JSON, perhaps truncated or garbled ({error})") from None
-    return validate(fitted, path)
+    return validate(fitted, kit, path)
 
 
 def model_path(kit, root=ROOT / "designs"):
     return Path(root) / kit / "model.json"
 
 
-def entry(fitted, device, corner, length_um, vsb=0.0):
-    """The fitted entry of one device, corner, L and Vsb."""
+def entry(fitted, device, corner, length_um, vsb=0.0, *, width_um):
+    """The fitted entry of one device, corner, finger width, L and Vsb."""
     if device not in fitted["devices"]:
         raise ModelError(f"the {fitted['kit']} model has no device {device!r}")
-    entries = fitted["devices"][device]["entries"]
+    if not finite(length_um) or not finite(vsb):
+        raise ModelError(f"L and Vsb must be finite numbers, not {length_um!r} and {vsb!r}")
+    data = fitted["devices"][device]
+    widths = data["widths_um"]
+    if not finite(width_um) or not any(abs(width - width_um) < 1e-9 for width in widths):
+        listed = ", ".join(f"{width:g}" for width in widths)
+        asked = f"{width_um:g}" if finite(width_um) else repr(width_um)
+        raise ModelError(f"{device} was fitted at W = {listed} um only, not at W = {asked} um; "
+                         f"a wider device is a number of fitted fingers")
+    entries = [candidate for candidate in data["entries"] if abs(candidate["width_um"] - width_um) < 1e-9]
     for candidate in entries:
         if candidate["corner"] == corner and abs(candidate["length_um"] - length_um) < 1e-9 and abs(candidate["vsb"] - vsb) < 1e-9:
             return candidate
     lengths = sorted({candidate["length_um"] for candidate in entries})
-    raise ModelError(f"{device} has no entry at {corner}, L = {length_um:g} um, Vsb = {vsb:g} V; lengths are {lengths}")
+    raise ModelError(f"{device} has no entry at {corner}, W = {width_um:g} um, L = {length_um:g} um, Vsb = {vsb:g} V; "
+                     f"lengths at this width are {lengths}")
 
 
-def predict(fitted, device, corner, length_um, vgs, vds, width_um=None, vsb=0.0):
-    """id, gm/id and gds of the fitted model at one corner, L and Vsb."""
+def predict(fitted, device, corner, length_um, vgs, vds, width_um, fingers=1, vsb=0.0):
+    """id, gm/id and gds of a device of fingers in parallel, each of one fitted width, at one corner, L and Vsb.
+
+    Every bias must lie in the fitted region: Vgs within the entry's
+    vgs_range and Vds within the device's va_vds. PMOS biases are
+    magnitudes (Vsg, Vsd, Vbs).
+    """
+    if isinstance(fingers, bool) or not isinstance(fingers, (int, np.integer)) or fingers < 1:
+        raise ModelError(f"fingers is {fingers!r}; it must be a positive whole number")
+    chosen = entry(fitted, device, corner, length_um, vsb, width_um=width_um)
     data = fitted["devices"][device]
-    chosen = entry(fitted, device, corner, length_um, vsb)
-    width_um = data["width_um"] if width_um is None else width_um
+    vgs = np.asarray(vgs, dtype=float)
+    vds = np.asarray(vds, dtype=float)
+    where = f"{device} at {corner}, W = {width_um:g} um, L = {length_um:g} um, Vsb = {vsb:g} V"
+
+    low, high = chosen["vgs_range"]
+    outside = ~((vgs >= low - BIAS_TOLERANCE) & (vgs <= high + BIAS_TOLERANCE))
+    if np.any(outside):
+        raise ModelError(f"{where}: Vgs = {vgs[outside].flat[0]:g} V is outside the fitted region, {low:g} to {high:g} V")
+    lowest, highest = data["va_vds"][0], data["va_vds"][-1]
+    outside = ~((vds >= lowest - BIAS_TOLERANCE) & (vds <= highest + BIAS_TOLERANCE))
+    if np.any(outside):
+        raise ModelError(f"{where}: Vds = {vds[outside].flat[0]:g} V is outside the fitted range, {lowest:g} to {highest:g} V")
+
     early = model.early_voltage(vds, data["va_vds"], chosen["va"])
-    current = model.drain_current(vgs, vds, chosen["n"], chosen["i0"], width_um / length_um, chosen["temp_c"], early)
+    current = fingers * model.drain_current(vgs, vds, chosen["n"], chosen["i0"], width_um / length_um, chosen["temp_c"], early)
     return {
         "id": current,
         "gm_over_id": model.gm_over_id(chosen["n"], chosen["temp_c"]) * np.ones_like(current),
@@ -372,7 +505,7 @@ def check_residuals(fitted, bounds=BOUNDS):
                     value = chosen["residuals"][quantity][kind]
                     if not value <= limit:
                         failures.append(
-                            f"{name} {chosen['corner']} L={chosen['length_um']:g} Vsb={chosen['vsb']:g}: "
+                            f"{name} {chosen['corner']} W={chosen['width_um']:g} L={chosen['length_um']:g} Vsb={chosen['vsb']:g}: "
                             f"{quantity} {kind} {value:.2f} % is past {limit:g} %"
                         )
     if failures:
@@ -395,18 +528,20 @@ def rst_table(header, rows):
 
 
 def residual_summary(fitted):
-    """RST table of pooled RMS and worst residuals per device and L, over every corner and Vsb."""
-    header = ("device", "L (um)", "id RMS", "id worst", "gm/id RMS", "gm/id worst", "gds RMS", "gds worst")
+    """RST table of pooled RMS and worst residuals per device, finger width and L, over every corner and Vsb."""
+    header = ("device", "W (um)", "L (um)", "id RMS", "id worst", "gm/id RMS", "gm/id worst", "gds RMS", "gds worst")
     rows = []
     for name, data in fitted["devices"].items():
-        lengths = sorted({chosen["length_um"] for chosen in data["entries"]})
-        for length in lengths + [None]:
-            chosen = [item for item in data["entries"] if length is None or item["length_um"] == length]
-            cells = []
-            for quantity in QUANTITIES:
-                rms, worst = pooled(chosen, quantity)
-                cells += [f"{rms:.1f} %", f"{worst:.1f} %"]
-            rows.append((f"``{name}``", "all" if length is None else f"{length:g}", *cells))
+        for width in data["widths_um"]:
+            at_width = [item for item in data["entries"] if item["width_um"] == width]
+            lengths = sorted({item["length_um"] for item in at_width})
+            for length in lengths + [None]:
+                chosen = [item for item in at_width if length is None or item["length_um"] == length]
+                cells = []
+                for quantity in QUANTITIES:
+                    rms, worst = pooled(chosen, quantity)
+                    cells += [f"{rms:.1f} %", f"{worst:.1f} %"]
+                rows.append((f"``{name}``", f"{width:g}", "all" if length is None else f"{length:g}", *cells))
     return rst_table(header, rows)
 
 
@@ -416,74 +551,79 @@ def typical_summary(fitted, corner="tt_27", vsb=0.0):
     header = None
     for name, data in fitted["devices"].items():
         va_vds = data["va_vds"]
-        header = ("device", "L (um)", "n", "Vgs (V)", *(f"VA@{value:g}" for value in va_vds))
-        for chosen in data["entries"]:
+        header = ("device", "W (um)", "L (um)", "n", "Vgs (V)", *(f"VA@{value:g}" for value in va_vds))
+        for chosen in sorted(data["entries"], key=lambda item: (item["width_um"], item["length_um"])):
             if chosen["corner"] != corner or abs(chosen["vsb"] - vsb) > 1e-9:
                 continue
             low, high = chosen["vgs_range"]
-            rows.append((f"``{name}``", f"{chosen['length_um']:g}", f"{chosen['n']:.3f}", f"{low:.2f}–{high:.2f}",
-                         *(f"{value:.2f}" for value in chosen["va"])))
+            rows.append((f"``{name}``", f"{chosen['width_um']:g}", f"{chosen['length_um']:g}", f"{chosen['n']:.3f}",
+                         f"{low:.2f}–{high:.2f}", *(f"{value:.2f}" for value in chosen["va"])))
     return rst_table(header, rows)
 
 
-def n_ranges(fitted, corner="tt_27", vsb=0.0):
-    ranges = {}
+def residual_count(fitted, bounds=BOUNDS):
+    """Number of residuals past their bounds, per device and finger width."""
+    counts = {}
     for name, data in fitted["devices"].items():
-        values = [chosen["n"] for chosen in data["entries"] if chosen["corner"] == corner and abs(chosen["vsb"] - vsb) < 1e-9]
-        ranges[name] = (min(values), max(values))
-    return ranges
+        for chosen in data["entries"]:
+            past = sum(not chosen["residuals"][quantity][kind] <= limit
+                       for quantity, limits in bounds.items() for kind, limit in limits.items())
+            key = (name, chosen["width_um"])
+            counts[key] = counts.get(key, 0) + past
+    return counts
 
 
 # Figures
 
 def plot_device(fitted, table, device, path, lengths_um, corner="tt_27", label=""):
-    """Model against table at one corner and Vsb = 0: id and gm/id against Vgs, gds against Vds."""
+    """Model against table at one corner and Vsb = 0, one row per finger width: id and gm/id against Vgs, gds against Vds."""
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     data = fitted["devices"][device]
-    width_um = data["width_um"]
-    width_index = table.size_index("width_um", width_um)
+    widths = data["widths_um"]
     corner_index = table.corner_index(corner)
     temp_c = float(table.temp_c[corner_index])
-    figure, axes = plt.subplots(1, 3, figsize=(10.5, 3.4), dpi=72)
+    figure, rows = plt.subplots(len(widths), 3, figsize=(10.5, 3.2 * len(widths)), dpi=72, squeeze=False)
     colours = ("tab:blue", "tab:red", "tab:green")
     shown_vds = (0.2, 1.0)
-    for colour, length_um in zip(colours, lengths_um):
-        chosen = entry(fitted, device, corner, length_um)
-        block = (corner_index, table.size_index("length_um", length_um), width_index, 0)
-        current, gm, gds = (table.quantities[name][block] for name in ("id", "gm", "gds"))
-        low, high = chosen["vgs_range"]
-        for style, vds in zip(("-", "--"), shown_vds):
-            index = int(np.argmin(np.abs(table.vds - vds)))
-            inside = (table.vgs >= low - 1e-9) & (table.vgs <= high + 1e-9)
-            predicted = predict(fitted, device, corner, length_um, table.vgs[inside], table.vds[index])
-            axes[0].semilogy(table.vgs, np.abs(current[index]), style, color=colour, lw=1,
-                             label=f"L={length_um:g} um, Vds={table.vds[index]:g} V")
-            axes[0].semilogy(table.vgs[inside], predicted["id"], "o", color=colour, ms=2)
-            if style == "--":
-                with np.errstate(divide="ignore", invalid="ignore"):
-                    axes[1].plot(table.vgs, gm[index] / current[index], style, color=colour, lw=1, label=f"L={length_um:g} um")
-                axes[1].plot(table.vgs[inside], predicted["gm_over_id"], "o", color=colour, ms=2)
-        # gds against Vds at the middle of the fitted Vgs range
-        gate_index = int(np.argmin(np.abs(table.vgs - (low + high) / 2)))
-        drain = table.vds >= data["va_vds"][0] - 1e-9
-        early = model.early_voltage(table.vds[drain], data["va_vds"], chosen["va"])
-        model_gds = model.output_conductance(current[drain, gate_index], table.vds[drain], temp_c, early, diffusion=False)
-        axes[2].semilogy(table.vds, gds[:, gate_index], "-", color=colour, lw=1,
-                         label=f"L={length_um:g} um, Vgs={table.vgs[gate_index]:.2f} V")
-        axes[2].semilogy(table.vds[drain], model_gds, "o", color=colour, ms=2)
     sense = "sg" if table.polarity == "p" else "gs"
-    axes[0].set(xlabel=f"V{sense} (V)", ylabel="|id| (A)", title="id: lines table, dots model")
-    axes[1].set(xlabel=f"V{sense} (V)", ylabel="gm/id (1/V)", title=f"gm/id at Vds = {shown_vds[1]:g} V")
-    axes[2].set(xlabel=f"V{'sd' if table.polarity == 'p' else 'ds'} (V)", ylabel="gds (S)", title="gds")
-    axes[0].set_ylim(1e-15, None)
-    for axis in axes:
-        axis.grid(True, lw=0.3)
-        axis.legend(fontsize=6)
-    figure.suptitle(f"{fitted['kit']} {device}, W = {width_um:g} um, {corner}, Vsb = 0. {label}", fontsize=8)
+    for axes, width_um in zip(rows, widths):
+        width_index = table.size_index("width_um", width_um)
+        for colour, length_um in zip(colours, lengths_um):
+            chosen = entry(fitted, device, corner, length_um, width_um=width_um)
+            block = (corner_index, table.size_index("length_um", length_um), width_index, 0)
+            current, gm, gds = (table.quantities[name][block] for name in ("id", "gm", "gds"))
+            low, high = chosen["vgs_range"]
+            inside = (table.vgs >= low - BIAS_TOLERANCE) & (table.vgs <= high + BIAS_TOLERANCE)
+            for style, vds in zip(("-", "--"), shown_vds):
+                index = int(np.argmin(np.abs(table.vds - vds)))
+                predicted = predict(fitted, device, corner, length_um, table.vgs[inside], table.vds[index], width_um)
+                axes[0].semilogy(table.vgs, np.abs(current[index]), style, color=colour, lw=1,
+                                 label=f"L={length_um:g} um, Vds={table.vds[index]:g} V")
+                axes[0].semilogy(table.vgs[inside], predicted["id"], "o", color=colour, ms=2)
+                if style == "--":
+                    with np.errstate(divide="ignore", invalid="ignore"):
+                        axes[1].plot(table.vgs, gm[index] / current[index], style, color=colour, lw=1, label=f"L={length_um:g} um")
+                    axes[1].plot(table.vgs[inside], predicted["gm_over_id"], "o", color=colour, ms=2)
+            # gds against Vds at the middle of the fitted Vgs range
+            gate_index = int(np.argmin(np.abs(table.vgs - (low + high) / 2)))
+            drain = table.vds >= data["va_vds"][0] - BIAS_TOLERANCE
+            early = model.early_voltage(table.vds[drain], data["va_vds"], chosen["va"])
+            model_gds = model.output_conductance(current[drain, gate_index], table.vds[drain], temp_c, early, diffusion=False)
+            axes[2].semilogy(table.vds, gds[:, gate_index], "-", color=colour, lw=1,
+                             label=f"L={length_um:g} um, Vgs={table.vgs[gate_index]:.2f} V")
+            axes[2].semilogy(table.vds[drain], model_gds, "o", color=colour, ms=2)
+        axes[0].set(xlabel=f"V{sense} (V)", ylabel="|id| (A)", title=f"W = {width_um:g} um, id: lines table, dots model")
+        axes[1].set(xlabel=f"V{sense} (V)", ylabel="gm/id (1/V)", title=f"W = {width_um:g} um, gm/id at Vds = {shown_vds[1]:g} V")
+        axes[2].set(xlabel=f"V{'sd' if table.polarity == 'p' else 'ds'} (V)", ylabel="gds (S)", title=f"W = {width_um:g} um, gds")
+        axes[0].set_ylim(1e-15, None)
+        for axis in axes:
+            axis.grid(True, lw=0.3)
+            axis.legend(fontsize=6)
+    figure.suptitle(f"{fitted['kit']} {device}, one finger, {corner}, Vsb = 0. {label}", fontsize=8)
     figure.tight_layout()
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -511,6 +651,12 @@ def run(arguments, argv=None):
             return 1
         print(f"{path}: {sum(len(data['entries']) for data in fitted['devices'].values())} entries, "
               f"{sum(len(data['skipped']) for data in fitted['devices'].values())} skipped")
+        counts = residual_count(fitted)
+        for name, data in fitted["devices"].items():
+            for width in data["widths_um"]:
+                fitted_here = sum(item["width_um"] == width for item in data["entries"])
+                skipped_here = sum(item["width_um"] == width for item in data["skipped"])
+                print(f"{name} W={width:g}: {fitted_here} entries, {skipped_here} skipped, {counts[name, width]} residuals past their bounds")
         print(residual_summary(fitted))
         print(typical_summary(fitted))
 

@@ -15,13 +15,18 @@ DELTA_RATIO = 11.1 / 12
 # n of the NMOS in Table 4.3
 THESIS_N = 1.76
 
+# Input NMOS, one finger of the narrowest width that both kits fitted
 INPUT_DEVICE = {"sky130": "sky130_fd_pr__nfet_01v8", "ihp-sg13g2": "sg13_lv_nmos"}
 INPUT_LENGTH_UM = 2.0
+INPUT_WIDTH_UM = 1.0
 CORNER = "tt_27"
 
 
-def input_length(fitted, device, wanted=INPUT_LENGTH_UM):
-    lengths = sorted({entry["length_um"] for entry in fitted["devices"][device]["entries"]})
+def input_length(fitted, device, wanted=INPUT_LENGTH_UM, width_um=INPUT_WIDTH_UM):
+    """The fitted L nearest the one wanted, the shorter of two equally near."""
+    lengths = sorted({entry["length_um"] for entry in fitted["devices"][device]["entries"] if entry["width_um"] == width_um})
+    if not lengths:
+        raise fit.ModelError(f"the {fitted['kit']} model has no {device} entry at W = {width_um:g} um")
     return min(lengths, key=lambda length: (abs(length - wanted), length))
 
 
@@ -30,11 +35,12 @@ def delta_band(fitted):
     kit = fitted["kit"]
     device = INPUT_DEVICE[kit]
     length_um = input_length(fitted, device)
-    chosen = fit.entry(fitted, device, CORNER, length_um, 0.0)
+    chosen = fit.entry(fitted, device, CORNER, length_um, 0.0, width_um=INPUT_WIDTH_UM)
     gm = model.transconductance(DELTA_IB, chosen["n"], chosen["temp_c"], DELTA_RATIO)
     return {
         "kit": kit,
         "device": device,
+        "width_um": INPUT_WIDTH_UM,
         "length_um": length_um,
         "corner": CORNER,
         "n": chosen["n"],
@@ -55,16 +61,16 @@ def comparison(fitted_models):
     lines = [
         f"Delta band, Table 4.4: Ib = {DELTA_IB * 1e12:g} pA, thesis Gm = {DELTA_GM * 1e9:g} nA/V, "
         f"Gm = B Ib / (2 n Vt) with B = 11.1/12 = {DELTA_RATIO:.3f}, Vsb = 0, for comparison only",
-        f"{'kit':<12} {'device':<25} {'L (um)':>6} {'corner':>7} {'n':>6} {'Gm (nA/V)':>10} {'thesis':>7} {'ratio':>6}",
+        f"{'kit':<12} {'device':<25} {'W (um)':>6} {'L (um)':>6} {'corner':>7} {'n':>6} {'Gm (nA/V)':>10} {'thesis':>7} {'ratio':>6}",
     ]
     for row in rows:
         lines.append(
-            f"{row['kit']:<12} {row['device']:<25} {row['length_um']:>6g} {row['corner']:>7} {row['n']:>6.3f} "
+            f"{row['kit']:<12} {row['device']:<25} {row['width_um']:>6g} {row['length_um']:>6g} {row['corner']:>7} {row['n']:>6.3f} "
             f"{row['gm'] * 1e9:>10.3f} {row['thesis_gm'] * 1e9:>7.2f} {row['gm'] / row['thesis_gm']:>6.3f}"
         )
     own = thesis_own()
     lines.append(
-        f"{'thesis':<12} {'NMOS of Table 4.3':<25} {3:>6g} {'27 C':>7} {THESIS_N:>6.3f} "
+        f"{'thesis':<12} {'NMOS of Table 4.3':<25} {'':>6} {3:>6g} {'27 C':>7} {THESIS_N:>6.3f} "
         f"{own * 1e9:>10.3f} {DELTA_GM * 1e9:>7.2f} {own / DELTA_GM:>6.3f}"
     )
     return rows, "\n".join(lines)
@@ -75,7 +81,7 @@ def load_models(kit_names=None, root=None):
     for name in kit_names or list(kits.KITS):
         kits.kit(name)
         path = fit.model_path(name) if root is None else fit.model_path(name, root)
-        models.append(fit.load_model(path))
+        models.append(fit.load_model(path, name))
     return models
 
 

@@ -7,14 +7,16 @@ import pytest
 
 from pongm import fit, model
 from pongm.cli import main
-from pongm.lookup import DIMENSIONS, QUANTITIES, Table
+from pongm.lookup import QUANTITIES, Table
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "designs" / "sky130" / "model.json"
 
-# Synthetic device
+# Synthetic device. Like the kits, its 2 um finger does not carry twice the
+# current of its 1 um finger, so a fit that scaled by W would miss it.
 N = 1.37
 I0 = 2.5e-17
+FINGER_CURRENT = {1.0: 1.0, 2.0: 2.35}
 SPECIFIC = 2e-7
 LEAKAGE = 1e-14
 VGS = np.round(np.arange(0.0, 0.801, 0.01), 6)
@@ -36,7 +38,7 @@ def synthetic_arrays(kit="sky130", device="sky130_fd_pr__nfet_01v8", corners=(("
         for length_index, length in enumerate(lengths):
             for width_index, width in enumerate(widths):
                 vds = VDS[:, None]
-                channel = model.drain_current(VGS[None, :], vds, N, I0, width / length, temp_c, early(vds))
+                channel = FINGER_CURRENT[width] * model.drain_current(VGS[None, :], vds, N, I0, 1 / length, temp_c, early(vds))
                 # gm/id rolls off as the current nears SPECIFIC, which bounds the fitted region from above
                 gm = channel / (N * vt) / (1 + np.sqrt(channel / SPECIFIC))
                 current = channel + LEAKAGE
@@ -64,23 +66,32 @@ def synthetic_fit():
     return table, fit.fit_table(table)
 
 
-def test_the_axes_are_as_the_reader_stores_them(synthetic_fit):
+def test_the_reader_puts_each_block_where_the_fit_reads_it(synthetic_fit):
     table, _ = synthetic_fit
-    assert table.shape == tuple(len(table.axes[name]) for name in DIMENSIONS)
+    assert table.shape == (2, 2, 2, 2, 48, 81)
+
+    # ss_85, L = 4 um, W = 2 um, Vsb = 0.2 V, Vds = 0.4 V, Vgs = 0.3 V
+    block = table.quantities["id"][1, 1, 1, 1]
+    drain, gate = list(VDS).index(0.4), list(VGS).index(0.3)
+    expected = 2.35 * model.drain_current(0.3, 0.4, N, I0, 1 / 4.0, 85.0, early(0.4)) + LEAKAGE
+    assert block[drain, gate] == pytest.approx(expected, rel=1e-12)
+    assert table.sweep("id", "ss_85", 4.0, 2.0)[1, drain, gate] == block[drain, gate]
 
 
-def test_fit_recovers_n_i0_and_va(synthetic_fit):
+def test_fit_recovers_n_i0_and_va_at_every_width(synthetic_fit):
     _, fitted = synthetic_fit
-    assert fitted["width_um"] == 1.0
-    assert len(fitted["entries"]) == 2 * 2 * 2 and not fitted["skipped"]
+    assert fitted["widths_um"] == [1.0, 2.0]
+    assert len(fitted["entries"]) == 2 * 2 * 2 * 2 and not fitted["skipped"]
     for entry in fitted["entries"]:
+        # I0 per unit W/L, so the 2 um finger's 2.35 times the current is 1.175 I0
+        i0 = I0 * FINGER_CURRENT[entry["width_um"]] / entry["width_um"]
         assert entry["n"] == pytest.approx(N, rel=1e-3)
-        assert entry["i0"] == pytest.approx(I0, rel=1e-2)
+        assert entry["i0"] == pytest.approx(i0, rel=1e-2)
         assert entry["va"] == pytest.approx(early(np.array(fitted["va_vds"])), rel=1e-3)
         assert entry["residuals"]["gds"]["rms"] < 0.5
 
 
-def test_fit_uses_the_narrowest_width_and_stays_above_4vt(synthetic_fit):
+def test_fit_stays_above_4vt(synthetic_fit):
     _, fitted = synthetic_fit
     # 4 Vt is 0.123 V at 85 C, so the first Vds is 0.125 V at every corner
     assert fitted["va_vds"][0] == 0.125
@@ -89,7 +100,8 @@ def test_fit_uses_the_narrowest_width_and_stays_above_4vt(synthetic_fit):
 
 def test_region_starts_at_the_gm_over_id_peak(synthetic_fit):
     table, fitted = synthetic_fit
-    entry = fitted["entries"][0]
+    entry = next(item for item in fitted["entries"]
+                 if (item["corner"], item["width_um"], item["length_um"], item["vsb"]) == ("tt_27", 1.0, 1.0, 0.0))
     low, high = entry["vgs_range"]
     block = table.sweep("id", "tt_27", 1.0, 1.0)[0]
     gm = table.sweep("gm", "tt_27", 1.0, 1.0)[0]
@@ -136,28 +148,28 @@ def test_a_missing_residual_value_fails(synthetic_fit):
 
 @pytest.mark.parametrize("kit", ["sky130", "ihp-sg13g2"])
 def test_the_committed_model_is_within_its_bounds(kit):
-    fit.check_residuals(fit.load_model(MODEL.parent.parent / kit / "model.json"))
+    fit.check_residuals(fit.load_model(MODEL.parent.parent / kit / "model.json", kit))
 
 
 # Broken inputs
 
 def test_a_missing_model_fails_clearly(tmp_path):
     with pytest.raises(fit.ModelError, match="no model at .*run make fit"):
-        fit.load_model(tmp_path / "model.json")
+        fit.load_model(tmp_path / "model.json", "sky130")
 
 
 def test_a_truncated_model_fails_clearly(tmp_path):
     path = tmp_path / "model.json"
     path.write_text(MODEL.read_text()[:5000])
     with pytest.raises(fit.ModelError, match="not valid JSON, perhaps truncated or garbled"):
-        fit.load_model(path)
+        fit.load_model(path, "sky130")
 
 
 def test_a_garbled_model_fails_clearly(tmp_path):
     path = tmp_path / "model.json"
     path.write_bytes(b"\x00\xff garbage \x89PNG")
     with pytest.raises(fit.ModelError, match="not valid JSON"):
-        fit.load_model(path)
+        fit.load_model(path, "sky130")
 
 
 @pytest.mark.parametrize(
@@ -165,7 +177,7 @@ def test_a_garbled_model_fails_clearly(tmp_path):
     [
         (lambda data: data.pop("devices"), "lacks devices"),
         (lambda data: data.update(kit="nokit"), "unknown kit 'nokit'"),
-        (lambda data: data.update(format=2), "format is 2"),
+        (lambda data: data.update(format=1), "format is 1, this reader takes format 2"),
         (lambda data: data["devices"].pop("sky130_fd_pr__pfet_01v8"), "has no device sky130_fd_pr__pfet_01v8"),
         (lambda data: data["devices"]["sky130_fd_pr__nfet_01v8"]["entries"][0].update(n="1.4"), "n is '1.4', not a finite number"),
         (lambda data: data["devices"]["sky130_fd_pr__nfet_01v8"]["entries"][0]["va"].pop(), "va must hold"),
@@ -178,17 +190,18 @@ def test_a_model_with_wrong_content_fails_clearly(tmp_path, change, message):
     path = tmp_path / "model.json"
     path.write_text(json.dumps(data))
     with pytest.raises(fit.ModelError, match=message):
-        fit.load_model(path)
+        fit.load_model(path, "sky130")
 
 
 def test_the_committed_model_covers_the_slice_and_the_input_length():
-    fitted = fit.load_model(MODEL)
+    fitted = fit.load_model(MODEL, "sky130")
     assert fitted["kit"] == "sky130"
-    for length in (1.0, 2.0):
-        entry = fit.entry(fitted, "sky130_fd_pr__nfet_01v8", "tt_27", length)
-        assert 1.0 < entry["n"] < 2.0
-    with pytest.raises(fit.ModelError, match="no entry at tt_27, L = 3 um"):
-        fit.entry(fitted, "sky130_fd_pr__nfet_01v8", "tt_27", 3.0)
+    for width in (1.0, 2.0):
+        for length in (1.0, 2.0):
+            entry = fit.entry(fitted, "sky130_fd_pr__nfet_01v8", "tt_27", length, width_um=width)
+            assert 1.0 < entry["n"] < 2.0
+    with pytest.raises(fit.ModelError, match="no entry at tt_27, W = 1 um, L = 3 um"):
+        fit.entry(fitted, "sky130_fd_pr__nfet_01v8", "tt_27", 3.0, width_um=1.0)
 
 
 def write_tables(folder, kit="sky130"):
@@ -205,11 +218,17 @@ def test_fit_kit_writes_a_model_that_reads_back(tmp_path):
     write_tables(tmp_path / "lut")
     fitted = fit.fit_kit("sky130", tmp_path / "lut", command="test")
     path = fit.write_model(fitted, tmp_path / "designs" / "sky130" / "model.json")
-    again = fit.load_model(path)
-    entry = fit.entry(again, "sky130_fd_pr__pfet_01v8", "ss_85", 4.0, 0.2)
+    again = fit.load_model(path, "sky130")
+    assert again["format"] == fit.FORMAT and again["devices"]["sky130_fd_pr__nfet_01v8"]["widths_um"] == [1.0, 2.0]
+    entry = fit.entry(again, "sky130_fd_pr__pfet_01v8", "ss_85", 4.0, 0.2, width_um=2.0)
     assert entry["n"] == pytest.approx(N, rel=1e-3)
-    predicted = fit.predict(again, "sky130_fd_pr__nfet_01v8", "tt_27", 1.0, 0.3, 0.4)
-    assert predicted["id"] == pytest.approx(float(model.drain_current(0.3, 0.4, N, I0, 1.0, 27.0, early(0.4))), rel=2e-3)
+
+    # Three 2 um fingers carry 3 x 2.35 times one 1 um finger, not 6 times
+    one_finger = float(model.drain_current(0.5, 0.4, N, I0, 1.0, 27.0, early(0.4)))
+    narrow = fit.predict(again, "sky130_fd_pr__nfet_01v8", "tt_27", 1.0, 0.5, 0.4, 1.0)
+    wide = fit.predict(again, "sky130_fd_pr__nfet_01v8", "tt_27", 1.0, 0.5, 0.4, 2.0, fingers=3)
+    assert narrow["id"] == pytest.approx(one_finger, rel=2e-3)
+    assert wide["id"] == pytest.approx(3 * 2.35 * one_finger, rel=2e-3)
 
 
 def test_a_missing_table_fails_clearly(tmp_path):

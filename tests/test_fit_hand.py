@@ -17,7 +17,7 @@ PAIR_TOLERANCE = 0.15
 
 @pytest.fixture(scope="module")
 def sky130_model():
-    return fit.load_model(fit.model_path("sky130"))
+    return fit.load_model(fit.model_path("sky130"), "sky130")
 
 
 def test_slope_factor_by_hand_from_one_slice_column(sky130_model):
@@ -36,7 +36,7 @@ def test_slope_factor_by_hand_from_one_slice_column(sky130_model):
     by_hand = (high_gate - low_gate) / (vt * math.log(high_current / low_current))
     assert by_hand == pytest.approx(1.437, abs=0.001)
 
-    fitted = fit.entry(sky130_model, DEVICE, "tt_27", 1.0)["n"]
+    fitted = fit.entry(sky130_model, DEVICE, "tt_27", 1.0, width_um=1.0)["n"]
     assert fitted == pytest.approx(by_hand, rel=HAND_TOLERANCE)
 
 
@@ -69,7 +69,7 @@ def test_pair_transconductance_in_ngspice_against_the_fitted_n(sky130_model, tmp
     run = spice.run(netlist, process="tt", temp=27)
     simulated = run.figure("gm_pair")
 
-    n = fit.entry(sky130_model, DEVICE, "tt_27", 1.0)["n"]
+    n = fit.entry(sky130_model, DEVICE, "tt_27", 1.0, width_um=1.0)["n"]
     predicted = float(model.transconductance(ib, n, 27.0))
     print(f"Gm simulated {simulated * 1e9:.4f} nA/V, Ib/(2nVt) with n = {n} gives {predicted * 1e9:.4f} nA/V")
     assert simulated == pytest.approx(predicted, rel=PAIR_TOLERANCE)

@@ -12,8 +12,9 @@ def test_thermal_voltage_at_27c():
 
 
 def test_slope_constant_and_gm_over_id():
-    assert model.slope_constant(1.3, TEMP_C) == pytest.approx(1 / (1.3 * VT))
-    assert model.gm_over_id(1.3, TEMP_C) == model.slope_constant(1.3, TEMP_C)
+    # 1 / (1.3 x 25.865 mV) at 27 C, and 1 / (1.3 x 30.863 mV) at 85 C
+    assert model.slope_constant(1.3, TEMP_C) == pytest.approx(29.74, rel=1e-3)
+    assert model.gm_over_id(1.3, 85.0) == pytest.approx(24.92, rel=1e-3)
 
 
 def test_drain_current_saturates_and_scales_with_w_over_l():

@@ -18,8 +18,8 @@ def test_ratio_is_that_of_table_4_1():
 def test_delta_band_uses_the_input_nmos_at_2_um(models):
     for fitted in models:
         row = thesis.delta_band(fitted)
-        assert row["length_um"] == 2.0 and row["corner"] == "tt_27"
-        n = fit.entry(fitted, row["device"], "tt_27", 2.0)["n"]
+        assert row["length_um"] == 2.0 and row["width_um"] == 1.0 and row["corner"] == "tt_27"
+        n = fit.entry(fitted, row["device"], "tt_27", 2.0, width_um=1.0)["n"]
         vt = float(model.thermal_voltage(27.0))
         assert row["gm"] == pytest.approx(0.925 * 92e-12 / (2 * n * vt))
 
@@ -36,6 +36,35 @@ def test_nearest_length_when_2_um_is_missing(models):
     fitted["devices"][device]["entries"] = [entry for entry in entries if entry["length_um"] != 2.0]
     # 1 and 4 um are listed on sky130, and 1 um is the nearer
     assert thesis.input_length(fitted, device) == 1.0
+
+
+def listed(*lengths, width_um=1.0):
+    entries = [{"length_um": length, "width_um": width_um} for length in lengths]
+    return {"kit": "sky130", "devices": {"sky130_fd_pr__nfet_01v8": {"entries": entries}}}
+
+
+@pytest.mark.parametrize(
+    "lengths, chosen",
+    [
+        ((1.0, 2.5), 2.5),
+        ((2.5, 1.0), 2.5),
+        ((1.5, 4.0), 1.5),
+        ((4.0, 1.5), 1.5),
+        ((1.0, 3.0), 1.0),
+        ((3.0, 1.0), 1.0),
+    ],
+)
+def test_nearest_length_above_below_and_tied(lengths, chosen):
+    # A tie goes to the shorter length
+    assert thesis.input_length(listed(*lengths), "sky130_fd_pr__nfet_01v8") == chosen
+
+
+def test_input_length_counts_only_the_input_width():
+    fitted = listed(1.0, 2.0)
+    fitted["devices"]["sky130_fd_pr__nfet_01v8"]["entries"][1]["width_um"] = 2.0
+    assert thesis.input_length(fitted, "sky130_fd_pr__nfet_01v8") == 1.0
+    with pytest.raises(fit.ModelError, match="no sky130_fd_pr__nfet_01v8 entry at W = 1 um"):
+        thesis.input_length(listed(2.0, width_um=2.0), "sky130_fd_pr__nfet_01v8")
 
 
 def test_thesis_command_prints_both_kits(capsys):
