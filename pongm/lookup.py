@@ -14,6 +14,9 @@ AXES = ("length_um", "width_um", "corner", "process", "temp_c", "vsb", "vds", "v
 METADATA = ("kit", "device", "polarity", "ngspice_version", "model_hashes", "format")
 ZIP_START = b"PK\x03\x04"
 
+# Quantities that scale with the channel current, interpolated in their logarithm along Vgs and Vsb
+CURRENT_LIKE = ("id", "gm", "gds", "gmb")
+
 # L, W and a point's distance past an axis end are forgiven up to this much,
 # so sums such as 0.1 + 0.2 still land on the grid.
 TOLERANCE = 1e-9
@@ -158,10 +161,18 @@ class Table:
     def lookup(self, quantity, corner, length_um, width_um, vgs, vds, vsb=0.0):
         """Interpolate a quantity at one corner, L and W.
 
-        Interpolation is linear in Vsb, Vds and Vgs, except that id is
-        interpolated as log(id) along Vgs. Where either Vgs neighbour of id is
-        zero or negative (Vds = 0, or leakage at the bottom of the sweep) that
-        step falls back to linear. Arrays of vgs, vds and vsb are broadcast.
+        In weak inversion id, gm, gds and gmb all scale with the channel
+        current, which is exponential in Vgs and close to exponential in Vsb.
+        These four are therefore interpolated in their logarithm along Vgs and
+        Vsb. Along Vds the current saturates as 1 - exp(-Vds/Vt), which a
+        linear step follows more closely on the table's Vds grid, so every
+        quantity is linear along Vds. The bulk current ib is junction leakage,
+        nearly independent of Vgs and closer to linear than exponential in Vsb,
+        so it stays linear along every axis, as do the capacitances.
+
+        A logarithmic step falls back to linear where either neighbour is zero
+        or negative (id at Vds = 0, or a conductance turned by GIDL). Grid
+        points come back exactly. Arrays of vgs, vds and vsb are broadcast.
         PMOS biases are magnitudes in the conducting sense (Vsg, Vsd, Vbs).
         """
         block = self.sweep(quantity, corner, length_um, width_um)
@@ -171,25 +182,30 @@ class Table:
         bulk_low, bulk_high, bulk_fraction = self.bracket("vsb", vsb)
         drain_low, drain_high, drain_fraction = self.bracket("vds", vds)
         gate_low, gate_high, gate_fraction = self.bracket("vgs", vgs)
+        logarithmic = quantity in CURRENT_LIKE
 
         def along_gate(bulk, drain):
-            below = block[bulk, drain, gate_low]
-            above = block[bulk, drain, gate_high]
-            linear = (1 - gate_fraction) * below + gate_fraction * above
-            if quantity != "id":
-                return linear
-            positive = (below > 0) & (above > 0)
-            with np.errstate(divide="ignore", invalid="ignore"):
-                logarithmic = np.exp((1 - gate_fraction) * np.log(below) + gate_fraction * np.log(above))
-            # Grid points come back exactly, which exp(log()) would not give
-            logarithmic = np.where(gate_fraction == 0, below, np.where(gate_fraction == 1, above, logarithmic))
-            return np.where(positive, logarithmic, linear)
+            return step(block[bulk, drain, gate_low], block[bulk, drain, gate_high], gate_fraction, logarithmic)
 
         def along_drain(bulk):
-            return (1 - drain_fraction) * along_gate(bulk, drain_low) + drain_fraction * along_gate(bulk, drain_high)
+            return step(along_gate(bulk, drain_low), along_gate(bulk, drain_high), drain_fraction, False)
 
-        result = (1 - bulk_fraction) * along_drain(bulk_low) + bulk_fraction * along_drain(bulk_high)
+        result = step(along_drain(bulk_low), along_drain(bulk_high), bulk_fraction, logarithmic)
         return float(result) if scalar else result
+
+
+def step(below, above, fraction, logarithmic):
+    """One interpolation step between two neighbours along an axis."""
+    linear = (1 - fraction) * below + fraction * above
+    if not logarithmic:
+        return linear
+    positive = (below > 0) & (above > 0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        exponential = np.exp((1 - fraction) * np.log(below) + fraction * np.log(above))
+
+    # Grid points come back exactly, which exp(log()) would not give
+    exponential = np.where(fraction == 0, below, np.where(fraction == 1, above, exponential))
+    return np.where(positive, exponential, linear)
 
 
 def load(kit, device, root=Path("build/lut")):

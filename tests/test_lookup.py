@@ -9,7 +9,10 @@ from pongm.lookup import Table, TableError
 KIT = "sky130"
 DEVICE = "sky130_fd_pr__nfet_01v8"
 SLOPE = 0.035  # volts per e-fold of id along Vgs
+BODY = 0.1  # volts per e-fold of id along Vsb
 CURRENT = 1e-9
+CURRENT_LIKE = ("id", "gm", "gds", "gmb")
+LINEAR = ("ib", "cgg", "cgs", "cgd")
 
 
 def synthetic_axes():
@@ -26,7 +29,7 @@ def synthetic_axes():
 
 
 def synthetic_arrays():
-    """Quantities with known shapes: id exponential in Vgs, the rest multilinear."""
+    """Quantities with known shapes: id, gm, gds and gmb exponential in Vgs and Vsb, the rest multilinear."""
     axes = synthetic_axes()
     corner = np.arange(2.0).reshape(2, 1, 1, 1, 1, 1)
     length = axes["length_um"].reshape(1, 2, 1, 1, 1, 1)
@@ -36,12 +39,13 @@ def synthetic_arrays():
     shape = (2, 2, 1, 3, 4, 5)
 
     scale = (1 + corner) / length
-    current = scale * CURRENT * np.exp(vgs / SLOPE) * (1 - np.exp(-vds / 0.026)) * np.exp(-vsb / 0.1)
+    current = scale * CURRENT * np.exp(vgs / SLOPE) * (1 - np.exp(-vds / 0.026)) * np.exp(-vsb / BODY)
     linear = scale * (1 + 2 * vgs + 3 * vds + 4 * vsb + 5 * vgs * vds * vsb)
     arrays = dict(axes)
-    arrays["id"] = np.broadcast_to(current, shape).copy()
-    for offset, name in enumerate(("ib", "gm", "gds", "gmb", "cgg", "cgs", "cgd")):
-        arrays[name] = np.broadcast_to(linear * (offset + 1), shape).copy()
+    for factor, name in enumerate(CURRENT_LIKE):
+        arrays[name] = np.broadcast_to(current * 10.0**-factor, shape).copy()
+    for factor, name in enumerate(LINEAR):
+        arrays[name] = np.broadcast_to(linear * (factor + 1), shape).copy()
     arrays.update(
         kit=np.array(KIT),
         device=np.array(DEVICE),
@@ -207,53 +211,83 @@ def test_scalar_grid_point(table):
 
 
 # Interpolation
-def test_exponential_recovered(table):
-    vgs = np.linspace(-0.1, 0.3, 41)
-    found = table.lookup("id", "tt_27", 1.0, 2.0, vgs, vds=0.6, vsb=0.0)
-    expected = CURRENT * np.exp(vgs / SLOPE) * (1 - np.exp(-0.6 / 0.026))
+def expected_current(quantity, vgs, vds, vsb, corner=0, length=1.0):
+    """The synthetic current-like quantity, exact along Vgs and Vsb."""
+    factor = 10.0 ** -CURRENT_LIKE.index(quantity)
+    return (1 + corner) / length * factor * CURRENT * np.exp(vgs / SLOPE) * (1 - np.exp(-vds / 0.026)) * np.exp(-vsb / BODY)
+
+
+@pytest.mark.parametrize("quantity", CURRENT_LIKE)
+def test_exponential_recovered(table, quantity):
+    vgs, vsb = np.meshgrid(np.linspace(-0.1, 0.3, 41), np.linspace(0, 0.4, 21), indexing="ij")
+    found = table.lookup(quantity, "tt_27", 1.0, 2.0, vgs, vds=0.6, vsb=vsb)
+    expected = expected_current(quantity, vgs, 0.6, vsb)
     assert np.max(np.abs(found / expected - 1)) < 1e-6
 
 
 def test_exponential_not_linear(table):
-    # A linear step would sit 40 % high halfway between 0.1 V and 0.2 V
+    # A linear step would sit 2.2 times too high halfway between 0.1 V and 0.2 V
     found = table.lookup("id", "tt_27", 1.0, 2.0, vgs=0.15, vds=0.6)
     below, above = (table.lookup("id", "tt_27", 1.0, 2.0, vgs=vgs, vds=0.6) for vgs in (0.1, 0.2))
     assert found == pytest.approx(np.sqrt(below * above), rel=1e-12)
     assert found < 0.8 * (below + above) / 2
 
 
-@pytest.mark.parametrize("quantity", ["ib", "gm", "gds", "gmb", "cgg", "cgs", "cgd"])
+@pytest.mark.parametrize("quantity", CURRENT_LIKE)
+def test_exponential_not_linear_along_bulk(table, quantity):
+    # Two e-folds apart, so a linear step would sit 54 % high halfway between 0.2 V and 0.4 V
+    found = table.lookup(quantity, "tt_27", 1.0, 2.0, vgs=0.1, vds=0.2, vsb=0.3)
+    below, above = (table.lookup(quantity, "tt_27", 1.0, 2.0, vgs=0.1, vds=0.2, vsb=vsb) for vsb in (0.2, 0.4))
+    assert found == pytest.approx(np.sqrt(below * above), rel=1e-12)
+    assert found < 0.7 * (below + above) / 2
+
+
+@pytest.mark.parametrize("quantity", LINEAR)
 def test_multilinear_recovered(table, quantity):
     vgs, vds, vsb = np.meshgrid(np.linspace(-0.1, 0.3, 9), np.linspace(0, 0.6, 7), np.linspace(0, 0.4, 5), indexing="ij")
-    factor = lookup.QUANTITIES.index(quantity)
+    factor = LINEAR.index(quantity) + 1
     expected = 2 / 4 * factor * (1 + 2 * vgs + 3 * vds + 4 * vsb + 5 * vgs * vds * vsb)
     found = table.lookup(quantity, "ss_85", 4.0, 2.0, vgs, vds, vsb)
     assert np.allclose(found, expected, rtol=1e-12, atol=0)
 
 
-def test_id_linear_in_vds_and_vsb(table):
-    corners = [
-        table.lookup("id", "tt_27", 1.0, 2.0, vgs=0.15, vds=vds, vsb=vsb)
-        for vsb in (0.0, 0.2)
-        for vds in (0.05, 0.2)
-    ]
-    found = table.lookup("id", "tt_27", 1.0, 2.0, vgs=0.15, vds=0.1, vsb=0.05)
+@pytest.mark.parametrize("quantity", CURRENT_LIKE)
+def test_current_like_linear_along_drain(table, quantity):
+    # Vgs and Vsb off the grid as well, so the logarithmic steps around the linear one are checked by hand
+    def node(vgs, vds, vsb):
+        return table.lookup(quantity, "tt_27", 1.0, 2.0, vgs=vgs, vds=vds, vsb=vsb)
+
     drain = 1 / 3
-    bulk = 1 / 4
-    expected = (1 - bulk) * ((1 - drain) * corners[0] + drain * corners[1]) + bulk * (
-        (1 - drain) * corners[2] + drain * corners[3]
-    )
-    assert found == pytest.approx(expected, rel=1e-12)
+    gate = 0.25
+    bulk = 0.75
+    logarithm = {}
+    for vsb in (0.0, 0.2):
+        values = [(1 - drain) * node(vgs, 0.05, vsb) + drain * node(vgs, 0.2, vsb) for vgs in (0.1, 0.2)]
+        logarithm[vsb] = (1 - gate) * np.log(values[0]) + gate * np.log(values[1])
+    expected = np.exp((1 - bulk) * logarithm[0.0] + bulk * logarithm[0.2])
+    assert node(0.125, 0.1, 0.15) == pytest.approx(expected, rel=1e-12)
+
+    # On this coarse synthetic grid the linear step sits 7.8 % below the curved 1 - exp(-Vds/Vt)
+    exact = expected_current(quantity, 0.1, 0.1, 0.0)
+    assert node(0.1, 0.1, 0.0) == pytest.approx(exact * 0.9221, rel=1e-4)
 
 
-def test_id_linear_where_not_positive(tmp_path):
+@pytest.mark.parametrize("axis", ["vgs", "vsb"])
+def test_linear_where_not_positive(tmp_path, axis):
     arrays = synthetic_arrays()
-    arrays["id"][0, 0, 0, 0, 1, 0] = -2e-15
-    arrays["id"][0, 0, 0, 0, 1, 1] = 6e-15
+    # Below zero (leakage at the foot of Vgs, or GIDL) against a positive neighbour
+    low, high = (0, 0, 0, 0, 1, 0), (0, 0, 0, 0, 1, 1)
+    if axis == "vsb":
+        high = (0, 0, 0, 1, 1, 0)
+    for quantity in CURRENT_LIKE:
+        arrays[quantity][low] = -2e-15
+        arrays[quantity][high] = 6e-15
     table = Table.load(write(tmp_path / "table.npz", arrays))
-    found = table.lookup("id", "tt_27", 1.0, 2.0, vgs=-0.075, vds=0.05)
-    assert found == pytest.approx(0.0, abs=1e-27)
+    point = {"vgs": -0.075, "vds": 0.05, "vsb": 0.0} if axis == "vgs" else {"vgs": -0.1, "vds": 0.05, "vsb": 0.05}
+    for quantity in CURRENT_LIKE:
+        assert table.lookup(quantity, "tt_27", 1.0, 2.0, **point) == pytest.approx(0.0, abs=1e-27)
     assert table.lookup("id", "tt_27", 1.0, 2.0, vgs=0.05, vds=0.0) == 0.0
+    assert table.lookup("id", "tt_27", 1.0, 2.0, vgs=0.05, vds=0.0, vsb=0.1) == 0.0
 
 
 def test_axis_ends_included(table):
