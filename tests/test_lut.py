@@ -24,24 +24,83 @@ METADATA = ("kit", "device", "polarity", "format")
 
 # Slices against the cases
 
+def slice_mismatches(case, new):
+    """Every way a rebuilt slice differs from its case beyond the limits; an empty list passes."""
+    missing = sorted(set(case) ^ set(new))
+    found = [f"{name} is in only one of the two" for name in missing]
+    for name in AXES + METADATA:
+        if name in case and name in new and not np.array_equal(new[name], case[name]):
+            found.append(f"{name} differs from the case")
+    if "model_hashes" in case and "model_hashes" in new:
+        if json.loads(str(new["model_hashes"])) != json.loads(str(case["model_hashes"])):
+            found.append("the model files changed")
+    for quantity in lut.QUANTITIES:
+        if quantity not in case or quantity not in new:
+            continue
+        expected = case[quantity]
+        limit = RELATIVE * np.abs(expected) + FLOOR * np.abs(expected).max()
+        if quantity in ("id", "ib"):
+            limit = np.maximum(limit, CURRENT_FLOOR)
+        worst = (np.abs(new[quantity] - expected) - limit).max()
+        if worst > 0:
+            found.append(f"{quantity} differs from the case by {worst:.3g} beyond the limit")
+    return found
+
+
+def read_case(kit="sky130", device="sky130_fd_pr__nfet_01v8"):
+    with np.load(CASES / kit / f"{device}.npz") as case:
+        return {name: case[name] for name in case.files}
+
+
 @pytest.mark.parametrize("kit, device", DEVICES)
 def test_slice_matches_case(kit, device, lut_slice):
     case_path = CASES / kit / f"{device}.npz"
     assert case_path.is_file(), f"{case_path} is missing"
     built = lut_slice(kit, device)
+    with np.load(built) as new:
+        mismatches = slice_mismatches(read_case(kit, device), {name: new[name] for name in new.files})
+    assert not mismatches, "; ".join(mismatches)
 
-    with np.load(case_path) as case, np.load(built) as new:
-        assert sorted(new.files) == sorted(case.files)
-        for name in AXES + METADATA:
-            assert np.array_equal(new[name], case[name]), f"{name} differs from the case"
-        assert json.loads(str(new["model_hashes"])) == json.loads(str(case["model_hashes"])), "the model files changed"
-        for quantity in lut.QUANTITIES:
-            expected = case[quantity]
-            limit = RELATIVE * np.abs(expected) + FLOOR * np.abs(expected).max()
-            if quantity in ("id", "ib"):
-                limit = np.maximum(limit, CURRENT_FLOOR)
-            worst = np.abs(new[quantity] - expected) - limit
-            assert worst.max() <= 0, f"{quantity} differs from the case by {worst.max():.3g} beyond the limit"
+
+# Each limit is hit where it dominates: the relative term at the largest gds,
+# the floor at the smallest gm, and the current floor at the smallest id
+LIMITS = {
+    "relative": ("gds", np.argmax),
+    "floor": ("gm", np.argmin),
+    "current floor": ("id", np.argmin),
+}
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+@pytest.mark.parametrize("limit", LIMITS)
+def test_one_value_just_past_its_limit(limit, direction):
+    case = read_case()
+    quantity, pick = LIMITS[limit]
+    index = np.unravel_index(pick(np.abs(case[quantity])), case[quantity].shape)
+    terms = {
+        "relative": RELATIVE * abs(case[quantity][index]),
+        "floor": FLOOR * np.abs(case[quantity]).max(),
+        "current floor": CURRENT_FLOOR if quantity in ("id", "ib") else 0.0,
+    }
+    assert max(terms, key=terms.get) == limit
+    allowed = terms["relative"] + terms["floor"] if limit != "current floor" else CURRENT_FLOOR
+
+    for factor, expected in ((0.999, []), (1.001, [quantity])):
+        moved = {name: value.copy() for name, value in case.items()}
+        moved[quantity][index] += direction * factor * allowed
+        reported = [message.split()[0] for message in slice_mismatches(case, moved)]
+        assert reported == expected, f"{quantity} moved by {factor} of its limit of {allowed:.3g}"
+
+
+def test_changed_axis_hash_and_missing_array_are_reported():
+    case = read_case()
+    moved = dict(case, vgs=case["vgs"] + 0.001, model_hashes=np.array(json.dumps({"sky130.lib.spice": "0" * 64})))
+    del moved["cgd"]
+    assert slice_mismatches(case, moved) == [
+        "cgd is in only one of the two",
+        "vgs differs from the case",
+        "the model files changed",
+    ]
 
 
 @pytest.mark.parametrize("kit, device", DEVICES)

@@ -1,12 +1,11 @@
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from pongm import kits
+from pongm import kits, spice
 from pongm.lookup import Table
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -22,10 +21,18 @@ TARGET_CURRENT = 3e-9
 BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
 THERMAL_VOLTAGE_27C = BOLTZMANN_OVER_CHARGE * 300.15
 
-# Allowed relative errors, all well below a factor of 2
+# Allowed relative errors, all well below a factor of 2. At a grid node the table and a
+# direct op agreed to five digits. A centred difference of an exponential over +-h is high
+# by about (h/(n Vt))^2/6, which is 0.5 to 1.6 % over the slice's 10 mV steps and a
+# hundredth of that over the op's own 1 mV steps.
 DIRECT_TOLERANCE = 0.02
 DIFFERENCE_TOLERANCE = 0.05
+OWN_DIFFERENCE_TOLERANCE = 0.01
 GATE_STEP = 1e-3
+
+# id/(gm Vt) in weak inversion, and the slope factor n of the sky130 nfet slice
+WEAK_INVERSION = (1, 2)
+SLOPE_FACTOR = (1.1, 1.8)
 
 PRINTED = re.compile(r"^(\w+) = (\S+)$")
 
@@ -109,6 +116,11 @@ def deck(kit, device, polarity, process, temp_c, length_um, width_um, vgs, vds, 
 
 
 def simulate(kit, device, polarity, folder, **bias):
+    return run(kit, folder, deck(kit, device, polarity, **bias))
+
+
+def run(kit, folder, text):
+    """Run one deck in its folder and return the printed values; a return code or an error line fails."""
     environment = dict(os.environ, PDK_ROOT=PDK_ROOT)
     spiceinit = "set num_threads=1\n"
     if kit == "ihp-sg13g2":
@@ -116,13 +128,8 @@ def simulate(kit, device, polarity, folder, **bias):
         kit_spiceinit = Path(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
         spiceinit = kit_spiceinit.read_text() + "\n" + spiceinit
     (folder / ".spiceinit").write_text(spiceinit)
-    (folder / "op.sp").write_text(deck(kit, device, polarity, **bias))
-    result = subprocess.run(
-        ["ngspice", "-b", "op.sp"], cwd=folder, env=environment, capture_output=True, text=True, errors="replace"
-    )
-    log = result.stdout + result.stderr
-    (folder / "op.log").write_text(log)
-    assert result.returncode == 0, f"ngspice exited with {result.returncode}:\n{log[-2000:]}"
+    (folder / "op.sp").write_text(text)
+    log = spice.run_in_folder(folder, "op.sp", environment)
 
     values = {}
     for line in log.splitlines():
@@ -161,6 +168,16 @@ def table_value(table, point, quantity):
     )
 
 
+def check_ratio(found, expected, tolerance, label):
+    ratio = found / expected
+    assert abs(ratio - 1) < tolerance, f"{label} = {ratio:.4f}, allowed 1 +- {tolerance:g}"
+
+
+def check_between(value, bounds, label):
+    low, high = bounds
+    assert low < value < high, f"{label} = {value:.3f}, outside {low:g} to {high:g}"
+
+
 def describe(table, point):
     return (
         f"{table.kit} {table.device} {point['corner']} L={point['length_um']:g} W={point['width_um']:g} "
@@ -175,16 +192,16 @@ def test_point_in_weak_inversion(slices, kit, device, polarity):
     thermal_voltage = BOLTZMANN_OVER_CHARGE * (table.temp_c[0] + 273.15)
     slope = current / (table_value(table, point, "gm") * thermal_voltage)
     print(f"{describe(table, point)}: id {current:.4g} A, id/(gm Vt) {slope:.4f}")
-    assert 1 < slope < 2, f"{describe(table, point)} is not in weak inversion, id/(gm Vt) = {slope:.3f}"
+    check_between(slope, WEAK_INVERSION, f"{describe(table, point)} is not in weak inversion, id/(gm Vt)")
 
 
 @pytest.mark.parametrize("kit, device, polarity", DEVICES)
 def test_direct_gm_matches_own_difference(slices, direct_ops, kit, device, polarity):
     table, point = slices(kit, device, polarity)
     direct = direct_ops(kit, device, polarity)
-    ratio = direct["gm_direct"] / direct["gm_difference"]
     print(f"{describe(table, point)}: op gm {direct['gm_direct']:.5g} S, 1 mV difference {direct['gm_difference']:.5g} S")
-    assert abs(ratio - 1) < 0.01, f"op gm of {table.device} is {ratio:.4f} of its own 1 mV difference"
+    label = f"op gm of {table.device} over its own 1 mV difference"
+    check_ratio(direct["gm_direct"], direct["gm_difference"], OWN_DIFFERENCE_TOLERANCE, label)
 
 
 @pytest.mark.parametrize("quantity", ["id", "gm"])
@@ -197,7 +214,7 @@ def test_table_against_direct_op(slices, direct_ops, kit, device, polarity, quan
     ratio = found / expected
     print(f"{describe(table, point)}: {quantity} table {found:.5g}, op {expected:.5g}, ratio {ratio:.5f}")
     assert found > 0, f"{quantity} of {table.device} is {found:.3g} in the table, not positive in the conducting sense"
-    assert abs(ratio - 1) < DIRECT_TOLERANCE, f"{quantity} of {table.device}: table/op = {ratio:.4f}"
+    check_ratio(found, expected, DIRECT_TOLERANCE, f"{quantity} of {table.device}: table/op")
 
 
 @pytest.mark.parametrize("kit, device, polarity", DEVICES)
@@ -209,7 +226,7 @@ def test_gm_against_table_difference(slices, kit, device, polarity):
     found = table_value(table, point, "gm")
     ratio = found / difference
     print(f"{describe(table, point)}: gm table {found:.5g}, centred difference {difference:.5g}, ratio {ratio:.5f}")
-    assert abs(ratio - 1) < DIFFERENCE_TOLERANCE, f"gm of {table.device}: table/difference = {ratio:.4f}"
+    check_ratio(found, difference, DIFFERENCE_TOLERANCE, f"gm of {table.device}: table/difference")
 
 
 def test_slope_factor_sky130_nmos(slices):
@@ -218,4 +235,53 @@ def test_slope_factor_sky130_nmos(slices):
     assert point["corner"] == "tt_27"
     slope = table_value(table, point, "id") / (table_value(table, point, "gm") * THERMAL_VOLTAGE_27C)
     print(f"{describe(table, point)}: n = {slope:.4f}")
-    assert 1.1 < slope < 1.8, f"slope factor n = {slope:.3f} from the table"
+    check_between(slope, SLOPE_FACTOR, "slope factor n from the table")
+
+
+# The checks themselves
+
+@pytest.mark.parametrize("direction", [1, -1])
+@pytest.mark.parametrize("tolerance", [DIRECT_TOLERANCE, DIFFERENCE_TOLERANCE, OWN_DIFFERENCE_TOLERANCE])
+def test_ratio_just_past_tolerance(tolerance, direction):
+    expected = 3.2e-9
+    check_ratio(expected * (1 + direction * 0.999 * tolerance), expected, tolerance, "just inside")
+    with pytest.raises(AssertionError, match="just past"):
+        check_ratio(expected * (1 + direction * 1.001 * tolerance), expected, tolerance, "just past")
+
+
+@pytest.mark.parametrize("bounds", [WEAK_INVERSION, SLOPE_FACTOR])
+def test_value_just_past_bounds(bounds):
+    for bound, inward in zip(bounds, (1, -1)):
+        check_between(bound * (1 + inward * 1e-3), bounds, "just inside")
+        with pytest.raises(AssertionError, match="just past"):
+            check_between(bound * (1 - inward * 1e-3), bounds, "just past")
+
+
+def sg13g2_deck(**changes):
+    bias = dict(process="tt", temp_c=27, length_um=1, width_um=1, vgs=0.1, vds=1.0, vsb=0.0, **changes)
+    return deck("ihp-sg13g2", "sg13_lv_nmos", "n", **bias)
+
+
+def test_simulate_runs_a_clean_deck(tmp_path):
+    values = run("ihp-sg13g2", tmp_path, sg13g2_deck())
+    assert values["id_up"] > values["id_direct"] > values["id_down"] > 0
+
+
+def test_simulate_fails_on_an_unknown_model(tmp_path):
+    text = sg13g2_deck().replace("sg13_lv_nmos", "sg13_lv_nosuch")
+    with pytest.raises(spice.SpiceError, match="ngspice (exited|reported)"):
+        run("ihp-sg13g2", tmp_path, text)
+
+
+def test_simulate_fails_on_an_error_line(tmp_path):
+    # ngspice answers an alter of a missing source with an error line but exits with 0,
+    # and every value is still printed
+    text = sg13g2_deck().replace(".endc", "alter vnosuch = 0\n.endc")
+    with pytest.raises(spice.SpiceError, match="no such device"):
+        run("ihp-sg13g2", tmp_path, text)
+
+
+def test_simulate_fails_when_a_value_is_not_printed(tmp_path):
+    text = sg13g2_deck().replace("print id_up", "echo no id_up")
+    with pytest.raises(AssertionError, match="ngspice printed no id_up"):
+        run("ihp-sg13g2", tmp_path, text)
