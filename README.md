@@ -44,7 +44,11 @@ coefficients in `doc/mismatch.rst`.
 
 The tables are described in `doc/lut_benchmark.rst`, and `pongm.lookup`
 reads them. A lookup interpolates in Vgs, Vds and Vsb, never across L, finger
-width or corner.
+width or corner. Along Vgs and Vsb, id, gm, gds and gmb are interpolated in
+their logarithm, since weak-inversion current is exponential in both. The
+fitted model (`pongm.fit.predict`) is kept per finger width, scales only by
+the number of fingers, and refuses a width, Vgs or Vds outside what was
+fitted.
 
 Until the sizer exists, `make demo` runs the `op` and `iout` benches of the
 hand-sized sky130 OTA at tt with `signoff sim --schematic` and prints their
