@@ -41,7 +41,7 @@ def deck(seed, pairs):
             f"I{member} 0 g{member} {CURRENT_A:g}",
         ]
     nodes = " ".join(f"v(g{member})" for member in range(2 * pairs))
-    lines += [".control", "op", f"print {nodes}", ".endc", ".end", ""]
+    lines += [".control", "set numdgt=12", "op", f"print {nodes}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -91,7 +91,7 @@ def main():
         "command": "python3 tests/cases/mismatch/diode_pairs.py " + " ".join(sys.argv[1:]),
         "commit": commit(),
         "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ"),
-        "ngspice_version": subprocess.run(["ngspice", "--version"], capture_output=True, text=True).stdout.split("\n")[1].strip(),
+        "ngspice_version": re.search(r"ngspice-\S+", subprocess.run(["ngspice", "--version"], capture_output=True, text=True).stdout).group(0),
         "method": "Vgs difference of diode pairs, each member fed by its own current source, one op point per run",
         "device": DEVICE,
         "section": "tt_mm",
@@ -107,7 +107,7 @@ def main():
         "sigma_dvgs_mv": sigma,
         "sigma_dvgs_error_mv": sigma / math.sqrt(2 * (count - 1)),
         "mean_dvgs_mv": mean,
-        "dvgs_mv": [round(value, 5) for value in differences],
+        "dvgs_mv": [round(value, 6) for value in differences],
     }
     OUTPUT.write_text(json.dumps(record, indent=1) + "\n")
     print(f"{count} pairs: sigma(dVgs) = {sigma:.4f} +- {record['sigma_dvgs_error_mv']:.4f} mV; wrote {OUTPUT}")
