@@ -1,14 +1,59 @@
 Mismatch coefficients
 =====================
 
-The sizer needs A_VT and A_β of every device to turn a yield target into
-matching area. We take them from the kits' own statistical models: the
-``tt_mm`` section of ``sky130.lib.spice`` and the ``mos_tt_mismatch`` section
-of ``cornerMOSlv.lib``. ``make mismatch`` (``python3 -m pongm mismatch``)
-simulates device pairs by Monte Carlo at five gate areas, fits the Pelgrom
-line σ = A/√(WL) and writes ``designs/<kit>/mismatch.json``. Every
-coefficient here is for the difference within a pair, which is what an
-input pair or a mirror sees.
+The sizer turns a yield target into matching area, so it needs the spread
+of every matched pair at the size it has in mind. We take that spread from
+the kits' own statistical models: the ``tt_mm`` section of
+``sky130.lib.spice`` and the ``mos_tt_mismatch`` section of
+``cornerMOSlv.lib``. ``make mismatch`` (``python3 -m pongm mismatch``)
+simulates 1,000 device pairs by Monte Carlo at every node of a grid of W
+and L per kit and writes σ(ΔVT) and σ(Δβ/β) of each node to
+``designs/<kit>/mismatch.json``. Every figure here is for the difference
+within a pair, which is what an input pair or a mirror sees.
+
+The record holds one sigma per measured geometry and no single A for all
+sizes. On the sky130 NMOS the kit scales the VT mismatch by a geometry
+factor, so σ·√(WL) runs from 7.0 mV·um at 1/0.5 um to 4.6 mV·um at the largest
+sizes, and a Pelgrom line fitted over all of them (5.3 mV·um) would be
+about 9 % high for the hand-sized input pair at 4/8 um (4.87 mV·um).
+
+Lookup
+------
+
+The sizer asks for the sigma of one device of a given W and L:
+
+.. code-block:: python
+
+   from pongm import mismatch
+
+   found = mismatch.sigma("sky130", "sky130_fd_pr__nfet_01v8", 4, 8)
+   found.dvt_mv       # 0.861, sigma of the pair's dVT in mV
+   found.dbeta_pct    # 0.0394, sigma of the pair's dbeta/beta in %
+
+   a_vt, a_beta = mismatch.coefficients("sky130", "sky130_fd_pr__nfet_01v8", 4, 8)
+   # 4.87 mV um and 0.223 % um, sigma times sqrt(WL) at that size
+
+``sigma_from(record, device, width_um, length_um)`` does the same on a
+record already read with ``load(kit)``, which saves reading the file for
+every candidate size.
+
+Between nodes we interpolate A = σ·√(WL) bilinearly in log W and log L
+and divide by √(WL) of the size asked for. A node gives back its own
+recorded sigmas exactly. A W or L outside the grid is refused with an
+error that names the grid's range, never answered from the nearest node,
+and so is a W or L that is zero, negative, not finite, a boolean or not a
+number. On the sky130 NMOS, whose A varies most, the interpolation is at
+most 2.3 % off the model's own geometry factor, in the cell of W 1 to 2 um
+and L 0.5 to 1 um, and under 1 % wherever W is 2 um or more and L 1 um
+or more.
+
+W and L are those of one device, drawn as one finger. A device of several
+fingers or series segments is not looked up this way yet, because the
+sky130 geometry factor follows the finger rather than the device (pairs of
+64 um² give σ·√(WL) of 5.71 mV·um as 16 fingers of 1/4 um and 4.83 mV·um as
+one 8/8 um device). Every finger width and length of the lookup tables is
+a node of the grid, so the finger's own sigma is recorded for that later
+step.
 
 Method
 ------
@@ -16,29 +61,28 @@ Method
 Each ngspice run holds 200 pairs of one device at one W and L, 400
 instances in all. Each instance draws its own mismatch when the netlist is
 read, so every member is a real draw of the kit's model. Every run has its
-own seed, set by ``.option seed=N``, and 1,000 pairs per area take five
-runs. All members share one gate, which is swept in 5 mV steps from −0.3 V
-to the nominal supply (1.8 V on sky130, 1.2 V on SG13G2) with 0.1 V on
-every drain, at 27 °C and ``gmin=1e-15 abstol=1e-15``. The PMOS biases are
-the same with their signs turned. Every run has one thread and its own
+own seed, set by ``.option seed=N``, and the 1,000 pairs of a node take
+five runs. All members share one gate, which is swept in 5 mV steps from
+−0.3 V to the nominal supply (1.8 V on sky130, 1.2 V on SG13G2) with 0.1 V
+on every drain, at 27 °C and ``gmin=1e-15 abstol=1e-15``. The PMOS biases
+are the same with their signs turned. Every run has one thread and its own
 folder, with the kit's ``.spiceinit`` and ``set num_threads=1``. Runs go to
 up to ``--jobs`` workers and their results are put back in a fixed order,
 so the record never depends on the scheduling.
 
 The gate is driven through 1 kS, as in the lookup decks. With a voltage
-source, the summed tunnelling current of 400 large SG13G2 PMOS (10/5 um)
-did not settle to abstol near Vgs = 0, and each run took about two minutes
-of gmin and source stepping instead of two seconds. The gate now moves by
-nanovolts, and the record counts every stepping note (none in the runs
-below).
+source, the summed tunnelling current of 400 large SG13G2 PMOS did not
+settle to abstol near Vgs = 0 and forced minutes of gmin and source
+stepping per run. The gate now moves by nanovolts, and the record counts
+every stepping note (none in the runs below).
 
 From each pair we take two figures:
 
 * ΔVT is the difference of the gate voltages at which the two members carry
   1 nA per square (1 nA·W/L), interpolated in log current. That point is in
-  weak inversion on both kits (a slope factor of 1.4 to 1.9 on sky130 and
-  1.2 to 1.3 on SG13G2), where the current depends on Vgs − VT alone, so
-  the difference is the VT mismatch itself.
+  weak inversion at every node (a slope factor of 1.38 to 1.93 on sky130
+  and 1.21 to 1.50 on SG13G2), so the difference is the gate offset a
+  subthreshold pair sees.
 * Δβ/β is the log ratio of the two currents at the nominal supply, in the
   linear region, plus gm/ID times ΔVT. The second term takes out the part
   of the current ratio that ΔVT explains, with gm/ID from the same sweep.
@@ -46,138 +90,209 @@ From each pair we take two figures:
 Each run is checked before its numbers are used. The spread of both
 figures must be above zero, two seeds must give different draws, and the
 first run of each device is run again with its own seed and must give
-exactly the same draws.
+exactly the same draws. Each device owns a block of 1,000 seeds, so the
+first device of a kit takes seeds from 1 and the second from 1001 (to 140
+and 1140 on sky130, to 105 and 1105 on SG13G2), and no seed is used twice.
 
-The five areas span 0.5 to 50 um², with W and L both varied:
+The grid holds the tables' finger widths (sky130 1 and 2 um, SG13G2 1 and
+4 um) and lengths, with widths up to 10 um for one-device geometries:
 
-======  ======  ========
-W (um)  L (um)  WL (um²)
-======  ======  ========
-1       0.5     0.5
-2       1       2
-2.5     2       5
-4       4       16
-10      5       50
-======  ======  ========
+==========  ==================  ==================================
+kit         W (um)              L (um)
+==========  ==================  ==================================
+sky130      1, 2, 4, 10         0.5, 1, 2, 4, 8, 16, 20
+ihp-sg13g2  1, 4, 10            0.13, 0.25, 0.5, 1, 2, 4, 10
+==========  ==================  ==================================
 
-Line fit
---------
+The SG13G2 study of narrow series stacks (section 2.1 of the
+architecture) used 0.15 um widths, which are below this grid and are
+refused until they are measured.
 
-The line goes through the origin. Both kits write their mismatch as a sigma
-over √(WL), and neither has an area-independent term, so a line with an
-intercept would only trade precision for a floor that the models do not
-have. Each σ is known to the same relative error (1/√(2(N − 1)), 2.2 % for
-1,000 pairs), so the points are weighted by 1/x², with x = 1/√(WL). The
-fitted A is then the mean of σ·√(WL) over the five areas.
+Record
+------
 
-The record gives three errors for every coefficient. The standard error
-comes from the scatter of σ·√(WL) about that mean, so it includes any
-departure from the Pelgrom law. The sampling error is what 1,000 pairs
-alone would give. The residuals of each area are given in percent. As a
-check on the origin, the record also holds the same weighted fit with an
-intercept.
+The record's format is 2. ``load(kit)`` checks every field. Each device
+entry lists its grid axes, which must rise strictly, and one row per node
+in the order W first, so the rows form the full grid. Every sigma, error,
+width, length and area must be a finite number above zero, never a
+boolean, and the pair count a whole number equal to the method's. A
+record of the first format, with one A per device, is refused with a
+request to run ``make mismatch``.
+
+Each device also carries the Pelgrom line σ = A/√(WL) fitted through the
+origin with weights 1/x² (so A is the mean of σ·√(WL) over the nodes),
+with an intercept fit beside it. It is a summary for reading the record
+and is not used for sizing.
 
 Results
 -------
 
-The errors are the standard errors of the fit.
+σ(ΔVT) of a pair in mV, each known to ±2.2 % (1,000 pairs):
 
-=============================  ==========  ===============  ===============  ================
-device                         kit         A_VT (mV·um)     A_β (%·um)       intercept (mV)
-=============================  ==========  ===============  ===============  ================
-``sky130_fd_pr__nfet_01v8``    sky130      5.49 ± 0.40      0.260 ± 0.021    −0.26 ± 0.13
-``sky130_fd_pr__pfet_01v8``    sky130      8.30 ± 0.06      0.227 ± 0.010    0.04 ± 0.02
-``sg13_lv_nmos``               ihp-sg13g2  5.53 ± 0.04      0.865 ± 0.020    −0.01 ± 0.02
-``sg13_lv_pmos``               ihp-sg13g2  3.15 ± 0.02      0.690 ± 0.012    0.01 ± 0.01
-=============================  ==========  ===============  ===============  ================
+``sky130_fd_pr__nfet_01v8``
 
-The intercept column is the A_VT fit with an intercept. Three of the four
-are within 1.6 standard errors of zero.
+======  ======  ======  ======  ======  ======  ======  ======
+W \\ L  0.5     1       2       4       8       16      20
+======  ======  ======  ======  ======  ======  ======  ======
+1       9.84    6.44    4.24    2.87    2.10    1.43    1.24
+2       5.89    3.95    2.69    1.81    1.30    0.932   0.824
+4       3.84    2.59    1.81    1.23    0.861   0.601   0.542
+10      2.31    1.54    1.11    0.746   0.526   0.366   0.331
+======  ======  ======  ======  ======  ======  ======  ======
 
-The sky130 NMOS is the exception, and its large standard error has the
-same cause. Its model multiplies the VT mismatch by a geometry factor,
-(0.064/L + 0.992)(0.245/W + 0.965)(0.056/(WL) + 0.999) with W and L in um,
-which is 1.51 at 1/0.5 um and 0.99 at 10/5 um. So σ·√(WL) falls from
-7.0 mV·um at 0.5 um² to 4.8 mV·um at 50 um², and the fitted 5.49 mV·um
-is about 13 % high for the few hundred um² of the OTA's matching devices.
-The sizer should use 4.8 mV·um there.
+``sky130_fd_pr__pfet_01v8``
 
-σ of ΔVT at each area (mV, each ± 2.2 %):
+======  ======  ======  ======  ======  ======  ======  ======
+W \\ L  0.5     1       2       4       8       16      20
+======  ======  ======  ======  ======  ======  ======  ======
+1       11.6    8.37    5.84    4.05    2.96    1.99    1.82
+2       7.93    5.88    4.17    2.91    2.10    1.43    1.31
+4       5.79    4.38    3.01    2.11    1.41    1.07    0.940
+10      3.68    2.57    1.84    1.34    0.942   0.686   0.573
+======  ======  ======  ======  ======  ======  ======  ======
 
-=============================  ======  ======  ======  ======  ======
-device                         0.5     2       5       16      50
-=============================  ======  ======  ======  ======  ======
-``sky130_fd_pr__nfet_01v8``    9.84    3.98    2.32    1.21    0.685
-``sky130_fd_pr__pfet_01v8``    11.57   5.90    3.71    2.04    1.20
-``sg13_lv_nmos``               7.78    4.03    2.44    1.38    0.775
-``sg13_lv_pmos``               4.45    2.20    1.43    0.777   0.452
-=============================  ======  ======  ======  ======  ======
+``sg13_lv_nmos``
+
+======  ======  ======  ======  ======  ======  ======  ======
+W \\ L  0.13    0.25    0.5     1       2       4       10
+======  ======  ======  ======  ======  ======  ======  ======
+1       15.5    11.4    7.72    5.51    3.88    2.82    1.69
+4       7.89    5.90    3.82    2.67    1.90    1.34    0.888
+10      5.53    3.66    2.52    1.66    1.22    0.863   0.562
+======  ======  ======  ======  ======  ======  ======  ======
+
+``sg13_lv_pmos``
+
+======  ======  ======  ======  ======  ======  ======  ======
+W \\ L  0.13    0.25    0.5     1       2       4       10
+======  ======  ======  ======  ======  ======  ======  ======
+1       8.72    6.21    4.51    3.11    2.26    1.60    1.04
+4       4.46    3.01    2.18    1.57    1.06    0.799   0.532
+10      2.87    1.97    1.36    0.990   0.697   0.483   0.302
+======  ======  ======  ======  ======  ======  ======  ======
+
+σ(Δβ/β) of a pair in %, on SG13G2:
+
+``sg13_lv_nmos``
+
+======  ======  ======  ======  ======  ======  ======  ======
+W \\ L  0.13    0.25    0.5     1       2       4       10
+======  ======  ======  ======  ======  ======  ======  ======
+1       1.91    1.47    1.14    0.906   0.730   0.663   0.576
+4       1.44    1.02    0.698   0.442   0.309   0.231   0.182
+10      1.40    0.892   0.588   0.325   0.200   0.141   0.0909
+======  ======  ======  ======  ======  ======  ======  ======
+
+``sg13_lv_pmos``
+
+======  ======  ======  ======  ======  ======  ======  ======
+W \\ L  0.13    0.25    0.5     1       2       4       10
+======  ======  ======  ======  ======  ======  ======  ======
+1       2.79    1.31    0.912   0.679   0.593   0.547   0.517
+4       2.82    1.13    0.617   0.367   0.240   0.179   0.152
+10      2.89    1.05    0.552   0.288   0.171   0.108   0.0764
+======  ======  ======  ======  ======  ======  ======  ======
+
+The spread of σ·√(WL) over each grid, with the Pelgrom summary:
+
+=============================  ===============  ===============  ==================
+device                         σ·√(WL) of ΔVT   summary A_VT     σ·√(WL) of Δβ/β
+                               (mV·um)          (mV·um)          (%·um)
+=============================  ===============  ===============  ==================
+``sky130_fd_pr__nfet_01v8``    4.63 to 6.96     5.32 ± 0.11      0.22 to 0.34
+``sky130_fd_pr__pfet_01v8``    7.93 to 8.76     8.29 ± 0.04      0.19 to 0.26
+``sg13_lv_nmos``               5.24 to 6.30     5.57 ± 0.05      0.69 to 1.82
+``sg13_lv_pmos``               3.00 to 3.36     3.14 ± 0.02      0.64 to 3.29
+=============================  ===============  ===============  ==================
+
+The sky130 NMOS varies most. Its model multiplies the VT mismatch by
+(0.064/L + 0.992)(0.245/W + 0.965)(0.056/(WL) + 0.999), with W and L in
+um, which is 1.51 at 1/0.5 um and 1.03 at 4/8 um. The other sky130
+spreads follow the Pelgrom law within their sampling error.
 
 The sky130 models vary VT alone. Their β spread is a side effect of VT,
-most likely because BSIM4's mobility degradation depends on VT as well as
-on the gate voltage, and at
-every area the sky130 Δβ correlates with ΔVT at −1.00. It is therefore not
-independent of ΔVT and must not be added to it in quadrature. On SG13G2 the
-two are uncorrelated (correlation within ±0.11).
+and at every node the sky130 Δβ correlates with ΔVT at −1.00, so it must
+not be added to ΔVT in quadrature. On SG13G2 the model also draws the
+mobility factor ``factuo`` and absolute W and L errors. The 2 nm L error
+matters at short L, where VT rolls off: at L = 0.13 um it moves each NMOS
+member's VT by about 1.9 mV, independently of W. It also dominates Δβ/β there,
+so σ(Δβ/β)·√(WL) is far from constant, and ΔVT and Δβ correlate at up
+to +0.46 (NMOS, 10/0.13 um). From L = 0.5 um up the two are
+uncorrelated on SG13G2 (within ±0.13).
+
+Second method
+-------------
+
+The hand-sized input pair (sky130 NMOS, W = 4 um, L = 8 um) was measured a
+second way: 1,000 pairs of diodes, each member fed 0.5 nA by its own
+source, the spread taken from the Vgs difference at one operating point,
+with seeds 7001 to 7005, which the record does not use. The generator
+``tests/cases/mismatch/diode_pairs.py`` wrote
+``tests/cases/mismatch/diode_pairs_sky130_nfet_W4_L8.json`` with every
+pair's difference (command ``python3 tests/cases/mismatch/diode_pairs.py
+--jobs 4`` at commit dd54aef).
+
+==========================  ==================
+source                      σ(ΔVT) at 4/8 um
+==========================  ==================
+record (swept gate)         0.861 ± 0.019 mV
+diode pairs                 0.865 ± 0.019 mV
+model text                  0.862 mV
+==========================  ==================
+
+The test requires the looked-up sigma at 4/8 um within 5 % of the diode
+pairs.
 
 Hand check
 ----------
 
 The hand check (``tests/test_mismatch_hand.py``) reads the kits' model
-files and the committed records. It first checks that the mismatch
-expressions still read as below, then works out the pair sigma at each of
-the five areas and fits it the same way.
+files and works out the expected pair sigma at every node of a record. It
+first checks that the mismatch expressions still read as below. A record
+passes when every sigma is within 15 % of its expected value. The Monte
+Carlo error of a node is 2.2 %, and 15 % still catches a factor of √2
+either way (one member taken for the pair), and so also a factor of 2. A
+copy of the committed records with every sigma times √2, or over √2,
+fails at every node, and records made at 1.149 and 0.851 times the
+expected values pass where 1.151 and 0.849 fail.
 
 On sky130, ``tt_mm`` sets ``MC_MM_SWITCH = 1`` and ``mismatch_factor = 1``,
 and each member's ``delvto`` carries
 ``sw_mm_vth0_<device>·mismatch_factor·MC_MM_SWITCH·AGAUSS(0,1,1)/sqrt(l·w·mult)``
-with l and w in um. The NMOS multiplies this by the geometry factor above,
-the PMOS does not. On SG13G2 each member draws
-``delvto = agauss(0, <device>_delvto_mm/sqrt(m·l·w·1e12), 1)`` with l and w
-in metres, ``factuo`` the same way around 1, and W and L with absolute
-sigmas of 4 nm and 2 nm. A pair difference has √2 times the sigma of one
-member.
+with l and w in um (3.356 mV·um for the NMOS, 5.856 mV·um for the PMOS).
+The NMOS multiplies this by the geometry factor above, the PMOS does not.
+A pair has √2 times the sigma of one member. Every sky130 node lies
+within 0.96 to 1.06 of its expected value.
 
-=============================  ================  ================  ==============  ========
-device                         model parameter   expected A_VT     measured A_VT   ratio
-=============================  ================  ================  ==============  ========
-``sky130_fd_pr__nfet_01v8``    3.356 mV·um       5.52 mV·um        5.49 mV·um      0.994
-``sky130_fd_pr__pfet_01v8``    5.856 mV·um       8.28 mV·um        8.30 mV·um      1.002
-``sg13_lv_nmos``               3.9 mV·um         5.52 mV·um        5.53 mV·um      1.003
-``sg13_lv_pmos``               2.2 mV·um         3.11 mV·um        3.15 mV·um      1.012
-=============================  ================  ================  ==============  ========
-
-The expected sky130 NMOS value includes the geometry factor, and without it
-would be 4.75 mV·um. Every per-area sigma of the sky130 devices is also
-within 3 % of its expected value, which confirms the geometry factor.
-
-On SG13G2 the expected A_β gathers ``factuo`` over the area and the
-absolute dW and dL over W and L. For the NMOS it is 0.918 %·um and we
-measure 0.865 (ratio 0.94). For the PMOS it is 0.749 %·um against 0.690
-(0.92). The measured β spread is 10 to 11 % low at 0.5 um² and about 5 %
-low at 50 um². We have not separated the causes, but series
-resistance and velocity saturation both make the linear-region current
-less than proportional to mobility.
-
-The test passes within 15 %. The Monte Carlo error is about 1 %, and 15 %
-still catches a factor of √2 either way, the mix-up of one member with a
-pair, and so also a factor of 2.
+On SG13G2 each member draws
+``delvto = agauss(0, <device>_delvto_mm/sqrt(m·l·w·1e12), 1)``, ``factuo``
+the same way around 1, and W and L with absolute sigmas of 4 nm and 2 nm.
+The effect of W, L and ``factuo`` on the two figures depends on the
+device's short-channel behaviour, so the check takes it from a nominal
+simulation: a copy of the kit's instance with the four draws as
+parameters, stepped up and down one at a time, swept as in the record's
+runs. Each draw's sigma times the figure's sensitivity to it, added in
+quadrature, gives the expected sigma. Every SG13G2 node lies within 0.95 to
+1.07 of it for ΔVT and 0.95 to 1.05 for Δβ/β. With ``delvto`` alone, as
+the first format's check had it, the NMOS at 10/0.13 um would be 14 %
+over and the short-L β spreads up to 40 % off.
 
 Run
 ---
 
-The records were made by ``make mismatch JOBS=4`` (``python3 -m pongm
-mismatch --jobs 4``) on 2026-12-24 with ngspice-45 on the session's
-machine (8 cores, shared with other work). Other work was committed during
-the run, so the sky130 record names commit c144a91 and the SG13G2 record
-ac83f43. Both hold the mismatch code of 12a4486 unchanged. It took 154 s of wall time and 8.7 min of CPU. Each record holds the
-command, date and commit, the seeds of every area (1 to 25 for the first
-device of a kit and 1001 to 1025 for the second), the sample counts,
-the per-area sigmas with their errors, ngspice's version and the hashes of
+The records were made by ``python3 -m pongm mismatch --jobs 4`` (``make
+mismatch JOBS=4``) on 2026-12-24 with ngspice-45, from a clean checkout of
+commit 85760a8, which each record names. The run took 646 s of wall time
+and 42 min of CPU on four of the machine's 8 cores, shared with other
+work: 280 runs for sky130 in 513 s, then 210 for SG13G2. Each record holds
+the command, date and commit, the seeds of every node, the sample counts,
+the per-node sigmas with their errors, ngspice's version and the hashes of
 every model file read. On SG13G2 the OSDI files named in the kit's
 ``.spiceinit`` are hashed as well.
 
-CI does not repeat this run. It checks the committed records against the
-installed model files and the hand check above, fits synthetic data with a
-known slope, and runs 8 pairs on sky130 twice with one seed and once with
-another.
+CI does not repeat this run. It checks every field of the committed
+records, the lookup against a known surface, the grid's edges and sizes
+just past them, the hand check above with its √2 copy, and the record at
+4/8 um against the diode pairs. It runs 8 pairs on sky130 twice with one
+seed and once with another, re-runs the first four diode pairs of the
+fixture, and runs the SG13G2 sensitivity probe, a few seconds in all.
