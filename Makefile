@@ -81,7 +81,7 @@ test: install
 lut: install
 	$(PYTHON) -m pongm lut $(if $(JOBS),--jobs $(JOBS))
 
-# A_VT and A_beta of every device from the kits' mismatch models; JOBS=n limits the parallel ngspice runs
+# sigma(dVT) and sigma(dbeta/beta) of every device on a W by L grid from the kits' mismatch models; JOBS=n limits the parallel ngspice runs
 mismatch: install
 	$(PYTHON) -m pongm mismatch $(if $(JOBS),--jobs $(JOBS))
 

@@ -1,10 +1,13 @@
 Design review findings
 ======================
 
-The plan had one design review before any design work (R1 to R13) and a
-second reading later (S1 onward). Each finding is listed with the case that
-fails, its severity, the fix in the plan, and what in the project covers it
-now. "Not covered yet" names the part that will.
+The plan had one design review before any design work (R1 to R13), a
+review of the rewritten sizer plan (R14 to R18) and a second reading later
+(S1 onward). The landed tables, fit, mismatch records and asymmetry script
+were then tried with bad inputs and against direct ngspice runs (T1 to
+T8). Each finding is listed with the case that fails, its severity, the fix,
+and what in the project covers it now. "Not covered yet" names the part
+that will.
 
 First review
 ------------
@@ -43,8 +46,9 @@ First review
      - Deterministic sigma in CI from a stepped series gate source per
        device; 500 samples in ``make yield``.
      - Partly: ``designs/<kit>/mismatch.json`` gives each device's sigma(VT)
-       coefficient for the stepped gate sources (``doc/mismatch.rst``). The
-       prediction check and the ``mc`` bench come later.
+       and sigma(dbeta/beta) per W and L, looked up by ``mismatch.sigma``,
+       for the stepped gate sources (``doc/mismatch.rst``). The prediction
+       check and the ``mc`` bench come later.
    * - R4
      - Mismatch at ss and ff at the minimum supply was not gated.
      - serious
@@ -112,6 +116,61 @@ First review
      - Iterate on the schematic, then one extracted 500-sample run.
      - Not covered yet: ``make yield``.
 
+Review of the rewritten sizer plan
+----------------------------------
+
+The sizer plan was rewritten after the hand-sized OTA was measured, and
+the rewrite was read again (R14 to R18).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R14
+     - A mirror's weight gm/id grows as 1/T, so a yield sized at 27 C is
+       missed at ff and -40 C (sigma of the asymmetry about 1.47 % where
+       1.16 % was sized).
+     - serious
+     - The sizer evaluates sigma at tt, ss and ff at the minimum supply
+       and sizes the worst.
+     - Not covered yet: the sizer.
+   * - R15
+     - The stepped offset-sigma check uses the sizer's own coefficients,
+       so a wrong coefficient, geometry lookup or finger scaling passes.
+     - serious
+     - The stepped run checks the sensitivities, and the predicted sigma is
+       also held against the kit's Monte Carlo (40 samples inside their
+       chi-square band, 500 within 15 %).
+     - Not covered yet: the prediction check and ``make yield``.
+   * - R16
+     - The CI budget counted one run per ``mc`` sample on the hand-sized
+       OTA; a sample is about four bench runs.
+     - serious
+     - The sizer prefers long fingers; one extracted ``mc`` sample is timed
+       before a sized design is committed.
+     - Not covered yet: the sizer and the ``mc`` bench.
+       ``doc/ci_budget.rst`` keeps the measured budget.
+   * - R17
+     - The sky130 mismatch factor follows the finger, not the device, so
+       one A_VT is 16 % low for 1/4 um fingers.
+     - moderate
+     - sigma measured per geometry and looked up by W and L; fingers and
+       segments scale it by 1/sqrt(f s).
+     - Partly: the lookup by W and L (case T4 below). Finger scaling comes
+       with the sizer.
+   * - R18
+     - The SG13G2 topology needs series stacks, which a sizer of parallel
+       fingers cannot size.
+     - moderate
+     - The sizer takes series stacks from the start; the SG13G2 topology
+       study comes first in its issue.
+     - Not covered yet: the sizer.
+
 Second reading
 --------------
 
@@ -135,3 +194,135 @@ Second reading
        bench is tested with a reference that stays off.
      - Not covered yet: the bias generator. The rule stands in the pending
        row for its ``startup`` row.
+
+Review of the landed parts
+--------------------------
+
+The tables, the fit, the mismatch records and the asymmetry script were
+used as a new user would, fed bad inputs, and compared with direct ``.op``
+runs written apart from the project, at commit 5698380. Grid nodes matched
+ngspice exactly. The cases below did not hold, and each was repaired at its
+cause with a test that fails before the repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - A ``run.log`` with all four ``iout_*`` at 0 and ``ib_used = 1e-09``
+       gave ``asym_pct = 0`` and exit 0, so a dead output met the asymmetry
+       row. A NaN figure went through, and ``max()`` dropped a NaN that came
+       second.
+     - serious
+     - Each sweep must show Iout(+50 mV) above 0.05 Ib and Iout(-50 mV)
+       below -0.05 Ib. A healthy OTA gives B Ib tanh(50 mV/2nVt), about
+       0.3 Ib (0.305 Ib measured at 1 nA), so the bound is six times below
+       it. Non-finite figures and repeated names with differing values are
+       refused. Otherwise the script prints no ``asym_pct`` and exits 1.
+     - ``tests/test_asymmetry.py``: a dead output, same-sign currents, each
+       figure just inside and just past the bound, NaN, inf and -inf in
+       each of the five positions, an empty log, a repeated name with
+       differing and with equal values.
+   * - T2
+     - The lookup was linear in Vsb, while weak-inversion current is nearly
+       exponential in it. A sky130 nfet 1/2 um at Vgs = 0.4637 V,
+       Vds = 0.3 V, Vsb = 0.3 V (tt, 27 C) read id 18.8 % high, and gm,
+       gds and gmb 17.7 to 20.5 % high. An ``sg13_lv_pmos`` 1/2 um at
+       Vsg = 0.3037 V, Vsd = 0.1 V, Vbs = 0.6 V read 55 to 62 % high.
+     - serious
+     - id, gm, gds and gmb are interpolated in their logarithm along Vgs
+       and Vsb, linear where a neighbour is not positive. Vds, the bulk
+       current and the capacitances stay linear. The two points now read
+       within 0.4 % and 3.0 %.
+     - ``tests/test_lookup_vsb.py`` builds a small table over the Vsb axis
+       at both points and holds id, gm, gds and gmb within 4 % of a direct
+       ``.op``; the old rule, computed from the nodes, must miss.
+       ``tests/test_lookup.py`` checks the rule on a synthetic table.
+   * - T3
+     - The fitted model scaled id by W/L from a 1 um fit, which neither kit
+       follows. A 4 um ``sg13_lv_nmos`` finger carries 6.94 times a 1 um
+       one (ss, 85 C, L = 2 um), so Vgs = 0.1437 V, Vds = 0.65 V,
+       Vsb = 0.4 V came out 43 % low. ``predict()`` checked no bias, and a
+       sky130 pfet 2/16 um at Vsg = 0.98 V gave 69 times the real current.
+     - serious
+     - The fit is made at every finger width of the tables (model format
+       2). ``predict()`` scales only by a whole number of fingers and
+       refuses an unfitted width, a Vgs outside the fitted region and a
+       Vds outside the fitted range.
+     - ``tests/test_fit_predict.py``: the 4 um point against a direct
+       ``.op`` (43.83 nA simulated, 42.65 nA predicted, within the 25 % id
+       bound), and each refusal just inside and just past its limit.
+   * - T4
+     - One sky130 nfet A_VT of 5.49 mV um was 13 % high at the OTA's
+       4/8 um devices, and ``coefficients()`` returned 0 and ``True`` and
+       loaded a NaN sigma.
+     - serious
+     - The record keeps sigma(dVT) and sigma(dbeta/beta) at every node of
+       a W by L grid per kit (1,000 pairs each, format 2).
+       ``mismatch.sigma(kit, device, W, L)`` interpolates sigma sqrt(WL) in
+       log W and log L and refuses sizes off the grid. Every field is
+       checked on load.
+     - ``tests/test_mismatch.py``: the 4/8 um nfet gives 0.861 mV against
+       0.865 mV from 1,000 diode pairs of other seeds (within 5 %), and a
+       zero, boolean, NaN or text value in a sigma, a geometry row or a
+       summary is refused, as are sizes just past the grid.
+   * - T5
+     - ``pongm thesis --kit sky130`` printed an SG13G2 model placed under
+       the sky130 folder. ``"devices": null`` and ``"va_vds": 5`` ended in a
+       bare TypeError, empty residuals died in ``check_residuals()``, and
+       every ``temp_c`` at -300 gave Gm = -12.7 nA/V with exit 0.
+     - moderate
+     - ``load_model(path, kit)`` checks the kit against the one asked for,
+       the type of every field, a temperature above absolute zero that
+       matches the corner's name, residuals for every quantity and unique
+       entries.
+     - ``tests/test_fit_record.py``: the five cases through ``pongm thesis``
+       (exit 1, one error line, no traceback) and 34 more garbled copies
+       through ``load_model``.
+   * - T6
+     - With ngspice off PATH, ``pongm lut`` and ``pongm mismatch`` ended in
+       a bare ``FileNotFoundError``.
+     - moderate
+     - ``spice.find_ngspice()`` looks ngspice up on the run's PATH first
+       and raises an error that names it; both commands print one line
+       and exit 1.
+     - ``tests/test_missing_tools.py`` runs both commands with a PATH that
+       holds only python3; ``tests/test_spice.py`` covers both runners.
+   * - T7
+     - Tests that could not fail: the fit's shape test compared a shape
+       with the expression that builds it, and an asymmetry test repeated
+       the one above it. The slice and second-simulation tolerances had no
+       case past them, and the second simulations passed an ngspice error
+       line with exit code 0. The hand check of the mismatch records was
+       never shown failing, and ``thesis.input_length`` was tested in one
+       order.
+     - moderate
+     - The shape test reads a known value back at its position; the
+       repeated asymmetry test is gone. Each tolerance is named, and the
+       comparisons are functions tried just inside and just past each.
+       The second simulations run through ``spice.run_in_folder``. The
+       mismatch hand check is a function on a record.
+     - ``tests/test_fit.py``, ``tests/test_lut.py``,
+       ``tests/test_lut_second_sim.py`` (an unknown model, an error line,
+       a missing value), ``tests/test_mismatch_hand.py`` (copies scaled by
+       sqrt(2) and 1/sqrt(2) fail at every node, 1.149 and 1.151 times the
+       expected values pass and fail), ``tests/test_thesis.py`` (nearer
+       length above, below and a tie).
+   * - T8
+     - The README did not say that ``make fit`` exits non-zero for SG13G2,
+       nor which command rewrites which record. The Makefile's netlist,
+       bench and layout rules left an old output in place when a rebuild
+       failed. Two pending rows misquoted the slice or used another key
+       form, and the hand-sizing note gave the bias branches as Ib/8.
+     - minor
+     - README table of the record commands; every rule removes its output
+       first; pending rows as the slice gives them and one
+       ``stretch:NAME:ROW`` form; the note gives the measured 0.085 Ib at
+       tt and 10 nA, and 0.072 to 0.126 Ib over the corners.
+     - Read in the files. The stale-output case was run once by hand: a
+       failed Magic run left no GDS behind.

@@ -24,7 +24,7 @@ minutes on 8 cores and 440 MB of disk:
 make lut       # tables in build/lut/<kit>/<device>.npz (JOBS=n limits the cores)
 make fit       # the thesis's subthreshold model fitted to the tables, designs/<kit>/model.json
 make thesis    # the thesis's delta-band point recomputed from the fitted n, for comparison only
-make mismatch  # A_VT and A_beta from the kits' statistical models, designs/<kit>/mismatch.json
+make mismatch  # sigma(dVT) and sigma(dbeta/beta) per W and L from the kits' statistical models, designs/<kit>/mismatch.json
 ```
 
 Each of these commands rewrites its own outputs and nothing else:
