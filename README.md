@@ -39,8 +39,9 @@ Each of these commands rewrites its own outputs and nothing else:
 `make fit` writes both models and then exits non-zero, because the SG13G2
 model has residuals past the bounds that the fit states (the listed miss
 `pongm:fit:sg13g2` in `signoff/pending`). The sky130 model is within its
-bounds. The fit and its residuals are in `doc/fit.rst`, and the mismatch
-coefficients in `doc/mismatch.rst`.
+bounds. The fit and its residuals are in `doc/fit.rst`. `make mismatch`
+needs no tables and took 646 s with `JOBS=4`, and its records are described
+in `doc/mismatch.rst`.
 
 The tables are described in `doc/lut_benchmark.rst`, and `pongm.lookup`
 reads them. A lookup interpolates in Vgs, Vds and Vsb, never across L, finger
