@@ -57,3 +57,29 @@ generators. If an ``mc`` sample of the extracted OTA ran the ``iout`` sweep,
 40 samples would add about 25 CPU minutes per kit, so that bench must get
 its asymmetry from a few operating points rather than a sweep. With that,
 the estimate of the plan (about 45 minutes on 2 cores) still holds.
+
+After the repairs of the landed parts
+-------------------------------------
+
+The repairs of the lookup, the fit, the mismatch records and the asymmetry
+script added direct ngspice checks to pytest (a small Vsb table and
+``.op`` runs on both kits, a nominal probe of the SG13G2 mismatch draws,
+a re-run of four diode pairs) and grew it to 484 tests and 2 listed
+xfails. We ran ``.ci/run`` twice on 2026-12-24, each time in a clean
+clone of commit 541566d with an empty HOME and ``CI=true``, once on all
+8 cores and once under ``taskset -c 0,1``.
+
+===================================  ==========  ==========
+stage                                8 cores     2 cores
+===================================  ==========  ==========
+install (pip, editable)              5 s         5 s
+netlists and layout                  1 s         1 s
+pytest (484 tests, 2 xfails)         87 s        76 s
+``signoff run`` ota_sky130           79 s        219 s
+total                                177 s       306 s
+===================================  ==========  ==========
+
+The 8-core run shared the machine with other work, which is why its pytest
+stage took longer than the 2-core one. Both ended ``SIGNOFF OPEN`` with
+the same figures as before the repairs (asymmetry 0.0986 % at ff_vmax,
+least gain 81.38 dB at ss_vmin, quiescent current 2.726 Ib at ff_vmax).
