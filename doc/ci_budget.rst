@@ -65,9 +65,10 @@ The repairs of the lookup, the fit, the mismatch records and the asymmetry
 script added direct ngspice checks to pytest (a small Vsb table and
 ``.op`` runs on both kits, a nominal probe of the SG13G2 mismatch draws,
 a re-run of four diode pairs) and grew it to 484 tests and 2 listed
-xfails. We ran ``.ci/run`` twice on 2026-12-24, each time in a clean
-clone of commit 541566d with an empty HOME and ``CI=true``, once on all
-8 cores and once under ``taskset -c 0,1``.
+xfails. We ran ``.ci/run`` twice on 2026-12-24 in clean clones with an
+empty HOME and ``CI=true``: on all 8 cores at commit bc30002, and under
+``taskset -c 0,1`` at commit 541566d, which adds only changes to the
+README, the Makefile's comments and the review table.
 
 ===================================  ==========  ==========
 stage                                8 cores     2 cores
