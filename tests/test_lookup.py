@@ -290,6 +290,32 @@ def test_linear_where_not_positive(tmp_path, axis):
     assert table.lookup("id", "tt_27", 1.0, 2.0, vgs=0.05, vds=0.0, vsb=0.1) == 0.0
 
 
+# A zero neighbour must take the linear step as a negative one does, since exp(log(0)) gives 0 however near the
+# other node the point lies. Each case sets the two nodes around one point, on one side or the other.
+@pytest.mark.parametrize("value", [0.0, -1e-15], ids=["zero", "negative"])
+@pytest.mark.parametrize("side", ["below", "above"])
+@pytest.mark.parametrize("axis", ["vgs", "vsb"])
+def test_linear_where_one_neighbour_is_not_positive(tmp_path, axis, side, value):
+    arrays = synthetic_arrays()
+    if axis == "vgs":
+        nodes = (0, 0, 0, 0, 1, 0), (0, 0, 0, 0, 1, 1)
+        point = {"vgs": -0.075, "vds": 0.05, "vsb": 0.0}
+    else:
+        nodes = (0, 0, 0, 0, 1, 0), (0, 0, 0, 1, 1, 0)
+        point = {"vgs": -0.1, "vds": 0.05, "vsb": 0.05}
+    below, above = (value, 6e-15) if side == "below" else (6e-15, value)
+    for quantity in CURRENT_LIKE:
+        arrays[quantity][nodes[0]] = below
+        arrays[quantity][nodes[1]] = above
+    table = Table.load(write(tmp_path / "table.npz", arrays))
+
+    # A quarter of the way from the lower node
+    expected = 0.75 * below + 0.25 * above
+    for quantity in CURRENT_LIKE:
+        found = table.lookup(quantity, "tt_27", 1.0, 2.0, **point)
+        assert found == pytest.approx(expected, rel=1e-12), f"{quantity} along {axis}"
+
+
 def test_axis_ends_included(table):
     for vgs, vds, vsb in [(-0.1, 0.0, 0.0), (0.3, 0.6, 0.4)]:
         assert np.isfinite(table.lookup("gm", "tt_27", 1.0, 2.0, vgs, vds, vsb))

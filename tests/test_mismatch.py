@@ -1,6 +1,8 @@
+import copy
 import importlib.util
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -147,6 +149,18 @@ def test_record_of_the_first_format_fails(tmp_path):
         mismatch.coefficients("sky130", NFET, 4, 8, folder)
 
 
+@pytest.mark.parametrize("value", [1, 3, "2", True], ids=["one", "three", "text", "boolean"])
+def test_record_of_another_format_fails(tmp_path, value):
+    # The committed record with only its format changed, so the format check alone can refuse it
+    record = committed("sky130")
+    record["format"] = value
+    folder = place_record(tmp_path, record)
+    with pytest.raises(mismatch.MismatchError, match=rf"has format {re.escape(repr(value))}, expected 2; run make mismatch"):
+        mismatch.load("sky130", folder)
+    with pytest.raises(mismatch.MismatchError, match="has format"):
+        mismatch.sigma("sky130", NFET, 4, 8, folder)
+
+
 def test_record_of_the_other_kit_fails(tmp_path):
     folder = place(tmp_path, "ihp-sg13g2", mismatch.path_of("sky130").read_text())
     with pytest.raises(mismatch.MismatchError, match="is for kit 'sky130', not ihp-sg13g2"):
@@ -236,6 +250,8 @@ def test_missing_sigma_fails(tmp_path):
     folder = place_record(tmp_path, record)
     with pytest.raises(mismatch.MismatchError, match="W=10 L=20 has no sigma_dvt_mv"):
         mismatch.load("sky130", folder)
+    with pytest.raises(mismatch.MismatchError, match="W=10 L=20 has no sigma_dvt_mv"):
+        mismatch.coefficients("sky130", NFET, 4, 8, folder)
 
 
 def test_unknown_field_fails(tmp_path):
@@ -253,6 +269,27 @@ def test_missing_geometry_fails(tmp_path):
     folder = place_record(tmp_path, record)
     with pytest.raises(mismatch.MismatchError, match="the grid of 4 widths and 7 lengths needs 28 geometries, found 27"):
         mismatch.load("sky130", folder)
+
+
+@pytest.mark.parametrize("count", [1, 27, 29], ids=["single", "last_missing", "extra"])
+def test_geometry_count_off_the_grid_fails(tmp_path, count):
+    # Residuals and seeds stay consistent with the rows, so only the count against the grid can refuse them
+    record = committed("sky130")
+    entry = record["devices"][NFET]
+    rows = entry["geometries"][:count]
+    if count > len(rows):
+        extra = copy.deepcopy(rows[-1])
+        extra["seeds"] = [1 + max(seed for row in rows for seed in row["seeds"])]
+        rows.append(extra)
+    entry["geometries"] = rows
+    for summary in entry["pelgrom_summary"].values():
+        summary["residuals_pct"] = (summary["residuals_pct"] + [0.0])[:count]
+    folder = place_record(tmp_path, record)
+    message = f"the grid of 4 widths and 7 lengths needs 28 geometries, found {count}$"
+    with pytest.raises(mismatch.MismatchError, match=message):
+        mismatch.load("sky130", folder)
+    with pytest.raises(mismatch.MismatchError, match=message):
+        mismatch.coefficients("sky130", NFET, 1, 0.5, folder)
 
 
 def test_geometry_off_the_grid_fails(tmp_path):
@@ -304,6 +341,15 @@ def test_missing_device_fails(tmp_path):
     folder = place_record(tmp_path, record)
     with pytest.raises(mismatch.MismatchError, match="has no entry for sg13_lv_pmos"):
         mismatch.load("ihp-sg13g2", folder)
+
+
+def test_record_without_the_other_device_fails(tmp_path):
+    # Asking for the nfet still reads the whole record, so one that lost the pfet is refused
+    record = committed("sky130")
+    del record["devices"]["sky130_fd_pr__pfet_01v8"]
+    folder = place_record(tmp_path, record)
+    with pytest.raises(mismatch.MismatchError, match="has no entry for sky130_fd_pr__pfet_01v8"):
+        mismatch.coefficients("sky130", NFET, 4, 8, folder)
 
 
 def test_unknown_kit_fails(capsys):
