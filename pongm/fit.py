@@ -61,10 +61,10 @@ def region(current, gm):
     if not np.any(ratio > 0):
         return mask
     peak = int(np.argmax(ratio))
-    index = peak
-    while index < ratio.size and ratio[index] >= PEAK_FRACTION * ratio[peak]:
+    for index in range(peak, ratio.size):
+        if not ratio[index] >= PEAK_FRACTION * ratio[peak]:
+            break
         mask[index] = True
-        index += 1
     return mask
 
 

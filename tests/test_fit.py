@@ -135,6 +135,11 @@ def test_a_residual_just_inside_its_bound_passes(synthetic_fit, quantity):
 
 
 @pytest.mark.parametrize("quantity", fit.QUANTITIES)
+def test_a_residual_at_its_bound_passes(synthetic_fit, quantity):
+    fit.check_residuals(bounded_model(synthetic_fit, quantity, fit.BOUNDS[quantity]["rms"]))
+
+
+@pytest.mark.parametrize("quantity", fit.QUANTITIES)
 def test_a_residual_just_past_its_bound_fails(synthetic_fit, quantity):
     bound = fit.BOUNDS[quantity]["rms"]
     with pytest.raises(fit.FitError, match=f"{quantity} rms {bound + 0.01:.2f} % is past {bound:g} %"):

@@ -45,6 +45,9 @@ ISSUE_CASES = {
 }
 
 
+SKIPPED = {"corner": "tt_27", "width_um": 1.0, "length_um": 0.15, "vsb": 0.0, "reason": "only 2 points in the fitted region at Vds = 0.125 V"}
+
+
 def write(data, folder, kit="sky130"):
     path = folder / kit / "model.json"
     path.parent.mkdir(parents=True)
@@ -87,14 +90,19 @@ LOAD_CASES = {
     "kit_number": (lambda data: data.update(kit=130), "kit is 130, not a kit name"),
     "commit_missing": (lambda data: data.pop("commit"), "lacks commit"),
     "region_list": (lambda data: data.update(region=[]), "region must describe"),
+    "region_without_peak_fraction": (lambda data: data["region"].pop("peak_fraction"), "region must describe"),
     "bounds_without_gds": (lambda data: data["bounds_pct"].pop("gds"), "bounds_pct must give an rms bound"),
     "device_null": (lambda data: data["devices"].update({NFET: None}), f"{NFET} is None, not an object"),
     "polarity_swapped": (lambda data: data["devices"][NFET].update(polarity="p"), "polarity is 'p', the kit's device is 'n'"),
     "widths_text": (lambda data: data["devices"][NFET].update(widths_um="1"), "widths_um must be increasing positive numbers"),
     "widths_empty": (lambda data: data["devices"][NFET].update(widths_um=[]), "widths_um must be increasing positive numbers"),
+    "widths_from_zero": (lambda data: data["devices"][NFET].update(widths_um=[0.0, 1.0, 2.0]),
+                         "widths_um must be increasing positive numbers, not [0.0, 1.0, 2.0]"),
     "va_vds_falling": (lambda data: data["devices"][NFET]["va_vds"].reverse(), "va_vds must be increasing"),
     "table_null": (lambda data: data["devices"][NFET].update(table=None), "table must name its path"),
+    "table_without_model_hashes": (lambda data: data["devices"][NFET]["table"].pop("model_hashes"), "table must name its path"),
     "skipped_without_reason": (lambda data: data["devices"][NFET].update(skipped=[{"corner": "tt_27"}]), "skipped must list blocks"),
+    "skipped_without_width": (lambda data: data["devices"][NFET].update(skipped=[{**SKIPPED, "width_um": None}]), "skipped must list blocks"),
     "entries_null": (lambda data: data["devices"][NFET].update(entries=None), f"{NFET} has no entries"),
     "entries_empty": (lambda data: data["devices"][NFET].update(entries=[]), f"{NFET} has no entries"),
     "entry_text": (lambda data: data["devices"][NFET]["entries"].__setitem__(0, "entry"), "entry 0 is not an object"),
@@ -109,6 +117,9 @@ LOAD_CASES = {
     "entry_repeated": (lambda data: data["devices"][NFET]["entries"].append(dict(first_entry(data))), "repeats tt_27, W = 1 um, L = 0.5 um"),
     "n_text": (lambda data: first_entry(data).update(n="1.4"), "n is '1.4', not a finite number"),
     "i0_negative": (lambda data: first_entry(data).update(i0=-1e-9), "n and i0 must be positive"),
+    "i0_zero": (lambda data: first_entry(data).update(i0=0.0), "n and i0 must be positive"),
+    "n_negative": (lambda data: first_entry(data).update(n=-1.4), "n and i0 must be positive"),
+    "n_zero": (lambda data: first_entry(data).update(n=0.0), "n and i0 must be positive"),
     "length_zero": (lambda data: first_entry(data).update(length_um=0.0), "length_um must be positive"),
     "va_number": (lambda data: first_entry(data).update(va=5.0), "va must hold 10 positive numbers"),
     "vgs_range_reversed": (lambda data: first_entry(data).update(vgs_range=[0.6, 0.1]), "vgs_range must be two finite numbers, low then high"),
@@ -135,3 +146,18 @@ def test_a_garbled_model_is_refused_by_load_model(tmp_path, case):
 def test_the_committed_models_load_as_their_own_kit():
     for kit in ("sky130", "ihp-sg13g2"):
         assert fit.load_model(fit.model_path(kit), kit)["kit"] == kit
+
+
+def test_an_empty_entry_list_is_refused_as_such(tmp_path):
+    data = committed()
+    data["devices"][NFET]["entries"] = []
+    path = write(data, tmp_path)
+    with pytest.raises(fit.ModelError) as caught:
+        fit.load_model(path, "sky130")
+    assert str(caught.value) == f"{path}: {NFET} has no entries"
+
+
+def test_a_skipped_block_with_every_field_loads(tmp_path):
+    data = committed()
+    data["devices"][NFET]["skipped"] = [SKIPPED]
+    assert fit.load_model(write(data, tmp_path), "sky130")["devices"][NFET]["skipped"] == [SKIPPED]
