@@ -229,7 +229,7 @@ def test_exponential_not_linear(table):
     # A linear step would sit 2.2 times too high halfway between 0.1 V and 0.2 V
     found = table.lookup("id", "tt_27", 1.0, 2.0, vgs=0.15, vds=0.6)
     below, above = (table.lookup("id", "tt_27", 1.0, 2.0, vgs=vgs, vds=0.6) for vgs in (0.1, 0.2))
-    assert found == pytest.approx(np.sqrt(below * above), rel=1e-12)
+    assert found == pytest.approx(np.sqrt(below * above), rel=1e-12, abs=0)
     assert found < 0.8 * (below + above) / 2
 
 
@@ -238,7 +238,7 @@ def test_exponential_not_linear_along_bulk(table, quantity):
     # Two e-folds apart, so a linear step would sit 54 % high halfway between 0.2 V and 0.4 V
     found = table.lookup(quantity, "tt_27", 1.0, 2.0, vgs=0.1, vds=0.2, vsb=0.3)
     below, above = (table.lookup(quantity, "tt_27", 1.0, 2.0, vgs=0.1, vds=0.2, vsb=vsb) for vsb in (0.2, 0.4))
-    assert found == pytest.approx(np.sqrt(below * above), rel=1e-12)
+    assert found == pytest.approx(np.sqrt(below * above), rel=1e-12, abs=0)
     assert found < 0.7 * (below + above) / 2
 
 
@@ -265,11 +265,11 @@ def test_current_like_linear_along_drain(table, quantity):
         values = [(1 - drain) * node(vgs, 0.05, vsb) + drain * node(vgs, 0.2, vsb) for vgs in (0.1, 0.2)]
         logarithm[vsb] = (1 - gate) * np.log(values[0]) + gate * np.log(values[1])
     expected = np.exp((1 - bulk) * logarithm[0.0] + bulk * logarithm[0.2])
-    assert node(0.125, 0.1, 0.15) == pytest.approx(expected, rel=1e-12)
+    assert node(0.125, 0.1, 0.15) == pytest.approx(expected, rel=1e-12, abs=0)
 
     # On this coarse synthetic grid the linear step sits 7.8 % below the curved 1 - exp(-Vds/Vt)
     exact = expected_current(quantity, 0.1, 0.1, 0.0)
-    assert node(0.1, 0.1, 0.0) == pytest.approx(exact * 0.9221, rel=1e-4)
+    assert node(0.1, 0.1, 0.0) == pytest.approx(exact * 0.9221, rel=1e-4, abs=0)
 
 
 @pytest.mark.parametrize("axis", ["vgs", "vsb"])
@@ -309,11 +309,12 @@ def test_linear_where_one_neighbour_is_not_positive(tmp_path, axis, side, value)
         arrays[quantity][nodes[1]] = above
     table = Table.load(write(tmp_path / "table.npz", arrays))
 
-    # A quarter of the way from the lower node
+    # A quarter of the way from the lower node. The approx comparisons of this file set abs, because the
+    # default absolute tolerance of 1e-12 would pass any of these femtoampere figures, 0 included.
     expected = 0.75 * below + 0.25 * above
     for quantity in CURRENT_LIKE:
         found = table.lookup(quantity, "tt_27", 1.0, 2.0, **point)
-        assert found == pytest.approx(expected, rel=1e-12), f"{quantity} along {axis}"
+        assert found == pytest.approx(expected, rel=1e-12, abs=0), f"{quantity} along {axis}"
 
 
 def test_axis_ends_included(table):
