@@ -31,7 +31,8 @@ def test_the_region_of_a_peak_at_the_first_point_runs_to_the_end():
     assert mask([1.0] * 3, [10, 9, 7.9]) == [True, True, False]
 
 
-@pytest.mark.parametrize("current, gm", [([0, 0, 0], [1, 2, 3]), ([1, 2, 3], [0, -1, 0]), ([-1, -2, -3], [1, 2, 3])])
+@pytest.mark.parametrize("current, gm", [([0, 0, 0], [1, 2, 3]), ([1, 2, 3], [0, -1, 0]), ([-1, -2, -3], [1, 2, 3])],
+                         ids=["zero_current", "no_gm", "negative_current"])
 def test_a_column_without_a_positive_gm_over_id_has_no_region(current, gm):
     assert mask(current, gm) == [False, False, False]
 
@@ -51,7 +52,8 @@ def residual_model(count):
     return {"kit": "sky130", "devices": {NFET: {"entries": entries}}}
 
 
-@pytest.mark.parametrize("count, listed, tail", [(1, 1, None), (20, 20, None), (21, 20, "... and 1 more"), (41, 20, "... and 21 more")])
+@pytest.mark.parametrize("count, listed, tail", [(1, 1, None), (20, 20, None), (21, 20, "... and 1 more"), (41, 20, "... and 21 more")],
+                         ids=["1", "20", "21", "41"])
 def test_the_residual_failures_list_the_first_20_and_count_the_rest(count, listed, tail):
     with pytest.raises(fit.FitError) as caught:
         fit.check_residuals(residual_model(count))
