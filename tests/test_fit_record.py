@@ -98,7 +98,10 @@ LOAD_CASES = {
     "widths_empty": (lambda data: data["devices"][NFET].update(widths_um=[]), "widths_um must be increasing positive numbers"),
     "widths_from_zero": (lambda data: data["devices"][NFET].update(widths_um=[0.0, 1.0, 2.0]),
                          "widths_um must be increasing positive numbers, not [0.0, 1.0, 2.0]"),
+    "widths_repeated": (lambda data: data["devices"][NFET].update(widths_um=[1.0, 1.0, 2.0]), "widths_um must be increasing"),
     "va_vds_falling": (lambda data: data["devices"][NFET]["va_vds"].reverse(), "va_vds must be increasing"),
+    "va_vds_repeated": (lambda data: data["devices"][NFET]["va_vds"].__setitem__(1, 0.125), "va_vds must be increasing"),
+    "va_vds_from_zero": (lambda data: data["devices"][NFET]["va_vds"].__setitem__(0, 0.0), "va_vds must be increasing positive numbers"),
     "table_null": (lambda data: data["devices"][NFET].update(table=None), "table must name its path"),
     "table_without_model_hashes": (lambda data: data["devices"][NFET]["table"].pop("model_hashes"), "table must name its path"),
     "skipped_without_reason": (lambda data: data["devices"][NFET].update(skipped=[{"corner": "tt_27"}]), "skipped must list blocks"),
@@ -122,6 +125,7 @@ LOAD_CASES = {
     "n_zero": (lambda data: first_entry(data).update(n=0.0), "n and i0 must be positive"),
     "length_zero": (lambda data: first_entry(data).update(length_um=0.0), "length_um must be positive"),
     "va_number": (lambda data: first_entry(data).update(va=5.0), "va must hold 10 positive numbers"),
+    "va_zero": (lambda data: first_entry(data)["va"].__setitem__(0, 0.0), "va must hold 10 positive numbers"),
     "vgs_range_reversed": (lambda data: first_entry(data).update(vgs_range=[0.6, 0.1]), "vgs_range must be two finite numbers, low then high"),
     "vgs_range_text": (lambda data: first_entry(data).update(vgs_range="0.1 to 0.6"), "vgs_range must be two finite numbers"),
     "points_zero": (lambda data: first_entry(data).update(points=0), "points is 0, not a positive count"),
@@ -129,6 +133,7 @@ LOAD_CASES = {
     "residuals_null": (lambda data: first_entry(data).update(residuals=None), "residuals is None, not an object"),
     "residual_without_worst": (lambda data: first_entry(data)["residuals"]["gds"].pop("worst"), "residual gds worst is None"),
     "residual_text": (lambda data: first_entry(data)["residuals"]["id"].update(rms="5"), "residual id rms is '5'"),
+    "residual_negative": (lambda data: first_entry(data)["residuals"]["gds"].update(worst=-0.01), "residual gds worst is -0.01"),
 }
 
 
@@ -161,3 +166,18 @@ def test_a_skipped_block_with_every_field_loads(tmp_path):
     data = committed()
     data["devices"][NFET]["skipped"] = [SKIPPED]
     assert fit.load_model(write(data, tmp_path), "sky130")["devices"][NFET]["skipped"] == [SKIPPED]
+
+
+# Values at the edge of what each field allows
+LIMIT_CASES = {
+    "points_one": lambda data: first_entry(data).update(points=1),
+    "vgs_range_of_one_point": lambda data: first_entry(data).update(vgs_range=[0.3, 0.3]),
+    "residuals_zero": lambda data: first_entry(data).update(residuals={quantity: {"rms": 0.0, "worst": 0.0} for quantity in fit.QUANTITIES}),
+}
+
+
+@pytest.mark.parametrize("case", LIMIT_CASES)
+def test_a_model_at_the_limit_of_a_field_loads(tmp_path, case):
+    data = committed()
+    LIMIT_CASES[case](data)
+    assert fit.load_model(write(data, tmp_path), "sky130")["devices"][NFET]["entries"][0] == first_entry(data)
