@@ -56,5 +56,7 @@ def pytest_collection_modifyitems(config, items):
     collected = {item.nodeid for item in items}
     files = {nodeid.split("::")[0] for nodeid in collected}
     unknown = [nodeid for nodeid in misses if nodeid.split("::")[0] in files and nodeid not in collected]
-    if unknown and not config.getoption("keyword"):
+    # A run of chosen nodes or keywords leaves the other listed misses of a file uncollected
+    chosen = config.getoption("keyword") or any("::" in argument for argument in config.args)
+    if unknown and not chosen:
         raise pytest.UsageError("signoff/pending lists tests that do not exist: " + ", ".join(sorted(unknown)))

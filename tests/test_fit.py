@@ -74,7 +74,7 @@ def test_the_reader_puts_each_block_where_the_fit_reads_it(synthetic_fit):
     block = table.quantities["id"][1, 1, 1, 1]
     drain, gate = list(VDS).index(0.4), list(VGS).index(0.3)
     expected = 2.35 * model.drain_current(0.3, 0.4, N, I0, 1 / 4.0, 85.0, early(0.4)) + LEAKAGE
-    assert block[drain, gate] == pytest.approx(expected, rel=1e-12)
+    assert block[drain, gate] == pytest.approx(expected, rel=1e-12, abs=0)
     assert table.sweep("id", "ss_85", 4.0, 2.0)[1, drain, gate] == block[drain, gate]
 
 
@@ -86,7 +86,7 @@ def test_fit_recovers_n_i0_and_va_at_every_width(synthetic_fit):
         # I0 per unit W/L, so the 2 um finger's 2.35 times the current is 1.175 I0
         i0 = I0 * FINGER_CURRENT[entry["width_um"]] / entry["width_um"]
         assert entry["n"] == pytest.approx(N, rel=1e-3)
-        assert entry["i0"] == pytest.approx(i0, rel=1e-2)
+        assert entry["i0"] == pytest.approx(i0, rel=1e-2, abs=0)
         assert entry["va"] == pytest.approx(early(np.array(fitted["va_vds"])), rel=1e-3)
         assert entry["residuals"]["gds"]["rms"] < 0.5
 
@@ -232,8 +232,8 @@ def test_fit_kit_writes_a_model_that_reads_back(tmp_path):
     one_finger = float(model.drain_current(0.5, 0.4, N, I0, 1.0, 27.0, early(0.4)))
     narrow = fit.predict(again, "sky130_fd_pr__nfet_01v8", "tt_27", 1.0, 0.5, 0.4, 1.0)
     wide = fit.predict(again, "sky130_fd_pr__nfet_01v8", "tt_27", 1.0, 0.5, 0.4, 2.0, fingers=3)
-    assert narrow["id"] == pytest.approx(one_finger, rel=2e-3)
-    assert wide["id"] == pytest.approx(3 * 2.35 * one_finger, rel=2e-3)
+    assert narrow["id"] == pytest.approx(one_finger, rel=2e-3, abs=0)
+    assert wide["id"] == pytest.approx(3 * 2.35 * one_finger, rel=2e-3, abs=0)
 
 
 def test_a_missing_table_fails_clearly(tmp_path):

@@ -28,8 +28,8 @@ def test_slope_factor_by_hand_from_one_slice_column(sky130_model):
     column = table.sweep("id", "tt_27", 1.0, 1.0)[0, list(table.vds).index(1.0)]
     low_gate, low_current = 0.36, 1.071e-9
     high_gate, high_current = 0.45, 1.207e-8
-    assert column[round((low_gate - table.vgs[0]) / 0.01)] == pytest.approx(low_current, rel=1e-3)
-    assert column[round((high_gate - table.vgs[0]) / 0.01)] == pytest.approx(high_current, rel=1e-3)
+    assert column[round((low_gate - table.vgs[0]) / 0.01)] == pytest.approx(low_current, rel=1e-3, abs=0)
+    assert column[round((high_gate - table.vgs[0]) / 0.01)] == pytest.approx(high_current, rel=1e-3, abs=0)
 
     # n = dVgs / (Vt ln(id ratio)) = 0.09 / (25.865 mV x ln 11.27) = 1.437
     vt = float(model.thermal_voltage(27.0))

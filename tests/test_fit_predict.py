@@ -55,7 +55,7 @@ def test_sg13_nmos_4um_finger_against_a_direct_op(models, tmp_path):
     bound = fit.BOUNDS["id"]["rms"] / 100
     print(f"id simulated {simulated:.4e} A, predicted {predicted:.4e} A, {100 * (predicted / simulated - 1):+.1f} %")
     assert 30e-9 < simulated < 60e-9
-    assert predicted == pytest.approx(simulated, rel=bound)
+    assert predicted == pytest.approx(simulated, rel=bound, abs=0)
 
 
 def test_fingers_multiply_id_and_gds(models):
@@ -63,8 +63,8 @@ def test_fingers_multiply_id_and_gds(models):
     arguments = (SG13_NMOS, POINT["corner"], POINT["length_um"], POINT["vgs"], POINT["vds"], POINT["width_um"])
     one = fit.predict(fitted, *arguments, vsb=POINT["vsb"])
     three = fit.predict(fitted, *arguments, fingers=3, vsb=POINT["vsb"])
-    assert three["id"] == pytest.approx(3 * one["id"], rel=1e-12)
-    assert three["gds"] == pytest.approx(3 * one["gds"], rel=1e-12)
+    assert three["id"] == pytest.approx(3 * one["id"], rel=1e-12, abs=0)
+    assert three["gds"] == pytest.approx(3 * one["gds"], rel=1e-12, abs=0)
     assert three["gm_over_id"] == pytest.approx(one["gm_over_id"], rel=1e-12)
 
 

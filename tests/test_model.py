@@ -20,9 +20,9 @@ def test_slope_constant_and_gm_over_id():
 def test_drain_current_saturates_and_scales_with_w_over_l():
     current = model.drain_current(0.3, [0.05 * VT, 10 * VT, 20 * VT], 1.4, 1e-12, 2.0, TEMP_C)
     saturated = model.saturation_current(0.3, 1.4, 1e-12, 2.0, TEMP_C)
-    assert current[0] == pytest.approx(saturated * (1 - np.exp(-0.05)))
-    assert current[2] == pytest.approx(saturated, rel=1e-8)
-    assert model.drain_current(0.3, 0.5, 1.4, 1e-12, 4.0, TEMP_C) == pytest.approx(2 * model.drain_current(0.3, 0.5, 1.4, 1e-12, 2.0, TEMP_C))
+    assert current[0] == pytest.approx(saturated * (1 - np.exp(-0.05)), rel=1e-9, abs=0)
+    assert current[2] == pytest.approx(saturated, rel=1e-8, abs=0)
+    assert model.drain_current(0.3, 0.5, 1.4, 1e-12, 4.0, TEMP_C) == pytest.approx(2 * model.drain_current(0.3, 0.5, 1.4, 1e-12, 2.0, TEMP_C), rel=1e-9, abs=0)
 
 
 def test_one_decade_takes_n_vt_ln10():
@@ -45,11 +45,11 @@ def test_gds_is_the_derivative_of_the_current():
         below = model.drain_current(0.3, vds - step, 1.3, 1e-12, 1.0, TEMP_C, va)
         current = model.drain_current(0.3, vds, 1.3, 1e-12, 1.0, TEMP_C, va)
         numeric = (above - below) / (2 * step)
-        assert model.output_conductance(current, vds, TEMP_C, va) == pytest.approx(numeric, rel=1e-6)
+        assert model.output_conductance(current, vds, TEMP_C, va) == pytest.approx(numeric, rel=1e-6, abs=0)
 
 
 def test_fitted_va_leaves_gds_as_current_over_va_plus_vds():
-    assert model.output_conductance(2e-9, 0.2, TEMP_C, 3.0, diffusion=False) == pytest.approx(2e-9 / 3.2)
+    assert model.output_conductance(2e-9, 0.2, TEMP_C, 3.0, diffusion=False) == pytest.approx(2e-9 / 3.2, rel=1e-9, abs=0)
 
 
 def test_early_voltage_interpolates_and_holds_its_ends():
@@ -58,7 +58,7 @@ def test_early_voltage_interpolates_and_holds_its_ends():
 
 
 def test_shortened_current():
-    assert model.shortened_current(1e-9, 2.0, 0.1) == pytest.approx(1e-9 * 2 / 1.9)
+    assert model.shortened_current(1e-9, 2.0, 0.1) == pytest.approx(1e-9 * 2 / 1.9, rel=1e-9, abs=0)
 
 
 def test_mirror_ratio_is_equation_3_13_by_default():
@@ -70,8 +70,8 @@ def test_mirror_ratio_is_equation_3_13_by_default():
 def test_pair_law_slope_is_the_transconductance():
     step = 1e-6
     slope = (model.pair_difference(step, 1e-9, 1.3, TEMP_C) - model.pair_difference(-step, 1e-9, 1.3, TEMP_C)) / (2 * step)
-    assert slope == pytest.approx(model.transconductance(1e-9, 1.3, TEMP_C), rel=1e-6)
-    assert model.pair_difference(1.0, 1e-9, 1.3, TEMP_C) == pytest.approx(1e-9)
+    assert slope == pytest.approx(model.transconductance(1e-9, 1.3, TEMP_C), rel=1e-6, abs=0)
+    assert model.pair_difference(1.0, 1e-9, 1.3, TEMP_C) == pytest.approx(1e-9, rel=1e-9, abs=0)
 
 
 def test_transconductance_at_the_architecture_point():
