@@ -326,3 +326,32 @@ cause with a test that fails before the repair.
        tt and 10 nA, and 0.072 to 0.126 Ib over the corners.
      - Read in the files. The stale-output case was run once by hand: a
        failed Magic run left no GDS behind.
+   * - T9
+     - A draw of 60 mutants (seed 20261224, commit 5698380) over the
+       project's own check code left 13 of 59 non-equivalent mutants alive:
+       two in the asymmetry script's repeated-value check, six in
+       ``fit.py`` (``region``'s positive-current test, an ``or`` of
+       ``validate``, the bound and the list length of
+       ``check_residuals``), one in the lookup's linear fallback and four
+       in the mismatch record reader. A ``while`` loop in ``region`` hung
+       under ``index += 0``.
+     - moderate
+     - A killing test for each, adapted to the code as T1 to T5 rewrote
+       it, each run against its mutant in a copy of the tree and seen to
+       fail. ``region`` loops with a bounded ``for``. The product code was
+       otherwise right. Every ``and`` and ``or`` of the model reader (31)
+       was swapped in the same way and is killed. Tests comparing small
+       currents and conductances set ``abs=0``, since ``pytest.approx``
+       otherwise accepts anything within 1e-12.
+     - ``tests/test_asymmetry.py::test_repeated_name``,
+       ``tests/test_fit_checks.py`` (``region`` and the residual list at
+       20, 21 and 41 failures), ``tests/test_fit.py::
+       test_a_residual_at_its_bound_passes``,
+       ``tests/test_fit_record.py::test_a_garbled_model_is_refused_by_load_model``,
+       ``tests/test_lookup.py::test_linear_where_one_neighbour_is_not_positive``,
+       ``tests/test_mismatch.py`` (``test_record_of_another_format_fails``,
+       ``test_record_without_the_other_device_fails``,
+       ``test_geometry_count_off_the_grid_fails``,
+       ``test_missing_sigma_fails``). One mutant stays alive and is
+       equivalent: ``gm > 0`` made ``gm >= 0`` in ``region`` gives the
+       same ratio.
