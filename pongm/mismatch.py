@@ -614,6 +614,60 @@ def coefficients(kit, device, width_um, length_um, folder=None):
     return interpolate(nodes(load(kit, folder), device, width_um, length_um))
 
 
+# Devices built from fingers
+
+def check_count(value, name):
+    if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+        raise MismatchError(f"{name} must be a whole number of at least 1, not {value!r}")
+
+
+def finger_sigma(record, device, width_um, length_um):
+    """Pair sigma of one finger of W by L, which must be a finger width and a length of the lookup tables.
+
+    The sky130 geometry factor follows the finger, so the sigma of a device of several fingers comes from
+    its finger's own node and never from the grid between nodes.
+    """
+    kit = record["kit"]
+    kits.kit(kit).device(device)
+    for value, name, table in ((width_um, "W", lut.WIDTHS_UM[kit]), (length_um, "L", lut.LENGTHS_UM[kit])):
+        if not is_real(value) or value not in table:
+            listed = ", ".join(f"{entry:g}" for entry in table)
+            raise MismatchError(f"{device}: a finger of {name} = {value!r} um is not one of the {kit} tables' finger {name} values ({listed} um)")
+    entry = record["devices"][device]
+    if width_um not in entry["width_um"] or length_um not in entry["length_um"]:
+        raise MismatchError(f"{device}: the record has no node at the finger W={width_um:g} L={length_um:g} um; run make mismatch")
+    return sigma_from(record, device, width_um, length_um)
+
+
+def device_sigma(record, device, width_um, length_um, fingers, segments=1):
+    """sigma(dVT) in mV and sigma(dbeta/beta) in % of a pair of equal devices, from a loaded record.
+
+    Each device is fingers fingers in parallel, each finger segments segments in series, and every segment
+    is W by L. The pair sigma of one finger at its node is divided by sqrt(fingers * segments).
+    """
+    check_count(fingers, "fingers")
+    check_count(segments, "segments")
+    finger = finger_sigma(record, device, width_um, length_um)
+    root = math.sqrt(fingers * segments)
+    return Sigma(finger.dvt_mv / root, finger.dbeta_pct / root)
+
+
+def pair_sigma(record, device, width_um, length_um, fingers_a, fingers_b, segments=1):
+    """sigma(dVT) in mV and sigma(dbeta/beta) in % of the difference of two devices of the same finger.
+
+    The devices have fingers_a and fingers_b fingers of segments segments each. One device alone has
+    the finger's pair sigma over sqrt(2 * fingers * segments), and the difference adds the two variances,
+    so the result is the finger's pair sigma times sqrt((1/fingers_a + 1/fingers_b) / 2) / sqrt(segments).
+    Equal counts give device_sigma.
+    """
+    check_count(fingers_a, "fingers_a")
+    check_count(fingers_b, "fingers_b")
+    check_count(segments, "segments")
+    finger = finger_sigma(record, device, width_um, length_um)
+    scale = math.sqrt((1 / fingers_a + 1 / fingers_b) / 2 / segments)
+    return Sigma(finger.dvt_mv * scale, finger.dbeta_pct * scale)
+
+
 # Command
 
 def run(arguments, argv=None):
