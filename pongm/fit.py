@@ -438,20 +438,23 @@ def model_path(kit, root=ROOT / "designs"):
     return Path(root) / kit / "model.json"
 
 
-def entry(fitted, device, corner, length_um, vsb=0.0, *, width_um):
-    """The fitted entry of one device, corner, finger width, L and Vsb."""
+def finger_entries(fitted, device, width_um):
     if device not in fitted["devices"]:
         raise ModelError(f"the {fitted['kit']} model has no device {device!r}")
-    if not finite(length_um) or not finite(vsb):
-        raise ModelError(f"L and Vsb must be finite numbers, not {length_um!r} and {vsb!r}")
-    data = fitted["devices"][device]
-    widths = data["widths_um"]
+    widths = fitted["devices"][device]["widths_um"]
     if not finite(width_um) or not any(abs(width - width_um) < 1e-9 for width in widths):
         listed = ", ".join(f"{width:g}" for width in widths)
         asked = f"{width_um:g}" if finite(width_um) else repr(width_um)
         raise ModelError(f"{device} was fitted at W = {listed} um only, not at W = {asked} um; "
                          f"a wider device is a number of fitted fingers")
-    entries = [candidate for candidate in data["entries"] if abs(candidate["width_um"] - width_um) < 1e-9]
+    return [candidate for candidate in fitted["devices"][device]["entries"] if abs(candidate["width_um"] - width_um) < 1e-9]
+
+
+def entry(fitted, device, corner, length_um, vsb=0.0, *, width_um):
+    """The fitted entry of one device, corner, finger width, L and Vsb."""
+    if not finite(length_um) or not finite(vsb):
+        raise ModelError(f"L and Vsb must be finite numbers, not {length_um!r} and {vsb!r}")
+    entries = finger_entries(fitted, device, width_um)
     for candidate in entries:
         if candidate["corner"] == corner and abs(candidate["length_um"] - length_um) < 1e-9 and abs(candidate["vsb"] - vsb) < 1e-9:
             return candidate
@@ -460,37 +463,185 @@ def entry(fitted, device, corner, length_um, vsb=0.0, *, width_um):
                      f"lengths at this width are {lengths}")
 
 
-def predict(fitted, device, corner, length_um, vgs, vds, width_um, fingers=1, vsb=0.0):
-    """id, gm/id and gds of a device of fingers in parallel, each of one fitted width, at one corner, L and Vsb.
+def vsb_entries(fitted, device, corner, length_um, width_um):
+    """The entries of one device, corner, L and finger width, in order of Vsb."""
+    if not finite(length_um):
+        raise ModelError(f"L must be a finite number, not {length_um!r}")
+    entries = finger_entries(fitted, device, width_um)
+    found = [candidate for candidate in entries if candidate["corner"] == corner and abs(candidate["length_um"] - length_um) < 1e-9]
+    if not found:
+        lengths = sorted({candidate["length_um"] for candidate in entries})
+        raise ModelError(f"{device} has no entry at {corner}, W = {width_um:g} um, L = {length_um:g} um; "
+                         f"lengths at this width are {lengths}")
+    return sorted(found, key=lambda candidate: candidate["vsb"])
 
-    Every bias must lie in the fitted region: Vgs within the entry's
-    vgs_range and Vds within the device's va_vds. PMOS biases are
-    magnitudes (Vsg, Vsd, Vbs).
-    """
+
+def check_fingers(fingers):
     if isinstance(fingers, bool) or not isinstance(fingers, (int, np.integer)) or fingers < 1:
         raise ModelError(f"fingers is {fingers!r}; it must be a positive whole number")
-    chosen = entry(fitted, device, corner, length_um, vsb, width_um=width_um)
-    data = fitted["devices"][device]
-    vgs = np.asarray(vgs, dtype=float)
-    vds = np.asarray(vds, dtype=float)
-    where = f"{device} at {corner}, W = {width_um:g} um, L = {length_um:g} um, Vsb = {vsb:g} V"
 
-    low, high = chosen["vgs_range"]
-    outside = ~((vgs >= low - BIAS_TOLERANCE) & (vgs <= high + BIAS_TOLERANCE))
-    if np.any(outside):
-        raise ModelError(f"{where}: Vgs = {vgs[outside].flat[0]:g} V is outside the fitted region, {low:g} to {high:g} V")
-    lowest, highest = data["va_vds"][0], data["va_vds"][-1]
+
+def describe(device, corner, width_um, length_um, vsb=None):
+    place = f"{device} at {corner}, W = {width_um:g} um, L = {length_um:g} um"
+    return place if vsb is None else f"{place}, Vsb = {vsb:g} V"
+
+
+def vds_span(data):
+    return data["va_vds"][0], data["va_vds"][-1]
+
+
+def check_vds(vds, data, where):
+    lowest, highest = vds_span(data)
     outside = ~((vds >= lowest - BIAS_TOLERANCE) & (vds <= highest + BIAS_TOLERANCE))
     if np.any(outside):
         raise ModelError(f"{where}: Vds = {vds[outside].flat[0]:g} V is outside the fitted range, {lowest:g} to {highest:g} V")
 
+
+def check_vgs(vgs, chosen, where):
+    low, high = chosen["vgs_range"]
+    outside = ~((vgs >= low - BIAS_TOLERANCE) & (vgs <= high + BIAS_TOLERANCE))
+    if np.any(outside):
+        raise ModelError(f"{where}: Vgs = {vgs[outside].flat[0]:g} V is outside the fitted region, {low:g} to {high:g} V")
+
+
+def entry_logs(chosen, data, vds, width_um):
+    """One finger at one entry: log id = offset + slope Vgs, and gds/id, at each Vds."""
+    temp_c = chosen["temp_c"]
+    vt = float(model.thermal_voltage(temp_c))
     early = model.early_voltage(vds, data["va_vds"], chosen["va"])
-    current = fingers * model.drain_current(vgs, vds, chosen["n"], chosen["i0"], width_um / length_um, chosen["temp_c"], early)
-    return {
+    slope = 1 / (chosen["n"] * vt)
+    offset = (math.log(chosen["i0"] * width_um / chosen["length_um"]) + np.log(-np.expm1(-vds / vt))
+              + np.log1p(vds / early))
+    return offset, slope, model.gds_over_id(vds, temp_c, early, diffusion=False)
+
+
+def entry_ratio(chosen, vgs):
+    """gm/id and the slope factor n of one entry at each Vgs."""
+    n = chosen["n"] * np.ones_like(vgs)
+    return model.gm_over_id(n, chosen["temp_c"]), n
+
+
+def bracket(entries, vsb, where):
+    """Index of the lower neighbour of each Vsb and the fraction of the way to the next."""
+    nodes = np.array([candidate["vsb"] for candidate in entries])
+    outside = ~((vsb >= nodes[0] - BIAS_TOLERANCE) & (vsb <= nodes[-1] + BIAS_TOLERANCE))
+    if np.any(outside):
+        span = f"{nodes[0]:g} to {nodes[-1]:g} V" if nodes.size > 1 else f"{nodes[0]:g} V only"
+        raise ModelError(f"{where}: Vsb = {vsb[outside].flat[0]:g} V is outside the fitted entries, Vsb = {span}")
+    if nodes.size == 1:
+        return np.zeros(vsb.shape, dtype=int), np.zeros(vsb.shape)
+    lower = np.clip(np.searchsorted(nodes, vsb + BIAS_TOLERANCE, side="right") - 1, 0, nodes.size - 2)
+    fraction = np.clip((vsb - nodes[lower]) / (nodes[lower + 1] - nodes[lower]), 0.0, 1.0)
+    # A Vsb on a node takes that entry alone
+    fraction = np.where(np.abs(vsb - nodes[lower]) <= BIAS_TOLERANCE, 0.0, fraction)
+    fraction = np.where(np.abs(vsb - nodes[lower + 1]) <= BIAS_TOLERANCE, 1.0, fraction)
+    return lower, fraction
+
+
+def biases(vgs, vds, vsb):
+    for name, value in (("Vgs", vgs), ("Vds", vds), ("Vsb", vsb)):
+        if not np.all(np.isfinite(np.asarray(value, dtype=float))):
+            raise ModelError(f"{name} must be finite, not {value!r}")
+    return np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)))
+
+
+def evaluate(fitted, device, corner, length_um, width_um, fingers, vgs, vds, vsb):
+    """id, gm, gds, gmb, gm/id and n of f fingers of one fitted width at any Vsb between the fitted entries.
+
+    At a Vsb between two entries, log id, log gds, gm/id and n are
+    interpolated linearly in Vsb, and Vgs must lie in both entries' fitted
+    regions. PMOS biases are magnitudes (Vsg, Vsd, Vbs). Arrays broadcast.
+    """
+    check_fingers(fingers)
+    vgs, vds, vsb = biases(vgs, vds, vsb)
+    scalar = vgs.ndim == 0
+    vgs, vds, vsb = (np.atleast_1d(value) for value in (vgs, vds, vsb))
+    where = describe(device, corner, width_um, length_um)
+    entries = vsb_entries(fitted, device, corner, length_um, width_um)
+    data = fitted["devices"][device]
+    check_vds(vds, data, where)
+    lower, fraction = bracket(entries, vsb, where)
+
+    results = {name: np.zeros(vgs.shape) for name in ("id", "gds", "gm_over_id", "n", "gmb_over_gm")}
+    for index in np.unique(lower):
+        for side, weights in ((index, 1 - fraction), (index + 1, fraction)):
+            points = (lower == index) & (weights > 0)
+            if not points.any():
+                continue
+            chosen = entries[side]
+            check_vgs(vgs[points], chosen, f"{where}, Vsb = {chosen['vsb']:g} V")
+            offset, slope, gds_over_id = entry_logs(chosen, data, vds[points], width_um)
+            ratio, n = entry_ratio(chosen, vgs[points])
+            weight = weights[points]
+            results["id"][points] += weight * (offset + slope * vgs[points])
+            results["gds"][points] += weight * (offset + slope * vgs[points] + np.log(gds_over_id))
+            results["gm_over_id"][points] += weight * ratio
+            results["n"][points] += weight * n
+    current = fingers * np.exp(results["id"])
+    gm = results["gm_over_id"] * current
+    values = {
         "id": current,
-        "gm_over_id": model.gm_over_id(chosen["n"], chosen["temp_c"]) * np.ones_like(current),
-        "gds": model.output_conductance(current, vds, chosen["temp_c"], early, diffusion=False),
+        "gm": gm,
+        "gds": fingers * np.exp(results["gds"]),
+        "gmb": (results["n"] - 1) * gm,
+        "gm_over_id": results["gm_over_id"],
+        "n": results["n"],
     }
+    return {name: float(value[0]) for name, value in values.items()} if scalar else values
+
+
+def gate_voltage(fitted, device, corner, length_um, width_um, fingers, current, vds, vsb):
+    """The Vgs at which f fingers carry a current, within the fitted region.
+
+    log id is linear in Vgs at each entry and so also between two entries,
+    which gives Vgs in closed form.
+    """
+    check_fingers(fingers)
+    current, vds, vsb = biases(current, vds, vsb)
+    scalar = current.ndim == 0
+    current, vds, vsb = (np.atleast_1d(value) for value in (current, vds, vsb))
+    where = describe(device, corner, width_um, length_um)
+    if not np.all(current > 0):
+        raise ModelError(f"{where}: the current must be positive, not {current[~(current > 0)].flat[0]:g} A")
+    entries = vsb_entries(fitted, device, corner, length_um, width_um)
+    data = fitted["devices"][device]
+    check_vds(vds, data, where)
+    lower, fraction = bracket(entries, vsb, where)
+
+    offset, slope = np.zeros(current.shape), np.zeros(current.shape)
+    low, high = np.full(current.shape, -np.inf), np.full(current.shape, np.inf)
+    for index in np.unique(lower):
+        for side, weights in ((index, 1 - fraction), (index + 1, fraction)):
+            points = (lower == index) & (weights > 0)
+            if not points.any():
+                continue
+            chosen = entries[side]
+            part_offset, part_slope, _ = entry_logs(chosen, data, vds[points], width_um)
+            offset[points] += weights[points] * part_offset
+            slope[points] += weights[points] * part_slope
+            low[points] = np.maximum(low[points], chosen["vgs_range"][0])
+            high[points] = np.minimum(high[points], chosen["vgs_range"][1])
+    gate = (np.log(current / fingers) - offset) / slope
+    outside = ~((gate >= low - BIAS_TOLERANCE) & (gate <= high + BIAS_TOLERANCE))
+    if np.any(outside):
+        first = int(np.flatnonzero(outside)[0])
+        lowest = fingers * math.exp(offset[first] + slope[first] * low[first])
+        highest = fingers * math.exp(offset[first] + slope[first] * high[first])
+        raise ModelError(f"{where}, Vsb = {vsb[first]:g} V: {current[first]:.4g} A at Vds = {vds[first]:g} V needs "
+                         f"Vgs = {gate[first]:.4g} V, outside the fitted region {low[first]:g} to {high[first]:g} V, "
+                         f"which carries {lowest:.4g} to {highest:.4g} A")
+    return float(gate[0]) if scalar else gate
+
+
+def predict(fitted, device, corner, length_um, vgs, vds, width_um, fingers=1, vsb=0.0):
+    """id, gm/id and gds of a device of fingers in parallel, each of one fitted width, at one corner, L and Vsb.
+
+    Vsb must be that of a fitted entry; evaluate takes any Vsb between them.
+    """
+    check_fingers(fingers)
+    entry(fitted, device, corner, length_um, vsb, width_um=width_um)
+    values = evaluate(fitted, device, corner, length_um, width_um, fingers, vgs, vds, vsb)
+    return {name: np.asarray(values[name]) for name in ("id", "gm_over_id", "gds")}
 
 
 # Residual checks and summaries
