@@ -47,13 +47,45 @@ most 2.3 % off the model's own geometry factor, in the cell of W 1 to 2 um
 and L 0.5 to 1 um, and under 1 % wherever W is 2 um or more and L 1 um
 or more.
 
-W and L are those of one device, drawn as one finger. A device of several
-fingers or series segments is not looked up this way yet, because the
-sky130 geometry factor follows the finger rather than the device (pairs of
-64 um² give σ·√(WL) of 5.71 mV·um as 16 fingers of 1/4 um and 4.83 mV·um as
-one 8/8 um device). Every finger width and length of the lookup tables is
-a node of the grid, so the finger's own sigma is recorded for that later
-step.
+W and L here are those of one device drawn as one finger. A device built
+from fingers is looked up as described next.
+
+Fingers and segments
+--------------------
+
+The sky130 geometry factor follows the finger, not the device. Each finger
+draws its own VT with the factor of its own W and L. By the model text,
+pairs of 64 um² have σ·√(WL) of 5.86 mV·um as 16 fingers of 1/4 um, 5.23
+as 8 fingers of 2/4 um and 4.72 as one 8/8 um device. The sizer
+therefore builds every device from fingers of a table width and length,
+and takes the spread of the finger's own node:
+
+.. code-block:: python
+
+   record = mismatch.load("sky130")
+   mismatch.device_sigma(record, "sky130_fd_pr__nfet_01v8", 2, 4, fingers=8)
+   # Sigma(dvt_mv=0.640, dbeta_pct=0.0269): 1.81 mV over sqrt(8)
+   mismatch.pair_sigma(record, "sky130_fd_pr__nfet_01v8", 1, 4, 4, 1)
+   # Sigma(dvt_mv=2.27, ...): 2.87 mV times sqrt((1/4 + 1)/2)
+
+``device_sigma(record, device, width_um, length_um, fingers, segments=1)``
+gives the spread of a pair of equal devices, each of ``fingers`` fingers
+in parallel and each finger of ``segments`` segments in series, every
+segment W by L. Both figures are the finger's pair sigma divided by
+√(fingers·segments). ``pair_sigma(record, device, width_um, length_um,
+fingers_a, fingers_b, segments=1)`` gives the spread of the difference of
+two devices of the same finger with different finger counts, as in a
+mirror of ratio 1:4. One device alone has the finger's pair sigma over
+√(2·fingers·segments), and the two variances add, so the result is the
+finger's pair sigma times √((1/fingers_a + 1/fingers_b)/2) over
+√segments. Equal counts give ``device_sigma``.
+
+W must be a finger width of the lookup tables (sky130 1 and 2 um, SG13G2
+1 and 4 um) and L a table length, both taken from ``pongm.lut``. Every such
+finger is a node of both records, so no interpolation takes place. Any
+other W or L is refused, and so is a record that lacks the node. Finger
+and segment counts must be whole numbers of at least 1. Zero, negative
+numbers, floats (2.0 included) and booleans are refused.
 
 Method
 ------
@@ -243,6 +275,36 @@ model text                  0.862 mV
 The test requires the looked-up sigma at 4/8 um within 5 % of the diode
 pairs.
 
+Devices of 8 fingers were measured the same way, to check the finger
+lookup and the finger factor itself. Each member is 8 instances of the
+sky130 NMOS of W = 2 um and L = 4 um in parallel, each with its own
+mismatch draw (no ``m=``, which ngspice can drop), fed 4 nA (1 nA per
+square) by one source. There are 2,000 pairs, 50 to a run, with seeds
+7101 to 7140. The generator ``tests/cases/mismatch/finger_pairs.py``
+reuses the diode pair decks and wrote
+``tests/cases/mismatch/finger_pairs_sky130_nfet_8x2_L4.json`` (command
+``python3 tests/cases/mismatch/finger_pairs.py --jobs 3`` at commit
+aa70a51, 171 s of wall time on three cores). The run time of a deck grows
+faster than its instance count, so small runs are cheaper.
+
+===================================  ===================  ==============
+source                               σ(ΔVT), 8 × 2/4 um   σ·√(64 um²)
+===================================  ===================  ==============
+finger pairs                         0.667 ± 0.011 mV     5.34 mV·um
+``device_sigma`` (node 2/4 over √8)  0.640 mV             5.12 mV·um
+model text, by finger                0.654 mV             5.23 mV·um
+record as one 8/8 um device          0.593 mV             4.74 mV·um
+model text as one 16/4 um device     0.586 mV             4.69 mV·um
+===================================  ===================  ==============
+
+The test requires ``device_sigma`` within 8 % of the finger pairs, three
+standard errors of the ratio (1.6 % for the pairs, 2.2 % for the node).
+The lookup is 4.0 % low. The record read as one 8/8 um device is 12.5 %
+off and fails the same check, as does a record with every sigma doubled
+or halved. We used 2,000 pairs rather than 400 because the finger factor
+at this size is about 11 %, which 400 pairs (3.5 % each) could not tell apart
+from a device of the same area.
+
 Hand check
 ----------
 
@@ -277,6 +339,11 @@ quadrature, gives the expected sigma. Every SG13G2 node lies within 0.95 to
 the first format's check had it, the NMOS at 10/0.13 um would be 14 %
 over and the short-L β spreads up to 40 % off.
 
+The finger pairs are checked against the model text as well. They must lie
+within 5 % of the finger's pair sigma over √8 (three standard errors of
+2,000 pairs) and more than 5 % above one 16/4 um device. They are 2.0 %
+above the first and 13.8 % above the second.
+
 Run
 ---
 
@@ -292,7 +359,9 @@ every model file read. On SG13G2 the OSDI files named in the kit's
 
 CI does not repeat this run. It checks every field of the committed
 records, the lookup against a known surface, the grid's edges and sizes
-just past them, the hand check above with its √2 copy, and the record at
-4/8 um against the diode pairs. It runs 8 pairs on sky130 twice with one
+just past them, the hand check above with its √2 copy, the record at
+4/8 um against the diode pairs, and the finger lookup against the finger
+pairs with its scaled copies. It runs 8 pairs on sky130 twice with one
 seed and once with another, re-runs the first four diode pairs of the
-fixture, and runs the SG13G2 sensitivity probe, a few seconds in all.
+fixture and the first three finger pairs, and runs the SG13G2 sensitivity
+probe, a few seconds in all.

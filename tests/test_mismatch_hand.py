@@ -152,6 +152,23 @@ def test_diode_pairs_against_the_model_text(sky130):
     assert abs(fixture["sigma_dvgs_mv"] / wanted - 1) <= TOLERANCE, f"diode pairs {fixture['sigma_dvgs_mv']:.4f} mV, model text {wanted:.4f} mV"
 
 
+def test_finger_pairs_against_the_model_text():
+    # Each finger draws its own VT with the factor of a 2/4 um device, so 8 fingers give the finger's pair sigma
+    # over sqrt(8): 0.654 mV (5.23 mV um over 64 um2). One 16/4 um device would give 0.586 mV (4.69 mV um).
+    # The fixture's 2,000 pairs know their sigma to 1.6 %, so 5 % is three standard errors and the
+    # 11.6 % between the two lies outside it.
+    fixture = json.loads((CASES / "finger_pairs_sky130_nfet_8x2_L4.json").read_text())
+    device = fixture["device"]
+    width, length, fingers = fixture["width_um"], fixture["length_um"], fixture["fingers"]
+    pair = math.sqrt(2) * sky130_member_sigma_mv(device)
+    by_finger = pair * SKY130_FACTOR[device](width, length) / math.sqrt(width * length * fingers)
+    one_device = pair * SKY130_FACTOR[device](fingers * width, length) / math.sqrt(width * length * fingers)
+    measured = fixture["sigma_dvgs_mv"]
+    assert by_finger == pytest.approx(0.654, abs=5e-4) and one_device == pytest.approx(0.586, abs=5e-4)
+    assert abs(measured / by_finger - 1) <= 0.05, f"8-finger pairs {measured:.4f} mV, model text by finger {by_finger:.4f} mV"
+    assert measured / one_device - 1 > 0.05, f"8-finger pairs {measured:.4f} mV, model text as one device {one_device:.4f} mV"
+
+
 def test_interpolation_against_the_geometry_factor(sky130, tmp_path):
     # A record holding the model's own sigma at the nodes, looked up at the geometric middle of every cell.
     # The worst cell is W 1 to 2 um by L 0.5 to 1 um, at 2.3 %, about the Monte Carlo error of one node.
