@@ -41,6 +41,38 @@ def gm_over_id(n, temp_c):
     return slope_constant(n, temp_c)
 
 
+# Moderate inversion
+
+def inversion_factor(q):
+    """(1 - exp(-q))/q, the EKV factor by which gm/id falls below 1/(n Vt) at q = sqrt(I/Ispec)."""
+    q = np.asarray(q, dtype=float)
+    small = q < 1e-8
+    safe = np.where(small, 1.0, q)
+    return np.where(small, 1 - q / 2, -np.expm1(-safe) / safe)
+
+
+def inversion_level(factor):
+    """I/Ispec at which inversion_factor is the given fraction, by bisection."""
+    if not 0 < factor < 1:
+        raise ValueError(f"the factor must lie between 0 and 1, not {factor!r}")
+    low, high = 0.0, 1.0
+    while inversion_factor(high) > factor:
+        high *= 2
+    for _ in range(200):
+        middle = (low + high) / 2
+        if inversion_factor(middle) > factor:
+            low = middle
+        else:
+            high = middle
+    return ((low + high) / 2) ** 2
+
+
+def moderate_gm_over_id(n, temp_c, current, specific_current):
+    """gm/id = (1/(n Vt)) (1 - exp(-q))/q with q = sqrt(I/Ispec), which is 1/(n Vt) in weak inversion."""
+    q = np.sqrt(np.asarray(current, dtype=float) / specific_current)
+    return slope_constant(n, temp_c) * inversion_factor(q)
+
+
 def gds_over_id(vds, temp_c, va=np.inf, diffusion=True):
     """d ln I / d Vds of drain_current at a fixed VA.
 
@@ -57,6 +89,11 @@ def gds_over_id(vds, temp_c, va=np.inf, diffusion=True):
 
 def output_conductance(current, vds, temp_c, va=np.inf, diffusion=True):
     return current * gds_over_id(vds, temp_c, va, diffusion)
+
+
+def inversion_conductance(current, vds, va, slope, level):
+    """gds = I (1 + slope level)/(VA + Vds), the fitted VA(Vds) with gds/id rising with the inversion level Isat/Ispec."""
+    return current * (1 + slope * np.asarray(level, dtype=float)) / (va + np.asarray(vds, dtype=float))
 
 
 def shortened_current(current, length, shortening):

@@ -17,7 +17,10 @@ MODEL = ROOT / "designs" / "sky130" / "model.json"
 N = 1.37
 I0 = 2.5e-17
 FINGER_CURRENT = {1.0: 1.0, 2.0: 2.35}
-SPECIFIC = 2e-7
+# Ispec per unit W/L, so the region's top sits at 0.62 V at 27 C and 0.73 V at 85 C
+SPECIFIC = 4e-9
+GDS_RISE = 2.0
+GMB_OVER_GM = 0.3
 LEAKAGE = 1e-14
 VGS = np.round(np.arange(0.0, 0.801, 0.01), 6)
 VDS = np.round(np.concatenate([np.arange(0, 0.2, 0.005), [0.2, 0.3, 0.4, 0.6, 0.8, 1.0, 1.2, 1.5]]), 6)
@@ -28,8 +31,12 @@ def early(vds):
     return 9.0 - 6.5 * np.exp(-np.asarray(vds) / 0.15)
 
 
+def specific(width, length):
+    return SPECIFIC * FINGER_CURRENT[width] / length
+
+
 def synthetic_arrays(kit="sky130", device="sky130_fd_pr__nfet_01v8", corners=(("tt_27", "tt", 27.0), ("ss_85", "ss", 85.0))):
-    """A table whose id is the thesis's law plus a leakage floor, with known n, I0 and VA(Vds)."""
+    """A table whose id is the thesis's law plus a leakage floor, with known n, I0, VA(Vds), Ispec, gds slope and gmb/gm."""
     lengths, widths, vsbs = np.array([1.0, 4.0]), np.array([1.0, 2.0]), np.array([0.0, 0.2])
     shape = (len(corners), len(lengths), len(widths), len(vsbs), len(VDS), len(VGS))
     quantities = {name: np.zeros(shape) for name in QUANTITIES}
@@ -39,16 +46,18 @@ def synthetic_arrays(kit="sky130", device="sky130_fd_pr__nfet_01v8", corners=(("
             for width_index, width in enumerate(widths):
                 vds = VDS[:, None]
                 channel = FINGER_CURRENT[width] * model.drain_current(VGS[None, :], vds, N, I0, 1 / length, temp_c, early(vds))
-                # gm/id rolls off as the current nears SPECIFIC, which bounds the fitted region from above
-                gm = channel / (N * vt) / (1 + np.sqrt(channel / SPECIFIC))
+                level = FINGER_CURRENT[width] * model.saturation_current(VGS[None, :], N, I0, 1 / length, temp_c) / specific(width, length)
+                # gm/id rolls off as the EKV form has it, which bounds the fitted region from above
+                gm = channel * model.moderate_gm_over_id(N, temp_c, level, 1.0)
                 current = channel + LEAKAGE
-                gds = channel / (early(vds) + vds)
+                gds = channel * (1 + GDS_RISE * level) / (early(vds) + vds)
                 for vsb_index in range(len(vsbs)):
                     block = (corner_index, length_index, width_index, vsb_index)
                     quantities["id"][block] = current
                     quantities["gm"][block] = gm
                     quantities["gds"][block] = np.maximum(gds, 1e-30)
-    for name in ("cgg", "cgs", "cgd", "gmb", "ib"):
+                    quantities["gmb"][block] = GMB_OVER_GM * gm
+    for name in ("cgg", "cgs", "cgd", "ib"):
         quantities[name] += 1e-15
     return {
         "length_um": lengths, "width_um": widths,
@@ -85,17 +94,36 @@ def test_fit_recovers_n_i0_and_va_at_every_width(synthetic_fit):
     for entry in fitted["entries"]:
         # I0 per unit W/L, so the 2 um finger's 2.35 times the current is 1.175 I0
         i0 = I0 * FINGER_CURRENT[entry["width_um"]] / entry["width_um"]
-        assert entry["n"] == pytest.approx(N, rel=1e-3)
-        assert entry["i0"] == pytest.approx(i0, rel=1e-2, abs=0)
-        assert entry["va"] == pytest.approx(early(np.array(fitted["va_vds"])), rel=1e-3)
-        assert entry["residuals"]["gds"]["rms"] < 0.5
+        # VA divided out of id comes from the line of gds/id, which leans on the fitted Ispec
+        assert entry["n"] == pytest.approx(N, rel=2e-3)
+        assert entry["i0"] == pytest.approx(i0, rel=3e-2, abs=0)
+        assert entry["va"] == pytest.approx(early(np.array(fitted["va_vds"])), rel=2e-2)
+        assert entry["gmb_over_gm"] == pytest.approx(GMB_OVER_GM, rel=1e-9)
+        # The table's gm/id peak sits 3 to 4 % below 1/(n Vt), lowered by the
+        # leakage floor on one side and the EKV factor on the other, so the
+        # top of the region falls at about 0.25 Ispec and Ispec comes out 11
+        # to 25 % high. n_gm makes up for it, and the slope of gds/id scales with Ispec.
+        ratio = entry["ispec"] / specific(entry["width_um"], entry["length_um"])
+        assert 1.05 < ratio < 1.3
+        assert entry["n_gm"] == pytest.approx(N, rel=1.5e-2)
+        assert np.array(entry["gds_inversion"]) / ratio == pytest.approx([GDS_RISE] * len(fitted["va_vds"]), rel=6e-2)
+        for quantity in fit.QUANTITIES:
+            assert entry["residuals"][quantity]["rms"] < 2.0, quantity
 
 
-def test_fit_stays_above_4vt(synthetic_fit):
+def test_va_is_tabulated_from_the_floor_at_every_corner(synthetic_fit):
     _, fitted = synthetic_fit
-    # 4 Vt is 0.123 V at 85 C, so the first Vds is 0.125 V at every corner
-    assert fitted["va_vds"][0] == 0.125
+    # One list for both corners, though 0.125 V is 4 Vt at 85 C and 4.8 Vt at 27 C
+    assert fitted["va_vds"][0] == fit.VDS_FLOOR == 0.01
+    assert fit.SATURATED_VDS in fitted["va_vds"]
     assert fitted["va_vds"][-1] == VDS[-1]
+    assert {entry["corner"] for entry in fitted["entries"]} == {"tt_27", "ss_85"}
+    assert all(len(entry["va"]) == len(fitted["va_vds"]) for entry in fitted["entries"])
+
+
+def test_the_region_top_sits_at_the_peak_fraction_of_the_ekv_form():
+    assert fit.TOP_INVERSION == pytest.approx(0.2155, abs=1e-4)
+    assert model.inversion_factor(np.sqrt(fit.TOP_INVERSION)) == pytest.approx(fit.PEAK_FRACTION, rel=1e-9)
 
 
 def test_region_starts_at_the_gm_over_id_peak(synthetic_fit):
@@ -182,7 +210,7 @@ def test_a_garbled_model_fails_clearly(tmp_path):
     [
         (lambda data: data.pop("devices"), "lacks devices"),
         (lambda data: data.update(kit="nokit"), "unknown kit 'nokit'"),
-        (lambda data: data.update(format=1), "format is 1, this reader takes format 2"),
+        (lambda data: data.update(format=2), "format is 2, this reader takes format 3"),
         (lambda data: data["devices"].pop("sky130_fd_pr__pfet_01v8"), "has no device sky130_fd_pr__pfet_01v8"),
         (lambda data: data["devices"]["sky130_fd_pr__nfet_01v8"]["entries"][0].update(n="1.4"), "n is '1.4', not a finite number"),
         (lambda data: data["devices"]["sky130_fd_pr__nfet_01v8"]["entries"][0]["va"].pop(), "va must hold"),

@@ -4,9 +4,10 @@ import shutil
 import numpy as np
 import pytest
 
-from pongm import fit, kits, spice
+from pongm import fit, kits, model, spice
 
 NFET = "sky130_fd_pr__nfet_01v8"
+SKY130_PFET = "sky130_fd_pr__pfet_01v8"
 SG13_NMOS = "sg13_lv_nmos"
 
 # Between the Vsb = 0.2 and 0.4 V entries, inside both entries' regions
@@ -15,23 +16,58 @@ BETWEEN = {
     "ihp-sg13g2": {"device": SG13_NMOS, "process": "tt", "temp_c": 27, "length_um": 2.0, "width_um": 1.0, "vgs": 0.15, "vds": 0.6, "vsb": 0.3},
 }
 
+# Each deck runs one finger through its steps, each step at a Vgs given or at
+# the model's Vgs for a current. Mirror devices sit at 3 to 5 Vt, the inner
+# node of a two-device stack at under 1 Vt.
+DECKS = {
+    "sky130_tt": {"kit": "sky130", "device": NFET, "process": "tt", "temp_c": 27, "length_um": 2.0, "width_um": 2.0, "steps": {
+        "between": {"vgs": 0.4, "vds": 0.6, "vsb": 0.3},
+        "tt_1n": {"current": 1e-9, "vds": 0.6, "vsb": 0.0},
+        "tt_10n": {"current": 10e-9, "vds": 0.6, "vsb": 0.0},
+        "tt_50n": {"current": 50e-9, "vds": 0.6, "vsb": 0.0},
+    }},
+    "sky130_ff_m40": {"kit": "sky130", "device": NFET, "process": "ff", "temp_c": -40, "length_um": 2.0, "width_um": 2.0, "steps": {
+        "ff_m40_1n": {"current": 1e-9, "vds": 0.6, "vsb": 0.0},
+        "ff_m40_10n": {"current": 10e-9, "vds": 0.6, "vsb": 0.0},
+        "ff_m40_50n": {"current": 50e-9, "vds": 0.6, "vsb": 0.0},
+    }},
+    "sg13g2_tt": {"kit": "ihp-sg13g2", "device": SG13_NMOS, "process": "tt", "temp_c": 27, "length_um": 2.0, "width_um": 1.0, "steps": {
+        "between": {"vgs": 0.15, "vds": 0.6, "vsb": 0.3},
+        "tt_50n": {"current": 50e-9, "vds": 0.6, "vsb": 0.0},
+        "mirror": {"current": 5e-9, "vds": 0.08, "vsb": 0.0},
+        "stack": {"current": 5e-9, "vds": 0.02, "vsb": 0.0},
+    }},
+    "sky130_ss_85": {"kit": "sky130", "device": NFET, "process": "ss", "temp_c": 85, "length_um": 8.0, "width_um": 1.0, "steps": {
+        "mirror": {"current": 5e-9, "vds": 0.1, "vsb": 0.0},
+        "stack": {"current": 5e-9, "vds": 0.015, "vsb": 0.0},
+    }},
+    "sky130_pfet_ff_m40": {"kit": "sky130", "device": SKY130_PFET, "process": "ff", "temp_c": -40, "length_um": 4.0, "width_um": 2.0, "steps": {
+        "mirror": {"current": 20e-12, "vds": 0.06, "vsb": 0.0},
+    }},
+}
+
+STEP = """alter vgate = {gate}
+alter vdrain = {drain}
+alter vbulk = {bulk}
+op
+let drain_current_{number} = {sense} * i(vdrain)
+let gm_op_{number} = {gm}
+let gds_op_{number} = {gds}
+let gmb_op_{number} = {gmb}
+print drain_current_{number} gm_op_{number} gds_op_{number} gmb_op_{number}
+"""
+
 OP_DECK = """* one finger at {process}, {temp_c} C
 {model_line}
 .option gmin=1e-15 abstol=1e-15
 .temp {temp_c}
 {instance}
-vdrain d 0 {vds}
-vgate g 0 {vgs}
+vdrain d 0 0
+vgate g 0 0
 vsource s 0 0
-vbulk b 0 {bulk}
+vbulk b 0 0
 .control
-op
-let drain_current = -i(vdrain)
-let gm_op = {gm}
-let gds_op = {gds}
-let gmb_op = {gmb}
-print drain_current gm_op gds_op gmb_op
-.endc
+{steps}.endc
 .end
 """
 
@@ -39,24 +75,6 @@ print drain_current gm_op gds_op gmb_op
 @pytest.fixture(scope="module")
 def models():
     return {kit: fit.load_model(fit.model_path(kit), kit) for kit in kits.KITS}
-
-
-def operating_point(kit_name, point, folder):
-    """id, gm, gds and gmb of one finger from a direct .op."""
-    kit = kits.kit(kit_name)
-    device = point["device"]
-    names = {quantity: kit.op_vector(device, kit.op_names[quantity][0][1]) for quantity in ("gm", "gds", "gmb")}
-    deck = OP_DECK.format(model_line=kit.model_line(point["process"]), instance=kit.instance_line(device, point["length_um"], point["width_um"]),
-                          bulk=-point["vsb"], **names, **point)
-    (folder / "op.sp").write_text(deck)
-    if kit.spiceinit_path():
-        shutil.copy(kit.spiceinit_path(), folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as handle:
-        handle.write("\nset num_threads=1\n")
-    log = spice.run_in_folder(folder, "op.sp", {**os.environ, **kit.run_environment()})
-    run = spice.Run(log, spice.read_figures(log))
-    return {quantity: run.figure(name) for quantity, name in
-            (("id", "drain_current"), ("gm", "gm_op"), ("gds", "gds_op"), ("gmb", "gmb_op"))}
 
 
 def corner_of(point):
@@ -67,20 +85,66 @@ def arguments(point, fingers=1):
     return (point["device"], corner_of(point), point["length_um"], point["width_um"], fingers)
 
 
+def run_deck(deck, biases, folder):
+    """id, gm, gds and gmb of one finger from direct .op runs at each bias (Vgs, Vds, Vsb as magnitudes)."""
+    kit = kits.kit(deck["kit"])
+    device = deck["device"]
+    # PMOS terminals go below the source, and its current leaves the drain
+    sign = -1 if kit.device(device).polarity == "p" else 1
+    names = {quantity: kit.op_vector(device, kit.op_names[quantity][0][1]) for quantity in ("gm", "gds", "gmb")}
+    steps = "".join(STEP.format(number=number, gate=sign * vgs, drain=sign * vds, bulk=-sign * vsb, sense=-sign, **names)
+                    for number, (vgs, vds, vsb) in enumerate(biases))
+    text = OP_DECK.format(model_line=kit.model_line(deck["process"]), process=deck["process"], temp_c=deck["temp_c"],
+                          instance=kit.instance_line(device, deck["length_um"], deck["width_um"]), steps=steps)
+    (folder / "op.sp").write_text(text)
+    if kit.spiceinit_path():
+        shutil.copy(kit.spiceinit_path(), folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as handle:
+        handle.write("\nset num_threads=1\n")
+    log = spice.run_in_folder(folder, "op.sp", {**os.environ, **kit.run_environment()})
+    run = spice.Run(log, spice.read_figures(log))
+    return [{quantity: run.figure(f"{name}_{number}") for quantity, name in
+             (("id", "drain_current"), ("gm", "gm_op"), ("gds", "gds_op"), ("gmb", "gmb_op"))} for number in range(len(biases))]
+
+
+@pytest.fixture(scope="module")
+def simulated(models, tmp_path_factory):
+    """Every step of every deck: its biases, the .op figures and the model at the .op's own current."""
+    results = {}
+    for name, deck in DECKS.items():
+        fitted = models[deck["kit"]]
+        steps = deck["steps"]
+        biases = []
+        for step in steps.values():
+            gate = step["vgs"] if "vgs" in step else fit.gate_voltage(fitted, *arguments(deck), step["current"], step["vds"], step["vsb"])
+            biases.append((gate, step["vds"], step["vsb"]))
+        figures = run_deck(deck, biases, tmp_path_factory.mktemp(name))
+        for (step_name, step), (gate, vds, vsb), measured in zip(steps.items(), biases, figures):
+            at_gate = fit.evaluate(fitted, *arguments(deck), gate, vds, vsb)
+            at_current = fit.evaluate(fitted, *arguments(deck), fit.gate_voltage(fitted, *arguments(deck), measured["id"], vds, vsb), vds, vsb)
+            results[name, step_name] = {"deck": deck, "vgs": gate, "vds": vds, "vsb": vsb, "op": measured,
+                                        "at_gate": at_gate, "at_current": at_current}
+    return results
+
+
+def error(predicted, measured):
+    return predicted / measured - 1
+
+
 # Vsb between the entries
 
-@pytest.mark.parametrize("kit", list(BETWEEN))
-def test_an_off_node_vsb_against_a_direct_op(models, kit, tmp_path):
-    point = BETWEEN[kit]
-    simulated = operating_point(kit, point, tmp_path)
-    predicted = fit.evaluate(models[kit], *arguments(point), point["vgs"], point["vds"], point["vsb"])
+@pytest.mark.parametrize("name", ["sky130_tt", "sg13g2_tt"])
+def test_an_off_node_vsb_against_a_direct_op(simulated, name):
+    result = simulated[name, "between"]
+    measured, predicted = result["op"], result["at_gate"]
     for quantity in ("id", "gm", "gds", "gmb"):
-        print(f"{quantity} simulated {simulated[quantity]:.4e}, predicted {predicted[quantity]:.4e}, "
-              f"{100 * (predicted[quantity] / simulated[quantity] - 1):+.1f} %")
-    assert 1e-10 < simulated["id"] < 1e-7
-    assert predicted["id"] == pytest.approx(simulated["id"], rel=fit.BOUNDS["id"]["rms"] / 100, abs=0)
-    assert predicted["gds"] == pytest.approx(simulated["gds"], rel=fit.BOUNDS["gds"]["rms"] / 100, abs=0)
-    assert predicted["gm_over_id"] == pytest.approx(simulated["gm"] / simulated["id"], rel=fit.BOUNDS["gm_over_id"]["rms"] / 100)
+        print(f"{quantity} simulated {measured[quantity]:.4e}, predicted {predicted[quantity]:.4e}, "
+              f"{100 * error(predicted[quantity], measured[quantity]):+.1f} %")
+    assert 1e-10 < measured["id"] < 1e-7
+    assert predicted["id"] == pytest.approx(measured["id"], rel=fit.BOUNDS["id"]["rms"] / 100, abs=0)
+    assert predicted["gds"] == pytest.approx(measured["gds"], rel=fit.BOUNDS["gds"]["rms"] / 100, abs=0)
+    assert predicted["gm_over_id"] == pytest.approx(measured["gm"] / measured["id"], rel=fit.BOUNDS["gm_over_id"]["rms"] / 100)
+    assert predicted["gmb"] == pytest.approx(measured["gmb"], rel=fit.BOUNDS["gmb"]["rms"] / 100, abs=0)
 
 
 @pytest.mark.parametrize("kit", list(BETWEEN))
@@ -259,3 +323,94 @@ def test_fingers_must_be_a_positive_whole_number(models, fingers):
         fit.evaluate(models["sky130"], device, corner, length_um, width_um, fingers, point["vgs"], point["vds"], point["vsb"])
     with pytest.raises(fit.ModelError, match="must be a positive whole number"):
         fit.gate_voltage(models["sky130"], device, corner, length_um, width_um, fingers, 1e-9, point["vds"], point["vsb"])
+
+
+# Moderate inversion
+
+# The corrected gm/id within this of the .op's at the same current
+GM_OVER_ID_TOLERANCE = 0.05
+
+
+@pytest.mark.parametrize("name, step", [("sky130_tt", "tt_1n"), ("sky130_tt", "tt_10n"), ("sky130_tt", "tt_50n"),
+                                        ("sky130_ff_m40", "ff_m40_1n"), ("sky130_ff_m40", "ff_m40_10n"),
+                                        ("sky130_ff_m40", "ff_m40_50n"), ("sg13g2_tt", "tt_50n")])
+def test_gm_over_id_in_moderate_inversion_against_a_direct_op(simulated, name, step):
+    result = simulated[name, step]
+    measured = result["op"]["gm"] / result["op"]["id"]
+    corrected = result["at_current"]["gm_over_id"]
+    plain = float(model.gm_over_id(result["at_current"]["n"], result["deck"]["temp_c"]))
+    print(f"{name} {step}: {result['op']['id'] * 1e9:.3f} nA, gm/id {measured:.2f} /V, corrected {100 * error(corrected, measured):+.1f} %, "
+          f"1/(n Vt) {100 * error(plain, measured):+.1f} %")
+    assert corrected == pytest.approx(measured, rel=GM_OVER_ID_TOLERANCE)
+
+
+def test_the_pure_exponential_misses_at_50_na_and_minus_40_c(simulated):
+    # The input pair's case: 1/(n Vt) is 18 % high at 50 nA per 2/2 um finger at ff and -40 C
+    result = simulated["sky130_ff_m40", "ff_m40_50n"]
+    measured = result["op"]["gm"] / result["op"]["id"]
+    plain = float(model.gm_over_id(result["at_current"]["n"], -40.0))
+    assert error(plain, measured) > 0.1
+    assert abs(error(result["at_current"]["gm_over_id"], measured)) < GM_OVER_ID_TOLERANCE
+
+
+def test_gm_over_id_falls_with_the_current_and_tends_to_one_over_n_vt(models):
+    deck = DECKS["sky130_tt"]
+    fitted = models["sky130"]
+    chosen = fit.entry(fitted, NFET, "tt_27", 2.0, 0.0, width_um=2.0)
+    gates = np.linspace(*chosen["vgs_range"], 9)
+    values = fit.evaluate(fitted, *arguments(deck), gates, 0.6, 0.0)
+    assert np.all(np.diff(values["gm_over_id"]) < 0)
+    weak = float(model.gm_over_id(chosen["n_gm"], 27.0))
+    assert values["gm_over_id"][0] == pytest.approx(weak, rel=0.01)
+    assert values["gm_over_id"][0] < weak
+    # At the top of the region gm/id is near the peak fraction of the weak-inversion value
+    assert 0.7 < values["gm_over_id"][-1] / weak < 0.9
+    assert values["n"] == pytest.approx(np.full(9, chosen["n_gm"]), rel=1e-12)
+
+
+def test_gmb_is_the_fitted_ratio_times_gm(simulated):
+    # (n - 1) gm with the slope factor of gm/id would be 57 % high on sky130 and 35 % on SG13G2
+    for name in ("sky130_tt", "sg13g2_tt"):
+        result = simulated[name, "between"]
+        predicted = result["at_gate"]
+        assert (predicted["n"] - 1) * predicted["gm"] > 1.3 * result["op"]["gmb"]
+        assert predicted["gmb"] == pytest.approx(result["op"]["gmb"], rel=fit.BOUNDS["gmb"]["rms"] / 100, abs=0)
+
+
+# Low Vds
+
+@pytest.mark.parametrize("name, step", [("sky130_ss_85", "mirror"), ("sky130_ss_85", "stack"), ("sky130_pfet_ff_m40", "mirror"),
+                                        ("sg13g2_tt", "mirror"), ("sg13g2_tt", "stack")])
+def test_low_vds_against_a_direct_op(simulated, name, step):
+    result = simulated[name, step]
+    measured = result["op"]
+    vt = float(model.thermal_voltage(result["deck"]["temp_c"]))
+    print(f"{name} {step}: Vds = {result['vds']:g} V ({result['vds'] / vt:.1f} Vt), "
+          + ", ".join(f"{quantity} {100 * error(result['at_gate'][quantity], measured[quantity]):+.1f} %" for quantity in ("id", "gds", "gm"))
+          + f", gds at the .op's current {100 * error(result['at_current']['gds'], measured['gds']):+.1f} %")
+    assert result["vds"] < fit.SATURATED_VDS
+    assert result["at_gate"]["id"] == pytest.approx(measured["id"], rel=fit.BOUNDS["id_low"]["rms"] / 100, abs=0)
+    assert result["at_current"]["gds"] == pytest.approx(measured["gds"], rel=fit.BOUNDS["gds_low"]["rms"] / 100, abs=0)
+    assert result["at_current"]["gm_over_id"] == pytest.approx(measured["gm"] / measured["id"], rel=fit.BOUNDS["gm_over_id_low"]["rms"] / 100)
+
+
+def test_gds_held_at_the_first_saturated_va_would_miss_a_mirror_at_3_vt(models, simulated):
+    result = simulated["sky130_ss_85", "mirror"]
+    data = models["sky130"]["devices"][NFET]
+    chosen = fit.entry(models["sky130"], NFET, "ss_85", 8.0, 0.0, width_um=1.0)
+    held = float(model.early_voltage(fit.SATURATED_VDS, data["va_vds"], chosen["va"]))
+    lumped = result["op"]["id"] / (held + result["vds"])
+    assert error(lumped, result["op"]["gds"]) < -0.2
+
+
+def test_id_below_4_vt_keeps_the_early_factor_of_the_saturated_end(models):
+    fitted = models["sky130"]
+    chosen = fit.entry(fitted, NFET, "tt_27", 2.0, 0.0, width_um=2.0)
+    data = fitted["devices"][NFET]
+    gate = sum(chosen["vgs_range"]) / 2
+    held = float(model.early_voltage(fit.SATURATED_VDS, data["va_vds"], chosen["va"]))
+    for vds in (0.01, 0.05, 0.1):
+        expected = model.drain_current(gate, vds, chosen["n"], chosen["i0"], 1.0, 27.0, held)
+        assert fit.evaluate(fitted, *arguments(DECKS["sky130_tt"]), gate, vds, 0.0)["id"] == pytest.approx(float(expected), rel=1e-9, abs=0)
+    # and gds there reads VA at its own Vds, which is far below the held one
+    assert float(model.early_voltage(0.05, data["va_vds"], chosen["va"])) < 0.2 * held

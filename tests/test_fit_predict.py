@@ -104,7 +104,7 @@ def test_vds_below_the_fitted_range_is_refused(models):
     for vds in (lowest, highest):
         assert fit.predict(*arguments, vds, 4.0, vsb=POINT["vsb"])["id"] > 0
     for vds in (lowest - 1e-3, highest + 1e-3, 0.0):
-        with pytest.raises(fit.ModelError, match=r"Vds = [-\d.e]+ V is outside the fitted range, 0\.125 to 1\.32 V"):
+        with pytest.raises(fit.ModelError, match=r"Vds = [-\d.e]+ V is outside the fitted range, 0\.01 to 1\.32 V"):
             fit.predict(*arguments, vds, 4.0, vsb=POINT["vsb"])
 
 

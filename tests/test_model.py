@@ -92,3 +92,35 @@ def test_cascode_resistance_and_gain():
     side = {"gm_cascode": gm, "ro_cascode": ro, "ro_mirror": ro}
     resistance = model.cascode_resistance(**side)
     assert model.cascode_ota_gain(2e-8, side, side) == pytest.approx(2e-8 * resistance / 2)
+
+
+# Moderate inversion
+
+def test_the_inversion_factor_at_its_ends_and_at_one():
+    assert model.inversion_factor([0.0, 1e-12]) == pytest.approx([1.0, 1.0], rel=1e-9)
+    assert model.inversion_factor(1.0) == pytest.approx(1 - np.exp(-1), rel=1e-12)
+    # Strong inversion: 1/q
+    assert model.inversion_factor(50.0) == pytest.approx(1 / 50, rel=1e-12)
+
+
+def test_the_level_at_four_fifths_is_0_2155():
+    level = model.inversion_level(0.8)
+    assert level == pytest.approx(0.21549, abs=1e-5)
+    assert model.inversion_factor(np.sqrt(level)) == pytest.approx(0.8, rel=1e-12)
+
+
+@pytest.mark.parametrize("factor", [0.0, 1.0, 1.2, -0.1])
+def test_a_level_outside_zero_to_one_is_refused(factor):
+    with pytest.raises(ValueError, match="between 0 and 1"):
+        model.inversion_level(factor)
+
+
+def test_moderate_gm_over_id_is_one_over_n_vt_times_the_factor():
+    weak = model.gm_over_id(1.3, TEMP_C)
+    assert model.moderate_gm_over_id(1.3, TEMP_C, 1e-19, 1e-7) == pytest.approx(weak, rel=1e-6)
+    assert model.moderate_gm_over_id(1.3, TEMP_C, 1e-7, 1e-7) == pytest.approx(weak * (1 - np.exp(-1)), rel=1e-12)
+
+
+def test_inversion_conductance_is_current_times_the_line_over_va_plus_vds():
+    assert model.inversion_conductance(2e-9, 0.1, 3.0, 2.0, 0.25) == pytest.approx(2e-9 * 1.5 / 3.1, rel=1e-12, abs=0)
+    assert model.inversion_conductance(2e-9, 0.1, 3.0, 0.0, 0.25) == pytest.approx(model.output_conductance(2e-9, 0.1, TEMP_C, 3.0, diffusion=False), rel=1e-12, abs=0)
