@@ -894,7 +894,7 @@ def typical_summary(fitted, corner="tt_27", vsb=0.0):
             low, high = chosen["vgs_range"]
             va = model.early_voltage(SHOWN_VA_VDS, data["va_vds"], chosen["va"])
             rows.append((f"``{name}``", f"{chosen['width_um']:g}", f"{chosen['length_um']:g}", f"{chosen['n']:.3f}",
-                         f"{chosen['n_gm']:.3f}", f"{chosen['ispec'] * 1e9:.0f}", f"{chosen['gmb_over_gm']:.3f}",
+                         f"{chosen['n_gm']:.3f}", f"{chosen['ispec'] * 1e9:.3g}", f"{chosen['gmb_over_gm']:.3f}",
                          f"{low:.2f} to {high:.2f}", *(f"{value:.3g}" for value in va)))
     return rst_table(header, rows)
 

@@ -1,3 +1,4 @@
+import copy
 import os
 import shutil
 
@@ -294,6 +295,17 @@ def test_vds_outside_the_fitted_range_is_refused(models):
             fit.evaluate(fitted, *arguments(point), point["vgs"], vds, point["vsb"])
         with pytest.raises(fit.ModelError, match="outside the fitted range"):
             fit.gate_voltage(fitted, *arguments(point), 1e-9, vds, point["vsb"])
+
+
+def test_a_lone_vsb_entry_is_used_at_its_own_vsb_only(models):
+    fitted = copy.deepcopy(models["sky130"])
+    point = BETWEEN["sky130"]
+    data = fitted["devices"][NFET]
+    data["entries"] = [chosen for chosen in data["entries"]
+                       if not (chosen["corner"] == "tt_27" and chosen["width_um"] == 2.0 and chosen["length_um"] == 2.0 and chosen["vsb"] > 0)]
+    assert fit.evaluate(fitted, *arguments(point), point["vgs"], point["vds"], 0.0)["id"] > 0
+    with pytest.raises(fit.ModelError, match=r"Vsb = 0.1 V is outside the fitted entries, Vsb = 0 V only"):
+        fit.evaluate(fitted, *arguments(point), point["vgs"], point["vds"], 0.1)
 
 
 @pytest.mark.parametrize(

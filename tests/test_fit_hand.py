@@ -13,6 +13,8 @@ DEVICE = "sky130_fd_pr__nfet_01v8"
 # Within this of the fitted n, which still catches a factor of 2
 HAND_TOLERANCE = 0.10
 PAIR_TOLERANCE = 0.15
+# gm of one device at Ib/2 from fit.evaluate, the way the sizer predicts Gm
+EVALUATED_TOLERANCE = 0.05
 
 
 @pytest.fixture(scope="module")
@@ -71,5 +73,10 @@ def test_pair_transconductance_in_ngspice_against_the_fitted_n(sky130_model, tmp
 
     n = fit.entry(sky130_model, DEVICE, "tt_27", 1.0, width_um=1.0)["n"]
     predicted = float(model.transconductance(ib, n, 27.0))
-    print(f"Gm simulated {simulated * 1e9:.4f} nA/V, Ib/(2nVt) with n = {n} gives {predicted * 1e9:.4f} nA/V")
+    # Each device at Ib/2, its source 0.45 V below the gates and so its drain 1.05 V above the source
+    gate = fit.gate_voltage(sky130_model, DEVICE, "tt_27", 1.0, 1.0, 1, ib / 2, 1.05, 0.0)
+    evaluated = fit.evaluate(sky130_model, DEVICE, "tt_27", 1.0, 1.0, 1, gate, 1.05, 0.0)["gm"]
+    print(f"Gm simulated {simulated * 1e9:.4f} nA/V, Ib/(2nVt) with n = {n} gives {predicted * 1e9:.4f} nA/V, "
+          f"gm of one device at Ib/2 {evaluated * 1e9:.4f} nA/V")
     assert simulated == pytest.approx(predicted, rel=PAIR_TOLERANCE)
+    assert simulated == pytest.approx(evaluated, rel=EVALUATED_TOLERANCE, abs=0)
