@@ -10,19 +10,23 @@ import numpy as np
 from pongm import kits, lut, model
 from pongm.lookup import TableError, load
 
-FORMAT = 3
+FORMAT = 4
 ROOT = Path(__file__).resolve().parent.parent
 
-# Fitted region: Vgs from the gm/id peak of each Vds column upward while gm/id
-# stays above this fraction of the peak, in the columns from SATURATED_VDS up.
-PEAK_FRACTION = 0.8
-THERMAL_VOLTAGES = 4
+# Current bands per finger, the same for every device. A band holds the Vgs
+# points whose current at SATURATED_VDS lies between two edges. The lowest
+# band is clipped at the gm/id peak, below which the table's id is junction
+# leakage. 50 nA through one 1/20 um finger lies in the top band.
+BAND_EDGES = (1e-13, 1e-12, 1e-11, 1e-10, 1e-9, 1e-8, 1e-7)
+TOP_BAND = len(BAND_EDGES) - 2
 MINIMUM_POINTS = 3
+THERMAL_VOLTAGES = 4
 
-# n, I0 and the region come from the columns at and above 0.125 V, which is
-# above 4 Vt at every corner (0.1227 V at 85 C). Below it id and gm/id are
-# evaluated down to VDS_FLOOR with the Early factor of id held at its value
-# at SATURATED_VDS. At 5 mV the SG13G2 PMOS at -40 C has id/gds below Vds.
+# n, I0 and the band's Vgs span come from the columns at and above 0.125 V,
+# which is above 4 Vt at every corner (0.1227 V at 85 C). Below it id and
+# gm/id are evaluated down to VDS_FLOOR with the Early factor of id held at
+# its value at SATURATED_VDS. At 5 mV the SG13G2 PMOS at -40 C has id/gds
+# below Vds.
 SATURATED_VDS = 0.125
 VDS_FLOOR = 0.01
 
@@ -32,26 +36,23 @@ VDS_FLOOR = 0.01
 VA_VDS = (0.01, 0.02, 0.03, 0.04, 0.05, 0.06, 0.07, 0.08, 0.09, 0.1, 0.11, 0.12,
           0.125, 0.15, 0.2, 0.3, 0.4, 0.6, 0.8, 1.0, 1.2)
 
-# Below SATURATED_VDS gm/id falls further into moderate inversion than in
-# saturation. The level Isat/Ispec of the EKV factor is raised by a factor
-# fitted at each VA point below it, searched on this grid.
-GM_INVERSION_GRID = np.exp(np.linspace(math.log(0.25), math.log(100), 481))
-
-# gds/id grows with the inversion level Isat/Ispec, three times over the
-# region at 80 mV and 85 C. Its slope is limited so that gds/id at the top of
-# the region keeps at least this fraction of its weak-inversion value.
+# gds/id grows with the current inside a band, as a line in Isat over the
+# band's upper edge. Its slope is limited so that gds/id at the top of the
+# band keeps at least this fraction of its value at the bottom.
 LEAST_GDS_FACTOR = 0.25
 
-# I/Ispec at which the EKV gm/id has fallen to PEAK_FRACTION of 1/(n Vt), 0.2155
-TOP_INVERSION = model.inversion_level(PEAK_FRACTION)
+# The top band reaches moderate inversion on a long sky130 pfet, where gm/id
+# halves within the decade, so its gm/id carries the EKV factor with its own
+# n_gm and Ispec. Ispec is searched as the band's upper edge over this level.
+TOP_LEVEL_GRID = np.concatenate([[0.0], np.exp(np.linspace(math.log(1e-4), math.log(1e3), 561))])
 
 # Residuals from SATURATED_VDS up, and the _low ones from VDS_FLOOR to just below it
 QUANTITIES = ("id", "gm_over_id", "gds", "gmb", "id_low", "gm_over_id_low", "gds_low")
 
-# Bounds on the RMS residual of each entry over its region, in percent. gm/id
-# sets Gm and gds sets the gain, which the sizer must predict within 15 %.
-# An id error of 25 % is 0.2 n Vt of Vgs. gmb enters a cascode's resistance
-# beside its gm, which is three to eight times larger.
+# Bounds on the RMS residual of each band, in percent. gm/id sets Gm and gds
+# sets the gain, which the sizer must predict within 15 %. An id error of
+# 25 % is 0.2 n Vt of Vgs. gmb enters a cascode's resistance beside its gm,
+# which is three to eight times larger.
 BOUNDS = {
     "id": {"rms": 25.0},
     "gm_over_id": {"rms": 10.0},
@@ -62,14 +63,16 @@ BOUNDS = {
     "gds_low": {"rms": 20.0},
 }
 
-ENTRY_KEYS = ("corner", "temp_c", "width_um", "length_um", "vsb", "n", "i0", "n_gm", "ispec", "gmb_over_gm", "va",
-              "gds_inversion", "gm_inversion", "vgs_range", "points", "points_low", "residuals")
+ENTRY_KEYS = ("corner", "temp_c", "width_um", "length_um", "vsb", "bands")
+BAND_KEYS = ("band", "current_range", "n", "i0", "gmb_over_gm", "va", "gds_inversion", "points", "points_low", "residuals")
+TOP_BAND_KEYS = ("n_gm", "ispec")
 RESIDUAL_KINDS = ("rms", "worst")
 ABSOLUTE_ZERO_C = -273.15
 
-# Vgs and Vds within this of a fitted end are inside, so grid points read back
-# from the rounded record are not refused.
+# Vgs, Vds and currents within this of a fitted end are inside, so grid
+# points read back from the rounded record are not refused.
 BIAS_TOLERANCE = 1e-9
+CURRENT_TOLERANCE = 1e-9
 
 
 class FitError(Exception):
@@ -80,32 +83,25 @@ class ModelError(ValueError):
     pass
 
 
-# Region
+# Bands
 
-def region(current, gm):
-    """Mask of the Vgs points fitted in one column: from the gm/id peak up to the last point above PEAK_FRACTION of it."""
+def peak_index(current, gm):
+    """Index of the gm/id peak of one column, or None if gm/id is nowhere positive."""
     with np.errstate(divide="ignore", invalid="ignore"):
         ratio = np.where((current > 0) & (gm > 0), gm / current, 0.0)
-    mask = np.zeros(ratio.shape, dtype=bool)
     if not np.any(ratio > 0):
-        return mask
-    peak = int(np.argmax(ratio))
-    for index in range(peak, ratio.size):
-        if not ratio[index] >= PEAK_FRACTION * ratio[peak]:
-            break
-        mask[index] = True
-    return mask
-
-
-def top_crossing(vgs, current, gm, mask):
-    """Vgs at which gm/id crosses PEAK_FRACTION of its peak above the region, linear between the grid points; None at the sweep's end."""
-    last = int(np.flatnonzero(mask)[-1])
-    if last + 1 >= vgs.size or not (current[last + 1] > 0 and gm[last + 1] > 0):
         return None
-    ratio = gm[[last, last + 1]] / current[[last, last + 1]]
-    target = PEAK_FRACTION * np.max(gm[mask] / current[mask])
-    fraction = (ratio[0] - target) / (ratio[0] - ratio[1])
-    return float(vgs[last] + fraction * (vgs[last + 1] - vgs[last]))
+    return int(np.argmax(ratio))
+
+
+def band_masks(reference, floor_index):
+    """Vgs mask of each band from the current at SATURATED_VDS, from the gm/id peak up."""
+    masks = {}
+    above = np.arange(reference.size) >= floor_index
+    for band in range(len(BAND_EDGES) - 1):
+        low, high = BAND_EDGES[band], BAND_EDGES[band + 1]
+        masks[band] = above & (reference >= low) & (reference < high)
+    return masks
 
 
 def va_points(vds_axis):
@@ -150,91 +146,87 @@ def rms_and_worst(parts):
     return {"rms": float(100 * np.sqrt(np.mean(values**2))), "worst": float(100 * np.max(np.abs(values)))}
 
 
-# One corner, L, W and Vsb
+def top_gm_over_id(measured, forward, high, vt):
+    """n_gm and Ispec of the EKV gm/id over the top band, Ispec searched as the upper edge over a level."""
+    best = None
+    for level in TOP_LEVEL_GRID:
+        factor = model.inversion_factor(np.sqrt(forward * level / high))
+        n_gm = log_mean(factor / (vt * measured))
+        cost = np.mean(np.log(factor / (n_gm * vt * measured)) ** 2)
+        if best is None or cost < best[0] - 1e-15:
+            best = (cost, n_gm, level)
+    _, n_gm, level = best
+    # A level of zero is the pure exponential, kept as an Ispec far above the band
+    ispec = high / level if level > 0 else high / TOP_LEVEL_GRID[1]
+    return n_gm, ispec
 
-def fit_block(vgs, vds_axis, current, gm, gds, gmb, temp_c, w_over_l, label="block"):
-    """Fit n, I0, VA(Vds), Ispec, the slope factor of gm/id and gmb/gm to one (vds, vgs) block of a table."""
+
+# One corner, L, W, Vsb and band
+
+def fit_band(band, gates, vgs, vds_axis, current, gm, gds, gmb, temp_c, w_over_l, label="band"):
+    """Fit n, I0, VA(Vds), the slope of gds/id and gmb/gm over the Vgs points of one band of one block."""
     vt = float(model.thermal_voltage(temp_c))
+    low_edge, high_edge = BAND_EDGES[band], BAND_EDGES[band + 1]
     indices = va_points(vds_axis)
-    va_vds = vds_axis[indices]
     saturated = [index for index in indices if vds_axis[index] >= SATURATED_VDS - 1e-9]
-
-    # Region and its top in each column from SATURATED_VDS up
-    columns = {}
-    crossings = []
-    for index, vds in enumerate(vds_axis):
-        if vds < SATURATED_VDS - 1e-9:
-            continue
-        mask = region(current[index], gm[index]) & (gds[index] > 0)
-        if index in saturated and mask.sum() < MINIMUM_POINTS:
-            raise FitError(f"{label}: only {mask.sum()} points in the fitted region at Vds = {vds:g} V")
-        if not mask.any():
-            continue
-        columns[index] = mask
-        crossing = top_crossing(vgs, current[index], gm[index], region(current[index], gm[index]))
-        if crossing is not None:
-            crossings.append(crossing)
-    if not crossings:
-        raise FitError(f"{label}: gm/id stays above {PEAK_FRACTION:g} of its peak to the end of the Vgs sweep, so Ispec cannot be found")
-    low_gate = min(vgs[mask].min() for mask in columns.values())
-    high_gate = max(vgs[mask].max() for mask in columns.values())
-    inside = (vgs >= low_gate - BIAS_TOLERANCE) & (vgs <= high_gate + BIAS_TOLERANCE)
-    masks = {index: columns[index] if index in saturated else inside & (current[index] > 0) & (gds[index] > 0) for index in indices}
+    if gates.sum() < MINIMUM_POINTS:
+        raise FitError(f"{label}: only {gates.sum()} Vgs points in the band")
+    masks = {index: gates & (current[index] > 0) & (gds[index] > 0) & (gm[index] > 0) for index in range(vds_axis.size)}
     for index in indices:
         if masks[index].sum() < MINIMUM_POINTS:
-            raise FitError(f"{label}: only {masks[index].sum()} points with positive id and gds in the region at Vds = {vds_axis[index]:g} V")
+            raise FitError(f"{label}: only {masks[index].sum()} points with positive id, gm and gds at Vds = {vds_axis[index]:g} V")
 
-    # VA starts as id/gds - Vds, the value a constant VA would give, and then
-    # becomes the weak-inversion end of the line of gds/id against Isat/Ispec,
-    # which needs n, I0 and Ispec, so the fit runs twice. The ideal diffusion
-    # term of 2.13 overstates gds near 4 Vt (0.31 /V of 0.34 /V in all for a
-    # long sky130 nfet at 0.125 V, and more than all of it at 85 C), so it is
-    # left inside VA rather than added apart.
+    # VA starts as id/gds - Vds and then becomes the bottom of the line of
+    # gds/id against Isat over the band's upper edge, which needs n and I0,
+    # so the fit runs more than once. The diffusion term of 2.13 is left
+    # inside VA. The top band's drain factor needs its Ispec as well.
     va = {index: 1 / log_mean(gds[index][masks[index]] / current[index][masks[index]]) - vds_axis[index] for index in saturated}
-    for _ in range(2):
-        # n and I0 from log id against Vgs over every tabulated Vds
-        gates, logs = [], []
+    columns = [index for index in range(vds_axis.size) if vds_axis[index] >= SATURATED_VDS - 1e-9 and masks[index].any()]
+    top = {}
+    for _ in range(3 if band == TOP_BAND else 2):
+        # n and I0 from log id against Vgs over every tabulated Vds from SATURATED_VDS up
+        points, logs = [], []
         for index in saturated:
             mask = masks[index]
             vds = vds_axis[index]
             if va[index] <= 0:
                 raise FitError(f"{label}: id/gds at Vds = {vds:g} V is below Vds, so VA would not be positive")
-            logs.append(np.log(current[index][mask]) - np.log(-np.expm1(-vds / vt)) - np.log(1 + vds / va[index]) - np.log(w_over_l))
-            gates.append(vgs[mask])
-        slope, intercept = np.polyfit(np.concatenate(gates), np.concatenate(logs), 1)
+            if top:
+                level = model.saturation_current(vgs[mask], n, i0, w_over_l, temp_c) / top["ispec"]
+                drain = model.ekv_drain_factor(level, vds, temp_c)
+            else:
+                drain = -np.expm1(-vds / vt)
+            logs.append(np.log(current[index][mask]) - np.log(drain) - np.log(1 + vds / va[index]) - np.log(w_over_l))
+            points.append(vgs[mask])
+        slope, intercept = np.polyfit(np.concatenate(points), np.concatenate(logs), 1)
         if slope <= 0:
-            raise FitError(f"{label}: id does not rise with Vgs in the fitted region")
+            raise FitError(f"{label}: id does not rise with Vgs in the band")
         n = 1 / (slope * vt)
         i0 = math.exp(intercept)
 
-        ispec = log_mean(model.saturation_current(np.array(crossings), n, i0, w_over_l, temp_c)) / TOP_INVERSION
-        level = model.saturation_current(vgs, n, i0, w_over_l, temp_c) / ispec
-        top_level = float(model.saturation_current(high_gate, n, i0, w_over_l, temp_c) / ispec)
+        forward = model.saturation_current(vgs, n, i0, w_over_l, temp_c)
+        level = forward / high_edge
+        top_level = float(level[gates].max())
         lines = {index: conductance_line(gds[index][masks[index]] / current[index][masks[index]], level[masks[index]],
                                          float(vds_axis[index]), top_level, label) for index in indices}
         va = {index: early for index, (early, _) in lines.items()}
+
+        # gm/id of the top band carries the EKV factor
+        if band == TOP_BAND:
+            measured = np.concatenate([gm[index][masks[index]] / current[index][masks[index]] for index in columns])
+            levels = np.concatenate([forward[masks[index]] for index in columns])
+            n_gm, ispec = top_gm_over_id(measured, levels, high_edge, vt)
+            top = {"n_gm": float(n_gm), "ispec": float(ispec)}
+    va_vds = vds_axis[indices]
     gds_inversion = np.array([lines[index][1] for index in indices])
     va = np.array([va[index] for index in indices])
+    if not 1 <= n <= 5:
+        raise FitError(f"{label}: n = {n:.3g} is not a subthreshold slope factor")
 
-    # Slope factor of gm/id with the EKV factor, and gmb/gm, over the region
-    measured = np.concatenate([gm[index][mask] / current[index][mask] for index, mask in columns.items()])
-    levels = np.concatenate([level[mask] for mask in columns.values()])
-    n_gm = log_mean(model.inversion_factor(np.sqrt(levels)) / (vt * measured))
-    body = np.concatenate([gmb[index][mask] / gm[index][mask] for index, mask in columns.items()])
+    body = np.concatenate([gmb[index][masks[index]] / gm[index][masks[index]] for index in columns])
     if not np.all(body > 0):
-        raise FitError(f"{label}: gmb is not positive over the fitted region")
+        raise FitError(f"{label}: gmb is not positive in the band")
     gmb_over_gm = log_mean(body)
-
-    # Factor on the inversion level of gm/id at each VA point below SATURATED_VDS
-    gm_inversion = []
-    for index in indices:
-        if index in saturated:
-            continue
-        mask = inside & (current[index] > 0) & (gm[index] > 0)
-        logs = np.log(gm[index][mask] / current[index][mask] * vt * n_gm)
-        costs = [np.mean((np.log(model.inversion_factor(np.sqrt(factor * level[mask]))) - logs) ** 2) for factor in GM_INVERSION_GRID]
-        gm_inversion.append(float(GM_INVERSION_GRID[int(np.argmin(costs))]))
-    low_vds = [float(vds_axis[index]) for index in indices if index not in saturated] + [SATURATED_VDS]
 
     # Residuals at every table Vds from the floor up, VA interpolated between its points
     errors = {quantity: [] for quantity in QUANTITIES}
@@ -244,51 +236,75 @@ def fit_block(vgs, vds_axis, current, gm, gds, gmb, temp_c, w_over_l, label="blo
         early = model.early_voltage(vds, va_vds, va)
         early_id = model.early_voltage(max(vds, SATURATED_VDS), va_vds, va)
         rise = model.early_voltage(vds, va_vds, gds_inversion)
-        if vds >= SATURATED_VDS - 1e-9:
-            if index not in columns:
-                continue
-            mask = gm_mask = gds_mask = columns[index]
-            suffix = ""
-        else:
-            # Below 4 Vt the column's own gm/id peak can sit in the leakage at
-            # femtoamps, so the region's Vgs span is used instead.
-            mask = inside & (current[index] > 0)
-            gm_mask = mask & (gm[index] > 0)
-            gds_mask = mask & (gds[index] > 0)
-            suffix = "_low"
+        suffix = "" if vds >= SATURATED_VDS - 1e-9 else "_low"
+        mask = gates & (current[index] > 0)
+        gm_mask = mask & (gm[index] > 0)
+        gds_mask = mask & (gds[index] > 0)
         table_current = current[index]
-        predicted = model.drain_current(vgs[mask], vds, n, i0, w_over_l, temp_c, early_id)
+        if top:
+            inversion = forward / top["ispec"]
+            drain = model.ekv_drain_factor(inversion, vds, temp_c)
+            ratio = model.ekv_gm_over_id(top["n_gm"], temp_c, inversion, vds)
+        else:
+            drain = np.full(vgs.shape, -math.expm1(-vds / vt))
+            ratio = np.full(vgs.shape, float(model.gm_over_id(n, temp_c)))
+        predicted = forward[mask] * drain[mask] * (1 + vds / early_id)
         errors["id" + suffix].append(predicted / table_current[mask] - 1)
-        raised = level * float(np.interp(vds, low_vds, gm_inversion + [1.0]))
-        ratio = model.moderate_gm_over_id(n_gm, temp_c, raised, 1.0)
         errors["gm_over_id" + suffix].append(ratio[gm_mask] * table_current[gm_mask] / gm[index][gm_mask] - 1)
         # gds and gmb at the table's own current, since the sizer sets each current
         errors["gds" + suffix].append(model.inversion_conductance(table_current[gds_mask], vds, early, rise, level[gds_mask])
                                       / gds[index][gds_mask] - 1)
         if not suffix:
-            errors["gmb"].append(gmb_over_gm * ratio[mask] * table_current[mask] / gmb[index][mask] - 1)
+            body_mask = gm_mask & (gmb[index] > 0)
+            errors["gmb"].append(gmb_over_gm * ratio[body_mask] * table_current[body_mask] / gmb[index][body_mask] - 1)
     empty = [quantity for quantity, parts in errors.items() if sum(part.size for part in parts) == 0]
     if empty:
         raise FitError(f"{label}: no table points for the residuals of {', '.join(empty)}")
     return {
+        "band": band,
         "n": float(n),
         "i0": float(i0),
-        "n_gm": float(n_gm),
-        "ispec": float(ispec),
+        **top,
         "gmb_over_gm": float(gmb_over_gm),
         "va_vds": [float(value) for value in va_vds],
         "va": [float(value) for value in va],
         "gds_inversion": [float(value) for value in gds_inversion],
-        "gm_inversion": gm_inversion,
-        "vgs_range": [float(low_gate), float(high_gate)],
         "points": int(sum(part.size for part in errors["id"])),
         "points_low": int(sum(part.size for part in errors["id_low"])),
         "residuals": {quantity: rms_and_worst(parts) for quantity, parts in errors.items()},
     }
 
 
+def fit_block(vgs, vds_axis, current, gm, gds, gmb, temp_c, w_over_l, label="block"):
+    """Fit every band of one (vds, vgs) block of a table; returns the bands and the skipped bands with their reasons."""
+    saturated = [index for index in va_points(vds_axis) if vds_axis[index] >= SATURATED_VDS - 1e-9]
+    reference = current[saturated[0]]
+
+    # The lowest band starts at the highest gm/id peak of the columns from SATURATED_VDS up
+    peaks = [peak_index(current[index], gm[index]) for index in saturated]
+    if any(peak is None for peak in peaks):
+        raise FitError(f"{label}: gm/id is nowhere positive at some Vds from {SATURATED_VDS:g} V up")
+    floor_index = max(peaks)
+    bands, skipped = [], []
+    for band, gates in band_masks(reference, floor_index).items():
+        # Bands wholly below the peak or above the sweep have no points and are not listed
+        if not gates.any():
+            continue
+        band_label = f"{label} band {BAND_EDGES[band]:g} to {BAND_EDGES[band + 1]:g} A"
+        try:
+            fitted = fit_band(band, gates, vgs, vds_axis, current, gm, gds, gmb, temp_c, w_over_l, band_label)
+        except FitError as error:
+            skipped.append({"band": band, "reason": str(error).removeprefix(band_label + ": ")})
+            continue
+        # The band's currents: its edges, clipped at the peak and at the sweep's end
+        fitted["current_range"] = [float(max(BAND_EDGES[band], reference[floor_index])),
+                                   float(min(BAND_EDGES[band + 1], reference[-1]))]
+        bands.append(fitted)
+    return bands, skipped
+
+
 def fit_table(table):
-    """Fit every corner, finger width, L and Vsb of a table."""
+    """Fit every corner, finger width, L, Vsb and band of a table."""
     entries = []
     skipped = []
     va_vds = None
@@ -301,23 +317,26 @@ def fit_table(table):
                     block = (corner_index, length_index, width_index, vsb_index)
                     label = f"{table.device} {corner} W={width_um:g} L={length_um:g} Vsb={vsb:g}"
                     where = {"corner": corner, "width_um": width_um, "length_um": float(length_um), "vsb": float(vsb)}
-                    # A block the thesis's form cannot hold is listed with its reason
                     try:
-                        result = fit_block(
+                        bands, lost = fit_block(
                             table.vgs, table.vds,
                             *(table.quantities[name][block] for name in ("id", "gm", "gds", "gmb")),
                             temp_c, width_um / length_um, label,
                         )
                     except FitError as error:
-                        skipped.append({**where, "reason": str(error).removeprefix(label + ": ")})
+                        skipped.append({**where, "band": None, "reason": str(error).removeprefix(label + ": ")})
+                        continue
+                    skipped += [{**where, **item} for item in lost]
+                    if not bands:
                         continue
                     # One Vds list per device, so that the VA columns line up
-                    entry_vds = result.pop("va_vds")
-                    if va_vds is None:
-                        va_vds = entry_vds
-                    elif entry_vds != va_vds:
-                        raise FitError(f"{label}: VA is tabulated at {entry_vds}, other entries at {va_vds}")
-                    entries.append({"corner": corner, "temp_c": temp_c, **where, **result})
+                    for item in bands:
+                        band_vds = item.pop("va_vds")
+                        if va_vds is None:
+                            va_vds = band_vds
+                        elif band_vds != va_vds:
+                            raise FitError(f"{label}: VA is tabulated at {band_vds}, other bands at {va_vds}")
+                    entries.append({"corner": corner, "temp_c": temp_c, **where, "bands": bands})
     widths = sorted({entry["width_um"] for entry in entries})
     lost = [float(width) for width in table.width_um if float(width) not in widths]
     if lost:
@@ -357,13 +376,13 @@ def fit_kit(kit, root="build/lut", command="python3 -m pongm fit"):
         "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"),
         "commit": lut.git_commit(("pongm/fit.py", "pongm/model.py", "pongm/lookup.py", "pongm/lut.py")),
         "region": {
-            "gate": f"from the gm/id peak of each Vgs column upward while gm/id is at least {PEAK_FRACTION:g} of that peak, "
-                    f"in the columns from {SATURATED_VDS:g} V up",
+            "gate": f"bands of the current per finger at {SATURATED_VDS:g} V between the band edges, the lowest from the gm/id peak "
+                    f"of the columns from {SATURATED_VDS:g} V up; each band fitted on its own",
             "drain": f"id and gm/id from {VDS_FLOOR:g} V up, with the Early factor of id held at its value at {SATURATED_VDS:g} V below it; "
                      f"VA tabulated at the listed Vds, interpolated linearly between them, and below {SATURATED_VDS:g} V read by gds alone",
-            "moderate_inversion": f"gm/id = (1/(n_gm Vt)) (1 - exp(-q))/q with q = sqrt(Isat/ispec); ispec puts the region's top, "
-                                  f"where gm/id is {PEAK_FRACTION:g} of its peak, at {TOP_INVERSION:.4f} ispec",
-            "peak_fraction": PEAK_FRACTION,
+            "moderate_inversion": "gm/id = 1/(n Vt) in every band but the top one, whose id and gm/id carry the EKV forward and reverse "
+                                  "levels Isat/ispec with their own n_gm",
+            "band_edges": list(BAND_EDGES),
             "thermal_voltages": THERMAL_VOLTAGES,
             "vds_floor": VDS_FLOOR,
             "saturated_vds": SATURATED_VDS,
@@ -374,41 +393,42 @@ def fit_kit(kit, root="build/lut", command="python3 -m pongm fit"):
     }
 
 
-def rounded(entry):
+def rounded_band(band):
     significant = lambda value, digits: float(f"{value:.{digits}g}")
+    top = {key: significant(band[key], 5) for key in TOP_BAND_KEYS if key in band}
     return {
-        "corner": entry["corner"],
-        "temp_c": entry["temp_c"],
-        "width_um": entry["width_um"],
-        "length_um": entry["length_um"],
-        "vsb": entry["vsb"],
-        "n": significant(entry["n"], 5),
-        "i0": significant(entry["i0"], 5),
-        "n_gm": significant(entry["n_gm"], 5),
-        "ispec": significant(entry["ispec"], 5),
-        "gmb_over_gm": significant(entry["gmb_over_gm"], 4),
-        "va": [significant(value, 4) for value in entry["va"]],
-        "gds_inversion": [significant(value, 4) for value in entry["gds_inversion"]],
-        "gm_inversion": [significant(value, 4) for value in entry["gm_inversion"]],
-        "vgs_range": [round(value, 3) for value in entry["vgs_range"]],
-        "points": entry["points"],
-        "points_low": entry["points_low"],
+        "band": band["band"],
+        "current_range": [significant(value, 4) for value in band["current_range"]],
+        "n": significant(band["n"], 5),
+        "i0": significant(band["i0"], 5),
+        **top,
+        "gmb_over_gm": significant(band["gmb_over_gm"], 4),
+        "va": [significant(value, 4) for value in band["va"]],
+        "gds_inversion": [significant(value, 4) for value in band["gds_inversion"]],
+        "points": band["points"],
+        "points_low": band["points_low"],
         "residuals": {
-            quantity: {key: round(value, 2) for key, value in figures.items()} for quantity, figures in entry["residuals"].items()
+            quantity: {key: round(value, 2) for key, value in figures.items()} for quantity, figures in band["residuals"].items()
         },
     }
 
 
 def dumps(fitted):
-    """JSON with one line per entry, so a refit diffs by entry."""
+    """JSON with one line per band, so a refit diffs by band."""
     head = {key: value for key, value in fitted.items() if key != "devices"}
     text = json.dumps(head, indent=1)[:-2] + ',\n "devices": {\n'
     blocks = []
     for name, device in fitted["devices"].items():
-        fields = {key: value for key, value in device.items() if key != "entries"}
+        fields = {key: value for key, value in device.items() if key not in ("entries", "skipped")}
         inner = json.dumps(fields, indent=1)[:-2].replace("\n", "\n  ")
-        lines = ",\n".join("    " + json.dumps(rounded(entry)) for entry in device["entries"])
-        blocks.append(f'  {json.dumps(name)}: {inner},\n   "entries": [\n{lines}\n   ]\n  }}')
+        skipped = ",\n".join("    " + json.dumps(item) for item in device["skipped"])
+        entries = []
+        for chosen in device["entries"]:
+            where = json.dumps({key: chosen[key] for key in ENTRY_KEYS if key != "bands"})[:-1]
+            bands = ",\n".join("     " + json.dumps(rounded_band(band)) for band in chosen["bands"])
+            entries.append(f'    {where}, "bands": [\n{bands}\n    ]}}')
+        lines = ",\n".join(entries)
+        blocks.append(f'  {json.dumps(name)}: {inner},\n   "skipped": [\n{skipped}\n   ],\n   "entries": [\n{lines}\n   ]\n  }}')
     return text + ",\n".join(blocks) + "\n }\n}\n"
 
 
@@ -433,6 +453,10 @@ def text(value):
     return isinstance(value, str) and value != ""
 
 
+def whole(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
 def number_list(value, length=None):
     return isinstance(value, list) and (length is None or len(value) == length) and all(finite(item) for item in value)
 
@@ -441,7 +465,52 @@ def increasing(values):
     return all(later > earlier for earlier, later in zip(values, values[1:]))
 
 
-def check_entry(chosen, where, widths, va_vds, saturated):
+def check_band(band, where, va_vds, edges):
+    if not isinstance(band, dict):
+        raise ModelError(f"{where} is not an object")
+    lacking = [key for key in BAND_KEYS if key not in band]
+    if lacking:
+        raise ModelError(f"{where} lacks {', '.join(lacking)}")
+    index = band["band"]
+    if not whole(index) or not 0 <= index < len(edges) - 1:
+        raise ModelError(f"{where}: band is {index!r}, not the index of a band between the {len(edges)} edges")
+    top = index == len(edges) - 2
+    for key in TOP_BAND_KEYS:
+        if top and key not in band:
+            raise ModelError(f"{where} lacks {key}, which the top band carries")
+        if not top and key in band:
+            raise ModelError(f"{where}: {key} belongs to the top band only")
+    for key in ("n", "i0", "gmb_over_gm") + (TOP_BAND_KEYS if top else ()):
+        if not finite(band[key]):
+            raise ModelError(f"{where}: {key} is {band[key]!r}, not a finite number")
+        if band[key] <= 0:
+            raise ModelError(f"{where}: {key} must be positive, not {band[key]:g}")
+    low, high = edges[index], edges[index + 1]
+    currents = band["current_range"]
+    if not number_list(currents, 2) or not low * (1 - CURRENT_TOLERANCE) <= currents[0] < currents[1] <= high * (1 + CURRENT_TOLERANCE):
+        raise ModelError(f"{where}: current_range must be two increasing currents between the band's edges {low:g} and {high:g} A, "
+                         f"not {currents!r}")
+    va = band["va"]
+    if not number_list(va, len(va_vds)) or not all(value > 0 for value in va):
+        raise ModelError(f"{where}: va must hold {len(va_vds)} positive numbers, one per va_vds")
+    if not number_list(band["gds_inversion"], len(va_vds)):
+        raise ModelError(f"{where}: gds_inversion must hold {len(va_vds)} finite numbers, one per va_vds")
+    for key in ("points", "points_low"):
+        if not whole(band[key]) or band[key] < 1:
+            raise ModelError(f"{where}: {key} is {band[key]!r}, not a positive count")
+    residuals = band["residuals"]
+    if not isinstance(residuals, dict):
+        raise ModelError(f"{where}: residuals is {residuals!r}, not an object")
+    for quantity in QUANTITIES:
+        figures = residuals.get(quantity)
+        if not isinstance(figures, dict):
+            raise ModelError(f"{where}: residuals lack {quantity}")
+        for kind in RESIDUAL_KINDS:
+            if not finite(figures.get(kind)) or figures[kind] < 0:
+                raise ModelError(f"{where}: residual {quantity} {kind} is {figures.get(kind)!r}, not a finite percentage")
+
+
+def check_entry(chosen, where, widths, va_vds, edges):
     if not isinstance(chosen, dict):
         raise ModelError(f"{where} is not an object")
     lacking = [key for key in ENTRY_KEYS if key not in chosen]
@@ -449,7 +518,7 @@ def check_entry(chosen, where, widths, va_vds, saturated):
         raise ModelError(f"{where} lacks {', '.join(lacking)}")
     if not text(chosen["corner"]):
         raise ModelError(f"{where}: corner is {chosen['corner']!r}, not a corner name")
-    for key in ("temp_c", "width_um", "length_um", "vsb", "n", "i0", "n_gm", "ispec", "gmb_over_gm"):
+    for key in ("temp_c", "width_um", "length_um", "vsb"):
         if not finite(chosen[key]):
             raise ModelError(f"{where}: {key} is {chosen[key]!r}, not a finite number")
 
@@ -464,35 +533,14 @@ def check_entry(chosen, where, widths, va_vds, saturated):
         raise ModelError(f"{where}: W = {chosen['width_um']:g} um is not one of the fitted widths {widths}")
     if chosen["length_um"] <= 0 or chosen["vsb"] < 0:
         raise ModelError(f"{where}: length_um must be positive and vsb at least zero")
-    if chosen["n"] <= 0 or chosen["i0"] <= 0:
-        raise ModelError(f"{where}: n and i0 must be positive")
-    if chosen["n_gm"] <= 0 or chosen["ispec"] <= 0 or chosen["gmb_over_gm"] <= 0:
-        raise ModelError(f"{where}: n_gm, ispec and gmb_over_gm must be positive")
-    va = chosen["va"]
-    if not number_list(va, len(va_vds)) or not all(value > 0 for value in va):
-        raise ModelError(f"{where}: va must hold {len(va_vds)} positive numbers, one per va_vds")
-    if not number_list(chosen["gds_inversion"], len(va_vds)):
-        raise ModelError(f"{where}: gds_inversion must hold {len(va_vds)} finite numbers, one per va_vds")
-    below = va_vds.index(saturated)
-    if not number_list(chosen["gm_inversion"], below) or not all(value > 0 for value in chosen["gm_inversion"]):
-        raise ModelError(f"{where}: gm_inversion must hold {below} positive numbers, one per va_vds below {saturated:g} V")
-    if not number_list(chosen["vgs_range"], 2) or chosen["vgs_range"][1] < chosen["vgs_range"][0]:
-        raise ModelError(f"{where}: vgs_range must be two finite numbers, low then high, not {chosen['vgs_range']!r}")
-    for key in ("points", "points_low"):
-        points = chosen[key]
-        if not isinstance(points, int) or isinstance(points, bool) or points < 1:
-            raise ModelError(f"{where}: {key} is {points!r}, not a positive count")
-
-    residuals = chosen["residuals"]
-    if not isinstance(residuals, dict):
-        raise ModelError(f"{where}: residuals is {residuals!r}, not an object")
-    for quantity in QUANTITIES:
-        figures = residuals.get(quantity)
-        if not isinstance(figures, dict):
-            raise ModelError(f"{where}: residuals lack {quantity}")
-        for kind in RESIDUAL_KINDS:
-            if not finite(figures.get(kind)) or figures[kind] < 0:
-                raise ModelError(f"{where}: residual {quantity} {kind} is {figures.get(kind)!r}, not a finite percentage")
+    bands = chosen["bands"]
+    if not isinstance(bands, list) or not bands:
+        raise ModelError(f"{where} has no bands")
+    for number, band in enumerate(bands):
+        check_band(band, f"{where} band {number}", va_vds, edges)
+    indices = [band["band"] for band in bands]
+    if not increasing(indices):
+        raise ModelError(f"{where}: the bands must be listed in rising order, each once, not {indices}")
 
 
 def check_device(data, where, polarity, region_fields):
@@ -517,18 +565,22 @@ def check_device(data, where, polarity, region_fields):
     if not isinstance(table, dict) or not all(text(table.get(key)) for key in ("path", "sha256", "ngspice_version")) \
             or not isinstance(table.get("model_hashes"), dict):
         raise ModelError(f"{where}: table must name its path, sha256, ngspice_version and model_hashes")
+    edges = region_fields["band_edges"]
     skipped = data["skipped"]
     if not isinstance(skipped, list) or not all(
             isinstance(item, dict) and text(item.get("corner")) and text(item.get("reason"))
-            and all(finite(item.get(key)) for key in ("width_um", "length_um", "vsb")) for item in skipped):
-        raise ModelError(f"{where}: skipped must list blocks by corner, width_um, length_um and vsb, each with its reason")
+            and all(finite(item.get(key)) for key in ("width_um", "length_um", "vsb"))
+            and "band" in item and (item["band"] is None or (whole(item["band"]) and 0 <= item["band"] < len(edges) - 1))
+            for item in skipped):
+        raise ModelError(f"{where}: skipped must list blocks by corner, width_um, length_um, vsb and band (null for a whole block), "
+                         f"each with its reason")
 
     entries = data["entries"]
     if not isinstance(entries, list) or not entries:
         raise ModelError(f"{where} has no entries")
     seen = set()
     for number, chosen in enumerate(entries):
-        check_entry(chosen, f"{where} entry {number}", widths, va_vds, saturated)
+        check_entry(chosen, f"{where} entry {number}", widths, va_vds, edges)
         key = (chosen["corner"], chosen["width_um"], chosen["length_um"], chosen["vsb"])
         if key in seen:
             raise ModelError(f"{where} entry {number} repeats {chosen['corner']}, W = {chosen['width_um']:g} um, "
@@ -561,9 +613,12 @@ def validate(fitted, kit, path="model"):
             raise ModelError(f"{path}: {key} is {fitted[key]!r}, not a text")
     region_fields = fitted["region"]
     if not isinstance(region_fields, dict) or not all(text(region_fields.get(key)) for key in ("gate", "drain", "moderate_inversion", "width")) \
-            or not all(finite(region_fields.get(key)) for key in ("peak_fraction", "thermal_voltages", "vds_floor", "saturated_vds")):
+            or not all(finite(region_fields.get(key)) for key in ("thermal_voltages", "vds_floor", "saturated_vds")):
         raise ModelError(f"{path}: region must describe the gate, drain, moderate inversion and width "
-                         f"and give peak_fraction, thermal_voltages, vds_floor and saturated_vds")
+                         f"and give band_edges, thermal_voltages, vds_floor and saturated_vds")
+    edges = region_fields.get("band_edges")
+    if not number_list(edges) or len(edges) < 2 or not increasing(edges) or edges[0] <= 0:
+        raise ModelError(f"{path}: region's band_edges must be at least two increasing positive currents, not {edges!r}")
     if not 0 < region_fields["vds_floor"] < region_fields["saturated_vds"]:
         raise ModelError(f"{path}: region's vds_floor must be positive and below its saturated_vds")
     bounds = fitted["bounds_pct"]
@@ -621,6 +676,15 @@ def entry(fitted, device, corner, length_um, vsb=0.0, *, width_um):
                      f"lengths at this width are {lengths}")
 
 
+def band_at(fitted, chosen, current):
+    """The band of an entry whose edges hold a current per finger."""
+    edges = fitted["region"]["band_edges"]
+    for band in chosen["bands"]:
+        if edges[band["band"]] <= current < edges[band["band"] + 1]:
+            return band
+    raise ModelError(f"no fitted band holds {current:g} A per finger")
+
+
 def vsb_entries(fitted, device, corner, length_um, width_um):
     """The entries of one device, corner, L and finger width, in order of Vsb."""
     if not finite(length_um):
@@ -656,40 +720,127 @@ def check_vds(vds, data, where):
         raise ModelError(f"{where}: Vds = {vds[outside].flat[0]:g} V is outside the fitted range, {lowest:g} to {highest:g} V")
 
 
-def check_vgs(vgs, chosen, where):
-    low, high = chosen["vgs_range"]
-    outside = ~((vgs >= low - BIAS_TOLERANCE) & (vgs <= high + BIAS_TOLERANCE))
-    if np.any(outside):
-        raise ModelError(f"{where}: Vgs = {vgs[outside].flat[0]:g} V is outside the fitted region, {low:g} to {high:g} V")
+# One finger of one band
+
+class Band:
+    """One fitted band of one entry, as its id, gm/id and gds/id at any Vgs and Vds."""
+
+    def __init__(self, fitted, data, chosen, band, width_um):
+        self.record = band
+        self.index = band["band"]
+        self.temp_c = chosen["temp_c"]
+        self.vt = float(model.thermal_voltage(self.temp_c))
+        self.w_over_l = width_um / chosen["length_um"]
+        self.va_vds = data["va_vds"]
+        self.saturated = fitted["region"]["saturated_vds"]
+        self.high_edge = fitted["region"]["band_edges"][self.index + 1]
+        self.top = "ispec" in band
+        self.n = band["n_gm"] if self.top else band["n"]
+        self.low_current, self.high_current = band["current_range"]
+
+    def forward(self, vgs):
+        return model.saturation_current(vgs, self.record["n"], self.record["i0"], self.w_over_l, self.temp_c)
+
+    def drain_factor(self, vgs, vds):
+        if self.top:
+            return model.ekv_drain_factor(self.forward(vgs) / self.record["ispec"], vds, self.temp_c)
+        return -np.expm1(-np.asarray(vds, dtype=float) / self.vt)
+
+    def log_current(self, vgs, vds):
+        """log id of one finger. Below 4 Vt the tabulated VA holds the drain's
+        diffusion term, which the drain factor already gives id, so id keeps
+        the VA of the saturated end."""
+        early = model.early_voltage(np.maximum(vds, self.saturated), self.va_vds, self.record["va"])
+        return np.log(self.forward(vgs)) + np.log(self.drain_factor(vgs, vds)) + np.log1p(vds / early)
+
+    def line(self, vds):
+        """log id = offset + slope Vgs at each Vds, outside the top band."""
+        early = model.early_voltage(np.maximum(vds, self.saturated), self.va_vds, self.record["va"])
+        offset = (math.log(self.record["i0"] * self.w_over_l) + np.log(-np.expm1(-np.asarray(vds, dtype=float) / self.vt))
+                  + np.log1p(vds / early))
+        return offset, 1 / (self.record["n"] * self.vt)
+
+    def gm_over_id(self, vgs, vds):
+        if self.top:
+            return model.ekv_gm_over_id(self.record["n_gm"], self.temp_c, self.forward(vgs) / self.record["ispec"], vds)
+        return np.full(np.broadcast(vgs, vds).shape, float(model.gm_over_id(self.record["n"], self.temp_c)))
+
+    def gds_over_id(self, vgs, vds):
+        early = model.early_voltage(vds, self.va_vds, self.record["va"])
+        rise = model.early_voltage(vds, self.va_vds, self.record["gds_inversion"])
+        return model.inversion_conductance(1.0, vds, early, rise, self.forward(vgs) / self.high_edge)
+
+    def gate_at(self, current):
+        """Vgs at which one finger carries a current at SATURATED_VDS, which is how the bands are cut."""
+        target = math.log(current)
+        if not self.top:
+            offset, slope = self.line(self.saturated)
+            return float((target - offset) / slope)
+        return float(bisect(lambda gate: self.log_current(gate, self.saturated), np.array([target]), -2.0, 3.0)[0])
 
 
-def entry_logs(fitted, chosen, data, vds, width_um):
-    """One finger at one entry: log id = offset + slope Vgs at each Vds."""
-    vt = float(model.thermal_voltage(chosen["temp_c"]))
-    # Below 4 Vt the tabulated VA holds the drain's diffusion term, which
-    # 1 - exp(-Vds/Vt) already gives id, so id keeps the VA of the saturated end.
-    early_id = model.early_voltage(np.maximum(vds, fitted["region"]["saturated_vds"]), data["va_vds"], chosen["va"])
-    slope = 1 / (chosen["n"] * vt)
-    offset = (math.log(chosen["i0"] * width_um / chosen["length_um"]) + np.log(-np.expm1(-vds / vt))
-              + np.log1p(vds / early_id))
-    return offset, slope
+def bisect(function, target, low, high, steps=64):
+    """Where a rising function of Vgs reaches each target, between two Vgs that bracket it."""
+    low, high = np.full(target.shape, low, dtype=float), np.full(target.shape, high, dtype=float)
+    for _ in range(steps):
+        middle = (low + high) / 2
+        below = function(middle) < target
+        low, high = np.where(below, middle, low), np.where(below, high, middle)
+    return (low + high) / 2
 
 
-def entry_conductance(chosen, data, vds, level):
-    """gds/id of one entry at each Vds and inversion level Isat/Ispec."""
-    early = model.early_voltage(vds, data["va_vds"], chosen["va"])
-    rise = model.early_voltage(vds, data["va_vds"], chosen["gds_inversion"])
-    return model.inversion_conductance(1.0, vds, early, rise, level)
+# Spans of the entries already evaluated, by entry and the fields they read
+SPAN_CACHE = {}
+SPAN_CACHE_SIZE = 20000
 
 
-def inversion_log(fitted, chosen, data, vgs, vds, width_um):
-    """log of the inversion level Isat/Ispec of one finger, and of the level gm/id reads, raised below SATURATED_VDS."""
-    forward = model.saturation_current(vgs, chosen["n"], chosen["i0"], width_um / chosen["length_um"], chosen["temp_c"])
-    saturated = fitted["region"]["saturated_vds"]
-    low_vds = data["va_vds"][:data["va_vds"].index(saturated) + 1]
-    raised = np.interp(vds, low_vds, chosen["gm_inversion"] + [1.0])
-    level = np.log(forward / chosen["ispec"])
-    return level, level + np.log(raised)
+def entry_bands(fitted, data, chosen, width_um):
+    """The bands of an entry with the Vgs span each one serves.
+
+    Two fitted neighbours disagree a little at their common edge, so the
+    switch is put halfway between the Vgs at which each reaches the edge.
+    Where a band between two others was skipped, its span is a gap.
+    """
+    region = fitted["region"]
+    fields = (width_um, chosen["temp_c"], chosen["length_um"], tuple(region["band_edges"]), region["saturated_vds"], tuple(data["va_vds"]),
+              tuple((band["band"], band["n"], band["i0"], band.get("ispec"), band.get("n_gm"), tuple(band["current_range"]),
+                     tuple(band["va"]), tuple(band["gds_inversion"]), band["gmb_over_gm"]) for band in chosen["bands"]))
+    key = (id(chosen), fields)
+    cached = SPAN_CACHE.get(key)
+    # The entry itself is kept with its spans, so that its id is not reused
+    if cached is not None and cached[0] is chosen:
+        return cached[1]
+    if len(SPAN_CACHE) >= SPAN_CACHE_SIZE:
+        SPAN_CACHE.clear()
+    spans = band_spans(fitted, data, chosen, width_um)
+    SPAN_CACHE[key] = (chosen, spans)
+    return spans
+
+
+def band_spans(fitted, data, chosen, width_um):
+    bands = [Band(fitted, data, chosen, band, width_um) for band in chosen["bands"]]
+    spans = [[band.gate_at(band.low_current), band.gate_at(band.high_current)] for band in bands]
+    for number in range(len(bands) - 1):
+        lower, upper = bands[number], bands[number + 1]
+        if upper.index == lower.index + 1 and math.isclose(lower.high_current, upper.low_current, rel_tol=CURRENT_TOLERANCE):
+            switch = (spans[number][1] + spans[number + 1][0]) / 2
+            spans[number][1] = spans[number + 1][0] = switch
+    return list(zip(bands, spans))
+
+
+def span_text(spans):
+    return ", ".join(f"{low:.4g} to {high:.4g} V" for _, (low, high) in spans)
+
+
+def choose_bands(spans, vgs, where):
+    """Index into spans of the band serving each Vgs; the lower band at a shared switch."""
+    choice = np.full(vgs.shape, -1)
+    for number, (_, (low, high)) in enumerate(spans):
+        inside = (choice < 0) & (vgs >= low - BIAS_TOLERANCE) & (vgs <= high + BIAS_TOLERANCE)
+        choice[inside] = number
+    if np.any(choice < 0):
+        raise ModelError(f"{where}: Vgs = {vgs[choice < 0].flat[0]:g} V is outside the fitted bands, {span_text(spans)}")
+    return choice
 
 
 def bracket(entries, vsb, where):
@@ -716,14 +867,26 @@ def biases(vgs, vds, vsb):
     return np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)))
 
 
+def sides(entries, lower, fraction):
+    """Each group of points with the same neighbours: its mask and the (entry, weight) pairs it takes."""
+    for index in np.unique(lower):
+        at = lower == index
+        for kind, points in (("lower", at & (fraction == 0)), ("upper", at & (fraction == 1)), ("both", at & (fraction > 0) & (fraction < 1))):
+            if not points.any():
+                continue
+            weights = {"lower": [(index, 1.0)], "upper": [(index + 1, 1.0)],
+                       "both": [(index, 1 - fraction[points]), (index + 1, fraction[points])]}[kind]
+            yield points, [(entries[side], weight) for side, weight in weights]
+
+
 def evaluate(fitted, device, corner, length_um, width_um, fingers, vgs, vds, vsb):
     """id, gm, gds, gmb, gm/id and n of f fingers of one fitted width at any Vsb between the fitted entries.
 
-    n is the slope factor of gm/id, which is (1/(n Vt)) (1 - exp(-q))/q with
-    q = sqrt(Isat/Ispec), and gmb is the entry's gmb/gm times gm. At a Vsb
-    between two entries, log id, log gds, log(Isat/Ispec), n and gmb/gm are
-    interpolated linearly in Vsb, and Vgs must lie in both entries' fitted
-    regions. PMOS biases are magnitudes (Vsg, Vsd, Vbs). Arrays broadcast.
+    Each entry takes the band that serves the Vgs. n is the slope factor of
+    gm/id, which is 1/(n Vt) in every band but the top one. At a Vsb between
+    two entries, log id, log gds, log(n Vt gm/id), n and gmb/gm are
+    interpolated linearly in Vsb, and Vgs must lie in a band of both entries.
+    PMOS biases are magnitudes (Vsg, Vsd, Vbs). Arrays broadcast.
     """
     check_fingers(fingers)
     vgs, vds, vsb = biases(vgs, vds, vsb)
@@ -735,26 +898,27 @@ def evaluate(fitted, device, corner, length_um, width_um, fingers, vgs, vds, vsb
     check_vds(vds, data, where)
     lower, fraction = bracket(entries, vsb, where)
 
-    results = {name: np.zeros(vgs.shape) for name in ("id", "gds", "inversion", "n", "gmb_over_gm")}
-    for index in np.unique(lower):
-        for side, weights in ((index, 1 - fraction), (index + 1, fraction)):
-            points = (lower == index) & (weights > 0)
-            if not points.any():
-                continue
-            chosen = entries[side]
-            check_vgs(vgs[points], chosen, f"{where}, Vsb = {chosen['vsb']:g} V")
-            offset, slope = entry_logs(fitted, chosen, data, vds[points], width_um)
-            level, inversion = inversion_log(fitted, chosen, data, vgs[points], vds[points], width_um)
-            gds_over_id = entry_conductance(chosen, data, vds[points], np.exp(level))
-            weight = weights[points]
-            results["id"][points] += weight * (offset + slope * vgs[points])
-            results["gds"][points] += weight * (offset + slope * vgs[points] + np.log(gds_over_id))
-            results["inversion"][points] += weight * inversion
-            results["n"][points] += weight * chosen["n_gm"]
-            results["gmb_over_gm"][points] += weight * chosen["gmb_over_gm"]
+    results = {name: np.zeros(vgs.shape) for name in ("id", "gds", "factor", "n", "gmb_over_gm")}
+    for points, pairs in sides(entries, lower, fraction):
+        for chosen, weight in pairs:
+            spans = entry_bands(fitted, data, chosen, width_um)
+            choice = choose_bands(spans, vgs[points], f"{where}, Vsb = {chosen['vsb']:g} V")
+            parts = {name: np.zeros(choice.shape) for name in results}
+            for number in np.unique(choice):
+                band = spans[number][0]
+                here = choice == number
+                gate, drain = vgs[points][here], vds[points][here]
+                log_current = band.log_current(gate, drain)
+                parts["id"][here] = log_current
+                parts["gds"][here] = log_current + np.log(band.gds_over_id(gate, drain))
+                parts["factor"][here] = np.log(band.gm_over_id(gate, drain) * band.n * band.vt)
+                parts["n"][here] = band.n
+                parts["gmb_over_gm"][here] = band.record["gmb_over_gm"]
+            for name in results:
+                results[name][points] += weight * parts[name]
     current = fingers * np.exp(results["id"])
     # Every entry of a corner has the corner's temperature
-    ratio = model.moderate_gm_over_id(results["n"], entries[0]["temp_c"], np.exp(results["inversion"]), 1.0)
+    ratio = np.exp(results["factor"]) / (results["n"] * float(model.thermal_voltage(entries[0]["temp_c"])))
     gm = ratio * current
     values = {
         "id": current,
@@ -767,11 +931,32 @@ def evaluate(fitted, device, corner, length_um, width_um, fingers, vgs, vds, vsb
     return {name: float(value[0]) for name, value in values.items()} if scalar else values
 
 
-def gate_voltage(fitted, device, corner, length_um, width_um, fingers, current, vds, vsb):
-    """The Vgs at which f fingers carry a current, within the fitted region.
+def pieces(fitted, data, pairs, width_um):
+    """Vgs intervals over which every entry of a group keeps one band: (bands, low, high) in rising Vgs."""
+    spans = [entry_bands(fitted, data, chosen, width_um) for chosen, _ in pairs]
+    cuts = sorted({value for entry_spans in spans for _, span in entry_spans for value in span})
+    found = []
+    for low, high in zip(cuts, cuts[1:]):
+        middle = (low + high) / 2
+        bands = []
+        for entry_spans in spans:
+            serving = [band for band, (start, end) in entry_spans if start <= middle <= end]
+            if not serving:
+                break
+            bands.append(serving[0])
+        else:
+            found.append((bands, low, high))
+    return found
 
-    log id is linear in Vgs at each entry and so also between two entries,
-    which gives Vgs in closed form.
+
+def gate_voltage(fitted, device, corner, length_um, width_um, fingers, current, vds, vsb):
+    """The Vgs at which f fingers carry a current, within the fitted bands.
+
+    Outside the top band log id is linear in Vgs in each band of each entry
+    and so also between two entries, which gives Vgs in closed form. The top
+    band's drain factor depends on Vgs, so there it is found by bisection. A
+    current that falls in the step between two bands at their switch is
+    given the switch's Vgs.
     """
     check_fingers(fingers)
     current, vds, vsb = biases(current, vds, vsb)
@@ -785,28 +970,46 @@ def gate_voltage(fitted, device, corner, length_um, width_um, fingers, current, 
     check_vds(vds, data, where)
     lower, fraction = bracket(entries, vsb, where)
 
-    offset, slope = np.zeros(current.shape), np.zeros(current.shape)
-    low, high = np.full(current.shape, -np.inf), np.full(current.shape, np.inf)
-    for index in np.unique(lower):
-        for side, weights in ((index, 1 - fraction), (index + 1, fraction)):
-            points = (lower == index) & (weights > 0)
-            if not points.any():
+    target = np.log(current / fingers)
+    gate = np.full(current.shape, np.nan)
+    for points, pairs in sides(entries, lower, fraction):
+        group = pieces(fitted, data, pairs, width_um)
+        goal, drain = target[points], vds[points]
+        weights = [np.broadcast_to(weight, goal.shape) for _, weight in pairs]
+
+        def log_current(bands, gates, subset=slice(None)):
+            return sum(weight[subset] * band.log_current(gates, drain[subset]) for band, weight in zip(bands, weights))
+
+        found = np.full(goal.shape, np.nan)
+        ends = []
+        for bands, low, high in group:
+            at_low, at_high = log_current(bands, np.full(goal.shape, low)), log_current(bands, np.full(goal.shape, high))
+            ends.append((low, high, at_low, at_high))
+            inside = np.isnan(found) & (goal >= at_low - CURRENT_TOLERANCE) & (goal <= at_high + CURRENT_TOLERANCE)
+            if not inside.any():
                 continue
-            chosen = entries[side]
-            part_offset, part_slope = entry_logs(fitted, chosen, data, vds[points], width_um)
-            offset[points] += weights[points] * part_offset
-            slope[points] += weights[points] * part_slope
-            low[points] = np.maximum(low[points], chosen["vgs_range"][0])
-            high[points] = np.minimum(high[points], chosen["vgs_range"][1])
-    gate = (np.log(current / fingers) - offset) / slope
-    outside = ~((gate >= low - BIAS_TOLERANCE) & (gate <= high + BIAS_TOLERANCE))
-    if np.any(outside):
-        first = int(np.flatnonzero(outside)[0])
-        lowest = fingers * math.exp(offset[first] + slope[first] * low[first])
-        highest = fingers * math.exp(offset[first] + slope[first] * high[first])
-        raise ModelError(f"{where}, Vsb = {vsb[first]:g} V: {current[first]:.4g} A at Vds = {vds[first]:g} V needs "
-                         f"Vgs = {gate[first]:.4g} V, outside the fitted region {low[first]:g} to {high[first]:g} V, "
-                         f"which carries {lowest:.4g} to {highest:.4g} A")
+            if any(band.top for band in bands):
+                solved = bisect(lambda gates: log_current(bands, gates, inside), goal[inside], low, high)
+            else:
+                offset, slope = 0.0, 0.0
+                for band, weight in zip(bands, weights):
+                    part_offset, part_slope = band.line(drain[inside])
+                    offset, slope = offset + weight[inside] * part_offset, slope + weight[inside] * part_slope
+                solved = (goal[inside] - offset) / slope
+            found[inside] = np.clip(solved, low, high)
+        # A current in the step at a switch takes the switch
+        for (_, high, _, left), (low, _, right, _) in zip(ends, ends[1:]):
+            if high != low:
+                continue
+            step = np.isnan(found) & (goal >= np.minimum(left, right)) & (goal <= np.maximum(left, right))
+            found[step] = high
+        if np.any(np.isnan(found)):
+            first = int(np.flatnonzero(np.isnan(found))[0])
+            carried = ", ".join(f"{low:.4g} to {high:.4g} V ({fingers * math.exp(start[first]):.4g} to {fingers * math.exp(end[first]):.4g} A)"
+                                for low, high, start, end in ends)
+            raise ModelError(f"{where}, Vsb = {vsb[points][first]:g} V: {current[points][first]:.4g} A at Vds = {drain[first]:g} V "
+                             f"is outside every fitted band, which span {carried}")
+        gate[points] = found
     return float(gate[0]) if scalar else gate
 
 
@@ -823,29 +1026,41 @@ def predict(fitted, device, corner, length_um, vgs, vds, width_um, fingers=1, vs
 
 # Residual checks and summaries
 
-def check_residuals(fitted, bounds=BOUNDS):
-    """Raise FitError naming every entry whose RMS or worst residual is past its bound (in percent)."""
-    failures = []
+def every_band(fitted):
+    """(device name, entry, band) of every fitted band."""
     for name, data in fitted["devices"].items():
         for chosen in data["entries"]:
-            for quantity, limits in bounds.items():
-                for kind, limit in limits.items():
-                    value = chosen["residuals"][quantity][kind]
-                    if not value <= limit:
-                        failures.append(
-                            f"{name} {chosen['corner']} W={chosen['width_um']:g} L={chosen['length_um']:g} Vsb={chosen['vsb']:g}: "
-                            f"{quantity} {kind} {value:.2f} % is past {limit:g} %"
-                        )
+            for band in chosen["bands"]:
+                yield name, chosen, band
+
+
+def band_name(fitted, band):
+    edges = fitted.get("region", {}).get("band_edges", BAND_EDGES)
+    return f"{edges[band['band']]:g} to {edges[band['band'] + 1]:g} A"
+
+
+def check_residuals(fitted, bounds=BOUNDS):
+    """Raise FitError naming every band whose RMS or worst residual is past its bound (in percent)."""
+    failures = []
+    for name, chosen, band in every_band(fitted):
+        for quantity, limits in bounds.items():
+            for kind, limit in limits.items():
+                value = band["residuals"][quantity][kind]
+                if not value <= limit:
+                    failures.append(
+                        f"{name} {chosen['corner']} W={chosen['width_um']:g} L={chosen['length_um']:g} Vsb={chosen['vsb']:g} "
+                        f"band {band_name(fitted, band)}: {quantity} {kind} {value:.2f} % is past {limit:g} %"
+                    )
     if failures:
         shown = failures[:20] + ([f"... and {len(failures) - 20} more"] if len(failures) > 20 else [])
         raise FitError(f"{len(failures)} residuals past their bounds:\n" + "\n".join(shown))
 
 
-def pooled(entries, quantity):
+def pooled(bands, quantity):
     weight = "points_low" if quantity.endswith("_low") else "points"
-    points = sum(chosen[weight] for chosen in entries)
-    square = sum(chosen[weight] * chosen["residuals"][quantity]["rms"] ** 2 for chosen in entries) / points
-    return math.sqrt(square), max(chosen["residuals"][quantity]["worst"] for chosen in entries)
+    points = sum(band[weight] for band in bands)
+    square = sum(band[weight] * band["residuals"][quantity]["rms"] ** 2 for band in bands) / points
+    return math.sqrt(square), max(band["residuals"][quantity]["worst"] for band in bands)
 
 
 def rst_table(header, rows):
@@ -863,55 +1078,62 @@ LOW_QUANTITIES = ("id_low", "gm_over_id_low", "gds_low")
 
 
 def residual_summary(fitted, quantities=SATURATED_QUANTITIES):
-    """RST table of pooled RMS and worst residuals per device, finger width and L, over every corner and Vsb."""
-    header = ("device", "W (um)", "L (um)", *(f"{LABELS[quantity]} {kind}" for quantity in quantities for kind in ("RMS", "worst")))
+    """RST table of pooled RMS and worst residuals per device, finger width and band, over every corner, L and Vsb."""
+    header = ("device", "W (um)", "band (A)", *(f"{LABELS[quantity]} {kind}" for quantity in quantities for kind in ("RMS", "worst")))
     rows = []
+    edges = fitted["region"]["band_edges"]
     for name, data in fitted["devices"].items():
         for width in data["widths_um"]:
-            at_width = [item for item in data["entries"] if item["width_um"] == width]
-            lengths = sorted({item["length_um"] for item in at_width})
-            for length in lengths + [None]:
-                chosen = [item for item in at_width if length is None or item["length_um"] == length]
+            at_width = [band for chosen in data["entries"] if chosen["width_um"] == width for band in chosen["bands"]]
+            for index in sorted({band["band"] for band in at_width}) + [None]:
+                chosen = [band for band in at_width if index is None or band["band"] == index]
                 cells = []
                 for quantity in quantities:
                     rms, worst = pooled(chosen, quantity)
                     cells += [f"{rms:.1f} %", f"{worst:.1f} %"]
-                rows.append((f"``{name}``", f"{width:g}", "all" if length is None else f"{length:g}", *cells))
+                label = "all" if index is None else f"{edges[index]:g} to {edges[index + 1]:g}"
+                rows.append((f"``{name}``", f"{width:g}", label, *cells))
     return rst_table(header, rows)
 
 
-SHOWN_VA_VDS = (0.02, 0.06, 0.1, 0.125, 0.2, 0.4, 1.0)
-
-
 def typical_summary(fitted, corner="tt_27", vsb=0.0):
-    """RST table of n, n_gm, Ispec, gmb/gm, the Vgs range and VA at a few Vds, at one corner and Vsb."""
+    """RST table of the slope factor of each band, and n_gm and Ispec of the top band, at one corner and Vsb."""
+    edges = fitted["region"]["band_edges"]
+    count = len(edges) - 1
+    header = ("device", "W (um)", "L (um)", *(f"n {edges[index]:g}" for index in range(count)), "top n_gm", "top Ispec (nA)")
     rows = []
-    header = ("device", "W (um)", "L (um)", "n", "n_gm", "Ispec (nA)", "gmb/gm", "Vgs (V)", *(f"VA@{value:g}" for value in SHOWN_VA_VDS))
     for name, data in fitted["devices"].items():
         for chosen in sorted(data["entries"], key=lambda item: (item["width_um"], item["length_um"])):
             if chosen["corner"] != corner or abs(chosen["vsb"] - vsb) > 1e-9:
                 continue
-            low, high = chosen["vgs_range"]
-            va = model.early_voltage(SHOWN_VA_VDS, data["va_vds"], chosen["va"])
-            rows.append((f"``{name}``", f"{chosen['width_um']:g}", f"{chosen['length_um']:g}", f"{chosen['n']:.3f}",
-                         f"{chosen['n_gm']:.3f}", f"{chosen['ispec'] * 1e9:.3g}", f"{chosen['gmb_over_gm']:.3f}",
-                         f"{low:.2f} to {high:.2f}", *(f"{value:.3g}" for value in va)))
+            by_index = {band["band"]: band for band in chosen["bands"]}
+            top = by_index.get(count - 1)
+            rows.append((f"``{name}``", f"{chosen['width_um']:g}", f"{chosen['length_um']:g}",
+                         *(f"{by_index[index]['n']:.3f}" if index in by_index else "" for index in range(count)),
+                         f"{top['n_gm']:.3f}" if top else "", f"{top['ispec'] * 1e9:.3g}" if top else ""))
     return rst_table(header, rows)
 
 
 def residual_count(fitted, bounds=BOUNDS):
     """Number of residuals past their bounds, per device and finger width."""
-    counts = {}
-    for name, data in fitted["devices"].items():
-        for chosen in data["entries"]:
-            past = sum(not chosen["residuals"][quantity][kind] <= limit
-                       for quantity, limits in bounds.items() for kind, limit in limits.items())
-            key = (name, chosen["width_um"])
-            counts[key] = counts.get(key, 0) + past
+    counts = {(name, width): 0 for name, data in fitted["devices"].items() for width in data["widths_um"]}
+    for name, chosen, band in every_band(fitted):
+        past = sum(not band["residuals"][quantity][kind] <= limit
+                   for quantity, limits in bounds.items() for kind, limit in limits.items())
+        counts[name, chosen["width_um"]] += past
     return counts
 
 
 # Figures
+
+def fitted_gates(fitted, device, chosen, vgs, width_um):
+    """The table's Vgs points that a band of the entry serves."""
+    spans = entry_bands(fitted, fitted["devices"][device], chosen, width_um)
+    inside = np.zeros(vgs.shape, dtype=bool)
+    for _, (low, high) in spans:
+        inside |= (vgs >= low - BIAS_TOLERANCE) & (vgs <= high + BIAS_TOLERANCE)
+    return inside
+
 
 def plot_device(fitted, table, device, path, lengths_um, corner="tt_27", label=""):
     """Model against table at one corner and Vsb = 0, one row per finger width: id and gm/id against Vgs, gds against Vds."""
@@ -933,8 +1155,7 @@ def plot_device(fitted, table, device, path, lengths_um, corner="tt_27", label="
             chosen = entry(fitted, device, corner, length_um, width_um=width_um)
             block = (corner_index, table.size_index("length_um", length_um), width_index, 0)
             current, gm, gds = (table.quantities[name][block] for name in ("id", "gm", "gds"))
-            low, high = chosen["vgs_range"]
-            inside = (table.vgs >= low - BIAS_TOLERANCE) & (table.vgs <= high + BIAS_TOLERANCE)
+            inside = fitted_gates(fitted, device, chosen, table.vgs, width_um)
             for style, vds in zip(("-", "--"), shown_vds):
                 index = int(np.argmin(np.abs(table.vds - vds)))
                 predicted = predict(fitted, device, corner, length_um, table.vgs[inside], table.vds[index], width_um)
@@ -945,8 +1166,10 @@ def plot_device(fitted, table, device, path, lengths_um, corner="tt_27", label="
                     with np.errstate(divide="ignore", invalid="ignore"):
                         axes[1].plot(table.vgs, gm[index] / current[index], style, color=colour, lw=1, label=f"L={length_um:g} um")
                     axes[1].plot(table.vgs[inside], predicted["gm_over_id"], "o", color=colour, ms=2)
-            # gds against Vds at the middle of the fitted Vgs range, at the table's current
-            gate_index = int(np.argmin(np.abs(table.vgs - (low + high) / 2)))
+            # gds against Vds at 1 nA per finger, or the nearest fitted point, at the table's current
+            saturated = int(np.argmin(np.abs(table.vds - SATURATED_VDS)))
+            candidates = np.flatnonzero(inside)
+            gate_index = int(candidates[np.argmin(np.abs(np.log(np.abs(current[saturated, candidates]) / 1e-9)))])
             drain = table.vds >= data["va_vds"][0] - BIAS_TOLERANCE
             predicted = predict(fitted, device, corner, length_um, table.vgs[gate_index], table.vds[drain], width_um)
             model_gds = predicted["gds"] / predicted["id"] * current[drain, gate_index]
@@ -955,7 +1178,7 @@ def plot_device(fitted, table, device, path, lengths_um, corner="tt_27", label="
             axes[2].semilogy(table.vds[drain], model_gds, "o", color=colour, ms=2)
         axes[0].set(xlabel=f"V{sense} (V)", ylabel="|id| (A)", title=f"W = {width_um:g} um, id: lines table, dots model")
         axes[1].set(xlabel=f"V{sense} (V)", ylabel="gm/id (1/V)", title=f"W = {width_um:g} um, gm/id at Vds = {shown_vds[1]:g} V")
-        axes[2].set(xlabel=f"V{'sd' if table.polarity == 'p' else 'ds'} (V)", ylabel="gds (S)", title=f"W = {width_um:g} um, gds",
+        axes[2].set(xlabel=f"V{'sd' if table.polarity == 'p' else 'ds'} (V)", ylabel="gds (S)", title=f"W = {width_um:g} um, gds near 1 nA",
                     xscale="log")
         axes[0].set_ylim(1e-15, None)
         for axis in axes:
@@ -972,7 +1195,7 @@ def plot_device(fitted, table, device, path, lengths_um, corner="tt_27", label="
 
 # Command
 
-FIGURE_LENGTHS_UM = {"sky130": (1, 2), "ihp-sg13g2": (1, 2)}
+FIGURE_LENGTHS_UM = {"sky130": (1, 4, 20), "ihp-sg13g2": (1, 2, 10)}
 
 
 def run(arguments, argv=None):
@@ -988,13 +1211,14 @@ def run(arguments, argv=None):
             print(f"pongm fit: {error}", file=sys.stderr)
             return 1
         print(f"{path}: {sum(len(data['entries']) for data in fitted['devices'].values())} entries, "
-              f"{sum(len(data['skipped']) for data in fitted['devices'].values())} skipped")
+              f"{sum(len(chosen['bands']) for _, data in fitted['devices'].items() for chosen in data['entries'])} bands, "
+              f"{sum(len(data['skipped']) for data in fitted['devices'].values())} skipped, {path.stat().st_size / 1e3:.0f} kB")
         counts = residual_count(fitted)
         for name, data in fitted["devices"].items():
             for width in data["widths_um"]:
-                fitted_here = sum(item["width_um"] == width for item in data["entries"])
+                fitted_here = sum(len(item["bands"]) for item in data["entries"] if item["width_um"] == width)
                 skipped_here = sum(item["width_um"] == width for item in data["skipped"])
-                print(f"{name} W={width:g}: {fitted_here} entries, {skipped_here} skipped, {counts[name, width]} residuals past their bounds")
+                print(f"{name} W={width:g}: {fitted_here} bands, {skipped_here} skipped, {counts[name, width]} residuals past their bounds")
         print(residual_summary(fitted))
         print(residual_summary(fitted, LOW_QUANTITIES))
         print(typical_summary(fitted))

@@ -73,6 +73,36 @@ def moderate_gm_over_id(n, temp_c, current, specific_current):
     return slope_constant(n, temp_c) * inversion_factor(q)
 
 
+def ekv_level(potential):
+    """I/Ispec = ln^2(1 + exp(v/2)), the EKV interpolation, at a normalized pinch-off to terminal potential v."""
+    return np.logaddexp(0.0, np.asarray(potential, dtype=float) / 2) ** 2
+
+
+def ekv_potential(level):
+    """The inverse of ekv_level."""
+    root = np.sqrt(np.asarray(level, dtype=float))
+    return 2 * (root + np.log(-np.expm1(-root)))
+
+
+def reverse_level(level, vds, temp_c):
+    """The drain end's inversion level of a device whose source end is at the forward level I/Ispec."""
+    return ekv_level(ekv_potential(level) - np.asarray(vds, dtype=float) / thermal_voltage(temp_c))
+
+
+def ekv_drain_factor(level, vds, temp_c):
+    """(if - ir)/if, the fraction of the forward current that flows at Vds; 1 - exp(-Vds/Vt) in weak inversion."""
+    level = np.asarray(level, dtype=float)
+    return 1 - reverse_level(level, vds, temp_c) / level
+
+
+def ekv_gm_over_id(n, temp_c, level, vds):
+    """gm/id = (1/(n Vt)) (g(if) - g(ir))/(if - ir) with g(i) = sqrt(i)(1 - exp(-sqrt(i))), the moderate_gm_over_id factor at any Vds."""
+    forward = np.asarray(level, dtype=float)
+    reverse = reverse_level(forward, vds, temp_c)
+    slope = lambda value: np.sqrt(value) * -np.expm1(-np.sqrt(value))
+    return slope_constant(n, temp_c) * (slope(forward) - slope(reverse)) / (forward - reverse)
+
+
 def gds_over_id(vds, temp_c, va=np.inf, diffusion=True):
     """d ln I / d Vds of drain_current at a fixed VA.
 

@@ -1,3 +1,4 @@
+import math
 import sys
 
 from pongm import fit, kits, model
@@ -30,20 +31,29 @@ def input_length(fitted, device, wanted=INPUT_LENGTH_UM, width_um=INPUT_WIDTH_UM
     return min(lengths, key=lambda length: (abs(length - wanted), length))
 
 
+def input_band(fitted, chosen, current):
+    """The band whose currents hold the current of one input device, or else the nearest band in log current."""
+    distance = lambda band: max(math.log(band["current_range"][0] / current), math.log(current / band["current_range"][1]), 0.0)
+    return min(chosen["bands"], key=lambda band: (distance(band), band["band"]))
+
+
 def delta_band(fitted):
     """The thesis's delta-band Gm recomputed from the fitted n of one kit's input NMOS."""
     kit = fitted["kit"]
     device = INPUT_DEVICE[kit]
     length_um = input_length(fitted, device)
     chosen = fit.entry(fitted, device, CORNER, length_um, 0.0, width_um=INPUT_WIDTH_UM)
-    gm = model.transconductance(DELTA_IB, chosen["n"], chosen["temp_c"], DELTA_RATIO)
+    band = input_band(fitted, chosen, DELTA_IB / 2)
+    edges = fitted["region"]["band_edges"]
+    gm = model.transconductance(DELTA_IB, band["n"], chosen["temp_c"], DELTA_RATIO)
     return {
         "kit": kit,
         "device": device,
         "width_um": INPUT_WIDTH_UM,
         "length_um": length_um,
         "corner": CORNER,
-        "n": chosen["n"],
+        "band": (edges[band["band"]], edges[band["band"] + 1]),
+        "n": band["n"],
         "ratio": DELTA_RATIO,
         "ib": DELTA_IB,
         "gm": float(gm),
@@ -61,16 +71,17 @@ def comparison(fitted_models):
     lines = [
         f"Delta band, Table 4.4: Ib = {DELTA_IB * 1e12:g} pA, thesis Gm = {DELTA_GM * 1e9:g} nA/V, "
         f"Gm = B Ib / (2 n Vt) with B = 11.1/12 = {DELTA_RATIO:.3f}, Vsb = 0, for comparison only",
-        f"{'kit':<12} {'device':<25} {'W (um)':>6} {'L (um)':>6} {'corner':>7} {'n':>6} {'Gm (nA/V)':>10} {'thesis':>7} {'ratio':>6}",
+        f"{'kit':<12} {'device':<25} {'W (um)':>6} {'L (um)':>6} {'corner':>7} {'band (A)':>15} {'n':>6} {'Gm (nA/V)':>10} {'thesis':>7} {'ratio':>6}",
     ]
     for row in rows:
         lines.append(
-            f"{row['kit']:<12} {row['device']:<25} {row['width_um']:>6g} {row['length_um']:>6g} {row['corner']:>7} {row['n']:>6.3f} "
+            f"{row['kit']:<12} {row['device']:<25} {row['width_um']:>6g} {row['length_um']:>6g} {row['corner']:>7} "
+            f"{row['band'][0]:>7g} {row['band'][1]:>7g} {row['n']:>6.3f} "
             f"{row['gm'] * 1e9:>10.3f} {row['thesis_gm'] * 1e9:>7.2f} {row['gm'] / row['thesis_gm']:>6.3f}"
         )
     own = thesis_own()
     lines.append(
-        f"{'thesis':<12} {'NMOS of Table 4.3':<25} {'':>6} {3:>6g} {'27 C':>7} {THESIS_N:>6.3f} "
+        f"{'thesis':<12} {'NMOS of Table 4.3':<25} {'':>6} {3:>6g} {'27 C':>7} {'':>15} {THESIS_N:>6.3f} "
         f"{own * 1e9:>10.3f} {DELTA_GM * 1e9:>7.2f} {own / DELTA_GM:>6.3f}"
     )
     return rows, "\n".join(lines)

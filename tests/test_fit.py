@@ -17,8 +17,8 @@ MODEL = ROOT / "designs" / "sky130" / "model.json"
 N = 1.37
 I0 = 2.5e-17
 FINGER_CURRENT = {1.0: 1.0, 2.0: 2.35}
-# Ispec per unit W/L, so the region's top sits at 0.62 V at 27 C and 0.73 V at 85 C
-SPECIFIC = 4e-9
+# Ispec per unit W/L, so gm/id falls by 4 to 14 % over the top band
+SPECIFIC = 2e-6
 GDS_RISE = 2.0
 GMB_OVER_GM = 0.3
 LEAKAGE = 1e-14
@@ -90,25 +90,35 @@ def test_the_reader_puts_each_block_where_the_fit_reads_it(synthetic_fit):
 def test_fit_recovers_n_i0_and_va_at_every_width(synthetic_fit):
     _, fitted = synthetic_fit
     assert fitted["widths_um"] == [1.0, 2.0]
-    assert len(fitted["entries"]) == 2 * 2 * 2 * 2 and not fitted["skipped"]
+    assert len(fitted["entries"]) == 2 * 2 * 2 * 2
+    # Only partial bands are skipped, just above the gm/id peak or at the end of the sweep at 85 C
+    assert {item["reason"] for item in fitted["skipped"]} <= {"only 1 Vgs points in the band", "only 2 Vgs points in the band"}
+    assert {item["band"] for item in fitted["skipped"]} == {1, 4}
     for entry in fitted["entries"]:
         # I0 per unit W/L, so the 2 um finger's 2.35 times the current is 1.175 I0
         i0 = I0 * FINGER_CURRENT[entry["width_um"]] / entry["width_um"]
-        # VA divided out of id comes from the line of gds/id, which leans on the fitted Ispec
-        assert entry["n"] == pytest.approx(N, rel=2e-3)
-        assert entry["i0"] == pytest.approx(i0, rel=3e-2, abs=0)
-        assert entry["va"] == pytest.approx(early(np.array(fitted["va_vds"])), rel=2e-2)
-        assert entry["gmb_over_gm"] == pytest.approx(GMB_OVER_GM, rel=1e-9)
-        # The table's gm/id peak sits 3 to 4 % below 1/(n Vt), lowered by the
-        # leakage floor on one side and the EKV factor on the other, so the
-        # top of the region falls at about 0.25 Ispec and Ispec comes out 11
-        # to 25 % high. n_gm makes up for it, and the slope of gds/id scales with Ispec.
-        ratio = entry["ispec"] / specific(entry["width_um"], entry["length_um"])
-        assert 1.05 < ratio < 1.3
-        assert entry["n_gm"] == pytest.approx(N, rel=1.5e-2)
-        assert np.array(entry["gds_inversion"]) / ratio == pytest.approx([GDS_RISE] * len(fitted["va_vds"]), rel=6e-2)
-        for quantity in fit.QUANTITIES:
-            assert entry["residuals"][quantity]["rms"] < 2.0, quantity
+        spec = specific(entry["width_um"], entry["length_um"])
+        assert [band["band"] for band in entry["bands"]][-1] in (3, 4, 5)
+        for band in entry["bands"]:
+            high = fit.BAND_EDGES[band["band"] + 1]
+            # The lowest band holds the leakage floor of 10 fA at its bottom
+            assert band["n"] == pytest.approx(N, rel=5e-3)
+            assert band["i0"] == pytest.approx(i0, rel=6e-2, abs=0)
+            assert band["va"] == pytest.approx(early(np.array(fitted["va_vds"])), rel=2e-2)
+            assert band["gmb_over_gm"] == pytest.approx(GMB_OVER_GM, rel=1e-9)
+            if band["band"] >= 4:
+                # The slope is per band edge, so it is GDS_RISE scaled by edge over Ispec
+                assert np.array(band["gds_inversion"]) * spec / high == pytest.approx([GDS_RISE] * len(fitted["va_vds"]), rel=6e-2)
+            if band["band"] == fit.TOP_BAND:
+                assert band["n_gm"] == pytest.approx(N, rel=1e-2)
+                assert band["ispec"] == pytest.approx(spec, rel=3e-2)
+            else:
+                assert "ispec" not in band and "n_gm" not in band
+            # The table's gm/id rolls off below the top band too, by up to 5 %,
+            # and its id at low Vds follows 1 - exp(-Vds/Vt) where the top band
+            # takes the EKV drain factor
+            for quantity in fit.QUANTITIES:
+                assert band["residuals"][quantity]["rms"] < 6.0, quantity
 
 
 def test_va_is_tabulated_from_the_floor_at_every_corner(synthetic_fit):
@@ -118,33 +128,64 @@ def test_va_is_tabulated_from_the_floor_at_every_corner(synthetic_fit):
     assert fit.SATURATED_VDS in fitted["va_vds"]
     assert fitted["va_vds"][-1] == VDS[-1]
     assert {entry["corner"] for entry in fitted["entries"]} == {"tt_27", "ss_85"}
-    assert all(len(entry["va"]) == len(fitted["va_vds"]) for entry in fitted["entries"])
+    assert all(len(band["va"]) == len(fitted["va_vds"]) for entry in fitted["entries"] for band in entry["bands"])
 
 
-def test_the_region_top_sits_at_the_peak_fraction_of_the_ekv_form():
-    assert fit.TOP_INVERSION == pytest.approx(0.2155, abs=1e-4)
-    assert model.inversion_factor(np.sqrt(fit.TOP_INVERSION)) == pytest.approx(fit.PEAK_FRACTION, rel=1e-9)
+def test_bands_are_decades_up_to_100_na():
+    assert fit.BAND_EDGES == (1e-13, 1e-12, 1e-11, 1e-10, 1e-9, 1e-8, 1e-7)
+    assert fit.TOP_BAND == 5
 
 
-def test_region_starts_at_the_gm_over_id_peak(synthetic_fit):
+def test_the_lowest_band_starts_at_the_gm_over_id_peak(synthetic_fit):
     table, fitted = synthetic_fit
     entry = next(item for item in fitted["entries"]
                  if (item["corner"], item["width_um"], item["length_um"], item["vsb"]) == ("tt_27", 1.0, 1.0, 0.0))
-    low, high = entry["vgs_range"]
-    block = table.sweep("id", "tt_27", 1.0, 1.0)[0]
+    current = table.sweep("id", "tt_27", 1.0, 1.0)[0]
     gm = table.sweep("gm", "tt_27", 1.0, 1.0)[0]
-    index = int(np.argmin(np.abs(VDS - 1.0)))
-    ratio = gm[index] / block[index]
-    assert low == pytest.approx(VGS[np.argmax(ratio)], abs=0.011)
-    above = ratio[VGS > high + 1e-9]
-    assert above[0] < fit.PEAK_FRACTION * ratio.max()
+    saturated = [index for index, vds in enumerate(VDS) if vds >= fit.SATURATED_VDS - 1e-9]
+    peak = max(int(np.argmax(gm[index] / current[index])) for index in saturated)
+    reference = current[list(VDS).index(fit.SATURATED_VDS)]
+    # The peak lies in band 2, so the band starts at the table's current there
+    assert 1e-11 < reference[peak] < 1e-10
+    first = entry["bands"][0]
+    assert first["band"] == 2
+    assert first["current_range"] == [pytest.approx(reference[peak], rel=1e-12, abs=0), 1e-10]
+    masks = fit.band_masks(reference, peak)
+    assert VGS[masks[2]][0] == VGS[peak]
 
 
-def test_fit_fails_clearly_with_too_few_points():
+def test_band_masks_cut_at_the_edges_and_the_peak():
+    reference = np.array([5e-14, 2e-13, 1e-12, 9.99e-12, 1e-11, 3e-8, 1e-7])
+    masks = fit.band_masks(reference, 1)
+    assert masks[0].tolist() == [False, True, False, False, False, False, False]
+    assert masks[1].tolist() == [False, False, True, True, False, False, False]
+    assert masks[2].tolist() == [False, False, False, False, True, False, False]
+    assert masks[5].tolist() == [False, False, False, False, False, True, False]
+    # Below the peak nothing is in a band, and 100 nA is above the top edge
+    assert not fit.band_masks(reference, 2)[0].any()
+    assert not any(mask[-1] for mask in masks.values())
+
+
+def test_fit_fails_clearly_without_gm_over_id():
     current = np.full(5, 1e-9)
-    with pytest.raises(fit.FitError, match="points in the fitted region"):
+    with pytest.raises(fit.FitError, match="gm/id is nowhere positive"):
         fit.fit_block(VGS[:5], VDS, np.tile(current, (len(VDS), 1)), np.zeros((len(VDS), 5)),
-                      np.ones((len(VDS), 5)), 27.0, 1.0, "flat")
+                      np.ones((len(VDS), 5)), np.ones((len(VDS), 5)), 27.0, 1.0, "flat")
+
+
+@pytest.mark.parametrize("count, listed", [(2, True), (3, False)], ids=["2_points", "3_points"])
+def test_a_band_of_two_points_is_skipped_and_one_of_three_is_fitted(count, listed):
+    vt = float(model.thermal_voltage(27.0))
+    gates = np.round(0.3 + 0.01 * np.arange(count), 6)
+    channel = model.drain_current(gates[None, :], VDS[:, None], N, 1e-9, 1.0, 27.0, early(VDS[:, None]))
+    gm = channel / (N * vt)
+    gds = channel / (early(VDS[:, None]) + VDS[:, None])
+    mask = np.ones(count, dtype=bool)
+    if listed:
+        with pytest.raises(fit.FitError, match=f"only {count} Vgs points in the band"):
+            fit.fit_band(3, mask, gates, VDS, channel, gm, gds, 0.3 * gm, 27.0, 1.0)
+    else:
+        assert fit.fit_band(3, mask, gates, VDS, channel, gm, gds, 0.3 * gm, 27.0, 1.0)["n"] == pytest.approx(N, rel=1e-6)
 
 
 # Residual bounds
@@ -152,8 +193,8 @@ def test_fit_fails_clearly_with_too_few_points():
 def bounded_model(synthetic_fit, quantity, value):
     _, fitted = synthetic_fit
     device = copy.deepcopy({"entries": fitted["entries"]})
-    device["entries"][3]["residuals"][quantity]["rms"] = value
-    return {"kit": "sky130", "devices": {"sky130_fd_pr__nfet_01v8": device}}
+    device["entries"][3]["bands"][1]["residuals"][quantity]["rms"] = value
+    return {"kit": "sky130", "region": {"band_edges": list(fit.BAND_EDGES)}, "devices": {"sky130_fd_pr__nfet_01v8": device}}
 
 
 @pytest.mark.parametrize("quantity", fit.QUANTITIES)
@@ -210,11 +251,11 @@ def test_a_garbled_model_fails_clearly(tmp_path):
     [
         (lambda data: data.pop("devices"), "lacks devices"),
         (lambda data: data.update(kit="nokit"), "unknown kit 'nokit'"),
-        (lambda data: data.update(format=2), "format is 2, this reader takes format 3"),
+        (lambda data: data.update(format=3), "format is 3, this reader takes format 4"),
         (lambda data: data["devices"].pop("sky130_fd_pr__pfet_01v8"), "has no device sky130_fd_pr__pfet_01v8"),
-        (lambda data: data["devices"]["sky130_fd_pr__nfet_01v8"]["entries"][0].update(n="1.4"), "n is '1.4', not a finite number"),
-        (lambda data: data["devices"]["sky130_fd_pr__nfet_01v8"]["entries"][0]["va"].pop(), "va must hold"),
-        (lambda data: data["devices"]["sky130_fd_pr__nfet_01v8"]["entries"][0].pop("residuals"), "lacks residuals"),
+        (lambda data: data["devices"]["sky130_fd_pr__nfet_01v8"]["entries"][0]["bands"][0].update(n="1.4"), "n is '1.4', not a finite number"),
+        (lambda data: data["devices"]["sky130_fd_pr__nfet_01v8"]["entries"][0]["bands"][0]["va"].pop(), "va must hold"),
+        (lambda data: data["devices"]["sky130_fd_pr__nfet_01v8"]["entries"][0]["bands"][0].pop("residuals"), "lacks residuals"),
     ],
 )
 def test_a_model_with_wrong_content_fails_clearly(tmp_path, change, message):
@@ -232,7 +273,9 @@ def test_the_committed_model_covers_the_slice_and_the_input_length():
     for width in (1.0, 2.0):
         for length in (1.0, 2.0):
             entry = fit.entry(fitted, "sky130_fd_pr__nfet_01v8", "tt_27", length, width_um=width)
-            assert 1.0 < entry["n"] < 2.0
+            assert all(1.0 < band["n"] < 2.0 for band in entry["bands"])
+            # 100 pA to 100 nA per finger are fitted
+            assert [band["band"] for band in entry["bands"]][-3:] == [3, 4, 5]
     with pytest.raises(fit.ModelError, match="no entry at tt_27, W = 1 um, L = 3 um"):
         fit.entry(fitted, "sky130_fd_pr__nfet_01v8", "tt_27", 3.0, width_um=1.0)
 
@@ -254,7 +297,7 @@ def test_fit_kit_writes_a_model_that_reads_back(tmp_path):
     again = fit.load_model(path, "sky130")
     assert again["format"] == fit.FORMAT and again["devices"]["sky130_fd_pr__nfet_01v8"]["widths_um"] == [1.0, 2.0]
     entry = fit.entry(again, "sky130_fd_pr__pfet_01v8", "ss_85", 4.0, 0.2, width_um=2.0)
-    assert entry["n"] == pytest.approx(N, rel=1e-3)
+    assert [band["n"] for band in entry["bands"]] == pytest.approx([N] * len(entry["bands"]), rel=5e-3)
 
     # Three 2 um fingers carry 3 x 2.35 times one 1 um finger, not 6 times
     one_finger = float(model.drain_current(0.5, 0.4, N, I0, 1.0, 27.0, early(0.4)))

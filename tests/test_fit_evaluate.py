@@ -224,12 +224,15 @@ def test_gate_voltage_takes_arrays(models):
     assert again == pytest.approx(currents, rel=1e-9, abs=0)
 
 
-def region_ends(fitted, point, vsb):
-    """The Vgs span of the entries either side of vsb, which is where both are fitted."""
+def band_ends(fitted, point, vsb):
+    """The Vgs span of the bands of the entries either side of vsb, which is where both are fitted."""
+    data = fitted["devices"][point["device"]]
     entries = [fit.entry(fitted, point["device"], corner_of(point), point["length_um"], value, width_um=point["width_um"])
                for value in (0.2, 0.4)]
-    low = max(chosen["vgs_range"][0] for chosen in entries)
-    high = min(chosen["vgs_range"][1] for chosen in entries)
+    spans = [fit.entry_bands(fitted, data, chosen, point["width_um"]) for chosen in entries]
+    assert all(len(entry_spans) >= 2 for entry_spans in spans)
+    low = max(entry_spans[0][1][0] for entry_spans in spans)
+    high = min(entry_spans[-1][1][1] for entry_spans in spans)
     assert 0.2 < vsb < 0.4
     return low, high
 
@@ -238,13 +241,13 @@ def region_ends(fitted, point, vsb):
 def test_gate_voltage_refuses_a_current_just_past_each_end(models, kit):
     point = BETWEEN[kit]
     fitted = models[kit]
-    low, high = region_ends(fitted, point, point["vsb"])
+    low, high = band_ends(fitted, point, point["vsb"])
     ends = fit.evaluate(fitted, *arguments(point), np.array([low, high]), point["vds"], point["vsb"])["id"]
     for current, gate in zip(ends, (low, high)):
         assert fit.gate_voltage(fitted, *arguments(point), current, point["vds"], point["vsb"]) == pytest.approx(gate, abs=1e-9)
     for current in (ends[0] * 0.99, ends[1] * 1.01):
-        with pytest.raises(fit.ModelError, match=rf"{current:.4g} A at Vds = 0.6 V needs Vgs = [\d.-]+ V, outside the fitted region "
-                                                  rf"{low:g} to {high:g} V, which carries [\d.e+-]+ to [\d.e+-]+ A"):
+        with pytest.raises(fit.ModelError, match=rf"{current:.4g} A at Vds = 0.6 V is outside every fitted band, which span "
+                                                  rf"{low:.4g} to [\d.]+ V \([\d.e+-]+ to [\d.e+-]+ A\)"):
             fit.gate_voltage(fitted, *arguments(point), current, point["vds"], point["vsb"])
 
 
@@ -261,11 +264,11 @@ def test_gate_voltage_refuses_a_current_that_is_not_positive(models, current):
 def test_vgs_just_past_either_neighbours_region_is_refused(models, kit):
     point = BETWEEN[kit]
     fitted = models[kit]
-    low, high = region_ends(fitted, point, point["vsb"])
+    low, high = band_ends(fitted, point, point["vsb"])
     for vgs in (low, high):
         assert fit.evaluate(fitted, *arguments(point), vgs, point["vds"], point["vsb"])["id"] > 0
     for vgs in (low - 1e-3, high + 1e-3):
-        with pytest.raises(fit.ModelError, match=rf"Vsb = 0\.[24] V: Vgs = {vgs:g} V is outside the fitted region"):
+        with pytest.raises(fit.ModelError, match=rf"Vsb = 0\.[24] V: Vgs = {vgs:g} V is outside the fitted bands"):
             fit.evaluate(fitted, *arguments(point), vgs, point["vds"], point["vsb"])
 
 
@@ -275,7 +278,8 @@ def test_vsb_just_past_the_entries_is_refused(models, kit):
     fitted = models[kit]
     nodes = [chosen["vsb"] for chosen in fit.vsb_entries(fitted, point["device"], corner_of(point), point["length_um"], point["width_um"])]
     assert nodes == [0.0, 0.2, 0.4, 0.8]
-    gate = fit.entry(fitted, point["device"], corner_of(point), point["length_um"], 0.8, width_um=point["width_um"])["vgs_range"][1]
+    chosen = fit.entry(fitted, point["device"], corner_of(point), point["length_um"], 0.8, width_um=point["width_um"])
+    gate = fit.entry_bands(fitted, fitted["devices"][point["device"]], chosen, point["width_um"])[-1][1][1]
     assert fit.evaluate(fitted, *arguments(point), gate, point["vds"], 0.8)["id"] > 0
     for vsb in (-1e-3, 0.801):
         with pytest.raises(fit.ModelError, match=rf"Vsb = {vsb:g} V is outside the fitted entries, Vsb = 0 to 0.8 V"):
@@ -365,19 +369,27 @@ def test_the_pure_exponential_misses_at_50_na_and_minus_40_c(simulated):
     assert abs(error(result["at_current"]["gm_over_id"], measured)) < GM_OVER_ID_TOLERANCE
 
 
-def test_gm_over_id_falls_with_the_current_and_tends_to_one_over_n_vt(models):
+def test_gm_over_id_is_one_over_n_vt_of_each_band_and_falls_in_the_top_band(models):
     deck = DECKS["sky130_tt"]
     fitted = models["sky130"]
+    data = fitted["devices"][NFET]
     chosen = fit.entry(fitted, NFET, "tt_27", 2.0, 0.0, width_um=2.0)
-    gates = np.linspace(*chosen["vgs_range"], 9)
-    values = fit.evaluate(fitted, *arguments(deck), gates, 0.6, 0.0)
-    assert np.all(np.diff(values["gm_over_id"]) < 0)
-    weak = float(model.gm_over_id(chosen["n_gm"], 27.0))
-    assert values["gm_over_id"][0] == pytest.approx(weak, rel=0.01)
-    assert values["gm_over_id"][0] < weak
-    # At the top of the region gm/id is near the peak fraction of the weak-inversion value
-    assert 0.7 < values["gm_over_id"][-1] / weak < 0.9
-    assert values["n"] == pytest.approx(np.full(9, chosen["n_gm"]), rel=1e-12)
+    spans = fit.entry_bands(fitted, data, chosen, 2.0)
+    for band, (low, high) in spans:
+        # A shared switch belongs to the lower band, so the ends are left out
+        gates = np.linspace(low, high, 7)[1:-1]
+        values = fit.evaluate(fitted, *arguments(deck), gates, 0.6, 0.0)
+        if band.top:
+            # The EKV factor, from 1/(n_gm Vt) times its value at the band's bottom
+            assert np.all(np.diff(values["gm_over_id"]) < 0)
+            assert values["n"] == pytest.approx(np.full(5, band.record["n_gm"]), rel=1e-12)
+            level = band.forward(gates) / band.record["ispec"]
+            expected = model.ekv_gm_over_id(band.record["n_gm"], 27.0, level, 0.6)
+            assert values["gm_over_id"] == pytest.approx(expected, rel=1e-9)
+        else:
+            assert values["gm_over_id"] == pytest.approx(np.full(5, float(model.gm_over_id(band.record["n"], 27.0))), rel=1e-12)
+            assert values["n"] == pytest.approx(np.full(5, band.record["n"]), rel=1e-12)
+    assert spans[-1][0].top
 
 
 def test_gmb_is_the_fitted_ratio_times_gm(simulated):
@@ -410,7 +422,8 @@ def test_gds_held_at_the_first_saturated_va_would_miss_a_mirror_at_3_vt(models, 
     result = simulated["sky130_ss_85", "mirror"]
     data = models["sky130"]["devices"][NFET]
     chosen = fit.entry(models["sky130"], NFET, "ss_85", 8.0, 0.0, width_um=1.0)
-    held = float(model.early_voltage(fit.SATURATED_VDS, data["va_vds"], chosen["va"]))
+    band = fit.band_at(models["sky130"], chosen, 5e-9)
+    held = float(model.early_voltage(fit.SATURATED_VDS, data["va_vds"], band["va"]))
     lumped = result["op"]["id"] / (held + result["vds"])
     assert error(lumped, result["op"]["gds"]) < -0.2
 
@@ -419,10 +432,12 @@ def test_id_below_4_vt_keeps_the_early_factor_of_the_saturated_end(models):
     fitted = models["sky130"]
     chosen = fit.entry(fitted, NFET, "tt_27", 2.0, 0.0, width_um=2.0)
     data = fitted["devices"][NFET]
-    gate = sum(chosen["vgs_range"]) / 2
-    held = float(model.early_voltage(fit.SATURATED_VDS, data["va_vds"], chosen["va"]))
+    band, (low, high) = fit.entry_bands(fitted, data, chosen, 2.0)[-2]
+    assert not band.top
+    gate = (low + high) / 2
+    held = float(model.early_voltage(fit.SATURATED_VDS, data["va_vds"], band.record["va"]))
     for vds in (0.01, 0.05, 0.1):
-        expected = model.drain_current(gate, vds, chosen["n"], chosen["i0"], 1.0, 27.0, held)
+        expected = model.drain_current(gate, vds, band.record["n"], band.record["i0"], 1.0, 27.0, held)
         assert fit.evaluate(fitted, *arguments(DECKS["sky130_tt"]), gate, vds, 0.0)["id"] == pytest.approx(float(expected), rel=1e-9, abs=0)
     # and gds there reads VA at its own Vds, which is far below the held one
-    assert float(model.early_voltage(0.05, data["va_vds"], chosen["va"])) < 0.2 * held
+    assert float(model.early_voltage(0.05, data["va_vds"], band.record["va"])) < 0.2 * held

@@ -38,7 +38,9 @@ def test_slope_factor_by_hand_from_one_slice_column(sky130_model):
     by_hand = (high_gate - low_gate) / (vt * math.log(high_current / low_current))
     assert by_hand == pytest.approx(1.437, abs=0.001)
 
-    fitted = fit.entry(sky130_model, DEVICE, "tt_27", 1.0, width_um=1.0)["n"]
+    # Both points lie in the band of 1 to 10 nA
+    chosen = fit.entry(sky130_model, DEVICE, "tt_27", 1.0, width_um=1.0)
+    fitted = fit.band_at(sky130_model, chosen, 3e-9)["n"]
     assert fitted == pytest.approx(by_hand, rel=HAND_TOLERANCE)
 
 
@@ -71,7 +73,7 @@ def test_pair_transconductance_in_ngspice_against_the_fitted_n(sky130_model, tmp
     run = spice.run(netlist, process="tt", temp=27)
     simulated = run.figure("gm_pair")
 
-    n = fit.entry(sky130_model, DEVICE, "tt_27", 1.0, width_um=1.0)["n"]
+    n = fit.band_at(sky130_model, fit.entry(sky130_model, DEVICE, "tt_27", 1.0, width_um=1.0), ib / 2)["n"]
     predicted = float(model.transconductance(ib, n, 27.0))
     # Each device at Ib/2, its source 0.45 V below the gates and so its drain 1.05 V above the source
     gate = fit.gate_voltage(sky130_model, DEVICE, "tt_27", 1.0, 1.0, 1, ib / 2, 1.05, 0.0)

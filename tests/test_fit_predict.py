@@ -79,21 +79,24 @@ def test_a_width_not_fitted_is_refused(models, kit, device, width_um, fitted_wid
         fit.predict(models[kit], device, "tt_27", 2.0, 0.3, 0.9, width_um)
 
 
-def test_the_issues_pfet_point_above_the_region_is_refused(models):
-    # 69 times the table's current when W/L scaling took it without a word
-    with pytest.raises(fit.ModelError, match=r"Vgs = 0\.98 V is outside the fitted region, 0\.\d+ to 0\.\d+ V"):
-        fit.predict(models["sky130"], SKY130_PFET, "tt_27", 16.0, 0.98, 0.9, 2.0)
+def test_a_pfet_point_above_the_top_band_is_refused(models):
+    # The issue's point at Vsg = 0.98 V, 69 times the table's current when W/L
+    # scaling took it without a word, now lies in the top band
+    assert fit.predict(models["sky130"], SKY130_PFET, "tt_27", 16.0, 0.98, 0.9, 2.0)["id"] < 1e-7
+    with pytest.raises(fit.ModelError, match=r"Vgs = 1\.2 V is outside the fitted bands, [\d.]+ to [\d.]+ V, "):
+        fit.predict(models["sky130"], SKY130_PFET, "tt_27", 16.0, 1.2, 0.9, 2.0)
 
 
 def test_vgs_just_inside_each_end_is_taken_and_just_outside_refused(models):
     fitted = models["ihp-sg13g2"]
     chosen = fit.entry(fitted, SG13_NMOS, POINT["corner"], POINT["length_um"], POINT["vsb"], width_um=POINT["width_um"])
-    low, high = chosen["vgs_range"]
+    spans = fit.entry_bands(fitted, fitted["devices"][SG13_NMOS], chosen, POINT["width_um"])
+    low, high = spans[0][1][0], spans[-1][1][1]
     arguments = (fitted, SG13_NMOS, POINT["corner"], POINT["length_um"])
     for vgs in (low, high):
         assert fit.predict(*arguments, vgs, 0.65, 4.0, vsb=POINT["vsb"])["id"] > 0
     for vgs in (low - 1e-3, high + 1e-3):
-        with pytest.raises(fit.ModelError, match="outside the fitted region"):
+        with pytest.raises(fit.ModelError, match="outside the fitted bands"):
             fit.predict(*arguments, vgs, 0.65, 4.0, vsb=POINT["vsb"])
 
 
@@ -109,8 +112,8 @@ def test_vds_below_the_fitted_range_is_refused(models):
 
 
 def test_one_bias_outside_in_an_array_is_refused(models):
-    with pytest.raises(fit.ModelError, match="Vgs = 0.98 V is outside"):
-        fit.predict(models["sky130"], SKY130_PFET, "tt_27", 16.0, [0.5, 0.55, 0.98], 0.9, 2.0)
+    with pytest.raises(fit.ModelError, match="Vgs = 1.2 V is outside"):
+        fit.predict(models["sky130"], SKY130_PFET, "tt_27", 16.0, [0.6, 0.8, 1.2], 0.9, 2.0)
 
 
 @pytest.mark.parametrize("fingers", [0, -2, 1.5, 2.0, True, "2", None])

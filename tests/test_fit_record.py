@@ -31,6 +31,14 @@ def first_entry(data):
     return data["devices"][NFET]["entries"][0]
 
 
+def first_band(data):
+    return first_entry(data)["bands"][0]
+
+
+def top_band(data):
+    return next(band for band in first_entry(data)["bands"] if band["band"] == fit.TOP_BAND)
+
+
 def thesis(folder):
     return subprocess.run([sys.executable, "-m", "pongm", "thesis", "--kit", "sky130", "--models", str(folder)],
                           cwd=ROOT, capture_output=True, text=True)
@@ -40,12 +48,12 @@ def thesis(folder):
 ISSUE_CASES = {
     "devices_null": (lambda data: data.update(devices=None), "devices is None, not an object"),
     "va_vds_number": (lambda data: data["devices"][NFET].update(va_vds=5), "va_vds must be increasing positive numbers, not 5"),
-    "residuals_empty": (lambda data: first_entry(data).update(residuals={}), "entry 0: residuals lack id"),
+    "residuals_empty": (lambda data: first_band(data).update(residuals={}), "entry 0 band 0: residuals lack id"),
     "temp_minus_300": (set_every("temp_c", -300.0), "temp_c is -300 C, below absolute zero"),
 }
 
 
-SKIPPED = {"corner": "tt_27", "width_um": 1.0, "length_um": 0.15, "vsb": 0.0, "reason": "only 2 points in the fitted region at Vds = 0.125 V"}
+SKIPPED = {"corner": "tt_27", "width_um": 1.0, "length_um": 0.15, "vsb": 0.0, "band": 2, "reason": "only 2 Vgs points in the band"}
 
 
 def write(data, folder, kit="sky130"):
@@ -90,7 +98,11 @@ LOAD_CASES = {
     "kit_number": (lambda data: data.update(kit=130), "kit is 130, not a kit name"),
     "commit_missing": (lambda data: data.pop("commit"), "lacks commit"),
     "region_list": (lambda data: data.update(region=[]), "region must describe"),
-    "region_without_peak_fraction": (lambda data: data["region"].pop("peak_fraction"), "region must describe"),
+    "region_without_thermal_voltages": (lambda data: data["region"].pop("thermal_voltages"), "region must describe"),
+    "band_edges_missing": (lambda data: data["region"].pop("band_edges"), "band_edges must be at least two increasing positive currents"),
+    "band_edges_falling": (lambda data: data["region"]["band_edges"].reverse(), "band_edges must be at least two increasing"),
+    "band_edges_one": (lambda data: data["region"].update(band_edges=[1e-9]), "band_edges must be at least two"),
+    "band_edges_from_zero": (lambda data: data["region"]["band_edges"].__setitem__(0, 0.0), "band_edges must be at least two increasing positive"),
     "bounds_without_gds": (lambda data: data["bounds_pct"].pop("gds"), "bounds_pct must give an rms bound"),
     "device_null": (lambda data: data["devices"].update({NFET: None}), f"{NFET} is None, not an object"),
     "polarity_swapped": (lambda data: data["devices"][NFET].update(polarity="p"), "polarity is 'p', the kit's device is 'n'"),
@@ -106,6 +118,10 @@ LOAD_CASES = {
     "table_without_model_hashes": (lambda data: data["devices"][NFET]["table"].pop("model_hashes"), "table must name its path"),
     "skipped_without_reason": (lambda data: data["devices"][NFET].update(skipped=[{"corner": "tt_27"}]), "skipped must list blocks"),
     "skipped_without_width": (lambda data: data["devices"][NFET].update(skipped=[{**SKIPPED, "width_um": None}]), "skipped must list blocks"),
+    "skipped_without_band": (lambda data: data["devices"][NFET].update(skipped=[{key: value for key, value in SKIPPED.items() if key != "band"}]),
+                             "skipped must list blocks"),
+    "skipped_band_past_the_top": (lambda data: data["devices"][NFET].update(skipped=[{**SKIPPED, "band": 6}]), "skipped must list blocks"),
+    "skipped_band_text": (lambda data: data["devices"][NFET].update(skipped=[{**SKIPPED, "band": "2"}]), "skipped must list blocks"),
     "entries_null": (lambda data: data["devices"][NFET].update(entries=None), f"{NFET} has no entries"),
     "entries_empty": (lambda data: data["devices"][NFET].update(entries=[]), f"{NFET} has no entries"),
     "entry_text": (lambda data: data["devices"][NFET]["entries"].__setitem__(0, "entry"), "entry 0 is not an object"),
@@ -118,29 +134,26 @@ LOAD_CASES = {
     "width_not_listed": (lambda data: first_entry(data).update(width_um=3.0), "W = 3 um is not one of the fitted widths"),
     "width_without_entries": (lambda data: data["devices"][NFET].update(widths_um=[1.0, 2.0, 4.0]), "has no entries at W = 4 um"),
     "entry_repeated": (lambda data: data["devices"][NFET]["entries"].append(dict(first_entry(data))), "repeats tt_27, W = 1 um, L = 0.5 um"),
-    "n_text": (lambda data: first_entry(data).update(n="1.4"), "n is '1.4', not a finite number"),
-    "i0_negative": (lambda data: first_entry(data).update(i0=-1e-9), "n and i0 must be positive"),
-    "i0_zero": (lambda data: first_entry(data).update(i0=0.0), "n and i0 must be positive"),
-    "n_negative": (lambda data: first_entry(data).update(n=-1.4), "n and i0 must be positive"),
-    "n_zero": (lambda data: first_entry(data).update(n=0.0), "n and i0 must be positive"),
+    "n_text": (lambda data: first_band(data).update(n="1.4"), "n is '1.4', not a finite number"),
+    "i0_negative": (lambda data: first_band(data).update(i0=-1e-9), "i0 must be positive, not -1e-09"),
+    "i0_zero": (lambda data: first_band(data).update(i0=0.0), "i0 must be positive, not 0"),
+    "n_negative": (lambda data: first_band(data).update(n=-1.4), "n must be positive, not -1.4"),
+    "n_zero": (lambda data: first_band(data).update(n=0.0), "n must be positive, not 0"),
     "length_zero": (lambda data: first_entry(data).update(length_um=0.0), "length_um must be positive"),
-    "va_number": (lambda data: first_entry(data).update(va=5.0), "va must hold 22 positive numbers"),
-    "va_zero": (lambda data: first_entry(data)["va"].__setitem__(0, 0.0), "va must hold 22 positive numbers"),
-    "va_short": (lambda data: first_entry(data)["va"].pop(), "va must hold 22 positive numbers"),
-    "gds_inversion_short": (lambda data: first_entry(data)["gds_inversion"].pop(), "gds_inversion must hold 22 finite numbers"),
-    "gds_inversion_text": (lambda data: first_entry(data)["gds_inversion"].__setitem__(3, "2"), "gds_inversion must hold 22"),
-    "gds_inversion_missing": (lambda data: first_entry(data).pop("gds_inversion"), "entry 0 lacks gds_inversion"),
-    "gm_inversion_short": (lambda data: first_entry(data)["gm_inversion"].pop(), "gm_inversion must hold 12 positive numbers"),
-    "gm_inversion_zero": (lambda data: first_entry(data)["gm_inversion"].__setitem__(0, 0.0), "gm_inversion must hold 12 positive numbers"),
-    "gm_inversion_missing": (lambda data: first_entry(data).pop("gm_inversion"), "entry 0 lacks gm_inversion"),
-    "n_gm_text": (lambda data: first_entry(data).update(n_gm="1.4"), "n_gm is '1.4', not a finite number"),
-    "n_gm_zero": (lambda data: first_entry(data).update(n_gm=0.0), "n_gm, ispec and gmb_over_gm must be positive"),
-    "ispec_negative": (lambda data: first_entry(data).update(ispec=-1e-7), "n_gm, ispec and gmb_over_gm must be positive"),
-    "ispec_missing": (lambda data: first_entry(data).pop("ispec"), "entry 0 lacks ispec"),
-    "gmb_over_gm_zero": (lambda data: first_entry(data).update(gmb_over_gm=0.0), "n_gm, ispec and gmb_over_gm must be positive"),
-    "gmb_over_gm_null": (lambda data: first_entry(data).update(gmb_over_gm=None), "gmb_over_gm is None, not a finite number"),
-    "points_low_zero": (lambda data: first_entry(data).update(points_low=0), "points_low is 0, not a positive count"),
-    "residual_id_low_missing": (lambda data: first_entry(data)["residuals"].pop("id_low"), "residuals lack id_low"),
+    "va_number": (lambda data: first_band(data).update(va=5.0), "va must hold 22 positive numbers"),
+    "va_zero": (lambda data: first_band(data)["va"].__setitem__(0, 0.0), "va must hold 22 positive numbers"),
+    "va_short": (lambda data: first_band(data)["va"].pop(), "va must hold 22 positive numbers"),
+    "gds_inversion_short": (lambda data: first_band(data)["gds_inversion"].pop(), "gds_inversion must hold 22 finite numbers"),
+    "gds_inversion_text": (lambda data: first_band(data)["gds_inversion"].__setitem__(3, "2"), "gds_inversion must hold 22"),
+    "gds_inversion_missing": (lambda data: first_band(data).pop("gds_inversion"), "entry 0 band 0 lacks gds_inversion"),
+    "n_gm_text": (lambda data: top_band(data).update(n_gm="1.4"), "n_gm is '1.4', not a finite number"),
+    "n_gm_zero": (lambda data: top_band(data).update(n_gm=0.0), "n_gm must be positive, not 0"),
+    "ispec_negative": (lambda data: top_band(data).update(ispec=-1e-7), "ispec must be positive, not -1e-07"),
+    "ispec_missing": (lambda data: top_band(data).pop("ispec"), "lacks ispec, which the top band carries"),
+    "gmb_over_gm_zero": (lambda data: first_band(data).update(gmb_over_gm=0.0), "gmb_over_gm must be positive, not 0"),
+    "gmb_over_gm_null": (lambda data: first_band(data).update(gmb_over_gm=None), "gmb_over_gm is None, not a finite number"),
+    "points_low_zero": (lambda data: first_band(data).update(points_low=0), "points_low is 0, not a positive count"),
+    "residual_id_low_missing": (lambda data: first_band(data)["residuals"].pop("id_low"), "residuals lack id_low"),
     "bounds_without_gds_low": (lambda data: data["bounds_pct"].pop("gds_low"), "bounds_pct must give an rms bound"),
     "region_without_vds_floor": (lambda data: data["region"].pop("vds_floor"), "region must describe"),
     "region_without_moderate_inversion": (lambda data: data["region"].pop("moderate_inversion"), "region must describe"),
@@ -148,14 +161,29 @@ LOAD_CASES = {
     "vds_floor_zero": (lambda data: data["region"].update(vds_floor=0.0), "vds_floor must be positive and below its saturated_vds"),
     "va_vds_from_another_floor": (lambda data: data["region"].update(vds_floor=0.02), "va_vds must start at the Vds floor of 0.02 V"),
     "va_vds_without_saturated": (lambda data: data["region"].update(saturated_vds=0.13), "and hold 0.13 V below its last point"),
-    "vgs_range_reversed": (lambda data: first_entry(data).update(vgs_range=[0.6, 0.1]), "vgs_range must be two finite numbers, low then high"),
-    "vgs_range_text": (lambda data: first_entry(data).update(vgs_range="0.1 to 0.6"), "vgs_range must be two finite numbers"),
-    "points_zero": (lambda data: first_entry(data).update(points=0), "points is 0, not a positive count"),
-    "points_float": (lambda data: first_entry(data).update(points=12.5), "points is 12.5, not a positive count"),
-    "residuals_null": (lambda data: first_entry(data).update(residuals=None), "residuals is None, not an object"),
-    "residual_without_worst": (lambda data: first_entry(data)["residuals"]["gds"].pop("worst"), "residual gds worst is None"),
-    "residual_text": (lambda data: first_entry(data)["residuals"]["id"].update(rms="5"), "residual id rms is '5'"),
-    "residual_negative": (lambda data: first_entry(data)["residuals"]["gds"].update(worst=-0.01), "residual gds worst is -0.01"),
+    "points_zero": (lambda data: first_band(data).update(points=0), "points is 0, not a positive count"),
+    "points_float": (lambda data: first_band(data).update(points=12.5), "points is 12.5, not a positive count"),
+    "residuals_null": (lambda data: first_band(data).update(residuals=None), "residuals is None, not an object"),
+    "residual_without_worst": (lambda data: first_band(data)["residuals"]["gds"].pop("worst"), "residual gds worst is None"),
+    "residual_text": (lambda data: first_band(data)["residuals"]["id"].update(rms="5"), "residual id rms is '5'"),
+    "residual_negative": (lambda data: first_band(data)["residuals"]["gds"].update(worst=-0.01), "residual gds worst is -0.01"),
+    "bands_missing": (lambda data: first_entry(data).pop("bands"), "entry 0 lacks bands"),
+    "bands_empty": (lambda data: first_entry(data).update(bands=[]), "entry 0 has no bands"),
+    "bands_null": (lambda data: first_entry(data).update(bands=None), "entry 0 has no bands"),
+    "band_text": (lambda data: first_entry(data)["bands"].__setitem__(0, "band"), "entry 0 band 0 is not an object"),
+    "bands_repeated": (lambda data: first_entry(data)["bands"].insert(0, dict(first_band(data))), "the bands must be listed in rising order"),
+    "bands_falling": (lambda data: first_entry(data)["bands"].reverse(), "the bands must be listed in rising order"),
+    "band_index_past_the_top": (lambda data: first_band(data).update(band=6), "band is 6, not the index of a band between the 7 edges"),
+    "band_index_negative": (lambda data: first_band(data).update(band=-1), "band is -1, not the index"),
+    "band_index_float": (lambda data: first_band(data).update(band=2.0), "band is 2.0, not the index"),
+    "band_index_missing": (lambda data: first_band(data).pop("band"), "entry 0 band 0 lacks band"),
+    "ispec_below_the_top": (lambda data: first_band(data).update(ispec=1e-7), "ispec belongs to the top band only"),
+    "n_gm_below_the_top": (lambda data: first_band(data).update(n_gm=1.3), "n_gm belongs to the top band only"),
+    "current_range_missing": (lambda data: first_band(data).pop("current_range"), "lacks current_range"),
+    "current_range_below_the_edge": (lambda data: top_band(data).update(current_range=[0.99e-8, 1e-7]), "current_range must be two increasing currents"),
+    "current_range_above_the_edge": (lambda data: top_band(data).update(current_range=[1e-8, 1.01e-7]), "between the band's edges 1e-08 and 1e-07 A"),
+    "current_range_reversed": (lambda data: top_band(data).update(current_range=[1e-7, 1e-8]), "current_range must be two increasing currents"),
+    "current_range_text": (lambda data: top_band(data).update(current_range="1e-8"), "current_range must be two increasing currents"),
 }
 
 
@@ -192,12 +220,12 @@ def test_a_skipped_block_with_every_field_loads(tmp_path):
 
 # Values at the edge of what each field allows
 LIMIT_CASES = {
-    "points_one": lambda data: first_entry(data).update(points=1),
-    "vgs_range_of_one_point": lambda data: first_entry(data).update(vgs_range=[0.3, 0.3]),
-    "residuals_zero": lambda data: first_entry(data).update(residuals={quantity: {"rms": 0.0, "worst": 0.0} for quantity in fit.QUANTITIES}),
-    "points_low_one": lambda data: first_entry(data).update(points_low=1),
-    "gds_inversion_negative": lambda data: first_entry(data).update(gds_inversion=[-3.0] * 22),
-    "gm_inversion_below_one": lambda data: first_entry(data).update(gm_inversion=[0.5] * 12),
+    "points_one": lambda data: first_band(data).update(points=1),
+    "residuals_zero": lambda data: first_band(data).update(residuals={quantity: {"rms": 0.0, "worst": 0.0} for quantity in fit.QUANTITIES}),
+    "points_low_one": lambda data: first_band(data).update(points_low=1),
+    "gds_inversion_negative": lambda data: first_band(data).update(gds_inversion=[-3.0] * 22),
+    "current_range_at_both_edges": lambda data: top_band(data).update(current_range=[1e-8, 1e-7]),
+    "skipped_whole_block": lambda data: data["devices"][NFET].update(skipped=[{**SKIPPED, "band": None}]),
 }
 
 

@@ -124,3 +124,32 @@ def test_moderate_gm_over_id_is_one_over_n_vt_times_the_factor():
 def test_inversion_conductance_is_current_times_the_line_over_va_plus_vds():
     assert model.inversion_conductance(2e-9, 0.1, 3.0, 2.0, 0.25) == pytest.approx(2e-9 * 1.5 / 3.1, rel=1e-12, abs=0)
     assert model.inversion_conductance(2e-9, 0.1, 3.0, 0.0, 0.25) == pytest.approx(model.output_conductance(2e-9, 0.1, TEMP_C, 3.0, diffusion=False), rel=1e-12, abs=0)
+
+
+# EKV drain factor of the top band
+
+def test_ekv_level_and_potential_are_inverses_and_exponential_in_weak_inversion():
+    levels = np.array([1e-14, 1e-3, 1.0, 10.0, 1e7])
+    assert model.ekv_level(model.ekv_potential(levels)) == pytest.approx(levels, rel=1e-9)
+    assert model.ekv_level(-30.0) == pytest.approx(np.exp(-30.0), rel=1e-6)
+
+
+def test_the_drain_factor_is_1_minus_exp_in_weak_inversion_and_smaller_above():
+    vds = np.array([0.01, 0.05, 0.125])
+    weak = 1 - np.exp(-vds / VT)
+    assert model.ekv_drain_factor(1e-12, vds, TEMP_C) == pytest.approx(weak, rel=1e-9)
+    assert np.all(model.ekv_drain_factor(3.0, vds, TEMP_C) < weak)
+
+
+def test_ekv_gm_over_id_is_the_derivative_of_the_drain_current():
+    # id = Ispec (if - ir) with if = F(v), v = Vgs/(n Vt) + offset
+    n, step = 1.3, 1e-6
+    for vds in (0.01, 0.05, 0.6):
+        def current(vgs):
+            forward = model.ekv_level(vgs / (n * VT) - 3.0)
+            return forward - model.reverse_level(forward, vds, TEMP_C)
+        numeric = (np.log(current(0.1 + step)) - np.log(current(0.1 - step))) / (2 * step)
+        level = model.ekv_level(0.1 / (n * VT) - 3.0)
+        assert model.ekv_gm_over_id(n, TEMP_C, level, vds) == pytest.approx(numeric, rel=1e-6)
+    # In saturation it is the moderate_gm_over_id factor
+    assert model.ekv_gm_over_id(n, TEMP_C, 0.5, 1.5) == pytest.approx(model.moderate_gm_over_id(n, TEMP_C, 0.5, 1.0), rel=1e-12)

@@ -19,7 +19,8 @@ def test_delta_band_uses_the_input_nmos_at_2_um(models):
     for fitted in models:
         row = thesis.delta_band(fitted)
         assert row["length_um"] == 2.0 and row["width_um"] == 1.0 and row["corner"] == "tt_27"
-        n = fit.entry(fitted, row["device"], "tt_27", 2.0, width_um=1.0)["n"]
+        chosen = fit.entry(fitted, row["device"], "tt_27", 2.0, width_um=1.0)
+        n = thesis.input_band(fitted, chosen, 46e-12)["n"]
         vt = float(model.thermal_voltage(27.0))
         assert row["gm"] == pytest.approx(0.925 * 92e-12 / (2 * n * vt))
 
@@ -77,3 +78,18 @@ def test_thesis_command_prints_both_kits(capsys):
 def test_thesis_command_reports_a_missing_model(tmp_path, capsys):
     assert main(["thesis", "--models", str(tmp_path)]) == 1
     assert "no model at" in capsys.readouterr().err
+
+
+def bands(*ranges):
+    return {"bands": [{"band": number, "current_range": list(currents), "n": 1.0 + number / 10} for number, currents in enumerate(ranges)]}
+
+
+@pytest.mark.parametrize(
+    "current, chosen",
+    [(46e-12, 1), (5e-12, 0), (2e-10, 1), (1e-9, 2), (0.5e-9, 2), (1e-7, 2)],
+    ids=["inside", "below_all", "between_nearer_lower", "at_an_edge", "between_nearer_upper", "above_all"],
+)
+def test_the_input_band_holds_the_current_or_is_the_nearest(current, chosen):
+    # 10 to 30 pA, 40 to 100 pA and 1 to 10 nA, with gaps between them
+    entry = bands((10e-12, 30e-12), (40e-12, 100e-12), (1e-9, 10e-9))
+    assert thesis.input_band({}, entry, current)["band"] == chosen
