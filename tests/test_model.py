@@ -137,7 +137,8 @@ def test_ekv_level_and_potential_are_inverses_and_exponential_in_weak_inversion(
 def test_the_drain_factor_is_1_minus_exp_in_weak_inversion_and_smaller_above():
     vds = np.array([0.01, 0.05, 0.125])
     weak = 1 - np.exp(-vds / VT)
-    assert model.ekv_drain_factor(1e-12, vds, TEMP_C) == pytest.approx(weak, rel=1e-9)
+    # ln^2(1 + x) is x^2 (1 - x + ...), so 1e-12 leaves a part in 1e6 of the level's root
+    assert model.ekv_drain_factor(1e-12, vds, TEMP_C) == pytest.approx(weak, rel=2e-6)
     assert np.all(model.ekv_drain_factor(3.0, vds, TEMP_C) < weak)
 
 
