@@ -9,7 +9,7 @@ XSCHEM := xschem -q -x -n -s --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 BENCHES := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/*.sch))
 CONFIGS := ota_sky130
 
-.PHONY: all netlists layouts install demo test pytest signoff pending clean hand lut fit thesis mismatch
+.PHONY: all netlists layouts install demo size test pytest signoff pending clean hand lut fit thesis mismatch
 
 all: netlists layouts
 
@@ -48,10 +48,23 @@ build/sky130/sym_cascode_ota.gds: layout/sky130/sym_cascode_ota.tcl build/sky130
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 
-# Until the sizer exists the demo simulates the hand-sized OTA on its schematic.
-demo: install netlists
-	signoff sim signoff/ota_sky130.toml op --corner tt --schematic
-	signoff sim signoff/ota_sky130.toml iout --corner tt --schematic
+# The headline sizing: the thesis's alpha-band Gm at the minimum supply and 99 % yield
+SIZE_ARGUMENTS := --kit sky130 --gm 8.8n --vdd 1.62 --yield 0.99
+
+# The fitted model still refuses some of the OTA's biases (signoff/pending,
+# pongm:sizer:model), so the sizing reads the sky130 tables, built once here
+SKY130_TABLES := build/lut/sky130/sky130_fd_pr__nfet_01v8.npz build/lut/sky130/sky130_fd_pr__pfet_01v8.npz
+
+$(SKY130_TABLES) &:
+	$(PYTHON) -m pongm lut --kit sky130 $(if $(JOBS),--jobs $(JOBS))
+
+# The demo sizes and prints the table; it writes nothing
+demo: install $(SKY130_TABLES)
+	$(PYTHON) -m pongm size $(SIZE_ARGUMENTS) --tables build/lut $(if $(JOBS),--jobs $(JOBS))
+
+# Writes the sizes into the schematic and designs/sky130/prediction.json
+size: install $(SKY130_TABLES)
+	$(PYTHON) -m pongm size $(SIZE_ARGUMENTS) --tables build/lut --write $(if $(JOBS),--jobs $(JOBS))
 
 pytest: netlists
 	$(PYTHON) -m pytest -q tests

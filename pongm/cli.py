@@ -87,6 +87,29 @@ def main(argv=None):
     thesis_parser.add_argument("--models", default="designs", help="model folder (default designs)")
     thesis_parser.set_defaults(handler=thesis.run)
 
+    # Sizer
+    from pongm import sizer
+    from pongm.spice_numbers import parse
+
+    def number(text):
+        try:
+            return parse(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+
+    size_parser = commands.add_parser("size", help="size the cascoded symmetric OTA from the committed model and mismatch records")
+    size_parser.add_argument("--kit", required=True, help="kit to size for")
+    size_parser.add_argument("--gm", type=number, required=True, help="Gm target in A/V, SPICE suffixes allowed (8.8n)")
+    size_parser.add_argument("--vdd", type=number, required=True, help="the design's minimum supply in V")
+    size_parser.add_argument("--yield", dest="yield_target", type=number, required=True, help="yield target, between 0 and 1")
+    size_parser.add_argument("--area-cap", type=number, help="largest bounding box in um2")
+    size_parser.add_argument("--designs", help="record folder (default designs)")
+    size_parser.add_argument("--write", action="store_true", help="write the sizes into the schematic and designs/<kit>/prediction.json")
+    size_parser.add_argument("--jobs", type=int, default=cores(), help="parallel operating points (default: every core)")
+    size_parser.add_argument("--tables", help="use the lookup tables in this folder (make lut) in the place of the fitted model")
+    size_parser.add_argument("--quiet", action="store_true", help="no progress lines")
+    size_parser.set_defaults(handler=lambda arguments: sizer.run(arguments, argv))
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)

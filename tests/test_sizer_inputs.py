@@ -1,0 +1,111 @@
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from pongm import sizer
+
+ROOT = Path(__file__).resolve().parent.parent
+COMMAND = [sys.executable, "-m", "pongm", "size"]
+
+
+def size_command(*words, cwd=ROOT):
+    return subprocess.run(COMMAND + list(words), cwd=cwd, capture_output=True, text=True)
+
+
+def assert_refused(result, text):
+    assert result.returncode != 0, result.stdout
+    assert text in result.stderr, result.stderr
+    assert "Traceback" not in result.stderr
+
+
+def test_unknown_kit():
+    assert_refused(size_command("--kit", "nokit", "--gm", "8.8n", "--vdd", "1.62", "--yield", "0.99"), "unknown kit 'nokit'")
+
+
+def test_kit_without_a_settled_topology():
+    assert_refused(size_command("--kit", "ihp-sg13g2", "--gm", "8.8n", "--vdd", "1.08", "--yield", "0.99"),
+                   "the ihp-sg13g2 OTA is not settled yet")
+
+
+@pytest.mark.parametrize("target", ["0", "1", "-0.5", "1.5"])
+def test_yield_target_outside_zero_to_one(target):
+    assert_refused(size_command("--kit", "sky130", "--gm", "8.8n", "--vdd", "1.62", "--yield", target),
+                   "the yield target must lie between 0 and 1")
+
+
+def test_yield_target_just_inside_is_taken():
+    with pytest.raises(sizer.SizingError, match="no corner of the specification runs at 1.7 V"):
+        sizer.size("sky130", 8.8e-9, 1.7, 0.999999)
+
+
+def test_garbled_gm_target():
+    result = size_command("--kit", "sky130", "--gm", "8.8nA", "--vdd", "1.62", "--yield", "0.99")
+    assert result.returncode == 2
+    assert "is not a number" in result.stderr
+
+
+def test_supply_not_in_the_specification():
+    assert_refused(size_command("--kit", "sky130", "--gm", "8.8n", "--vdd", "1.7", "--yield", "0.99"),
+                   "no corner of the specification runs at 1.7 V")
+
+
+def copy_records(tmp_path):
+    folder = tmp_path / "designs"
+    shutil.copytree(ROOT / "designs" / "sky130", folder / "sky130")
+    return folder
+
+
+def test_missing_model(tmp_path):
+    folder = copy_records(tmp_path)
+    (folder / "sky130" / "model.json").unlink()
+    assert_refused(size_command("--kit", "sky130", "--gm", "8.8n", "--vdd", "1.62", "--yield", "0.99", "--designs", str(folder)),
+                   "model: no model at")
+
+
+def test_garbled_model(tmp_path):
+    folder = copy_records(tmp_path)
+    path = folder / "sky130" / "model.json"
+    path.write_text(path.read_text()[:5000])
+    assert_refused(size_command("--kit", "sky130", "--gm", "8.8n", "--vdd", "1.62", "--yield", "0.99", "--designs", str(folder)),
+                   "is not valid JSON")
+
+
+def test_missing_mismatch_record(tmp_path):
+    folder = copy_records(tmp_path)
+    (folder / "sky130" / "mismatch.json").unlink()
+    assert_refused(size_command("--kit", "sky130", "--gm", "8.8n", "--vdd", "1.62", "--yield", "0.99", "--designs", str(folder)),
+                   "mismatch record:")
+
+
+def test_garbled_mismatch_record(tmp_path):
+    folder = copy_records(tmp_path)
+    path = folder / "sky130" / "mismatch.json"
+    record = json.loads(path.read_text())
+    record["format"] = "two"
+    path.write_text(json.dumps(record))
+    assert_refused(size_command("--kit", "sky130", "--gm", "8.8n", "--vdd", "1.62", "--yield", "0.99", "--designs", str(folder)),
+                   "mismatch record:")
+
+
+def test_specification_without_its_rows(tmp_path):
+    limits = tmp_path / "ota_sky130.limits.toml"
+    limits.write_text((ROOT / "signoff" / "ota_sky130.limits.toml").read_text().replace('name = "offset_3sigma"', 'name = "offset"'))
+    with pytest.raises(sizer.SizingError, match="lacks a corner or a row the sizer needs"):
+        sizer.read_specification("sky130", tmp_path)
+
+
+def test_crossings_are_each_process_at_the_other_extreme():
+    specification = sizer.read_specification("sky130")
+    assert [(corner.process, corner.temp_c, corner.vdd) for corner in specification.crossings] == [("ss", -40.0, 1.62), ("ff", 85.0, 1.62)]
+
+
+def test_prediction_lookup_refuses_an_absent_condition():
+    record = {"conditions": [{"process": "tt", "temp_c": 27.0, "vdd": 1.62, "ib": 1e-9, "gm": 7e-9}]}
+    assert sizer.prediction_at(record, "tt", 27, 1.62, 1e-9)["gm"] == 7e-9
+    for process, temp_c, vdd, ib in (("ss", 27, 1.62, 1e-9), ("tt", 85, 1.62, 1e-9), ("tt", 27, 1.8, 1e-9), ("tt", 27, 1.62, 2e-9)):
+        with pytest.raises(sizer.SizingError, match="holds no condition"):
+            sizer.prediction_at(record, process, temp_c, vdd, ib)
