@@ -498,6 +498,13 @@ def operating_point(records, design, corner, ib):
         "offset_nominal_mv": -1e3 * (slope / 2) * (error_first - error_second),
         "asymmetry_nominal_pct": 100 * design.ratio * abs(error_first - error_second),
         "weights": {"pair": pair["gm_over_id"], "pmos": upper["gm_over_id"], "nmos": lower["gm_over_id"]},
+        "output_devices": {
+            "MP3": {"gds": upper["gds"]},
+            "MP3C": {key: upper_cascode[key] for key in ("gm", "gmb", "gds")},
+            "MN5": {"gds": lower["gds"]},
+            "MN5C": {key: lower_cascode[key] for key in ("gm", "gmb", "gds")},
+        },
+        "pair_gm": pair["gm"],
     }
 
 
@@ -552,6 +559,8 @@ def matching(records, design, point, specification):
         "correlation": correlation,
         "yield": share,
         "sigma_vt_mv": {"pair": offset_pair, "pmos_mirror": mirror_p, "nmos_mirror": mirror_n},
+        "weights": dict(weights),
+        "systematic_error": systematic,
     }
 
 
@@ -868,8 +877,9 @@ def predictions(records, design, specification, target, yield_corners, jobs=1):
             for problem in problems if problem["kind"] == "solve"]
     for point in points:
         rows.append({key: point[key] for key in ("corner", "process", "temp_c", "vdd", "ib", "gm", "gm_over_ib", "gain", "gain_db",
-                                                  "iq_over_ib", "asymmetry_nominal_pct", "offset_nominal_mv", "pair_gm_over_id")}
-                    | {"mirror_vds_over_vt": point["mirror_vds_over_vt"], "bias_branches_over_ib": point["bias_branches_over_ib"]})
+                                                  "iq_over_ib", "asymmetry_nominal_pct", "offset_nominal_mv", "pair_gm_over_id",
+                                                  "pair_gm", "mirror_vds_over_vt", "bias_branches_over_ib", "currents",
+                                                  "output_devices", "nodes")})
     statistics = []
     for corner in yield_corners:
         point = next(point for point in points if point["corner"] == corner.name and point["ib"] == MATCHING_IB)
