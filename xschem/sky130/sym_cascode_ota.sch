@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {Cascoded symmetric OTA, thesis section 3.3. Sizes from the hand calculation in doc/hand_sizing.rst.} 0 -280 0 0 0.4 0.4 {}
+T {Cascoded symmetric OTA, thesis section 3.3. Sizes written by pongm size (python3 -m pongm size --kit sky130 --gm 8.8n --vdd 1.62 --yield 0.99 --tables build/lut --write --jobs 6, commit 50f920c); predictions in designs/sky130/prediction.json.} 0 -280 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
 W=2
-L=2
+L=8
 nf=1
 mult=4
 model=nfet_01v8
@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=M2
 W=2
-L=2
+L=8
 nf=1
 mult=4
 model=nfet_01v8
@@ -42,10 +42,10 @@ C {devices/lab_pin.sym} 540 30 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l11 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MRC
-W=8
+W=2
 L=1
 nf=1
-mult=2
+mult=27
 model=nfet_01v8
 spiceprefix=X
 }
@@ -66,10 +66,10 @@ C {devices/lab_pin.sym} 1060 30 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l19 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MTC
-W=8
+W=2
 L=1
 nf=1
-mult=2
+mult=27
 model=nfet_01v8
 spiceprefix=X
 }
@@ -78,8 +78,8 @@ C {devices/lab_pin.sym} 1320 30 0 1 {name=l22 sig_type=std_logic lab=tc}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l23 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MN4
-W=1
-L=4
+W=2
+L=16
 nf=1
 mult=2
 model=nfet_01v8
@@ -90,10 +90,10 @@ C {devices/lab_pin.sym} 20 230 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l27 sig_type=std_logic lab=d4}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 260 200 0 0 {name=MN4C
-W=8
+W=2
 L=1
 nf=1
-mult=2
+mult=8
 model=nfet_01v8
 spiceprefix=X
 }
@@ -102,8 +102,8 @@ C {devices/lab_pin.sym} 280 230 0 1 {name=l30 sig_type=std_logic lab=n4}
 C {devices/lab_pin.sym} 240 200 0 0 {name=l31 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 280 200 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 520 200 0 0 {name=MN5
-W=1
-L=4
+W=2
+L=16
 nf=1
 mult=2
 model=nfet_01v8
@@ -114,10 +114,10 @@ C {devices/lab_pin.sym} 540 230 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l35 sig_type=std_logic lab=d4}
 C {devices/lab_pin.sym} 540 200 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 780 200 0 0 {name=MN5C
-W=8
+W=2
 L=1
 nf=1
-mult=2
+mult=8
 model=nfet_01v8
 spiceprefix=X
 }
@@ -163,9 +163,9 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l51 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 260 400 0 0 {name=MP1
 W=2
-L=4
+L=16
 nf=1
-mult=2
+mult=4
 model=pfet_01v8
 spiceprefix=X
 }
@@ -174,10 +174,10 @@ C {devices/lab_pin.sym} 280 370 0 1 {name=l54 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 240 400 0 0 {name=l55 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 280 400 0 1 {name=l56 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 520 400 0 0 {name=MP1C
-W=8
+W=2
 L=1
 nf=1
-mult=4
+mult=16
 model=pfet_01v8
 spiceprefix=X
 }
@@ -187,9 +187,9 @@ C {devices/lab_pin.sym} 500 400 0 0 {name=l59 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 540 400 0 1 {name=l60 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 780 400 0 0 {name=MP2
 W=2
-L=4
+L=16
 nf=1
-mult=2
+mult=4
 model=pfet_01v8
 spiceprefix=X
 }
@@ -198,10 +198,10 @@ C {devices/lab_pin.sym} 800 370 0 1 {name=l62 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 760 400 0 0 {name=l63 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 800 400 0 1 {name=l64 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 400 0 0 {name=MP2C
-W=8
+W=2
 L=1
 nf=1
-mult=4
+mult=16
 model=pfet_01v8
 spiceprefix=X
 }
@@ -211,7 +211,7 @@ C {devices/lab_pin.sym} 1020 400 0 0 {name=l67 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 1060 400 0 1 {name=l68 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 400 0 0 {name=MP3
 W=2
-L=4
+L=16
 nf=1
 mult=1
 model=pfet_01v8
@@ -222,10 +222,10 @@ C {devices/lab_pin.sym} 1320 370 0 1 {name=l70 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1280 400 0 0 {name=l71 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 1320 400 0 1 {name=l72 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP3C
-W=8
+W=2
 L=1
 nf=1
-mult=2
+mult=4
 model=pfet_01v8
 spiceprefix=X
 }
@@ -235,7 +235,7 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=l75 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l76 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 260 600 0 0 {name=MP4
 W=2
-L=4
+L=16
 nf=1
 mult=1
 model=pfet_01v8
@@ -246,10 +246,10 @@ C {devices/lab_pin.sym} 280 570 0 1 {name=l78 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 240 600 0 0 {name=l79 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 280 600 0 1 {name=l80 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 520 600 0 0 {name=MP4C
-W=8
+W=2
 L=1
 nf=1
-mult=2
+mult=4
 model=pfet_01v8
 spiceprefix=X
 }

@@ -1,0 +1,185 @@
+The sizer
+=========
+
+``pongm size`` sizes the cascoded symmetric OTA of the thesis (section 3.3)
+for a Gm target, the design's minimum supply and a yield target. The sky130
+OTA in ``xschem/sky130/sym_cascode_ota.sch`` is its design, written by
+``make size``, and ``designs/sky130/prediction.json`` holds what it predicts
+for every corner, crossing and tail current that a bench judges.
+
+How it sizes
+------------
+
+The topology is the one the layout script draws: an NMOS pair with a
+cascoded NMOS tail copied 1:1 from ``IBIAS``, cascoded PMOS mirrors of ratio
+B, a cascoded NMOS mirror, and two bias branches (MB1 into the PMOS stack
+MBPA/MBPB for ``vcp``, and its copy MBQA/MBQB into the NMOS stack MBNA/MBNB
+for ``vcn``). Every device is whole fingers of a table finger width and
+length, so B is set by finger counts (MP1 has 1/B times the fingers of MP3).
+
+The sizer works in three steps.
+
+1. Bias. Every node is solved device by device, with each device at its own
+   Vgs, Vds and Vsb. The reference and the bias branches are a fixed-point
+   loop (Ib sets ``IBIAS``, which sets MB1's current, which sets ``vcp``,
+   its copy and ``vcn``, which set the reference's drain). Each bias stack
+   is solved segment by segment, with its inner node found so that both
+   segments carry the same current. The solve runs at all six corners of the
+   locked limits and at the two crossings (ss at -40 C and ff at 85 C at the
+   minimum supply), at Ib of 1 and 50 nA while sizing and at every bench
+   current in the end. Where a mirror device sits below 4 Vt, the cascodes
+   of that mirror grow (1.5 times the fingers a round, up to 32), and after
+   that the bias branch current.
+2. Matching. With a = 2/(gm/id) of the pair, the offset and the signed
+   asymmetry are linear in the threshold mismatch of the pair (Vos), of each
+   PMOS mirror (MP1/MP3 and MP2/MP4) and of the NMOS mirror (MN4/MN5):
+
+   offset = Vos - (a/2) E and asymmetry = B (E - 2 sech^2(50 mV/a) Vos / a),
+
+   with E = g_P (dP1 - dP2) - g_N dN and each g the gm/id of that mirror at
+   its own current. Each sigma comes from ``mismatch.pair_sigma`` for the
+   finger size and the two finger counts. The share of samples with
+   |offset| at most 15 mV and asymmetry at most 3 % is integrated from the
+   joint normal, mean included, at tt, ss and ff at the minimum supply and
+   1 nA. Fingers are added where they buy the most yield per area until the
+   worst of the three reaches the target. The finger size of each group is
+   the one with the least mismatch variance times drawn area, which is also
+   the longest finger, as the extracted netlist prefers.
+3. Predictions. Gm, gain (from each output device's gds, gm and gmb at its
+   own bias), quiescent current, nominal offset and asymmetry (from the Vds
+   difference between mirror input and output devices), the mirrors' Vds
+   over Vt, and at the yield corners the two sigmas, the yield and the
+   offset and asymmetry that 99 % of samples stay below.
+
+All three ratios B = 1/2, 1/3 and 1/4 are sized, and the least area wins.
+
+Device data
+-----------
+
+The plan was to solve from the fitted model, ``designs/sky130/model.json``.
+Its format 4 (``doc/fit.rst``) still refuses some of the OTA's biases: a wide
+cascode at 1 nA lies below its lowest current band, and the steps of Vgs at
+the band edges leave some node solves without a root. At the one condition
+where every solve went through (the starting sizes at ff, -40 C, 1.62 V and
+1 nA) the model and the tables agreed within 0.5 % in Gm/Ib and quiescent
+current, 0.1 dB in gain and 0.04 Vt in every mirror's Vds. Until the model
+holds everywhere, ``make size`` and ``make demo`` read the lookup tables of
+``make lut`` through the same solver (``--tables build/lut``). This stands in
+``signoff/pending`` as ``pongm:sizer:model``.
+
+With the tables, the headline sizing took 389 s on 6 processes (the
+benchmark of the run below). That is not the seconds the plan asks for, and
+stands in ``signoff/pending`` as ``pongm:sizer:speed``.
+
+The headline sizing
+-------------------
+
+``make size`` runs ``python3 -m pongm size --kit sky130 --gm 8.8n --vdd 1.62
+--yield 0.99 --tables build/lut --write``: the alpha-band Gm of the thesis
+(8.8 nA/V, Table 4.4) at 1.62 V and 99 % yield. The run at commit 50f920c
+gave:
+
+===  =======  =======  ==========  =======  ===========
+B    Ib (nA)  Iq (nA)  area (um2)  fingers  worst yield
+===  =======  =======  ==========  =======  ===========
+1/2  1.263    3.383    15,614      161      0.9907
+1/3  1.920    4.818    10,148      143      0.9938
+1/4  2.577    6.248    8,460       143      0.9960
+===  =======  =======  ==========  =======  ===========
+
+B = 1/4 has the least predicted area and was chosen. Its devices:
+
+==============  ======  ======  =========  ===================
+device          W (um)  L (um)  fingers    least Vds over Vt
+==============  ======  ======  =========  ===================
+M1, M2          2       8       4 each
+MR, MT          2       4       2 each     4.20 (ss_vmin, 1 nA)
+MRC, MTC        2       1       27 each
+MN4, MN5        2       16      2 each     4.85 (ff_85_vmin)
+MN4C, MN5C      2       1       8 each
+MP1, MP2        2       16      4 each     4.98 (ss_vmin)
+MP3, MP4        2       16      1 each     4.99 (ss_vmin)
+MP1C, MP2C      2       1       16 each
+MP3C, MP4C      2       1       4 each
+MB1             1       16      1
+bias stacks     1       20      1 a segment
+==============  ======  ======  =========  ===================
+
+The reference and the tail sit closest to 4 Vt, and their cascodes grew
+from 8 to 27 fingers to get there: at the starting sizes (those of the
+hand-sized OTA) they sat at 3.15 Vt at tt and 1.62 V.
+
+Predicted against measured
+--------------------------
+
+``signoff run signoff/ota_sky130.toml`` on the sized layout, extracted with
+``parasitics = "rc"``, ran at commit 50f920c's schematic with the layout
+script of that commit. The sizer's figures are from the tables, at the same
+corner and Ib as the bench. Iout at +50 mV stands in for Gm until the
+``gm`` bench exists: the pair law gives Iout = B Ib tanh(50 mV/a) from the
+pair's gm/id, so it checks Gm's gm/id and B together.
+
+============  =================  =================  ==================  ==================
+corner        Iq/Ib at 10 nA     least gain (dB)    Iout(+50 mV), 1 nA  asymmetry, 1 nA
+============  =================  =================  ==================  ==================
+tt            2.420 / 2.420      87.27 / 86.54      150.8 / 150.4 pA    0.025 / 0.028 %
+tt_vmin       2.416 / 2.416      86.69 / 85.98      150.2 / 149.6 pA    0.022 / 0.025 %
+ss_vmin       2.393 / 2.392      86.42 / 85.05      130.4 / 132.4 pA    0.036 / 0.202 %
+ff_vmin       2.458 / 2.461      86.86 / 86.19      176.6 / 176.1 pA    0.020 / 0.025 %
+ss_vmax       2.399 / 2.397      87.62 / 86.19      131.7 / 133.9 pA    0.041 / 0.196 %
+ff_vmax       2.469 / 2.472      87.95 / 87.23      177.9 / 177.9 pA    0.027 / 0.032 %
+============  =================  =================  ==================  ==================
+
+Each cell is predicted / measured. The quiescent current is within 0.2 % and
+Iout within 1.7 % at every corner. The gain is within 0.7 dB (8 % in V/V) at
+tt and 1.4 dB (18 %) at ss, 85 C, where junction leakage adds conductance
+at ``OUT`` that the tables of single devices do not see. For the same reason
+the nominal asymmetry at 85 C is 0.20 % measured against 0.04 % predicted,
+still far inside the 3 % row.
+
+After extraction every binding row that passed before passes: asymmetry
+0.202 % at ss_vmin (margin 2.80 %), least gain 85.05 dB at ss_vmin (margin
+25.1 dB), quiescent 2.472 Ib at ff_vmax (margin 0.528), and drc, lvs and pex.
+The stretch rows at 100 pA gave 0.642 % asymmetry and 76.59 dB. The stretch
+area row is missed: the bounding box is 13,027 um2 against 10,000 (the
+sizer predicted 8,460 from a layout factor fitted on the hand-sized layout
+alone). The PMOS mirror row of 13 fingers of 2/16 um sets the width. This
+stands in ``signoff/pending``.
+
+Mismatch
+--------
+
+The sizer predicts, at 1 nA and 1.62 V:
+
+========  ================  ===================  ======  ============================
+corner    sigma(offset)     sigma(asymmetry)     yield   asymmetry 99 % stay below
+========  ================  ===================  ======  ============================
+tt        1.483 mV          0.970 %              0.9980  2.50 %
+ss        1.645 mV          0.916 %              0.9989  2.36 %
+ff        1.310 mV          1.041 %              0.9960  2.68 %
+========  ================  ===================  ======  ============================
+
+``signoff sim signoff/ota_sky130.toml iout --corner tt_vmin --schematic
+--samples 40`` ran the ``iout`` bench on the sized schematic with the kit's
+mismatch models, seeds 1 to 40. The signed asymmetry, (Iout(+50 mV) +
+Iout(-50 mV))/Ib of the upward sweep, had a mean of 0.178 % and a sample
+sigma of 0.895 %, which is 0.92 times the predicted 0.970 % and inside the
+band of 0.78 to 1.22 that 40 samples allow. Every sample was within 3 %
+(the largest 1.94 %).
+
+No bench prints the input offset yet, so the predicted sigma(offset) has not
+been held against Monte Carlo. That waits for the ``mc`` bench and stands in
+``signoff/pending``.
+
+Hand checks
+-----------
+
+``tests/test_sizer_hand.py`` works each kind of figure of
+``prediction.json`` by hand at tt, 1.62 V and 1 nA from the intermediate
+figures the record keeps: Gm as B times the pair's gm, the gain as Gm times
+the two cascoded sides in parallel (gm ro ro of each cascode with its gmb),
+the quiescent current as the sum of its branches and as 2 + B plus the bias
+branches, both sigmas from the one-finger sigma of each device's finger
+over the square root of its finger count and the weights, and the area
+from the fingers. Each must agree within 3 % (the sums within 1e-6), which a
+factor of 2 or a swapped sign in the sizer's own sums fails.

@@ -13,7 +13,7 @@ Circuits* (section 3.3), with its bias generator.
 On a fresh machine of the project's kind, two commands do all the set-up:
 
 ```
-make demo    # installs, netlists the OTA and simulates it at tt on its schematic
+make demo    # installs, builds the sky130 tables once and sizes the alpha-band OTA, printing its table
 make test    # installs, builds every netlist and layout, runs pytest and signoff, prints the pending list
 ```
 
@@ -51,9 +51,26 @@ fitted model (`pongm.fit.predict`) is kept per finger width, scales only by
 the number of fingers, and refuses a width, Vgs or Vds outside what was
 fitted.
 
-Until the sizer exists, `make demo` runs the `op` and `iout` benches of the
-hand-sized sky130 OTA at tt with `signoff sim --schematic` and prints their
-figures.
+## The sizer
+
+`pongm size` sizes the cascoded symmetric OTA for a Gm target, the design's
+minimum supply and a yield target (`--area-cap` bounds the area). It solves
+every node of the OTA device by device at every corner of the locked limits
+and their crossings, at tail currents from 100 pA to 50 nA, grows the
+cascodes until every mirror device sits at 4 Vt or more, and grows the
+matched devices where they buy the most yield per area until the offset and
+asymmetry rows hold at the yield target at tt, ss and ff at the minimum
+supply. It does this for B = 1/2, 1/3 and 1/4 and keeps the least area.
+
+```
+make size      # the headline sizing: Gm = 8.8 nA/V, 1.62 V, 99 % yield; writes the schematic and designs/sky130/prediction.json
+make demo      # the same sizing, printed only
+```
+
+The fitted model still refuses some of the OTA's biases (the row
+`pongm:sizer:model` in `signoff/pending`), so both commands read the sky130
+tables, which `make lut` builds once. The sizing and its checks against
+simulation are in `doc/sizer.rst`.
 
 ## Tools
 
