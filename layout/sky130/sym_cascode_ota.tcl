@@ -43,13 +43,13 @@ set rail_of {n VSS p VDD}
 # stay inside one shared diffusion.
 set groups {
     main {kind n rows {
-        {segments {{{dummy MN4} {mix MN4 MN5} {dummy MN4}} {{all MB1}}}
-         up {n4 n5 vcp} down {VSS d4 IBIAS}}
+        {segments {{{dummy MN4} {mix MN4 MN5} {dummy MN4}}}
+         up {n4 n5} down {VSS d4}}
         {segments {{{dummy MN4C} {all MN4C} {all MN5C} {dummy MN4C}}
                    {{dummy MRC} {all MRC} {all MTC} {dummy MRC}}}
          up {d4 OUT IBIAS tail ref tc} down {n4 n5 vcn VSS}}
-        {segments {{{dummy MR} {mix MR MT} {dummy MR}}}
-         up {VSS IBIAS} down {ref tc}}
+        {segments {{{dummy MR} {mix MR MT} {dummy MR}} {{all MB1}}}
+         up {VSS IBIAS vcp} down {ref tc}}
         {segments {{{all MBNA} {all MBNB}}}
          up {VSS} down {vcn} local {xbn}}
     }}
@@ -66,8 +66,10 @@ set groups {
          up {vcn} down {VDD vcp} local {xbq}}
         {segments {{{dummy MP1C} {all MP3C} {all MP1C} {all MP2C} {all MP4C} {dummy MP1C}}}
          up {s1 s2 s3 s4} down {vcp d1 d2 OUT d4 VDD}}
-        {segments {{{dummy MP1} {mix MP1 MP3} {dummy MP1} {mix MP2 MP4} {dummy MP1}}}
-         up {d1 d2 VDD} down {s1 s2 s3 s4}}
+        {segments {{{dummy MP1} {mix MP1 MP3} {dummy MP1}}}
+         up {d1 VDD} down {s1 s3}}
+        {segments {{{dummy MP2} {mix MP2 MP4} {dummy MP2}}}
+         up {d2 VDD} down {s2 s4}}
     }}
 }
 
