@@ -7,7 +7,6 @@ import sys
 from conftest import ROOT
 from pongm import spice
 
-MIRROR = 0.5
 OFFSET = 2e-3
 STEP = 1e-3
 
@@ -36,7 +35,15 @@ def offset_copy(netlist, folder):
     return copy
 
 
+def mirror_ratio():
+    """B of the drawn OTA: MP3's fingers over MP1's."""
+    text = (ROOT / "xschem" / "sky130" / "sym_cascode_ota.sch").read_text()
+    fingers = {name: int(re.search(r"\{name=" + name + r"\n[^}]*?^mult=(\d+)$", text, re.MULTILINE).group(1)) for name in ("MP1", "MP3")}
+    return fingers["MP3"] / fingers["MP1"]
+
+
 def test_asymmetry_follows_tanh_law(bench_netlist, tmp_path):
+    ratio = mirror_ratio()
     run = spice.run(offset_copy(bench_netlist("iout"), tmp_path), params={"ib": "1n", "offset": OFFSET})
     bias = run.figure("ib_used")
     assert bias == 1e-9
@@ -54,8 +61,8 @@ def test_asymmetry_follows_tanh_law(bench_netlist, tmp_path):
 
     # Gm/Ib = B/(2nVt) gives the slope voltage 2nVt
     gm = (run.figure("gm_probe_high") - run.figure("gm_probe_low")) / (2 * STEP)
-    slope = MIRROR * bias / gm
-    predicted = 100 * MIRROR * abs(math.tanh((50e-3 + OFFSET) / slope) + math.tanh((-50e-3 + OFFSET) / slope))
+    slope = ratio * bias / gm
+    predicted = 100 * ratio * abs(math.tanh((50e-3 + OFFSET) / slope) + math.tanh((-50e-3 + OFFSET) / slope))
 
     print(f"gm/ib = {gm / bias:.4g} /V, 2nVt = {slope * 1e3:.4g} mV, "
           f"asym_pct measured {measured:.4g}, tanh law {predicted:.4g}")
