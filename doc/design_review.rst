@@ -37,8 +37,10 @@ First review
      - ``gmin=1e-15 abstol=1e-15`` in every run and in signoff's
        ``[spice] options``; a test of gain against gmin.
      - ``signoff/ota_sky130.toml`` sets the options; ``tests/test_gmin.py``
-       runs the ``ac`` bench at gmin of 1e-15 and 1e-17 and requires the
-       gain to move by less than 0.5 dB.
+       runs the ``ac`` bench at signoff's gmin and at a hundredth of it and
+       requires the gain to move by less than 0.5 dB. The sized OTA's gain
+       moved 0.66 dB between 1e-15 and 1e-17 (86.54 and 87.19 dB at 1 nA),
+       so signoff now runs at gmin = 1e-16 (87.13 dB, 0.06 dB from 1e-18).
    * - R3
      - Offset sigma from 40 samples has an 11 % standard error and cannot be
        judged within 15 %.
@@ -60,8 +62,9 @@ First review
        three.
      - serious
      - The headline sizing targets 99 %.
-     - Not covered yet: the sizer. The hand-sized OTA is not sized for
-       mismatch.
+     - ``pongm size`` sizes for 99 % at the worst of tt, ss and ff at
+       1.62 V (``doc/sizer.rst``): predicted yield 0.996 at ff. The ``mc``
+       bench comes later.
    * - R6
      - The asymmetry budget left out B, which halves the offset term.
      - minor
@@ -138,7 +141,9 @@ the rewrite was read again (R14 to R18).
      - serious
      - The sizer evaluates sigma at tt, ss and ff at the minimum supply
        and sizes the worst.
-     - Not covered yet: the sizer.
+     - ``pongm size`` evaluates the weights gm/id of every mirror at its
+       own current at tt, ss and ff at 1.62 V and sizes the worst (ff:
+       sigma of the asymmetry 1.041 % against 0.970 % at tt).
    * - R15
      - The stepped offset-sigma check uses the sizer's own coefficients,
        so a wrong coefficient, geometry lookup or finger scaling passes.
@@ -153,23 +158,30 @@ the rewrite was read again (R14 to R18).
      - serious
      - The sizer prefers long fingers; one extracted ``mc`` sample is timed
        before a sized design is committed.
-     - Not covered yet: the sizer and the ``mc`` bench.
-       ``doc/ci_budget.rst`` keeps the measured budget.
+     - Partly: the sized OTA has 143 fingers (160 devices with dummies
+       after extraction); one extracted ``op`` run took 1 s and one
+       ``iout`` run 128 s, and ``doc/ci_budget.rst`` estimates the ``mc``
+       bench from them. The ``mc`` bench comes later.
    * - R17
      - The sky130 mismatch factor follows the finger, not the device, so
        one A_VT is 16 % low for 1/4 um fingers.
      - moderate
      - sigma measured per geometry and looked up by W and L; fingers and
        segments scale it by 1/sqrt(f s).
-     - Partly: the lookup by W and L (case T4 below). Finger scaling comes
-       with the sizer.
+     - ``mismatch.device_sigma`` and ``pair_sigma`` take the one-finger
+       sigma of each table finger over sqrt(fingers x segments).
+       ``tests/test_mismatch_fingers.py`` holds 8 fingers of 2/4 um within
+       8 % of 2,000 Monte Carlo pairs (0.640 against 0.667 mV; one 8/8 um
+       device read from the record, 0.593 mV, fails the same check).
    * - R18
      - The SG13G2 topology needs series stacks, which a sizer of parallel
        fingers cannot size.
      - moderate
      - The sizer takes series stacks from the start; the SG13G2 topology
        study comes first in its issue.
-     - Not covered yet: the sizer.
+     - Partly: the sizer solves every stack segment by segment (the bias
+       stacks of the sky130 OTA), and ``mismatch.device_sigma`` takes
+       segments. The SG13G2 topology study comes with its issue.
 
 Second reading
 --------------
@@ -355,3 +367,56 @@ cause with a test that fails before the repair.
        ``test_missing_sigma_fails``). One mutant stays alive and is
        equivalent: ``gm > 0`` made ``gm >= 0`` in ``region`` gives the
        same ratio.
+
+Review of the hand-sized OTA for the sizer
+------------------------------------------
+
+The hand-sized OTA was run over mismatch and against the plan's formulas at
+commit 5698380, before the sizer was built (H1 to H4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - 90 of 200 mismatch samples (45 %) passed every row at tt and
+       1.62 V: sigma of the asymmetry 4.73 % of Ib against the 1.16 % the
+       yield row needs, mirror mismatch weighing more than the pair's.
+     - serious
+     - ``pongm size`` spreads fingers by yield per area over the pair and
+       both mirrors at the worst corner.
+     - The sized OTA: 40 samples on its schematic gave a signed asymmetry
+       sigma of 0.895 % against 0.970 % predicted, every sample within 3 %
+       (``doc/sizer.rst``). The ``mc`` bench and ``make yield`` come later.
+   * - H2
+     - Gm/Ib fell 6.8 % below B/(2nVt) at 50 nA at tt and 11.5 % at ff and
+       -40 C, as the pair left weak inversion.
+     - serious
+     - The sizer predicts Gm from the pair's own gm/id at its current.
+     - Iout at +50 mV, which the pair law ties to gm/id and B, is within
+       1.7 % of the extracted layout at every corner (``doc/sizer.rst``).
+       The ``gm`` bench comes later.
+   * - H3
+     - MT and MR sat at 3.2 to 3.5 Vt at tt and ss; at ss, 1.62 V and
+       100 pA the NMOS cascode MN4C was in triode.
+     - serious
+     - The sizer refuses a mirror device below 4 Vt at every corner,
+       crossing and bench current, and grows the cascodes until none is.
+     - ``tests/test_sizer_hand.py::test_every_judged_condition_is_held``;
+       the sized OTA's least is 4.20 Vt (MR at ss_vmin, 1 nA). At 100 pA
+       the solve of MN4C has no root at ss and at ff, 85 C, and is recorded
+       as unsolved (a stretch current).
+   * - H4
+     - At 100 pA and 85 C the drains on ``OUT`` at the symbol's default
+       areas leaked enough for 5.0 % asymmetry on the schematic.
+     - moderate
+     - Drains on ``OUT`` drawn alike on both sides.
+     - Partly: the sized layout gives 0.64 % at 100 pA and 85 C after
+       extraction. The schematic still carries the symbol's default areas,
+       and the sizer does not model junction leakage (the nominal
+       asymmetry at 85 C and 1 nA is 0.20 % measured, 0.04 % predicted).
