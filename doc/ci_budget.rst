@@ -84,3 +84,26 @@ The 8-core run shared the machine with other work, which is why its pytest
 stage took longer than the 2-core one. Both ended ``SIGNOFF OPEN`` with
 the same figures as before the repairs (asymmetry 0.0986 % at ff_vmax,
 least gain 81.38 dB at ss_vmin, quiescent current 2.726 Ib at ff_vmax).
+
+The sized OTA
+-------------
+
+The sizer's OTA has 143 fingers, 160 devices with the dummies after
+extraction, against the hand-sized OTA's 49. In the ``signoff run`` on its
+extracted layout (one run per process, 8 cores shared with other work), one
+``op`` run took 1 s, one ``iout`` run 122 to 128 s and one ``ac`` run 28 s,
+against 1 to 2 s, 38 s and 8 to 13 s before. The ``iout`` sweep still
+converges point by point through gmin stepping, now about 6 s a point.
+
+An ``mc`` sample that ran the ``iout`` sweep, the ``gm`` and ``ac`` sweeps
+and the operating point would take about 185 s of one core, so 40 samples
+about 62 minutes on 2 cores, which alone breaks the 60-minute budget. The
+``mc`` bench must therefore take the asymmetry from four operating points
+(Vd = +-50 mV in each direction, about 1 s each) rather than the sweep. Its
+sample is then about 60 s (four operating points, the ``gm`` and ``ac``
+sweeps over Ib inside the deck), 40 samples about 20 minutes on 2 cores.
+With the spec check of the sized OTA (12 ``iout``, 12 ``ac`` and 6 ``op``
+runs, about 30 CPU minutes, 15 on 2 cores) and the rest of CI, that comes to
+about 45 minutes on 2 cores, inside the budget with little room for the
+SG13G2 OTA. The sizer's finger count is the lever: its cascodes of the
+reference and the tail are 27 fingers each, 54 of the 143.

@@ -112,39 +112,41 @@ hand-sized OTA) they sat at 3.15 Vt at tt and 1.62 V.
 Predicted against measured
 --------------------------
 
-``signoff run signoff/ota_sky130.toml`` on the sized layout, extracted with
-``parasitics = "rc"``, ran at commit 50f920c's schematic with the layout
-script of that commit. The sizer's figures are from the tables, at the same
-corner and Ib as the bench. Iout at +50 mV stands in for Gm until the
-``gm`` bench exists: the pair law gives Iout = B Ib tanh(50 mV/a) from the
-pair's gm/id, so it checks Gm's gm/id and B together.
+``signoff run signoff/ota_sky130.toml`` ran on the sized layout, extracted
+with ``parasitics = "rc"``, at commit 176405a (the schematic of 50f920c, the
+layout script of 12bbdd4, and signoff at gmin = 1e-16). The sizer's figures
+are from the tables, at the same corner and Ib as the bench. Iout at +50 mV
+stands in for Gm until the ``gm`` bench exists: the pair law gives Iout =
+B Ib tanh(50 mV/a) from the pair's gm/id, so it checks Gm's gm/id and B
+together.
 
 ============  =================  =================  ==================  ==================
 corner        Iq/Ib at 10 nA     least gain (dB)    Iout(+50 mV), 1 nA  asymmetry, 1 nA
 ============  =================  =================  ==================  ==================
-tt            2.420 / 2.420      87.27 / 86.54      150.8 / 150.4 pA    0.025 / 0.028 %
-tt_vmin       2.416 / 2.416      86.69 / 85.98      150.2 / 149.6 pA    0.022 / 0.025 %
-ss_vmin       2.393 / 2.392      86.42 / 85.05      130.4 / 132.4 pA    0.036 / 0.202 %
-ff_vmin       2.458 / 2.461      86.86 / 86.19      176.6 / 176.1 pA    0.020 / 0.025 %
-ss_vmax       2.399 / 2.397      87.62 / 86.19      131.7 / 133.9 pA    0.041 / 0.196 %
-ff_vmax       2.469 / 2.472      87.95 / 87.23      177.9 / 177.9 pA    0.027 / 0.032 %
+tt            2.420 / 2.420      87.27 / 87.07      150.8 / 150.4 pA    0.025 / 0.027 %
+tt_vmin       2.416 / 2.416      86.69 / 86.47      150.2 / 149.6 pA    0.022 / 0.024 %
+ss_vmin       2.393 / 2.392      86.42 / 85.59      130.4 / 132.4 pA    0.036 / 0.203 %
+ff_vmin       2.458 / 2.461      86.86 / 86.60      176.6 / 176.1 pA    0.020 / 0.024 %
+ss_vmax       2.399 / 2.397      87.62 / 86.80      131.7 / 133.9 pA    0.041 / 0.198 %
+ff_vmax       2.469 / 2.472      87.95 / 87.67      177.9 / 177.9 pA    0.027 / 0.031 %
 ============  =================  =================  ==================  ==================
 
 Each cell is predicted / measured. The quiescent current is within 0.2 % and
-Iout within 1.7 % at every corner. The gain is within 0.7 dB (8 % in V/V) at
-tt and 1.4 dB (18 %) at ss, 85 C, where junction leakage adds conductance
-at ``OUT`` that the tables of single devices do not see. For the same reason
-the nominal asymmetry at 85 C is 0.20 % measured against 0.04 % predicted,
-still far inside the 3 % row.
+Iout within 1.7 % at every corner. The gain is within 0.3 dB (3 % in V/V) at
+tt and -40 C and 0.8 dB (10 %) at ss and 85 C, where junction leakage adds
+conductance at ``OUT`` that the tables of single devices do not see. For the
+same reason the nominal asymmetry at 85 C is 0.20 % measured against 0.04 %
+predicted, still far inside the 3 % row.
 
 After extraction every binding row that passed before passes: asymmetry
-0.202 % at ss_vmin (margin 2.80 %), least gain 85.05 dB at ss_vmin (margin
-25.1 dB), quiescent 2.472 Ib at ff_vmax (margin 0.528), and drc, lvs and pex.
-The stretch rows at 100 pA gave 0.642 % asymmetry and 76.59 dB. The stretch
-area row is missed: the bounding box is 13,027 um2 against 10,000 (the
-sizer predicted 8,460 from a layout factor fitted on the hand-sized layout
-alone). The PMOS mirror row of 13 fingers of 2/16 um sets the width. This
-stands in ``signoff/pending``.
+0.203 % at ss_vmin (margin 2.80 %), least gain 85.59 dB at ss_vmin (margin
+25.6 dB), quiescent 2.472 Ib at ff_vmax (margin 0.528), and drc, lvs and pex.
+The stretch rows at 100 pA gave 0.626 % asymmetry (ss_vmax) and 78.88 dB
+(ss_vmin), and the bounding box is 7,986 um2 (128.5 by 62.1 um) against the
+sizer's 8,460 and the row's 10,000. With the layout script's first row plan
+the box was 13,027 um2, because one PMOS mirror row of 13 fingers of
+2/16 um set the width; the script now places MP1 with MP3 and MP2 with MP4
+in two rows and MB1 beside the reference.
 
 Mismatch
 --------

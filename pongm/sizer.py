@@ -2,7 +2,6 @@ import datetime
 import json
 import math
 import multiprocessing
-import os
 import re
 import sys
 import time

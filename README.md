@@ -85,7 +85,8 @@ under `$PDK_ROOT`, as installed on the machine.
 ## The sky130 OTA
 
 The schematic is `xschem/sky130/sym_cascode_ota.sch` (pins `VDD VSS INP INN
-OUT IBIAS`), sized by hand as described in `doc/hand_sizing.rst`. The Magic
+OUT IBIAS`), sized by `make size` as described in `doc/sizer.rst` (B = 1/4,
+143 fingers; the first, hand-sized OTA is in `doc/hand_sizing.rst`). The Magic
 script `layout/sky130/sym_cascode_ota.tcl` reads the sizes from the netlist and
 draws the layout. The benches `op`, `iout` and `ac` are xschem testbenches in
 `benches/`. `signoff/ota_sky130.toml` holds the sign-off configuration, which
@@ -93,23 +94,23 @@ includes the locked limits.
 
 ## Results
 
-The figures below are from `signoff run signoff/ota_sky130.toml` in a clean
-clone of commit 6733b5c (`.ci/run`, 2026-12-23), on the extracted layout
+The figures below are from `signoff run signoff/ota_sky130.toml` in the work
+tree at commit 176405a (2026-12-24), on the extracted layout of the sized OTA
 (`parasitics = "rc"`) at all six corners of the locked specification. The
 verdict was `SIGNOFF OPEN`: drc, lvs and pex passed, and the rows that fail
 stand in `signoff/pending` because their benches are not built yet.
 
 | row | limit | worst | where | margin |
 |---|---|---|---|---|
-| asymmetry | at most 3 % | 0.0986 % | ff_vmax, Ib = 1 nA | 2.90 % |
-| dc_gain | at least 60 dB | 81.38 dB | ss_vmin | 21.4 dB |
-| quiescent | at most 3 | 2.726 | ff_vmax, Ib = 10 nA | 0.274 |
-| gm_over_ib_error | at most 20 % | not measured | | the `gm` bench comes with the sizer |
+| asymmetry | at most 3 % | 0.203 % | ss_vmin, Ib = 1 nA | 2.80 % |
+| dc_gain | at least 60 dB | 85.59 dB | ss_vmin | 25.6 dB |
+| quiescent | at most 3 | 2.472 | ff_vmax, Ib = 10 nA | 0.528 |
+| gm_over_ib_error | at most 20 % | not measured | | the `gm` bench comes next |
 | offset_3sigma | within 15 mV | not measured | | the `mc` bench comes later |
 | yield | at least 0.95 | not measured | | the `mc` bench comes later |
-| asymmetry_100p (stretch) | at most 3 % | 0.862 % | ss_vmax, Ib = 100 pA | 2.14 % |
-| dc_gain_100p (stretch) | at least 60 dB | 75.27 dB | ss_vmin | 15.3 dB |
-| area (stretch) | at most 10,000 um2 | 3,904.6 um2 | bounding box | 6,095 um2 |
+| asymmetry_100p (stretch) | at most 3 % | 0.626 % | ss_vmax, Ib = 100 pA | 2.37 % |
+| dc_gain_100p (stretch) | at least 60 dB | 78.88 dB | ss_vmin | 18.9 dB |
+| area (stretch) | at most 10,000 um2 | 7,985.6 um2 | bounding box | 2,014 um2 |
 
 The same run at each corner (asymmetry in % at Ib = 1 nA and 100 pA, least
 gain in dB over the Ib sweep from 1 nA and from 100 pA, quiescent current
@@ -117,12 +118,12 @@ over Ib at 10 nA):
 
 | corner | asymmetry | dc_gain | quiescent | asymmetry_100p | dc_gain_100p |
 |---|---|---|---|---|---|
-| tt | 0.0774 | 83.14 | 2.672 | 0.130 | 81.24 |
-| tt_vmin | 0.0683 | 82.63 | 2.669 | 0.118 | 80.75 |
-| ss_vmin | 0.0360 | 81.38 | 2.644 | 0.798 | 75.27 |
-| ff_vmin | 0.0740 | 82.54 | 2.714 | 0.103 | 81.36 |
-| ss_vmax | 0.0200 | 82.45 | 2.650 | 0.862 | 76.42 |
-| ff_vmax | 0.0986 | 83.53 | 2.726 | 0.131 | 82.34 |
+| tt | 0.0270 | 87.07 | 2.420 | 0.0496 | 85.22 |
+| tt_vmin | 0.0242 | 86.47 | 2.416 | 0.0453 | 84.63 |
+| ss_vmin | 0.2030 | 85.59 | 2.392 | 0.551 | 78.88 |
+| ff_vmin | 0.0239 | 86.60 | 2.461 | 0.0347 | 85.33 |
+| ss_vmax | 0.1975 | 86.80 | 2.397 | 0.626 | 80.07 |
+| ff_vmax | 0.0313 | 87.67 | 2.472 | 0.0433 | 86.22 |
 
 ## Layout of the repository
 
@@ -131,8 +132,8 @@ over Ib at 10 nA):
 | `xschem/sky130/` | OTA schematic and symbol |
 | `benches/` | xschem testbenches shared by both kits |
 | `layout/sky130/` | Magic Tcl layout script |
-| `pongm/` | Python package: kits, lookup tables and their lookup, the thesis's model and its fit, mismatch coefficients, bench post scripts, the ngspice runner |
+| `pongm/` | Python package: kits, lookup tables and their lookup, the thesis's model and its fit, mismatch records, the sizer, bench post scripts, the ngspice runner |
 | `signoff/` | sign-off configurations, copies of the locked limits, the pending list |
-| `designs/<kit>/` | fitted model and mismatch coefficients (generated, committed) |
-| `doc/` | hand sizing, design review table, CI budget, table benchmark, fit and mismatch reports |
+| `designs/<kit>/` | fitted model, mismatch record and the sizer's predictions (generated, committed) |
+| `doc/` | sizer and hand sizing, design review table, CI budget, table benchmark, fit and mismatch reports |
 | `tests/` | pytest, with `cases/` for the project's own inputs |
