@@ -1,10 +1,11 @@
 Hand sizing of the sky130 OTA
 =============================
 
-The first sky130 OTA was sized by hand, before the sizer exists, from the
-thesis's equations and a few single-device sweeps. The sizes live in
-``xschem/sky130/sym_cascode_ota.sch``. This note records how they were chosen
-and what margin we expected on each row.
+The first sky130 OTA was sized by hand, before the sizer existed, from the
+thesis's equations and a few single-device sweeps. Its sizes are in
+``xschem/sky130/sym_cascode_ota.sch`` as of commit 5698380; the schematic now
+holds the sizer's design (``doc/sizer.rst``). This note records how the hand
+sizes were chosen and what margin we expected on each row.
 
 Circuit
 -------
