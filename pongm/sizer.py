@@ -806,21 +806,31 @@ def group_of(text):
     return None
 
 
+def current_for(gm_of, gm_target):
+    """The Ib in IB_RANGE at which gm_of(Ib) meets the target; Gm rises with Ib."""
+    low, high = IB_RANGE
+    gm_low, gm_high = gm_of(low), gm_of(high)
+    if not gm_low <= gm_target <= gm_high:
+        raise SizingError(f"a Gm of {gm_target:.4g} A/V needs Ib outside {low:.3g} to {high:.3g} A; "
+                          f"this design gives {gm_low:.4g} to {gm_high:.4g} A/V there")
+    return math.exp(bisect(lambda value: gm_of(math.exp(value)) - gm_target, math.log(low), math.log(high), "Ib for the Gm target"))
+
+
 def bias_current_for(records, design, corner, gm_target):
     """The Ib at which the design's Gm meets the target at this corner."""
-    ib = 1e-9
-    for _ in range(LOOP_STEPS):
-        point = operating_point(records, design, corner, ib)
-        new = ib * gm_target / point["gm"]
-        if not IB_RANGE[0] * 0.5 <= new <= IB_RANGE[1] * 2:
-            break
-        if abs(new - ib) <= 1e-6 * ib:
-            return new
-        ib = new
-    gm_low = operating_point(records, design, corner, IB_RANGE[0])["gm"]
-    gm_high = operating_point(records, design, corner, IB_RANGE[1])["gm"]
-    raise SizingError(f"a Gm of {gm_target:.3g} A/V needs Ib outside {IB_RANGE[0]:.3g} to {IB_RANGE[1]:.3g} A; "
-                      f"this design gives {gm_low:.3g} to {gm_high:.3g} A/V there")
+    return current_for(lambda ib: operating_point(records, design, corner, ib)["gm"], gm_target)
+
+
+def least_area(options, area_cap):
+    """The sized option of least area, then least quiescent current, within the area cap."""
+    sized = [option for option in options if "design" in option]
+    if not sized:
+        raise SizingError("no mirror ratio gives a design: " + "; ".join(option["error"] for option in options))
+    best = min(sized, key=lambda option: (option["area_um2"], option["quiescent_a"]))
+    if area_cap is not None and best["area_um2"] > area_cap:
+        raise SizingError(f"the least area that meets the yield target is {best['area_um2']:.0f} um2 "
+                          f"(B = 1/{round(1 / best['ratio'])}), above the area cap of {area_cap:g} um2")
+    return best
 
 
 def size_ratio(records, specification, ratio, target, yield_corners, area_cap, log, jobs=1):
@@ -926,7 +936,7 @@ def size(kit, gm_target, vdd_min, target, area_cap=None, designs=None, limits=No
     options = []
     for ratio in RATIOS:
         try:
-            design, worst = size_ratio(records, specification, ratio, target, yield_corners, area_cap, log, jobs)
+            design, worst = size_ratio(records, specification, ratio, target, yield_corners, None, log, jobs)
             ib = bias_current_for(records, design, typical, gm_target)
             point = operating_point(records, design, typical, ib)
         except SizingError as error:
@@ -935,10 +945,7 @@ def size(kit, gm_target, vdd_min, target, area_cap=None, designs=None, limits=No
             continue
         options.append({"ratio": ratio, "design": design, "ib": ib, "worst_yield": worst, "area_um2": design.area_um2,
                         "fingers": design.finger_count, "quiescent_a": point["iq_over_ib"] * ib})
-    sized = [option for option in options if "design" in option]
-    if not sized:
-        raise SizingError("no mirror ratio gives a design: " + "; ".join(option["error"] for option in options))
-    best = min(sized, key=lambda option: (option["area_um2"], option["quiescent_a"]))
+    best = least_area(options, area_cap)
     rows, statistics = predictions(records, best["design"], specification, target, yield_corners, jobs)
     return {"records": records, "specification": specification, "options": options, "best": best,
             "conditions": rows, "statistics": statistics, "target": target, "gm_target": gm_target, "vdd_min": vdd_min}

@@ -109,3 +109,40 @@ def test_prediction_lookup_refuses_an_absent_condition():
     for process, temp_c, vdd, ib in (("ss", 27, 1.62, 1e-9), ("tt", 85, 1.62, 1e-9), ("tt", 27, 1.8, 1e-9), ("tt", 27, 1.62, 2e-9)):
         with pytest.raises(sizer.SizingError, match="holds no condition"):
             sizer.prediction_at(record, process, temp_c, vdd, ib)
+
+
+def test_gm_target_inside_the_current_range():
+    # Gm of 5 /V times Ib, like a pair of gm/id 40 /V at B = 1/4
+    ib = sizer.current_for(lambda ib: 5 * ib, 5 * 7e-9)
+    assert ib == pytest.approx(7e-9, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("gm_target", [5 * 0.99e-9, 5 * 50.5e-9])
+def test_gm_target_that_needs_ib_outside_1_to_50_na(gm_target):
+    with pytest.raises(sizer.SizingError, match="needs Ib outside 1e-09 to 5e-08 A; this design gives 5e-09 to 2.5e-07 A/V"):
+        sizer.current_for(lambda ib: 5 * ib, gm_target)
+
+
+def options_of(*areas):
+    return [{"ratio": ratio, "design": object(), "area_um2": area, "quiescent_a": 1e-9 * index}
+            for index, (ratio, area) in enumerate(zip(sizer.RATIOS, areas))]
+
+
+def test_least_area_in_both_orders():
+    assert sizer.least_area(options_of(9000, 8000, 8500), None)["area_um2"] == 8000
+    assert sizer.least_area(options_of(8000, 9000, 8500), None)["area_um2"] == 8000
+
+
+def test_area_cap_just_above_the_least_area_is_met():
+    assert sizer.least_area(options_of(9000, 8000, 8500), 8000.5)["ratio"] == sizer.RATIOS[1]
+
+
+def test_area_cap_below_the_least_area_names_it():
+    with pytest.raises(sizer.SizingError, match="the least area that meets the yield target is 8000 um2 .B = 1/3., above the area cap of 7999 um2"):
+        sizer.least_area(options_of(9000, 8000, 8500), 7999)
+
+
+def test_no_ratio_gives_a_design():
+    options = [{"ratio": ratio, "error": f"failed at 1/{round(1 / ratio)}"} for ratio in sizer.RATIOS]
+    with pytest.raises(sizer.SizingError, match="no mirror ratio gives a design: failed at 1/2; failed at 1/3; failed at 1/4"):
+        sizer.least_area(options, None)
