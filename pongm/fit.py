@@ -46,6 +46,28 @@ LEAST_GDS_FACTOR = 0.25
 # n_gm and Ispec. Ispec is searched as the band's upper edge over this level.
 TOP_LEVEL_GRID = np.concatenate([[0.0], np.exp(np.linspace(math.log(1e-4), math.log(1e3), 561))])
 
+# The evaluation blends neighbouring bands over a window around each switch,
+# at least LEAST_BLEND either side and wider where the lower band carries more
+# than the upper one there, so that log id keeps BLEND_SLOPE_SHARE of the
+# smaller slope of the two.
+LEAST_BLEND = 0.002
+BLEND_SLOPE_SHARE = 0.5
+BLEND_ROUNDS = 8
+
+# Below its lowest band an entry follows that band down to Vgs = 0, where the
+# tables start, or to the lowest band edge if that lies lower, because the
+# gm/id peak that clips the band can lie above the tens of pA per finger of a
+# wide cascode. evaluate also follows the last band up to TOP_REACH times its
+# upper current, so that a root bracket of the sizer that starts just past
+# the top has a value there. gate_voltage still refuses a current above every
+# band.
+EXTENSION_VGS = 0.0
+TOP_REACH = 10.0
+
+# gate_voltage stops when log id is this close to its goal
+ROOT_TOLERANCE = 1e-12
+ROOT_STEPS = 100
+
 # Residuals from SATURATED_VDS up, and the _low ones from VDS_FLOOR to just below it
 QUANTITIES = ("id", "gm_over_id", "gds", "gmb", "id_low", "gm_over_id_low", "gds_low")
 
@@ -794,12 +816,23 @@ SPAN_CACHE = {}
 SPAN_CACHE_SIZE = 20000
 
 
+class Spans(list):
+    """(band, [low, high]) of each band of an entry in rising Vgs, with the half width of the blend at each shared switch
+    and the Vgs at the top of the last band, above which gate_voltage refuses."""
+
+    def __init__(self, pairs, windows, ceiling):
+        super().__init__(pairs)
+        self.windows = windows
+        self.ceiling = ceiling
+
+
 def entry_bands(fitted, data, chosen, width_um):
     """The bands of an entry with the Vgs span each one serves.
 
     Two fitted neighbours disagree a little at their common edge, so the
-    switch is put halfway between the Vgs at which each reaches the edge.
-    Where a band between two others was skipped, its span is a gap.
+    switch is put halfway between the Vgs at which each reaches the edge, and
+    the two are blended over a window around it. Where a band between two
+    others was skipped, its span is a gap.
     """
     region = fitted["region"]
     fields = (width_um, chosen["temp_c"], chosen["length_um"], tuple(region["band_edges"]), region["saturated_vds"], tuple(data["va_vds"]),
@@ -820,27 +853,104 @@ def entry_bands(fitted, data, chosen, width_um):
 def band_spans(fitted, data, chosen, width_um):
     bands = [Band(fitted, data, chosen, band, width_um) for band in chosen["bands"]]
     spans = [[band.gate_at(band.low_current), band.gate_at(band.high_current)] for band in bands]
+    shared = []
     for number in range(len(bands) - 1):
         lower, upper = bands[number], bands[number + 1]
         if upper.index == lower.index + 1 and math.isclose(lower.high_current, upper.low_current, rel_tol=CURRENT_TOLERANCE):
             switch = (spans[number][1] + spans[number + 1][0]) / 2
             spans[number][1] = spans[number + 1][0] = switch
-    return list(zip(bands, spans))
+            shared.append(number)
+
+    # The lowest band carries on below its bottom
+    spans[0][0] = min(spans[0][0], EXTENSION_VGS, bands[0].gate_at(fitted["region"]["band_edges"][0]))
+
+    # and the last one above its top, for evaluate only, as far as its id keeps rising at the Vds floor
+    ceiling = spans[-1][1]
+    gates = np.linspace(ceiling, bands[-1].gate_at(TOP_REACH * bands[-1].high_current), 201)
+    rising = np.diff(bands[-1].log_current(gates, data["va_vds"][0])) > 0
+    spans[-1][1] = gates[-1] if rising.all() else gates[int(np.argmin(rising))]
+
+    # A window may take all of the narrower band's span, and where the two
+    # windows of one band would then meet, both are narrowed in proportion
+    widths = [high - low for low, high in spans]
+    vds = np.array(data["va_vds"])
+    windows = {number: blend_width(bands[number], bands[number + 1], spans[number][1], vds, min(widths[number], widths[number + 1]))
+               for number in shared}
+    for number, width in enumerate(widths):
+        below, above = windows.get(number - 1, 0.0), windows.get(number, 0.0)
+        if below + above > width:
+            scale = width / (below + above)
+            if below:
+                windows[number - 1] = below * scale
+            if above:
+                windows[number] = above * scale
+    return Spans(zip(bands, spans), windows, ceiling)
+
+
+def blend_width(lower, upper, switch, vds, room):
+    """Half width of the blend at a switch, wide enough that log id keeps half the smaller slope of the two bands.
+
+    Inside the window log id is (1 - t) of the lower band plus t of the upper
+    one, t rising linearly across it, so its slope falls short of the bands'
+    own by at most the lower band's excess over the upper one divided by the
+    window's width. The excess is taken over a grid of Vds as well, since the
+    bands' Early factors differ.
+    """
+    width = min(LEAST_BLEND, room)
+    for _ in range(BLEND_ROUNDS):
+        gates = np.linspace(switch - width, switch + width, 33)
+        grid_gates, grid_vds = np.meshgrid(gates, vds)
+        below, above = lower.log_current(grid_gates, grid_vds), upper.log_current(grid_gates, grid_vds)
+        excess = max(float(np.max(below - above)), 0.0)
+        step = gates[1] - gates[0]
+        slope = min(float(np.min(np.diff(below, axis=1))), float(np.min(np.diff(above, axis=1)))) / step
+        needed = excess / (2 * (1 - BLEND_SLOPE_SHARE) * slope)
+        if needed <= width or width >= room:
+            break
+        width = min(1.1 * needed, room)
+    return width
 
 
 def span_text(spans):
     return ", ".join(f"{low:.4g} to {high:.4g} V" for _, (low, high) in spans)
 
 
-def choose_bands(spans, vgs, where):
-    """Index into spans of the band serving each Vgs; the lower band at a shared switch."""
-    choice = np.full(vgs.shape, -1)
+def band_weights(spans, vgs):
+    """Share of each band in each Vgs: one inside its span, a linear ramp across the blend at a shared switch."""
+    weights = []
     for number, (_, (low, high)) in enumerate(spans):
-        inside = (choice < 0) & (vgs >= low - BIAS_TOLERANCE) & (vgs <= high + BIAS_TOLERANCE)
-        choice[inside] = number
-    if np.any(choice < 0):
-        raise ModelError(f"{where}: Vgs = {vgs[choice < 0].flat[0]:g} V is outside the fitted bands, {span_text(spans)}")
-    return choice
+        below, above = spans.windows.get(number - 1, 0.0), spans.windows.get(number, 0.0)
+        weight = ((vgs >= low - below - BIAS_TOLERANCE) & (vgs <= high + above + BIAS_TOLERANCE)).astype(float)
+        if below:
+            weight = np.minimum(weight, np.clip((vgs - (low - below)) / (2 * below), 0.0, 1.0))
+        if above:
+            weight = np.minimum(weight, np.clip((high + above - vgs) / (2 * above), 0.0, 1.0))
+        weights.append(weight)
+    return weights
+
+
+def blended(spans, vgs, vds, where, full=True):
+    """log id of one finger of an entry, and with full log gds, log(n Vt gm/id), n and gmb/gm, each blended across the switches."""
+    weights = band_weights(spans, vgs)
+    total = sum(weights)
+    if np.any(total <= 0):
+        raise ModelError(f"{where}: Vgs = {vgs[total <= 0].flat[0]:g} V is outside the fitted bands, {span_text(spans)}")
+    names = ("id", "gds", "factor", "n", "gmb_over_gm") if full else ("id",)
+    parts = {name: np.zeros(vgs.shape) for name in names}
+    for (band, _), weight in zip(spans, weights):
+        here = weight > 0
+        if not here.any():
+            continue
+        share = weight[here] / total[here]
+        gate, drain = vgs[here], vds[here]
+        log_current = band.log_current(gate, drain)
+        parts["id"][here] += share * log_current
+        if full:
+            parts["gds"][here] += share * (log_current + np.log(band.gds_over_id(gate, drain)))
+            parts["factor"][here] += share * np.log(band.gm_over_id(gate, drain) * band.n * band.vt)
+            parts["n"][here] += share * band.n
+            parts["gmb_over_gm"][here] += share * band.record["gmb_over_gm"]
+    return parts
 
 
 def bracket(entries, vsb, where):
@@ -882,11 +992,12 @@ def sides(entries, lower, fraction):
 def evaluate(fitted, device, corner, length_um, width_um, fingers, vgs, vds, vsb):
     """id, gm, gds, gmb, gm/id and n of f fingers of one fitted width at any Vsb between the fitted entries.
 
-    Each entry takes the band that serves the Vgs. n is the slope factor of
-    gm/id, which is 1/(n Vt) in every band but the top one. At a Vsb between
-    two entries, log id, log gds, log(n Vt gm/id), n and gmb/gm are
-    interpolated linearly in Vsb, and Vgs must lie in a band of both entries.
-    PMOS biases are magnitudes (Vsg, Vsd, Vbs). Arrays broadcast.
+    Each entry takes the band that serves the Vgs, blended with its
+    neighbour near a switch. n is the slope factor of gm/id, which is
+    1/(n Vt) in every band but the top one. At a Vsb between two entries,
+    log id, log gds, log(n Vt gm/id), n and gmb/gm are interpolated linearly
+    in Vsb, and Vgs must lie in the bands of both entries. PMOS biases are
+    magnitudes (Vsg, Vsd, Vbs). Arrays broadcast.
     """
     check_fingers(fingers)
     vgs, vds, vsb = biases(vgs, vds, vsb)
@@ -902,18 +1013,7 @@ def evaluate(fitted, device, corner, length_um, width_um, fingers, vgs, vds, vsb
     for points, pairs in sides(entries, lower, fraction):
         for chosen, weight in pairs:
             spans = entry_bands(fitted, data, chosen, width_um)
-            choice = choose_bands(spans, vgs[points], f"{where}, Vsb = {chosen['vsb']:g} V")
-            parts = {name: np.zeros(choice.shape) for name in results}
-            for number in np.unique(choice):
-                band = spans[number][0]
-                here = choice == number
-                gate, drain = vgs[points][here], vds[points][here]
-                log_current = band.log_current(gate, drain)
-                parts["id"][here] = log_current
-                parts["gds"][here] = log_current + np.log(band.gds_over_id(gate, drain))
-                parts["factor"][here] = np.log(band.gm_over_id(gate, drain) * band.n * band.vt)
-                parts["n"][here] = band.n
-                parts["gmb_over_gm"][here] = band.record["gmb_over_gm"]
+            parts = blended(spans, vgs[points], vds[points], f"{where}, Vsb = {chosen['vsb']:g} V")
             for name in results:
                 results[name][points] += weight * parts[name]
     current = fingers * np.exp(results["id"])
@@ -931,32 +1031,65 @@ def evaluate(fitted, device, corner, length_um, width_um, fingers, vgs, vds, vsb
     return {name: float(value[0]) for name, value in values.items()} if scalar else values
 
 
-def pieces(fitted, data, pairs, width_um):
-    """Vgs intervals over which every entry of a group keeps one band: (bands, low, high) in rising Vgs."""
-    spans = [entry_bands(fitted, data, chosen, width_um) for chosen, _ in pairs]
-    cuts = sorted({value for entry_spans in spans for _, span in entry_spans for value in span})
-    found = []
-    for low, high in zip(cuts, cuts[1:]):
-        middle = (low + high) / 2
-        bands = []
-        for entry_spans in spans:
-            serving = [band for band, (start, end) in entry_spans if start <= middle <= end]
-            if not serving:
-                break
-            bands.append(serving[0])
+def covered(spans):
+    """The Vgs runs an entry serves to gate_voltage without a gap, each with the ends of its spans and blends."""
+    runs = []
+    for number, (_, (low, high)) in enumerate(spans):
+        if number == len(spans) - 1:
+            high = spans.ceiling
+        window = spans.windows.get(number, 0.0)
+        cuts = [low, high] + ([high - window, high + window] if window else [])
+        if runs and number - 1 in spans.windows:
+            runs[-1][1] = high
+            runs[-1][2] += cuts
         else:
-            found.append((bands, low, high))
-    return found
+            runs.append([low, high, cuts])
+    return runs
+
+
+def common_runs(group):
+    """Vgs runs that every entry of a group serves, with the cuts inside each: (low, high, cuts) in rising Vgs."""
+    runs = [(low, high, cuts) for low, high, cuts in covered(group[0])]
+    for spans in group[1:]:
+        joined = []
+        for low, high, cuts in runs:
+            for other_low, other_high, other_cuts in covered(spans):
+                start, end = max(low, other_low), min(high, other_high)
+                if start < end:
+                    joined.append((start, end, cuts + other_cuts))
+        runs = joined
+    return [(low, high, np.unique(np.clip(cuts + [low, high], low, high))) for low, high, cuts in runs]
+
+
+def regula_falsi(function, goal, low, high, at_low, at_high):
+    """Where a rising function of Vgs reaches each goal between two Vgs that bracket it, by false position with the Illinois step."""
+    low, high = low.copy(), high.copy()
+    at_low, at_high = at_low - goal, at_high - goal
+    side = np.zeros(goal.shape)
+    middle = (low + high) / 2
+    for _ in range(ROOT_STEPS):
+        spread = at_high - at_low
+        middle = np.where(spread > 0, (low * at_high - high * at_low) / np.where(spread > 0, spread, 1.0), (low + high) / 2)
+        middle = np.clip(middle, low, high)
+        at_middle = function(middle) - goal
+        if np.all((np.abs(at_middle) <= ROOT_TOLERANCE) | (high - low <= BIAS_TOLERANCE * 1e-3)):
+            break
+        rising = at_middle < 0
+        low, at_low = np.where(rising, middle, low), np.where(rising, at_middle, at_low)
+        high, at_high = np.where(rising, high, middle), np.where(rising, at_high, at_middle)
+        # A side kept twice in a row has its far end's value halved
+        at_high = np.where(rising & (side == 1), at_high / 2, at_high)
+        at_low = np.where(~rising & (side == -1), at_low / 2, at_low)
+        side = np.where(rising, 1, -1)
+    return middle
 
 
 def gate_voltage(fitted, device, corner, length_um, width_um, fingers, current, vds, vsb):
     """The Vgs at which f fingers carry a current, within the fitted bands.
 
-    Outside the top band log id is linear in Vgs in each band of each entry
-    and so also between two entries, which gives Vgs in closed form. The top
-    band's drain factor depends on Vgs, so there it is found by bisection. A
-    current that falls in the step between two bands at their switch is
-    given the switch's Vgs.
+    log id rises strictly with Vgs across the bands and their blends, so
+    each current is first placed between two cuts (the ends of spans and
+    blends), and then found between them by false position.
     """
     check_fingers(fingers)
     current, vds, vsb = biases(current, vds, vsb)
@@ -973,36 +1106,32 @@ def gate_voltage(fitted, device, corner, length_um, width_um, fingers, current, 
     target = np.log(current / fingers)
     gate = np.full(current.shape, np.nan)
     for points, pairs in sides(entries, lower, fraction):
-        group = pieces(fitted, data, pairs, width_um)
+        group = [entry_bands(fitted, data, chosen, width_um) for chosen, _ in pairs]
         goal, drain = target[points], vds[points]
         weights = [np.broadcast_to(weight, goal.shape) for _, weight in pairs]
 
-        def log_current(bands, gates, subset=slice(None)):
-            return sum(weight[subset] * band.log_current(gates, drain[subset]) for band, weight in zip(bands, weights))
+        def log_current(gates, rows):
+            drains = np.broadcast_to(drain[rows].reshape((-1,) + (1,) * (gates.ndim - 1)), gates.shape)
+            shares = [np.broadcast_to(weight[rows].reshape(drains.shape[:1] + (1,) * (gates.ndim - 1)), gates.shape)
+                      for weight in weights]
+            return sum(share * blended(spans, gates, drains, where, full=False)["id"] for spans, share in zip(group, shares))
 
         found = np.full(goal.shape, np.nan)
+        runs = common_runs(group)
         ends = []
-        for bands, low, high in group:
-            at_low, at_high = log_current(bands, np.full(goal.shape, low)), log_current(bands, np.full(goal.shape, high))
-            ends.append((low, high, at_low, at_high))
-            inside = np.isnan(found) & (goal >= at_low - CURRENT_TOLERANCE) & (goal <= at_high + CURRENT_TOLERANCE)
+        everyone = np.arange(goal.size)
+        for low, high, cuts in runs:
+            levels = log_current(np.broadcast_to(cuts, (goal.size, cuts.size)).copy(), everyone)
+            ends.append((low, high, levels[:, 0], levels[:, -1]))
+            inside = np.isnan(found) & (goal >= levels[:, 0] - CURRENT_TOLERANCE) & (goal <= levels[:, -1] + CURRENT_TOLERANCE)
             if not inside.any():
                 continue
-            if any(band.top for band in bands):
-                solved = bisect(lambda gates: log_current(bands, gates, inside), goal[inside], low, high)
-            else:
-                offset, slope = 0.0, 0.0
-                for band, weight in zip(bands, weights):
-                    part_offset, part_slope = band.line(drain[inside])
-                    offset, slope = offset + weight[inside] * part_offset, slope + weight[inside] * part_slope
-                solved = (goal[inside] - offset) / slope
-            found[inside] = np.clip(solved, low, high)
-        # A current in the step at a switch takes the switch
-        for (_, high, _, left), (low, _, right, _) in zip(ends, ends[1:]):
-            if high != low:
-                continue
-            step = np.isnan(found) & (goal >= np.minimum(left, right)) & (goal <= np.maximum(left, right))
-            found[step] = high
+            rows = np.flatnonzero(inside)
+            place = np.clip(np.array([np.searchsorted(levels[row], goal[row]) for row in rows]) - 1, 0, cuts.size - 2)
+            start, end = cuts[place], cuts[place + 1]
+            at_start, at_end = levels[rows, place], levels[rows, place + 1]
+            solved = regula_falsi(lambda gates: log_current(gates, rows), goal[rows], start, end, at_start, at_end)
+            found[rows] = np.clip(solved, low, high)
         if np.any(np.isnan(found)):
             first = int(np.flatnonzero(np.isnan(found))[0])
             carried = ", ".join(f"{low:.4g} to {high:.4g} V ({fingers * math.exp(start[first]):.4g} to {fingers * math.exp(end[first]):.4g} A)"

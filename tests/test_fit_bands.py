@@ -3,7 +3,7 @@ import copy
 import numpy as np
 import pytest
 
-from pongm import fit
+from pongm import fit, model
 
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -60,19 +60,92 @@ def switch(fitted, device, corner, length_um, width_um):
     raise AssertionError("no adjacent bands")
 
 
-def test_a_current_in_the_step_at_a_switch_takes_the_switch(sky130):
+def test_two_bands_are_blended_across_their_switch(sky130):
     lower, upper, gate = switch(sky130, PFET, "tt_27", 4.0, 2.0)
-    left = float(np.exp(lower.log_current(gate, 0.3)))
-    right = float(np.exp(upper.log_current(gate, 0.3)))
+    chosen = fit.entry(sky130, PFET, "tt_27", 4.0, 0.0, width_um=2.0)
+    spans = fit.entry_bands(sky130, sky130["devices"][PFET], chosen, 2.0)
+    half = spans.windows[next(number for number, (band, _) in enumerate(spans) if band is lower)]
+    assert half >= fit.LEAST_BLEND
+    left = float(lower.log_current(gate, 0.3))
+    right = float(upper.log_current(gate, 0.3))
     assert left != right
-    # The switch belongs to the lower band
-    assert fit.evaluate(sky130, PFET, "tt_27", 4.0, 2.0, 1, gate, 0.3, 0.0)["id"] == pytest.approx(left, rel=1e-12, abs=0)
-    for current in (left, right, (left * right) ** 0.5):
-        assert fit.gate_voltage(sky130, PFET, "tt_27", 4.0, 2.0, 1, current, 0.3, 0.0) == pytest.approx(gate, abs=1e-9)
-    # Just either side of the switch each band answers for itself
-    for band, step in ((lower, -1e-4), (upper, 1e-4)):
-        current = float(np.exp(band.log_current(gate + step, 0.3)))
-        assert fit.gate_voltage(sky130, PFET, "tt_27", 4.0, 2.0, 1, current, 0.3, 0.0) == pytest.approx(gate + step, abs=1e-9)
+
+    # Halfway at the switch, each band alone just outside the window
+    values = lambda vgs: fit.evaluate(sky130, PFET, "tt_27", 4.0, 2.0, 1, vgs, 0.3, 0.0)
+    assert np.log(values(gate)["id"]) == pytest.approx((left + right) / 2, abs=1e-12)
+    # gm/id of two bands below the top is 1/(n Vt) with n halfway between theirs
+    assert not upper.top
+    assert values(gate)["gm_over_id"] == pytest.approx(float(model.gm_over_id((lower.n + upper.n) / 2, 27.0)), rel=1e-9)
+    for band, vgs in ((lower, gate - half - 1e-4), (upper, gate + half + 1e-4)):
+        assert values(vgs)["id"] == pytest.approx(float(np.exp(band.log_current(vgs, 0.3))), rel=1e-12, abs=0)
+
+    # and gate_voltage inverts the blend
+    for vgs in (gate - half / 2, gate, gate + half / 2):
+        current = values(vgs)["id"]
+        assert fit.gate_voltage(sky130, PFET, "tt_27", 4.0, 2.0, 1, current, 0.3, 0.0) == pytest.approx(vgs, abs=1e-9)
+
+
+def test_the_largest_step_is_bridged(sky130):
+    # The 38 mV step of the 1/20 um pfet at ss_85 and Vsb = 0.4 V, at its 10 nA edge
+    chosen = fit.entry(sky130, PFET, "ss_85", 20.0, 0.4, width_um=1.0)
+    spans = fit.entry_bands(sky130, sky130["devices"][PFET], chosen, 1.0)
+    number = next(number for number, (band, _) in enumerate(spans) if band.index == fit.TOP_BAND - 1)
+    lower, upper = spans[number][0], spans[number + 1][0]
+    switch_gate = spans[number][1][1]
+    assert abs(upper.gate_at(1e-8) - lower.gate_at(1e-8)) > 0.03
+    gates = np.linspace(spans[number][1][0], spans[number + 1][1][1], 2001)
+    for vds in (0.03, 0.125, 0.6, 1.8):
+        current = fit.evaluate(sky130, PFET, "ss_85", 20.0, 1.0, 1, gates, vds, 0.4)["id"]
+        assert np.all(np.diff(np.log(current)) > 0)
+        either = fit.evaluate(sky130, PFET, "ss_85", 20.0, 1.0, 1, np.array([switch_gate - 1e-9, switch_gate + 1e-9]), vds, 0.4)["id"]
+        assert either[1] == pytest.approx(either[0], rel=1e-6)
+
+
+def every_entry(fitted):
+    for name, data in fitted["devices"].items():
+        for chosen in data["entries"]:
+            yield name, data, chosen, fit.entry_bands(fitted, data, chosen, chosen["width_um"])
+
+
+def runs_of(spans):
+    """Vgs runs of an entry without a gap."""
+    runs = [list(spans[0][1])]
+    for number, (_, (low, high)) in enumerate(spans[1:], start=1):
+        if number - 1 in spans.windows:
+            runs[-1][1] = high
+        else:
+            runs.append([low, high])
+    return runs
+
+
+@pytest.fixture(scope="module")
+def sg13g2():
+    return fit.load_model(fit.model_path("ihp-sg13g2"), "ihp-sg13g2")
+
+
+@pytest.mark.parametrize("drains", ["saturated", "floor"])
+@pytest.mark.parametrize("kit", ["sky130", "ihp-sg13g2"])
+def test_id_is_continuous_and_rises_with_vgs_in_every_entry(sky130, sg13g2, kit, drains):
+    fitted = {"sky130": sky130, "ihp-sg13g2": sg13g2}[kit]
+    folds, jumps = [], []
+    for name, data, chosen, spans in every_entry(fitted):
+        vds = [fit.VDS_FLOOR] if drains == "floor" else [fit.SATURATED_VDS, 0.6, data["va_vds"][-1]]
+        where = f"{name} {chosen['corner']} W={chosen['width_um']:g} L={chosen['length_um']:g} Vsb={chosen['vsb']:g}"
+        for low, high in runs_of(spans):
+            gates = np.arange(low, high, 5e-4)
+            # Both sides of every switch and window edge
+            edges = np.array([edge for number, (_, (_, top)) in enumerate(spans) if number in spans.windows
+                              for edge in (top - spans.windows[number], top, top + spans.windows[number])])
+            edges = edges[(edges > low) & (edges < high)]
+            for drain in vds:
+                level = fit.blended(spans, gates, np.full(gates.shape, drain), where, full=False)["id"]
+                if not np.all(np.diff(level) > 0):
+                    folds.append(f"{where} Vds={drain:g}")
+                either = fit.blended(spans, np.concatenate([edges - 1e-9, edges + 1e-9]), np.full(2 * edges.size, drain), where, full=False)["id"]
+                if edges.size and np.max(np.abs(either[edges.size:] - either[:edges.size])) > 1e-6:
+                    jumps.append(f"{where} Vds={drain:g}")
+    assert not jumps, f"{len(jumps)} steps, first {jumps[:3]}"
+    assert not folds, f"{len(folds)} columns where id does not rise, first {folds[:4]}"
 
 
 def test_a_skipped_middle_band_leaves_a_gap_that_is_refused(sky130):

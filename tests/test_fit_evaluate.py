@@ -224,15 +224,18 @@ def test_gate_voltage_takes_arrays(models):
     assert again == pytest.approx(currents, rel=1e-9, abs=0)
 
 
-def band_ends(fitted, point, vsb):
-    """The Vgs span of the bands of the entries either side of vsb, which is where both are fitted."""
+def band_ends(fitted, point, vsb, inverse=False):
+    """The Vgs span of the bands of the entries either side of vsb, which is where both are served.
+
+    gate_voltage (inverse) stops at the top of the last band, evaluate a decade of current above it.
+    """
     data = fitted["devices"][point["device"]]
     entries = [fit.entry(fitted, point["device"], corner_of(point), point["length_um"], value, width_um=point["width_um"])
                for value in (0.2, 0.4)]
     spans = [fit.entry_bands(fitted, data, chosen, point["width_um"]) for chosen in entries]
     assert all(len(entry_spans) >= 2 for entry_spans in spans)
     low = max(entry_spans[0][1][0] for entry_spans in spans)
-    high = min(entry_spans[-1][1][1] for entry_spans in spans)
+    high = min(entry_spans.ceiling if inverse else entry_spans[-1][1][1] for entry_spans in spans)
     assert 0.2 < vsb < 0.4
     return low, high
 
@@ -241,7 +244,7 @@ def band_ends(fitted, point, vsb):
 def test_gate_voltage_refuses_a_current_just_past_each_end(models, kit):
     point = BETWEEN[kit]
     fitted = models[kit]
-    low, high = band_ends(fitted, point, point["vsb"])
+    low, high = band_ends(fitted, point, point["vsb"], inverse=True)
     ends = fit.evaluate(fitted, *arguments(point), np.array([low, high]), point["vds"], point["vsb"])["id"]
     for current, gate in zip(ends, (low, high)):
         assert fit.gate_voltage(fitted, *arguments(point), current, point["vds"], point["vsb"]) == pytest.approx(gate, abs=1e-9)

@@ -1,6 +1,7 @@
 import os
 import shutil
 
+import numpy as np
 import pytest
 
 from pongm import fit, kits, spice
@@ -82,9 +83,26 @@ def test_a_width_not_fitted_is_refused(models, kit, device, width_um, fitted_wid
 def test_a_pfet_point_above_the_top_band_is_refused(models):
     # The point at Vsg = 0.98 V, 69 times the table's current when W/L
     # scaling took it without a word, now lies in the top band
-    assert fit.predict(models["sky130"], SKY130_PFET, "tt_27", 16.0, 0.98, 0.9, 2.0)["id"] < 1e-7
-    with pytest.raises(fit.ModelError, match=r"Vgs = 1\.2 V is outside the fitted bands, [\d.]+ to [\d.]+ V, "):
-        fit.predict(models["sky130"], SKY130_PFET, "tt_27", 16.0, 1.2, 0.9, 2.0)
+    fitted = models["sky130"]
+    assert fit.predict(fitted, SKY130_PFET, "tt_27", 16.0, 0.98, 0.9, 2.0)["id"] < 1e-7
+    with pytest.raises(fit.ModelError, match=r"Vgs = 1\.5 V is outside the fitted bands, [\d.]+ to [\d.]+ V, "):
+        fit.predict(fitted, SKY130_PFET, "tt_27", 16.0, 1.5, 0.9, 2.0)
+
+    # evaluate follows the top band a decade of current past its top, and no further
+    chosen = fit.entry(fitted, SKY130_PFET, "tt_27", 16.0, width_um=2.0)
+    spans = fit.entry_bands(fitted, fitted["devices"][SKY130_PFET], chosen, 2.0)
+    top = spans[-1][0]
+    reach = spans[-1][1][1]
+    assert float(np.exp(top.log_current(reach, top.saturated))) == pytest.approx(fit.TOP_REACH * top.high_current, rel=1e-6)
+    assert fit.predict(fitted, SKY130_PFET, "tt_27", 16.0, reach, 0.9, 2.0)["id"] > top.high_current
+    with pytest.raises(fit.ModelError, match="outside the fitted bands"):
+        fit.predict(fitted, SKY130_PFET, "tt_27", 16.0, reach + 1e-3, 0.9, 2.0)
+
+    # while gate_voltage refuses a current just above the top band
+    at_top = fit.evaluate(fitted, SKY130_PFET, "tt_27", 16.0, 2.0, 1, spans.ceiling, 0.9, 0.0)["id"]
+    assert fit.gate_voltage(fitted, SKY130_PFET, "tt_27", 16.0, 2.0, 1, at_top, 0.9, 0.0) == pytest.approx(spans.ceiling, abs=1e-9)
+    with pytest.raises(fit.ModelError, match="is outside every fitted band"):
+        fit.gate_voltage(fitted, SKY130_PFET, "tt_27", 16.0, 2.0, 1, 1.01 * at_top, 0.9, 0.0)
 
 
 def test_vgs_just_inside_each_end_is_taken_and_just_outside_refused(models):
@@ -112,8 +130,8 @@ def test_vds_below_the_fitted_range_is_refused(models):
 
 
 def test_one_bias_outside_in_an_array_is_refused(models):
-    with pytest.raises(fit.ModelError, match="Vgs = 1.2 V is outside"):
-        fit.predict(models["sky130"], SKY130_PFET, "tt_27", 16.0, [0.6, 0.8, 1.2], 0.9, 2.0)
+    with pytest.raises(fit.ModelError, match="Vgs = 1.5 V is outside"):
+        fit.predict(models["sky130"], SKY130_PFET, "tt_27", 16.0, [0.6, 0.8, 1.5], 0.9, 2.0)
 
 
 @pytest.mark.parametrize("fingers", [0, -2, 1.5, 2.0, True, "2", None])
