@@ -818,12 +818,17 @@ SPAN_CACHE_SIZE = 20000
 
 class Spans(list):
     """(band, [low, high]) of each band of an entry in rising Vgs, with the half width of the blend at each shared switch
-    and the Vgs at the top of the last band, above which gate_voltage refuses."""
+    against Vds, and the Vgs at the top of the last band, above which gate_voltage refuses."""
 
-    def __init__(self, pairs, windows, ceiling):
+    def __init__(self, pairs, windows, vds, ceiling):
         super().__init__(pairs)
         self.windows = windows
+        self.vds = vds
         self.ceiling = ceiling
+
+    def half(self, number, vds):
+        """Half width of the blend above band number at each Vds, linear between the VA points."""
+        return np.interp(vds, self.vds, self.windows[number])
 
 
 def entry_bands(fitted, data, chosen, width_um):
@@ -878,36 +883,38 @@ def band_spans(fitted, data, chosen, width_um):
                for number in shared}
     for number, width in enumerate(widths):
         below, above = windows.get(number - 1, 0.0), windows.get(number, 0.0)
-        if below + above > width:
-            scale = width / (below + above)
-            if below:
-                windows[number - 1] = below * scale
-            if above:
-                windows[number] = above * scale
-    return Spans(zip(bands, spans), windows, ceiling)
+        scale = np.minimum(1.0, width / np.maximum(below + above, 1e-300))
+        if number - 1 in windows:
+            windows[number - 1] = below * scale
+        if number in windows:
+            windows[number] = above * scale
+    return Spans(zip(bands, spans), windows, vds, ceiling)
 
 
 def blend_width(lower, upper, switch, vds, room):
-    """Half width of the blend at a switch, wide enough that log id keeps half the smaller slope of the two bands.
+    """Half width of the blend at a switch at each Vds, wide enough that log id keeps a share of the smaller slope of the two bands.
 
     Inside the window log id is (1 - t) of the lower band plus t of the upper
     one, t rising linearly across it, so its slope falls short of the bands'
     own by at most the lower band's excess over the upper one divided by the
-    window's width. The excess is taken over a grid of Vds as well, since the
-    bands' Early factors differ.
+    window's width. The excess depends on Vds, since the bands' Early
+    factors differ and the top band has its own drain factor, so each VA
+    point has its own width.
     """
-    width = min(LEAST_BLEND, room)
+    width = np.full(vds.shape, min(LEAST_BLEND, room))
+    across = np.linspace(-1.0, 1.0, 33)
     for _ in range(BLEND_ROUNDS):
-        gates = np.linspace(switch - width, switch + width, 33)
-        grid_gates, grid_vds = np.meshgrid(gates, vds)
-        below, above = lower.log_current(grid_gates, grid_vds), upper.log_current(grid_gates, grid_vds)
-        excess = max(float(np.max(below - above)), 0.0)
-        step = gates[1] - gates[0]
-        slope = min(float(np.min(np.diff(below, axis=1))), float(np.min(np.diff(above, axis=1)))) / step
+        gates = switch + width[:, None] * across[None, :]
+        drains = np.broadcast_to(vds[:, None], gates.shape)
+        below, above = lower.log_current(gates, drains), upper.log_current(gates, drains)
+        excess = np.maximum(np.max(below - above, axis=1), 0.0)
+        step = width * (across[1] - across[0])
+        slope = np.minimum(np.min(np.diff(below, axis=1), axis=1), np.min(np.diff(above, axis=1), axis=1)) / step
         needed = excess / (2 * (1 - BLEND_SLOPE_SHARE) * slope)
-        if needed <= width or width >= room:
+        short = (needed > width) & (width < room)
+        if not short.any():
             break
-        width = min(1.1 * needed, room)
+        width = np.where(short, np.minimum(1.1 * needed, room), width)
     return width
 
 
@@ -915,15 +922,16 @@ def span_text(spans):
     return ", ".join(f"{low:.4g} to {high:.4g} V" for _, (low, high) in spans)
 
 
-def band_weights(spans, vgs):
+def band_weights(spans, vgs, vds):
     """Share of each band in each Vgs: one inside its span, a linear ramp across the blend at a shared switch."""
     weights = []
     for number, (_, (low, high)) in enumerate(spans):
-        below, above = spans.windows.get(number - 1, 0.0), spans.windows.get(number, 0.0)
+        below = spans.half(number - 1, vds) if number - 1 in spans.windows else 0.0
+        above = spans.half(number, vds) if number in spans.windows else 0.0
         weight = ((vgs >= low - below - BIAS_TOLERANCE) & (vgs <= high + above + BIAS_TOLERANCE)).astype(float)
-        if below:
+        if number - 1 in spans.windows:
             weight = np.minimum(weight, np.clip((vgs - (low - below)) / (2 * below), 0.0, 1.0))
-        if above:
+        if number in spans.windows:
             weight = np.minimum(weight, np.clip((high + above - vgs) / (2 * above), 0.0, 1.0))
         weights.append(weight)
     return weights
@@ -931,7 +939,7 @@ def band_weights(spans, vgs):
 
 def blended(spans, vgs, vds, where, full=True):
     """log id of one finger of an entry, and with full log gds, log(n Vt gm/id), n and gmb/gm, each blended across the switches."""
-    weights = band_weights(spans, vgs)
+    weights = band_weights(spans, vgs, vds)
     total = sum(weights)
     if np.any(total <= 0):
         raise ModelError(f"{where}: Vgs = {vgs[total <= 0].flat[0]:g} V is outside the fitted bands, {span_text(spans)}")
@@ -1037,8 +1045,8 @@ def covered(spans):
     for number, (_, (low, high)) in enumerate(spans):
         if number == len(spans) - 1:
             high = spans.ceiling
-        window = spans.windows.get(number, 0.0)
-        cuts = [low, high] + ([high - window, high + window] if window else [])
+        window = spans.windows.get(number)
+        cuts = [low, high] + ([] if window is None else [high - window.max(), high - window.min(), high + window.min(), high + window.max()])
         if runs and number - 1 in spans.windows:
             runs[-1][1] = high
             runs[-1][2] += cuts

@@ -64,7 +64,7 @@ def test_two_bands_are_blended_across_their_switch(sky130):
     lower, upper, gate = switch(sky130, PFET, "tt_27", 4.0, 2.0)
     chosen = fit.entry(sky130, PFET, "tt_27", 4.0, 0.0, width_um=2.0)
     spans = fit.entry_bands(sky130, sky130["devices"][PFET], chosen, 2.0)
-    half = spans.windows[next(number for number, (band, _) in enumerate(spans) if band is lower)]
+    half = float(spans.half(next(number for number, (band, _) in enumerate(spans) if band is lower), 0.3))
     assert half >= fit.LEAST_BLEND
     left = float(lower.log_current(gate, 0.3))
     right = float(upper.log_current(gate, 0.3))
@@ -133,11 +133,11 @@ def test_id_is_continuous_and_rises_with_vgs_in_every_entry(sky130, sg13g2, kit,
         where = f"{name} {chosen['corner']} W={chosen['width_um']:g} L={chosen['length_um']:g} Vsb={chosen['vsb']:g}"
         for low, high in runs_of(spans):
             gates = np.arange(low, high, 5e-4)
-            # Both sides of every switch and window edge
-            edges = np.array([edge for number, (_, (_, top)) in enumerate(spans) if number in spans.windows
-                              for edge in (top - spans.windows[number], top, top + spans.windows[number])])
-            edges = edges[(edges > low) & (edges < high)]
             for drain in vds:
+                # Both sides of every switch and window edge
+                edges = np.array([edge for number, (_, (_, top)) in enumerate(spans) if number in spans.windows
+                                  for edge in (top - spans.half(number, drain), top, top + spans.half(number, drain))])
+                edges = edges[(edges > low) & (edges < high)]
                 level = fit.blended(spans, gates, np.full(gates.shape, drain), where, full=False)["id"]
                 if not np.all(np.diff(level) > 0):
                     folds.append(f"{where} Vds={drain:g}")
