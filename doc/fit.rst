@@ -180,32 +180,82 @@ result          meaning
 An entry serves a Vgs from the band whose current at 0.125 V lies between
 its edges there. Two neighbouring bands reach their common edge at slightly
 different Vgs, because each fit has its own residual, so the switch is put
-halfway between the two, and a Vgs on the switch belongs to the lower band.
-Where a band between two others was skipped, its Vgs span is a gap and is
-refused. At a Vsb between two fitted entries (0, 0.2, 0.4 and 0.8 V),
-``evaluate`` takes each neighbour with its own band at the same Vgs and Vds
-and interpolates log id, log gds, log(n Vt gm/id), n and gmb/gm linearly in
-Vsb. At a Vsb on an entry it takes that entry alone.
+halfway between the two, and the two bands are blended over a window around
+it. Inside the window log id, log gds, log(n Vt gm/id), n and gmb/gm are
+(1 − t) times the lower band's plus t times the upper band's, with t rising
+linearly from 0 to 1 across the window. So id is continuous at every switch
+and no root of the sizer falls into a step.
+
+The blend keeps id rising as long as the window is wide enough. Where the
+upper band carries more current than the lower one at the switch, any
+window will do, and we use ±2 mV. Where it carries less, the blend's slope
+falls short of the bands' own by the lower band's excess over the upper one
+divided by the window's width, so the window is widened until log id keeps
+at least half of the smaller slope of the two bands. The excess depends on
+Vds, because each band has its own VA and the top band has its own drain
+factor, so the half width is worked out at every VA point and interpolated
+linearly in Vds. A window may take all of the narrower band's span, and
+where the two windows of one band would meet, both are narrowed in
+proportion. Where a band between two others was skipped, its Vgs span is a
+gap and is refused.
+
+==========  ========  =================  ==================
+kit         switches  median half width  largest half width
+==========  ========  =================  ==================
+sky130      1997      2.0 mV             142.7 mV
+ihp-sg13g2  483       2.0 mV             436.1 mV
+==========  ========  =================  ==================
+
+Below its lowest band an entry follows that band's law down to Vgs = 0,
+where the tables start, or down to 0.1 pA per finger if that lies lower.
+The lowest band is clipped at the gm/id peak, which on the sky130 nfet at
+85 °C lies near 0.2 nA per 2/1 um finger, while the OTA's cascodes run at 16
+to 40 pA per finger at Ib = 1 nA (for example MN5C, 8 fingers at B·Ib/2).
+The table's gm/id below the peak falls only slowly (23.5 /V at the peak,
+22.3 /V at 15 pA for that finger at ff_85), so the band's exponential holds
+there. ``evaluate`` also follows the last band up to ten times its upper
+current, as far as its id keeps rising at 0.01 V, because the sizer's root
+brackets start at biases just past the top (a 2/1 um cascode at 1 to 3 times
+100 nA per finger). ``gate_voltage`` does not follow it there and refuses a
+current above every band.
+
+At a Vsb between two fitted entries (0, 0.2, 0.4 and 0.8 V), ``evaluate``
+takes each neighbour at the same Vgs and Vds and interpolates the blended
+log id, log gds, log(n Vt gm/id), n and gmb/gm linearly in Vsb. At a Vsb on
+an entry it takes that entry alone.
 
 ``fit.gate_voltage(fitted, device, corner, length_um, width_um, fingers,
-current, vds, vsb)`` is the inverse. Outside the top band log id is linear
-in Vgs within a band, and so also between two entries, which gives Vgs in
-closed form. In the top band the drain factor depends on Vgs, so Vgs is
-found there by bisection (64 steps). Where the two bands' currents at a
-switch differ, a current between them is given the switch's Vgs, and
-``evaluate`` there returns the lower band's current. Where they overlap, the
-lower band is taken. ``fit.predict`` gives id, gm/id and gds at the Vsb of an
-entry through ``evaluate``. The bands' Vgs spans of each entry are cached, so
-a call takes about 0.5 ms (``evaluate``) to 1 ms (``gate_voltage`` between
-two entries).
+current, vds, vsb)`` is the inverse. Since log id rises strictly with Vgs,
+the current is first placed between two neighbouring cuts (the ends of the
+spans and of the windows), and then found between them by false position
+with the Illinois step, to 10⁻¹² in log id. Where both bands are below the
+top band and outside a window, the first step lands on the root.
+``fit.predict`` gives id, gm/id and gds at the Vsb of an entry through
+``evaluate``. The bands' spans and windows of each entry are cached. One
+call, timed on this machine over 300 calls, takes:
+
+===================================  ===============
+call                                 time per call
+===================================  ===============
+``evaluate``, Vsb on an entry        0.42 ms
+``evaluate``, Vsb between entries    0.67 ms
+``evaluate``, inside a blend         0.57 ms
+``gate_voltage``, Vsb on an entry    0.92 ms
+``gate_voltage``, between entries    1.36 ms
+``gate_voltage``, in the top band    2.81 ms
+===================================  ===============
+
+One operating point of the sized sky130 OTA (tt, Ib = 10 nA) makes 490
+``evaluate`` and 403 ``gate_voltage`` calls and takes 1.1 s.
 
 Both refuse, with a ``ModelError`` that names the device and the limit:
 
 - a width that was not fitted, or an L or corner without entries;
 - a Vsb outside the entries' span, or any Vsb but its own for a lone entry;
-- a Vgs or a current outside every fitted band of either neighbour
-  (``gate_voltage`` lists the bands' Vgs spans and the currents at their
-  ends);
+- a Vgs below the lowest band's extension, in a gap or past the last band's
+  reach (``evaluate``), or a current below the extension, in a gap or above
+  every band (``gate_voltage``, which lists the runs' Vgs spans and the
+  currents at their ends);
 - a Vds below 0.01 V or above the table's last Vds;
 - a number of fingers that is not a positive whole number, a bias that is
   not finite and a current that is not positive.
@@ -213,8 +263,9 @@ Both refuse, with a ``ModelError`` that names the device and the limit:
 Steps at the band edges
 -----------------------
 
-Over every switch between two fitted neighbours, taken at the edge current
-at 0.125 V for Vgs and at Vds = 0.6 V for gm/id:
+Before the blend, each switch was a step. Over every switch between two
+fitted neighbours, taken at the edge current at 0.125 V for Vgs and at
+Vds = 0.6 V for gm/id, the steps were:
 
 ==========  ========  ===========  ===========  =============  =============
 kit         switches  Vgs median   Vgs largest  gm/id median   gm/id largest
@@ -228,7 +279,50 @@ The largest Vgs steps are all at the 10 nA edge of the 1/20 um sky130 pfet at
 Isat meets strong inversion. The largest gm/id steps are on the sky130 pfet
 at −40 °C at the 10 pA and 100 pA edges, where its gm/id loses about a fifth
 per decade and each band holds its mean, and on the 1/10 um SG13G2 PMOS at
-−40 °C at 10 nA.
+−40 °C at 10 nA. With the blend these become ramps across the window.
+
+``tests/test_fit_bands.py`` checks every entry of both kits on a 0.5 mV grid
+of Vgs at 0.125 V, 0.6 V and the last Vds: id rises everywhere and is
+continuous across every switch and window end. At the Vds floor of 0.01 V it
+does not rise everywhere, and that test is a listed miss. On the 1/20 um
+sky130 pfet at ss_85 (Vsb = 0.4 and 0.8 V) and ss_m40 (Vsb = 0.2 and 0.4 V),
+the top band's own id falls over about a millivolt near 1.1 to 1.3 V, where
+its EKV drain factor at 10 mV falls faster than its forward current rises.
+On the 1/10 um SG13G2 PMOS at ff_85 (every Vsb) the blend between its two
+bands is 0.41 to 0.44 V wide and folds near its upper end.
+
+The sizer over the model
+------------------------
+
+With the blend and the extension below the lowest band, the sizer solves
+the committed sky130 design (``designs/sky130/prediction.json``) at every
+corner, crossing and bench current (48 conditions) with the model, where
+format 4 without them solved 14. ``tests/cases/sizer/make_model_points.py``
+solves each condition over the model and over the lookup tables and writes
+both in ``tests/cases/sizer/model_points.json``. The largest differences,
+model against tables, are:
+
+=======================  ===============  ===================  =====
+figure                   largest          where                aim
+=======================  ===============  ===================  =====
+Iq/Ib                    −0.41 %          ff_vmax, 2 nA        3 %
+gm/Ib                    −3.90 %          ff_vmax, 10 nA       3 %
+gain                     −0.51 dB         ss_vmin, 10 nA       1 dB
+mirror Vds/Vt            −0.37            ff_vmax, 50 nA, MP4  0.3
+=======================  ===============  ===================  =====
+
+The gm/Ib misses (−3.0 to −3.9 % at ss_vmin, ff_vmax and ss_m40_vmin, at 5
+and 10 nA) are the pair's gm/id at 0.6 to 1.3 nA per 2/8 um finger, near the
+1 nA edge, where the constant 1/(n Vt) of each band lies furthest from the
+table's gm/id. Format 4 gave the same −4.0 % at ff_vmax and 10 nA,
+one of the points it solved, so the blend does not cause it. The Vds misses
+(−0.33 to −0.37 at 20 and 50 nA at ff_vmin, ff_vmax and ss_m40_vmin) are
+common to all four PMOS mirrors, so
+they come from the cascode gate vcp of the 1/20 um pfet stack, whose inner
+node sits at tens of mV. There the pfet's band of 1 to 10 nA has its gm/id
+low and id low misses, and at Vsd = 20 mV its Vsg is 17 to 26 mV below the
+table's between 2 and 8 nA. ``tests/test_sizer_model.py`` solves five
+conditions again with the model and holds them to the aims.
 
 Checks against the tables
 -------------------------
