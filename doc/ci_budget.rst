@@ -107,3 +107,21 @@ runs, about 30 CPU minutes, 15 on 2 cores) and the rest of CI, that comes to
 about 45 minutes on 2 cores, inside the budget with little room for the
 SG13G2 OTA. The sizer's finger count is the lever: its cascodes of the
 reference and the tail are 27 fingers each, 54 of the 143.
+
+Two clean clones of commit 3fed1b3 (the sized OTA, its two-row layout and
+signoff at gmin = 1e-16) ran ``.ci/run`` at the same time on 2026-12-24 with
+an empty HOME and ``CI=true``, one under ``taskset -c 0,1`` and one under
+``taskset -c 2-7``:
+
+===================================  ==========  ==========
+stage                                6 cores     2 cores
+===================================  ==========  ==========
+install (pip, editable)              5 s         6 s
+netlists and layout                  1 s         1 s
+pytest (777 tests, 4 xfails)         146 s       141 s
+``signoff run`` ota_sky130           446 s       931 s
+total                                603 s       1,085 s
+===================================  ==========  ==========
+
+On 2 cores CI now takes 18 minutes, against 5 with the hand-sized OTA, and
+the spec check's 12 ``iout`` runs are most of it.
