@@ -1267,7 +1267,10 @@ def fitted_gates(fitted, device, chosen, vgs, width_um):
     """The table's Vgs points that a band of the entry serves."""
     spans = entry_bands(fitted, fitted["devices"][device], chosen, width_um)
     inside = np.zeros(vgs.shape, dtype=bool)
-    for _, (low, high) in spans:
+    for number, (band, (low, high)) in enumerate(spans):
+        # Not the reach below the lowest band or above the last
+        low = band.gate_at(band.low_current) if number == 0 else low
+        high = spans.ceiling if number == len(spans) - 1 else high
         inside |= (vgs >= low - BIAS_TOLERANCE) & (vgs <= high + BIAS_TOLERANCE)
     return inside
 

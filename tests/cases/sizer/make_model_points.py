@@ -1,7 +1,4 @@
-"""Writes model_points.json: the sized sky130 OTA solved over the lookup tables at every bench condition.
-
-Run from the repository root with the tables built: python3 tests/cases/sizer/make_model_points.py
-"""
+"""Writes model_points.json, the sized sky130 OTA over the model and the tables (python3 tests/cases/sizer/make_model_points.py)."""
 import json
 import sys
 from pathlib import Path
