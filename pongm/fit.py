@@ -790,7 +790,8 @@ class Band:
     def gds_over_id(self, vgs, vds):
         early = model.early_voltage(vds, self.va_vds, self.record["va"])
         rise = model.early_voltage(vds, self.va_vds, self.record["gds_inversion"])
-        return model.inversion_conductance(1.0, vds, early, rise, self.forward(vgs) / self.high_edge)
+        # Held at the band's top edge, since past it the fitted slope can turn gds negative
+        return model.inversion_conductance(1.0, vds, early, rise, np.minimum(self.forward(vgs) / self.high_edge, 1.0))
 
     def gate_at(self, current):
         """Vgs at which one finger carries a current at SATURATED_VDS, which is how the bands are cut."""
@@ -954,7 +955,8 @@ def blended(spans, vgs, vds, where, full=True):
         log_current = band.log_current(gate, drain)
         parts["id"][here] += share * log_current
         if full:
-            parts["gds"][here] += share * (log_current + np.log(band.gds_over_id(gate, drain)))
+            with np.errstate(invalid="ignore"):
+                parts["gds"][here] += share * (log_current + np.log(band.gds_over_id(gate, drain)))
             parts["factor"][here] += share * np.log(band.gm_over_id(gate, drain) * band.n * band.vt)
             parts["n"][here] += share * band.n
             parts["gmb_over_gm"][here] += share * band.record["gmb_over_gm"]
@@ -1036,6 +1038,10 @@ def evaluate(fitted, device, corner, length_um, width_um, fingers, vgs, vds, vsb
         "gm_over_id": ratio,
         "n": results["n"],
     }
+    # A band's gds slope can turn its gds negative far past its top edge
+    for name, value in values.items():
+        if not np.all(np.isfinite(value)):
+            raise ModelError(f"{where}: the fitted bands give no finite {name} at Vgs = {vgs[~np.isfinite(value)].flat[0]:g} V")
     return {name: float(value[0]) for name, value in values.items()} if scalar else values
 
 

@@ -1,4 +1,5 @@
 import copy
+import math
 
 import numpy as np
 import pytest
@@ -178,3 +179,15 @@ def test_gate_voltage_and_evaluate_round_trip_inside_each_band(sky130, current, 
 def test_a_current_outside_every_band_is_refused(sky130, current):
     with pytest.raises(fit.ModelError, match=f"{current:.4g} A at Vds = 0.6 V is outside every fitted band"):
         fit.gate_voltage(sky130, NFET, "tt_27", 8.0, 1.0, 1, current, 0.6, 0.0)
+
+
+@pytest.mark.parametrize("kit, device, corner, width, length, vgs, vsb", [
+    ("sky130", "sky130_fd_pr__nfet_01v8", "tt_27", 2.0, 2.0, 0.669, 0.2),
+    ("sky130", "sky130_fd_pr__pfet_01v8", "tt_27", 2.0, 16.0, 1.335, 0.0),
+    ("ihp-sg13g2", "sg13_lv_nmos", "tt_27", 1.0, 2.0, 0.320, 0.2),
+])
+def test_gds_past_the_top_edge_stays_positive(kit, device, corner, width, length, vgs, vsb):
+    # These points gave a NaN gds before gds/id was held at the band's top edge
+    fitted = fit.load_model(fit.model_path(kit), kit)
+    values = fit.evaluate(fitted, device, corner, length, width, 1, vgs, 0.3, vsb)
+    assert values["gds"] > 0 and math.isfinite(values["gds"])
