@@ -57,13 +57,17 @@ Device data
 -----------
 
 The plan was to solve from the fitted model, ``designs/sky130/model.json``.
-Its format 4 (``doc/fit.rst``) still refuses some of the OTA's biases: a wide
-cascode at 1 nA lies below its lowest current band, and the steps of Vgs at
-the band edges leave some node solves without a root. At the one condition
-where every solve went through (the starting sizes at ff, -40 C, 1.62 V and
-1 nA) the model and the tables agreed within 0.5 % in Gm/Ib and quiescent
-current, 0.1 dB in gain and 0.04 Vt in every mirror's Vds. Until the model
-holds everywhere, ``make size`` and ``make demo`` read the lookup tables of
+In format 4 (``doc/fit.rst``) its current bands are blended across their
+switches and extended below the lowest and above the top band, so the
+solver now finds every operating point of the sized OTA at all 48 bench
+conditions from the model alone. Against the same solves over the tables the
+model gives Iq/Ib within 0.41 % and gain within 0.51 dB, but Gm/Ib up to
+3.9 % low (the pair's gm/id near the 1 nA band edge) and the PMOS mirrors'
+Vds up to 0.37 Vt low (``vcp`` from the 1/20 um pfet stack at 20 and 50 nA).
+``tests/test_sizer_model.py`` re-solves five of these conditions from the
+model and holds them against the figures recorded from the tables
+(``tests/cases/sizer/model_points.json``). Until the model meets 3 % and
+0.3 Vt everywhere, ``make size`` and ``make demo`` read the lookup tables of
 ``make lut`` through the same solver (``--tables build/lut``). This stands in
 ``signoff/pending`` as ``pongm:sizer:model``.
 
