@@ -51,20 +51,13 @@ install:
 # The headline sizing: the thesis's alpha-band Gm at the minimum supply and 99 % yield
 SIZE_ARGUMENTS := --kit sky130 --gm 8.8n --vdd 1.62 --yield 0.99
 
-# The fitted model still refuses some of the OTA's biases (signoff/pending,
-# pongm:sizer:model), so the sizing reads the sky130 tables, built once here
-SKY130_TABLES := build/lut/sky130/sky130_fd_pr__nfet_01v8.npz build/lut/sky130/sky130_fd_pr__pfet_01v8.npz
-
-$(SKY130_TABLES) &:
-	$(PYTHON) -m pongm lut --kit sky130 $(if $(JOBS),--jobs $(JOBS))
-
-# The demo sizes and prints the table; it writes nothing
-demo: install $(SKY130_TABLES)
-	$(PYTHON) -m pongm size $(SIZE_ARGUMENTS) --tables build/lut $(if $(JOBS),--jobs $(JOBS))
+# The demo sizes from the committed records and prints the table; it writes nothing
+demo: install
+	$(PYTHON) -m pongm size $(SIZE_ARGUMENTS) $(if $(JOBS),--jobs $(JOBS))
 
 # Writes the sizes into the schematic and designs/sky130/prediction.json
-size: install $(SKY130_TABLES)
-	$(PYTHON) -m pongm size $(SIZE_ARGUMENTS) --tables build/lut --write $(if $(JOBS),--jobs $(JOBS))
+size: install
+	$(PYTHON) -m pongm size $(SIZE_ARGUMENTS) --write $(if $(JOBS),--jobs $(JOBS))
 
 pytest: netlists
 	$(PYTHON) -m pytest -q tests

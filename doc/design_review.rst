@@ -63,7 +63,7 @@ First review
      - serious
      - The headline sizing targets 99 %.
      - ``pongm size`` sizes for 99 % at the worst of tt, ss and ff at
-       1.62 V (``doc/sizer.rst``): predicted yield 0.996 at ff. The ``mc``
+       1.62 V (``doc/sizer.rst``): predicted yield 0.9964 at ff. The ``mc``
        bench comes later.
    * - R6
      - The asymmetry budget left out B, which halves the offset term.
@@ -143,7 +143,7 @@ the rewrite was read again (R14 to R18).
        and sizes the worst.
      - ``pongm size`` evaluates the weights gm/id of every mirror at its
        own current at tt, ss and ff at 1.62 V and sizes the worst (ff:
-       sigma of the asymmetry 1.041 % against 0.970 % at tt).
+       sigma of the asymmetry 1.031 % against 0.909 % at tt).
    * - R15
      - The stepped offset-sigma check uses the sizer's own coefficients,
        so a wrong coefficient, geometry lookup or finger scaling passes.
@@ -391,7 +391,7 @@ commit 5698380, before the sizer was built (H1 to H4).
      - ``pongm size`` spreads fingers by yield per area over the pair and
        both mirrors at the worst corner.
      - The sized OTA: 40 samples on its schematic gave a signed asymmetry
-       sigma of 0.895 % against 0.970 % predicted, every sample within 3 %
+       sigma of 0.895 % against 0.909 % predicted, every sample within 3 %
        (``doc/sizer.rst``). The ``mc`` bench and ``make yield`` come later.
    * - H2
      - Gm/Ib fell 6.8 % below B/(2nVt) at 50 nA at tt and 11.5 % at ff and
@@ -399,8 +399,9 @@ commit 5698380, before the sizer was built (H1 to H4).
      - serious
      - The sizer predicts Gm from the pair's own gm/id at its current.
      - Iout at +50 mV, which the pair law ties to gm/id and B, is within
-       1.7 % of the extracted layout at every corner (``doc/sizer.rst``).
-       The ``gm`` bench comes later.
+       2.1 % of the extracted layout at every corner from the model and
+       1.7 % from the tables (``doc/sizer.rst``). The ``gm`` bench comes
+       later.
    * - H3
      - MT and MR sat at 3.2 to 3.5 Vt at tt and ss; at ss, 1.62 V and
        100 pA the NMOS cascode MN4C was in triode.
@@ -408,7 +409,7 @@ commit 5698380, before the sizer was built (H1 to H4).
      - The sizer refuses a mirror device below 4 Vt at every corner,
        crossing and bench current, and grows the cascodes until none is.
      - ``tests/test_sizer_hand.py::test_every_judged_condition_is_held``;
-       the sized OTA's least is 4.20 Vt (MR at ss_vmin, 1 nA). At 100 pA
+       the sized OTA's least is 4.31 Vt (MR at ss_vmin, 1 nA). At 100 pA
        the solve of MN4C has no root at ss and at ff, 85 C, and is recorded
        as unsolved (a stretch current).
    * - H4

@@ -56,53 +56,52 @@ All three ratios B = 1/2, 1/3 and 1/4 are sized, and the least area wins.
 Device data
 -----------
 
-The plan was to solve from the fitted model, ``designs/sky130/model.json``.
+The sizer reads the committed fitted model, ``designs/sky130/model.json``.
 In format 4 (``doc/fit.rst``) its current bands are blended across their
-switches and extended below the lowest and above the top band, so the
-solver now finds every operating point of the sized OTA at all 48 bench
-conditions from the model alone. Against the same solves over the tables the
-model gives Iq/Ib within 0.41 % and gain within 0.51 dB, but Gm/Ib up to
-3.9 % low (the pair's gm/id near the 1 nA band edge) and the PMOS mirrors'
-Vds up to 0.37 Vt low (``vcp`` from the 1/20 um pfet stack at 20 and 50 nA).
-``tests/test_sizer_model.py`` re-solves five of these conditions from the
-model and holds them against the figures recorded from the tables
-(``tests/cases/sizer/model_points.json``). Until the model meets 3 % and
-0.3 Vt everywhere, ``make size`` and ``make demo`` read the lookup tables of
-``make lut`` through the same solver (``--tables build/lut``). This stands in
-``signoff/pending`` as ``pongm:sizer:model``.
+switches and extended below the lowest and above the top band, so every
+operating point of the sized OTA solves at all 48 bench conditions. With
+``--tables build/lut`` the same solver reads the lookup tables of ``make
+lut`` instead, which is the sizer's cross-check. Over those 48 conditions
+the model gives Iq/Ib within 0.41 % of the tables and gain within 0.51 dB,
+but Gm/Ib up to 3.9 % low (the pair's gm/id near the 1 nA band edge) and
+the PMOS mirrors' Vds up to 0.37 Vt low (``vcp`` from the 1/20 um pfet stack
+at 20 and 50 nA). ``tests/test_sizer_model.py`` re-solves five conditions
+from the model and holds them against figures recorded from the tables
+(``tests/cases/sizer/model_points.json``). The aims of 3 % and 0.3 Vt stand
+in ``signoff/pending`` as ``pongm:sizer:model``.
 
-With the tables, the headline sizing took 389 s on 6 processes (the
-benchmark of the run below). That is not the seconds the plan asks for, and
-stands in ``signoff/pending`` as ``pongm:sizer:speed``.
+The headline sizing took 145 s on 6 processes from the model (about 1 s an
+operating point) and 389 s from the tables. That is not the seconds the plan
+asks for, and stands in ``signoff/pending`` as ``pongm:sizer:speed``.
 
 The headline sizing
 -------------------
 
 ``make size`` runs ``python3 -m pongm size --kit sky130 --gm 8.8n --vdd 1.62
---yield 0.99 --tables build/lut --write``: the alpha-band Gm of the thesis
-(8.8 nA/V, Table 4.4) at 1.62 V and 99 % yield. The run at commit 50f920c
-gave:
+--yield 0.99 --write``: the alpha-band Gm of the thesis (8.8 nA/V, Table 4.4)
+at 1.62 V and 99 % yield. The run at commit cf08f8f gave:
 
 ===  =======  =======  ==========  =======  ===========
 B    Ib (nA)  Iq (nA)  area (um2)  fingers  worst yield
 ===  =======  =======  ==========  =======  ===========
-1/2  1.263    3.383    15,614      161      0.9907
-1/3  1.920    4.818    10,148      143      0.9938
-1/4  2.577    6.248    8,460       143      0.9960
+1/2  1.249    3.341    16,103      165      0.9902
+1/3  1.934    4.839    10,148      143      0.9906
+1/4  2.587    6.254    8,460       143      0.9964
 ===  =======  =======  ==========  =======  ===========
 
-B = 1/4 has the least predicted area and was chosen. Its devices:
+B = 1/4 has the least predicted area and was chosen. The same sizing from
+the tables (at commit 50f920c) chose the same devices, with Ib = 2.577 nA.
 
 ==============  ======  ======  =========  ===================
 device          W (um)  L (um)  fingers    least Vds over Vt
 ==============  ======  ======  =========  ===================
 M1, M2          2       8       4 each
-MR, MT          2       4       2 each     4.20 (ss_vmin, 1 nA)
+MR, MT          2       4       2 each     4.31 (ss_vmin, 1 nA)
 MRC, MTC        2       1       27 each
-MN4, MN5        2       16      2 each     4.85 (ff_85_vmin)
+MN4, MN5        2       16      2 each     4.82 (ff_85_vmin)
 MN4C, MN5C      2       1       8 each
-MP1, MP2        2       16      4 each     4.98 (ss_vmin)
-MP3, MP4        2       16      1 each     4.99 (ss_vmin)
+MP1, MP2        2       16      4 each     5.00 (ss_vmin)
+MP3, MP4        2       16      1 each     5.00 (ss_vmin)
 MP1C, MP2C      2       1       16 each
 MP3C, MP4C      2       1       4 each
 MB1             1       16      1
@@ -117,30 +116,32 @@ Predicted against measured
 --------------------------
 
 ``signoff run signoff/ota_sky130.toml`` ran on the sized layout, extracted
-with ``parasitics = "rc"``, at commit 176405a (the schematic of 50f920c, the
-layout script of 12bbdd4, and signoff at gmin = 1e-16). The sizer's figures
-are from the tables, at the same corner and Ib as the bench. Iout at +50 mV
-stands in for Gm until the ``gm`` bench exists: the pair law gives Iout =
-B Ib tanh(50 mV/a) from the pair's gm/id, so it checks Gm's gm/id and B
-together.
+with ``parasitics = "rc"``, at commit 176405a (these sizes, the layout
+script of 12bbdd4, and signoff at gmin = 1e-16). The predictions are at the
+same corner and Ib as the bench, from the model (cf08f8f) and from the
+tables (50f920c). Iout at +50 mV stands in for Gm until the ``gm`` bench
+exists: the pair law gives Iout = B Ib tanh(50 mV/a) from the pair's gm/id,
+so it checks Gm's gm/id and B together.
 
-============  =================  =================  ==================  ==================
-corner        Iq/Ib at 10 nA     least gain (dB)    Iout(+50 mV), 1 nA  asymmetry, 1 nA
-============  =================  =================  ==================  ==================
-tt            2.420 / 2.420      87.27 / 87.07      150.8 / 150.4 pA    0.025 / 0.027 %
-tt_vmin       2.416 / 2.416      86.69 / 86.47      150.2 / 149.6 pA    0.022 / 0.024 %
-ss_vmin       2.393 / 2.392      86.42 / 85.59      130.4 / 132.4 pA    0.036 / 0.203 %
-ff_vmin       2.458 / 2.461      86.86 / 86.60      176.6 / 176.1 pA    0.020 / 0.024 %
-ss_vmax       2.399 / 2.397      87.62 / 86.80      131.7 / 133.9 pA    0.041 / 0.198 %
-ff_vmax       2.469 / 2.472      87.95 / 87.67      177.9 / 177.9 pA    0.027 / 0.031 %
-============  =================  =================  ==================  ==================
+========  ===================  =====================  =====================  =====================
+corner    Iq/Ib at 10 nA       least gain (dB)        Iout(+50 mV) (pA)      asymmetry at 1 nA (%)
+========  ===================  =====================  =====================  =====================
+tt        2.416, 2.420: 2.420  87.20, 87.27: 87.07    149.9, 150.8: 150.4    0.004, 0.025: 0.027
+tt_vmin   2.412, 2.416: 2.416  86.57, 86.69: 86.47    148.6, 150.2: 149.6    0.003, 0.022: 0.024
+ss_vmin   2.390, 2.393: 2.392  85.98, 86.42: 85.59    129.9, 130.4: 132.4    0.010, 0.036: 0.203
+ff_vmin   2.458, 2.458: 2.461  86.69, 86.86: 86.60    177.5, 176.6: 176.1    0.017, 0.020: 0.024
+ss_vmax   2.395, 2.399: 2.397  87.14, 87.62: 86.80    131.1, 131.7: 133.9    0.010, 0.041: 0.198
+ff_vmax   2.469, 2.469: 2.472  87.81, 87.95: 87.67    176.8, 177.9: 177.9    0.023, 0.027: 0.031
+========  ===================  =====================  =====================  =====================
 
-Each cell is predicted / measured. The quiescent current is within 0.2 % and
-Iout within 1.7 % at every corner. The gain is within 0.3 dB (3 % in V/V) at
-tt and -40 C and 0.8 dB (10 %) at ss and 85 C, where junction leakage adds
-conductance at ``OUT`` that the tables of single devices do not see. For the
-same reason the nominal asymmetry at 85 C is 0.20 % measured against 0.04 %
-predicted, still far inside the 3 % row.
+Each cell is model, tables: measured. From the model, the quiescent current
+is within 0.2 %, Iout within 2.1 % and the least gain within 0.4 dB (5 % in
+V/V) at every corner. The gain misses most at ss and 85 C, where junction
+leakage adds conductance at ``OUT`` that neither the model nor the tables of
+single devices see. For the same reason the nominal asymmetry at 85 C is
+0.20 % measured against 0.01 to 0.04 % predicted, far inside the 3 % row.
+The model's nominal asymmetry is smaller than the tables' because it reads
+the mirrors' small Vds differences through gds, which it fits less closely.
 
 After extraction every binding row that passed before passes: asymmetry
 0.203 % at ss_vmin (margin 2.80 %), least gain 85.59 dB at ss_vmin (margin
@@ -155,23 +156,23 @@ in two rows and MB1 beside the reference.
 Mismatch
 --------
 
-The sizer predicts, at 1 nA and 1.62 V:
+The sizer predicts, at 1 nA and 1.62 V, from the model:
 
 ========  ================  ===================  ======  ============================
 corner    sigma(offset)     sigma(asymmetry)     yield   asymmetry 99 % stay below
 ========  ================  ===================  ======  ============================
-tt        1.483 mV          0.970 %              0.9980  2.50 %
-ss        1.645 mV          0.916 %              0.9989  2.36 %
-ff        1.310 mV          1.041 %              0.9960  2.68 %
+tt        1.416 mV          0.909 %              0.9990  2.34 %
+ss        1.539 mV          0.848 %              0.9996  2.18 %
+ff        1.292 mV          1.031 %              0.9964  2.66 %
 ========  ================  ===================  ======  ============================
 
 ``signoff sim signoff/ota_sky130.toml iout --corner tt_vmin --schematic
 --samples 40`` ran the ``iout`` bench on the sized schematic with the kit's
 mismatch models, seeds 1 to 40. The signed asymmetry, (Iout(+50 mV) +
 Iout(-50 mV))/Ib of the upward sweep, had a mean of 0.178 % and a sample
-sigma of 0.895 %, which is 0.92 times the predicted 0.970 % and inside the
-band of 0.78 to 1.22 that 40 samples allow. Every sample was within 3 %
-(the largest 1.94 %).
+sigma of 0.895 %, which is 0.98 times the predicted 0.909 % (0.92 times the
+tables' 0.970 %) and inside the band of 0.78 to 1.22 that 40 samples allow.
+Every sample was within 3 % (the largest 1.94 %).
 
 No bench prints the input offset yet, so the predicted sigma(offset) has not
 been held against Monte Carlo. That waits for the ``mc`` bench and stands in

@@ -13,7 +13,7 @@ Circuits* (section 3.3), with its bias generator.
 On a fresh machine of the project's kind, two commands do all the set-up:
 
 ```
-make demo    # installs, builds the sky130 tables once and sizes the alpha-band OTA, printing its table
+make demo    # installs and sizes the alpha-band OTA from the committed records, printing its table
 make test    # installs, builds every netlist and layout, runs pytest and signoff, prints the pending list
 ```
 
@@ -67,10 +67,11 @@ make size      # the headline sizing: Gm = 8.8 nA/V, 1.62 V, 99 % yield; writes 
 make demo      # the same sizing, printed only
 ```
 
-The fitted model still refuses some of the OTA's biases (the row
-`pongm:sizer:model` in `signoff/pending`), so both commands read the sky130
-tables, which `make lut` builds once. The sizing and its checks against
-simulation are in `doc/sizer.rst`.
+Both read only the committed records, `designs/sky130/model.json` and
+`designs/sky130/mismatch.json`, and take about 2 minutes on 6 processes
+(`JOBS=n` sets the count). With `--tables build/lut` the same solver reads the
+lookup tables of `make lut` instead, which is the sizer's own cross-check.
+The sizing and its checks against simulation are in `doc/sizer.rst`.
 
 ## Tools
 
