@@ -56,10 +56,6 @@ class Device:
     length_um: float
     fingers: int
 
-    @property
-    def finger_area(self):
-        return self.width_um * self.length_um
-
 
 # The cascoded symmetric OTA, as the layout script draws it: name, polarity,
 # and the nets drain, gate, source (every body on its rail)
@@ -145,18 +141,15 @@ def read_specification(kit, folder=None):
     except (KeyError, TypeError, ValueError) as error:
         raise SizingError(f"{path} lacks a corner or a row the sizer needs ({error})") from None
 
-    # Crossings: each process at the other temperature extreme, at the minimum supply
-    coldest = min(corner.temp_c for corner in corners)
-    hottest = max(corner.temp_c for corner in corners)
+    # Crossings, as the tables take them, at the minimum supply
+    try:
+        pairs = lut.read_corners(kit, path.parent)
+    except lut.LutError as error:
+        raise SizingError(str(error)) from None
     lowest = min(corner.vdd for corner in corners)
-    crossings = []
-    for corner in corners:
-        if corner.temp_c in (coldest, hottest) and corner.vdd == lowest:
-            other = hottest if corner.temp_c == coldest else coldest
-            crossing = Corner(f"{corner.process}_{lut.corner_name('', other).lstrip('_')}_vmin", corner.process, lowest, other)
-            if not any((entry.process, entry.temp_c) == (crossing.process, crossing.temp_c) for entry in corners + tuple(crossings)):
-                crossings.append(crossing)
-    return Specification(corners, tuple(crossings), **specification)
+    crossings = tuple(Corner(f"{lut.corner_name(process, temp_c)}_vmin", process, lowest, temp_c) for process, temp_c in pairs
+                      if not any((corner.process, corner.temp_c) == (process, temp_c) for corner in corners))
+    return Specification(corners, crossings, **specification)
 
 
 # Records
@@ -193,7 +186,7 @@ class TableModel:
         def excess(vgs):
             return math.log(max(self.evaluate(device, corner, length_um, width_um, fingers, vgs, vds, vsb)["id"], 1e-30) / current)
 
-        return bisect(lambda vgs: excess(vgs), float(axis[0]), float(axis[-1]), f"{device} gate")
+        return bisect(excess, float(axis[0]), float(axis[-1]), f"{device} gate")
 
 
 @dataclass
@@ -221,10 +214,6 @@ class Records:
             raise SizingError(f"mismatch record: {error}") from None
         by_polarity = {device.polarity: device.name for device in kit_data.devices}
         return cls(kit, fitted, record, by_polarity, TableModel(kit, tables) if tables else None)
-
-    @property
-    def source(self):
-        return f"tables in {self.tables.root}" if self.tables else "fitted model"
 
 
 # Devices at one corner
@@ -324,11 +313,6 @@ def fixed_point(step, start, label):
 
 
 # Sub-circuits, all in magnitudes from the device's own rail
-
-def diode_gate(bench, name, current):
-    """Gate voltage of a device whose drain is its gate."""
-    return fixed_point(lambda vgs: bench.gate(name, current, vgs), 0.4, f"{name} diode")
-
 
 def cascode_source(bench, name, current, gate, drain):
     """Source of a cascode at gate and drain voltages (from its rail) that carries current."""
@@ -573,17 +557,13 @@ class Design:
     def resized(self, name, **changes):
         """A copy with one device and its twins changed."""
         devices = dict(self.devices)
-        for other, source in [(name, name)] + [(twin, first) for twin, first in TWINS.items() if first == name]:
+        for other in [name] + [twin for twin, first in TWINS.items() if first == name]:
             devices[other] = replace(devices[other], **changes)
         return Design(self.ratio, devices)
 
     @property
     def finger_count(self):
         return sum(device.fingers for device in self.devices.values())
-
-    @property
-    def gate_area_um2(self):
-        return sum(device.fingers * device.finger_area for device in self.devices.values())
 
     @property
     def area_um2(self):
@@ -744,7 +724,7 @@ def shares(records, design, points, specification):
     return [matching(records, design, point, specification) for point in points]
 
 
-def grow_matching(records, design, points, specification, target, area_cap, log):
+def grow_matching(records, design, points, specification, target):
     """Add fingers where they buy the most yield per area until every yield corner meets the target."""
     steps = {
         "pair": lambda d: d.resized("M1", fingers=d.devices["M1"].fingers + 2),
@@ -767,9 +747,6 @@ def grow_matching(records, design, points, specification, target, area_cap, log)
             if best is None or worth > best[0]:
                 best = (worth, candidate, gained)
         _, design, current = best
-        if area_cap is not None and design.area_um2 > area_cap:
-            raise SizingError(f"the yield target {target:g} needs more than the area cap of {area_cap:g} um2 "
-                              f"(at {design.area_um2:.0f} um2 the worst yield is {current:.4f})")
     raise SizingError(f"the yield target {target:g} was not reached in {MOST_STEPS} steps (worst yield {current:.4f})")
 
 
@@ -833,7 +810,7 @@ def least_area(options, area_cap):
     return best
 
 
-def size_ratio(records, specification, ratio, target, yield_corners, area_cap, log, jobs=1):
+def size_ratio(records, specification, ratio, target, yield_corners, log, jobs=1):
     """Bias and matching for one B, from the starting sizes."""
     options = {
         "pair": finger_choice(records, "n", PAIR_OPTIONS),
@@ -854,7 +831,7 @@ def size_ratio(records, specification, ratio, target, yield_corners, area_cap, l
                 failed = [point for point in points if isinstance(point, SizingError)]
                 if failed:
                     raise failed[0]
-                grown, worst = grow_matching(records, design, points, specification, target, area_cap, log)
+                grown, worst = grow_matching(records, design, points, specification, target)
                 if grown == design:
                     break
                 design = grown
@@ -936,7 +913,7 @@ def size(kit, gm_target, vdd_min, target, area_cap=None, designs=None, limits=No
     options = []
     for ratio in RATIOS:
         try:
-            design, worst = size_ratio(records, specification, ratio, target, yield_corners, None, log, jobs)
+            design, worst = size_ratio(records, specification, ratio, target, yield_corners, log, jobs)
             ib = bias_current_for(records, design, typical, gm_target)
             point = operating_point(records, design, typical, ib)
         except SizingError as error:
