@@ -61,7 +61,9 @@ In format 4 (``doc/fit.rst``) its current bands are blended across their
 switches and extended below the lowest and above the top band, so every
 operating point of the sized OTA solves at all 48 bench conditions. With
 ``--tables build/lut`` the same solver reads the lookup tables of ``make
-lut`` instead, which is the sizer's cross-check. Over those 48 conditions
+lut`` instead, which is the sizer's cross-check. Over those 48 conditions,
+as ``tests/cases/sizer/make_model_points.py`` recorded them at commit
+4a3033a,
 the model gives Iq/Ib within 0.41 % of the tables and gain within 0.51 dB,
 but Gm/Ib up to 3.9 % low (the pair's gm/id near the 1 nA band edge) and
 the PMOS mirrors' Vds up to 0.37 Vt low (``vcp`` from the 1/20 um pfet stack
@@ -167,7 +169,8 @@ ff        1.292 mV          1.031 %              0.9964  2.66 %
 ========  ================  ===================  ======  ============================
 
 ``signoff sim signoff/ota_sky130.toml iout --corner tt_vmin --schematic
---samples 40`` ran the ``iout`` bench on the sized schematic with the kit's
+--samples 40`` ran the ``iout`` bench on the sized schematic (these sizes,
+committed as a82514c, with signoff then at gmin = 1e-15) with the kit's
 mismatch models, seeds 1 to 40. The signed asymmetry, (Iout(+50 mV) +
 Iout(-50 mV))/Ib of the upward sweep, had a mean of 0.178 % and a sample
 sigma of 0.895 %, which is 0.98 times the predicted 0.909 % (0.92 times the

@@ -40,8 +40,8 @@ Each of these commands rewrites its own outputs and nothing else:
 model has residuals past the bounds that the fit states (the listed miss
 `pongm:fit:sg13g2` in `signoff/pending`). The sky130 model is within its
 bounds. The fit and its residuals are in `doc/fit.rst`. `make mismatch`
-needs no tables and took 646 s with `JOBS=4`, and its records are described
-in `doc/mismatch.rst`.
+needs no tables and took 646 s with `JOBS=4` in the run that made the
+committed records (commit 85760a8), which `doc/mismatch.rst` describes.
 
 The tables are described in `doc/lut_benchmark.rst`, and `pongm.lookup`
 reads them. A lookup interpolates in Vgs, Vds and Vsb, never across L, finger
@@ -68,8 +68,8 @@ make demo      # the same sizing, printed only
 ```
 
 Both read only the committed records, `designs/sky130/model.json` and
-`designs/sky130/mismatch.json`, and take about 2 minutes on 6 processes
-(`JOBS=n` sets the count). With `--tables build/lut` the same solver reads the
+`designs/sky130/mismatch.json`; the sizing that wrote the committed design
+(commit cf08f8f) took 145 s on 6 processes (`JOBS=n` sets the count). With `--tables build/lut` the same solver reads the
 lookup tables of `make lut` instead, which is the sizer's own cross-check.
 The sizing and its checks against simulation are in `doc/sizer.rst`.
 
