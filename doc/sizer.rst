@@ -63,8 +63,8 @@ operating point of the sized OTA solves at all 48 bench conditions. With
 ``--tables build/lut`` the same solver reads the lookup tables of ``make
 lut`` instead, which is the sizer's cross-check. Over those 48 conditions,
 as ``tests/cases/sizer/make_model_points.py`` recorded them at commit
-4a3033a,
-the model gives Iq/Ib within 0.41 % of the tables and gain within 0.51 dB,
+4a3033a, the model gives Iq/Ib within 0.41 % of the tables and gain within
+0.51 dB,
 but Gm/Ib up to 3.9 % low (the pair's gm/id near the 1 nA band edge) and
 the PMOS mirrors' Vds up to 0.37 Vt low (``vcp`` from the 1/20 um pfet stack
 at 20 and 50 nA). ``tests/test_sizer_model.py`` re-solves five conditions
