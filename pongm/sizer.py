@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pongm import fit, kits, lookup, lut, mismatch, model
+from pongm import fit, kits, lookup, lut, mismatch, model, point
 
 ROOT = Path(__file__).resolve().parent.parent
 FORMAT = 1
@@ -197,6 +197,9 @@ class Records:
     devices: dict
     tables: object = None
 
+    def __post_init__(self):
+        self.points = point.PointModel(self.fitted)
+
     @classmethod
     def load(cls, kit, designs=None, tables=None):
         """The committed model and mismatch records; with tables, the lookup tables stand in for the model."""
@@ -238,7 +241,7 @@ class Bench:
         try:
             if self.records.tables:
                 return self.records.tables.evaluate(*self.arguments(name), vgs, vds, vsb)
-            return fit.evaluate(self.records.fitted, *self.arguments(name), vgs, vds, vsb)
+            return self.records.points.evaluate(*self.arguments(name), vgs, vds, vsb)
         except fit.ModelError as error:
             raise SizingError(f"{name} at {self.corner.name}: {error}") from None
 
@@ -249,7 +252,7 @@ class Bench:
         try:
             if self.records.tables:
                 return self.records.tables.gate_voltage(*self.arguments(name), current, vds, vsb)
-            return fit.gate_voltage(self.records.fitted, *self.arguments(name), current, vds, vsb)
+            return self.records.points.gate_voltage(*self.arguments(name), current, vds, vsb)
         except fit.ModelError as error:
             raise SizingError(f"{name} at {self.corner.name}: {error}") from None
 
@@ -646,12 +649,37 @@ def solve(task):
 def points_of(records, design, pairs, jobs=1):
     """Operating points of (corner, Ib) pairs, in order, on up to jobs processes; a failed solve comes back as its error."""
     tasks = [(design, corner, ib) for corner, ib in pairs]
-    SHARED["records"] = records
     if jobs <= 1 or len(tasks) <= 1:
+        SHARED["records"] = records
         return [solve(task) for task in tasks]
+    kept = SHARED.get("pool")
+    if kept is not None and SHARED["records"] is records:
+        return kept.map(solve, tasks, chunksize=1)
     # Forked workers share the records and any loaded tables with this process
+    SHARED["records"] = records
     with multiprocessing.get_context("fork").Pool(min(jobs, len(tasks))) as pool:
         return pool.map(solve, tasks, chunksize=1)
+
+
+class Workers:
+    """Forked workers kept for a whole sizing, so that each keeps the device entries it has already worked out."""
+
+    def __init__(self, records, jobs):
+        self.records = records
+        self.jobs = jobs
+
+    def __enter__(self):
+        if self.jobs > 1:
+            SHARED["records"] = self.records
+            SHARED["pool"] = multiprocessing.get_context("fork").Pool(self.jobs)
+        return self
+
+    def __exit__(self, *exception):
+        pool = SHARED.pop("pool", None)
+        if pool is not None:
+            pool.terminate()
+            pool.join()
+        return False
 
 
 def survey(records, design, pairs, jobs=1):
@@ -911,19 +939,20 @@ def size(kit, gm_target, vdd_min, target, area_cap=None, designs=None, limits=No
         raise SizingError(f"the specification has no tt corner at {vdd_min:g} V")
 
     options = []
-    for ratio in RATIOS:
-        try:
-            design, worst = size_ratio(records, specification, ratio, target, yield_corners, log, jobs)
-            ib = bias_current_for(records, design, typical, gm_target)
-            point = operating_point(records, design, typical, ib)
-        except SizingError as error:
-            log(f"B = 1/{round(1 / ratio)}: {error}")
-            options.append({"ratio": ratio, "error": str(error)})
-            continue
-        options.append({"ratio": ratio, "design": design, "ib": ib, "worst_yield": worst, "area_um2": design.area_um2,
-                        "fingers": design.finger_count, "quiescent_a": point["iq_over_ib"] * ib})
-    best = least_area(options, area_cap)
-    rows, statistics = predictions(records, best["design"], specification, target, yield_corners, jobs)
+    with Workers(records, jobs):
+        for ratio in RATIOS:
+            try:
+                design, worst = size_ratio(records, specification, ratio, target, yield_corners, log, jobs)
+                ib = bias_current_for(records, design, typical, gm_target)
+                point = operating_point(records, design, typical, ib)
+            except SizingError as error:
+                log(f"B = 1/{round(1 / ratio)}: {error}")
+                options.append({"ratio": ratio, "error": str(error)})
+                continue
+            options.append({"ratio": ratio, "design": design, "ib": ib, "worst_yield": worst, "area_um2": design.area_um2,
+                            "fingers": design.finger_count, "quiescent_a": point["iq_over_ib"] * ib})
+        best = least_area(options, area_cap)
+        rows, statistics = predictions(records, best["design"], specification, target, yield_corners, jobs)
     return {"records": records, "specification": specification, "options": options, "best": best,
             "conditions": rows, "statistics": statistics, "target": target, "gm_target": gm_target, "vdd_min": vdd_min}
 
