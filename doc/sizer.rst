@@ -72,9 +72,33 @@ from the model and holds them against figures recorded from the tables
 (``tests/cases/sizer/model_points.json``). The aims of 3 % and 0.3 Vt stand
 in ``signoff/pending`` as ``pongm:sizer:model``.
 
-The headline sizing took 145 s on 6 processes from the model (about 1 s an
-operating point) and 389 s from the tables. That is not the seconds the plan
-asks for, and stands in ``signoff/pending`` as ``pongm:sizer:speed``.
+The solver asks the model for one bias point at a time, about 600 times for
+each operating point, and numpy's cost per call made that about 1 s an
+operating point. ``pongm/point.py`` evaluates the same bands and blends in
+plain floats, keeps every answer it has given (the solver's loops ask the
+same point again about half of the time) and hands anything else (arrays,
+biases outside the fit) to ``pongm.fit``. ``tests/test_point.py`` holds it to
+``fit.evaluate`` and ``fit.gate_voltage`` at 200 random points of each kit
+(figures within 1e-9, gates within 1 nV, the same refusals). The headline
+sizing then gives the same table, digit for digit, as before.
+
+The sizing was timed with ``/usr/bin/time python3 -m pongm size --kit sky130
+--gm 8.8n --vdd 1.62 --yield 0.99 --jobs N`` at commit 95ebd22, on the 8-core
+machine with a helper's ngspice runs beside it (load about 4):
+
+=====  ===========  =====================
+jobs   wall (s)     peak resident (MB)
+=====  ===========  =====================
+1      17.5         176
+2      13.6         126
+6      13.0         84
+=====  ===========  =====================
+
+The same run on one process took 683 s before (commit 983aa13). More
+processes help little, because each worker keeps its own answers and the
+search waits on the serial Ib solve of each ratio. With ``--tables
+build/lut`` the sizer still reads the tables through numpy at each point and
+took 389 s on 6 processes at commit 50f920c.
 
 The headline sizing
 -------------------

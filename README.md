@@ -69,7 +69,7 @@ make demo      # the same sizing, printed only
 
 Both read only the committed records, `designs/sky130/model.json` and
 `designs/sky130/mismatch.json`; the sizing that wrote the committed design
-(commit cf08f8f) took 145 s on 6 processes (`JOBS=n` sets the count). With `--tables build/lut` the same solver reads the
+(commit cf08f8f) runs again in about 13 s on 6 processes and 17 s on one (commit 95ebd22; `JOBS=n` sets the count). With `--tables build/lut` the same solver reads the
 lookup tables of `make lut` instead, which is the sizer's own cross-check.
 The sizing and its checks against simulation are in `doc/sizer.rst`.
 
