@@ -9,7 +9,7 @@ XSCHEM := xschem -q -x -n -s --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 BENCHES := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/*.sch))
 CONFIGS := ota_sky130
 
-.PHONY: all netlists layouts install demo size test pytest signoff pending clean hand lut fit thesis mismatch
+.PHONY: all netlists layouts install demo size test pytest signoff pending clean hand lut fit thesis mismatch check-prediction check-prediction-gm
 
 all: netlists layouts
 
@@ -62,6 +62,14 @@ size: install
 pytest: netlists
 	$(PYTHON) -m pytest -q tests
 
+# The sizer's Gm, gain and sigmas at tt and the minimum supply against ngspice on the sized schematic
+check-prediction: netlists
+	$(PYTHON) -m pongm check-prediction --kit sky130
+
+# Gm alone, which the slope-factor fault runs
+check-prediction-gm: netlists
+	$(PYTHON) -m pongm check-prediction --kit sky130 --part gm
+
 signoff: netlists layouts
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run signoff/$$config.toml"; \
@@ -75,7 +83,7 @@ pending:
 
 # Each step is timed; the pending list is printed even when a step fails.
 test: install
-	@status=0; for step in netlists layouts pytest signoff; do \
+	@status=0; for step in netlists layouts pytest check-prediction signoff; do \
 	  begin=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$step || status=1; \
 	  echo "== $$step took $$(( $$(date +%s) - begin )) s"; \

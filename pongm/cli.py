@@ -110,6 +110,15 @@ def main(argv=None):
     size_parser.add_argument("--quiet", action="store_true", help="no progress lines")
     size_parser.set_defaults(handler=lambda arguments: sizer.run(arguments, argv))
 
+    # Predictions against ngspice
+    from pongm import prediction_check
+
+    check_parser = commands.add_parser("check-prediction", help="hold the sized OTA's predicted Gm, gain and sigmas against ngspice on its schematic")
+    check_parser.add_argument("--kit", default="sky130", help="kit of the sized OTA (default sky130)")
+    check_parser.add_argument("--part", dest="parts", action="append",
+                              help=f"only this part (repeatable): {', '.join(prediction_check.PARTS)}")
+    check_parser.set_defaults(handler=prediction_check.run)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)

@@ -55,7 +55,7 @@ class PointBand:
         self.top = band.top
         self.vt = band.vt
         self.log_scale = math.log(record["i0"] * band.w_over_l)
-        self.slope = 1 / (record["n"] * self.vt)
+        self.slope = float(model.slope_constant(record["n"], band.temp_c))
         self.saturated = band.saturated
         self.va_vds = [float(value) for value in band.va_vds]
         self.va = [float(value) for value in record["va"]]
@@ -65,9 +65,9 @@ class PointBand:
         self.gmb_over_gm = record["gmb_over_gm"]
         if self.top:
             self.ispec = record["ispec"]
-            self.gm_slope = 1 / (record["n_gm"] * self.vt)
+            self.gm_slope = float(model.slope_constant(record["n_gm"], band.temp_c))
         else:
-            self.gm_over_id_constant = 1 / (record["n"] * self.vt)
+            self.gm_over_id_constant = float(model.gm_over_id(record["n"], band.temp_c))
 
     def log_current(self, vgs, vds):
         log_forward = self.log_scale + vgs * self.slope
