@@ -192,9 +192,15 @@ def gain_rows(kit, prediction):
 def stepped_rows(kit, prediction, folder):
     from pongm import stepped
 
-    found = stepped.run_method(kit, prediction, folder)
-    return [within("sigma(offset), stepped", prediction["sigma_offset_mv"], found["sigma_offset_mv"], "mV"),
-            within("sigma(asymmetry), stepped", prediction["sigma_asymmetry_pct"], found["sigma_asymmetry_pct"], "%")]
+    corner = prediction["corner"]
+    netlist = ROOT / "build" / kit / "sym_cascode_ota.subckt.spice"
+    try:
+        found = stepped.sigmas(kit, stepped.Corner(corner.process, corner.temp_c, corner.vdd), sizer.MATCHING_IB, netlist,
+                               sizer.device_rows(prediction["design"]), prediction["records"].mismatch, folder)
+    except stepped.SteppedError as error:
+        raise CheckError(f"stepped method: {error}") from None
+    return [within("sigma(offset), stepped", prediction["sigma_offset_mv"], found.sigma_offset_mv, "mV"),
+            within("sigma(asymmetry), stepped", prediction["sigma_asymmetry_pct"], found.sigma_asymmetry_pct, "%")]
 
 
 # Monte Carlo samples
