@@ -39,19 +39,29 @@ C {devices/lab_pin.sym} 250 130 0 0 {name=l24 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} 400 -300 0 0 {name=control only_toplevel=false value="
 .param vdd=1.8 ib_min=1n
 .control
+* ib_min, then each listed current above it
 let first = @ibias[dc]
-set currents = ( $&first 2n 5n 10n 20n 50n )
-set step = 0
+let floor = first * 1.000001
+set currents = ( $&first )
+foreach listed 1n 2n 5n 10n 20n 50n
+  let candidate = $listed
+  if candidate > floor
+    set currents = ( $currents $listed )
+  end
+end
 
-foreach label ib_min ib_2n ib_5n ib_10n ib_20n ib_50n
+set step = 0
+foreach current $currents
   let next = $step + 1
   set step = \\"$&next\\"
-  alter ibias dc = $currents[$step]
+  alter ibias dc = $current
 
   * transconductance
   alter vd ac = 1
   alter vout ac = 0
   ac lin 1 1m 1m
+  let ib_used = @ibias[dc]
+  echo \\"ib_$step = $&ib_used\\"
   let gm = abs(i(vout))
   set gm_now = \\"$&gm\\"
 
@@ -61,7 +71,7 @@ foreach label ib_min ib_2n ib_5n ib_10n ib_20n ib_50n
   ac lin 1 1m 1m
   let gout = abs(i(vout))
   let gain = 20 * log10($gm_now / gout)
-  echo \\"gain_db_$label = $&gain\\"
+  echo \\"gain_db_$step = $&gain\\"
   if $step = 1
     set least = \\"$&gain\\"
   end

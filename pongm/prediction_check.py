@@ -164,9 +164,6 @@ def at_current(measured, ib, name):
     return found[0]
 
 
-GAIN_LABELS = {1e-9: "ib_min", 2e-9: "ib_2n", 5e-9: "ib_5n", 10e-9: "ib_10n", 20e-9: "ib_20n", 50e-9: "ib_50n"}
-
-
 def gm_rows(kit, prediction):
     corner = prediction["corner"].name
     simulate(kit, "gm", corner)
@@ -179,14 +176,10 @@ def gm_rows(kit, prediction):
 def gain_rows(kit, prediction):
     corner = prediction["corner"].name
     simulate(kit, "ac", corner)
-    figures = logged(run_log(kit, "ac", corner), "ac", r"gain_db_\w+")
-    rows = []
-    for ib, gain in prediction["gain"].items():
-        name = f"gain_db_{GAIN_LABELS[ib]}"
-        if name not in figures:
-            raise CheckError(f"ac bench: {name} was not printed")
-        rows.append(within(f"gain at {ib * 1e9:g} nA", gain, 10 ** (figures[name] / 20), "V/V"))
-    return rows
+    figures = logged(run_log(kit, "ac", corner), "ac", r"(?:gain_db|ib)_\d+")
+    measured = bench_currents(figures, "gain_db", "ac bench")
+    return [within(f"gain at {ib * 1e9:g} nA", gain, 10 ** (at_current(measured, ib, "ac bench") / 20), "V/V")
+            for ib, gain in prediction["gain"].items()]
 
 
 def stepped_rows(kit, prediction, folder):

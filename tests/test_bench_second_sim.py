@@ -148,7 +148,7 @@ def test_gm_against_centred_difference(figures, benches):
 
 
 def test_gain_against_hand(figures, benches):
-    measured = 10 ** (benches["ac"].figure("gain_db_ib_min") / 20)
+    measured = 10 ** (benches["ac"].figure("gain_db_1") / 20)
     gain, transconductance = hand_gain(figures)
     print(f"gain at {BIAS:g} A: ac bench {measured:.5g} V/V, by hand {gain:.5g} V/V (Gm {transconductance:.5g} A/V)")
     assert agrees(measured, gain, GAIN_TOLERANCE)
@@ -159,4 +159,4 @@ def test_gain_against_hand(figures, benches):
 @pytest.mark.parametrize("factor", [2, 0.5, -1])
 def test_checks_refuse_gross_errors(figures, benches, factor):
     assert not agrees(factor * bench_gm(benches["gm"]), difference_gm(figures), GM_TOLERANCE)
-    assert not agrees(factor * 10 ** (benches["ac"].figure("gain_db_ib_min") / 20), hand_gain(figures)[0], GAIN_TOLERANCE)
+    assert not agrees(factor * 10 ** (benches["ac"].figure("gain_db_1") / 20), hand_gain(figures)[0], GAIN_TOLERANCE)

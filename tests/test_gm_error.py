@@ -33,7 +33,7 @@ def post(tmp_path, monkeypatch, capsys):
         for name, value in environment.items():
             monkeypatch.setenv(name, value)
         if case is not None:
-            shutil.copy(CASES / f"{case}.log", tmp_path / "run.log")
+            shutil.copy(CASES / f"{case}.txt", tmp_path / "run.log")
         monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
         code = gm_error.main(["--designs", str(designs)])
         output = capsys.readouterr()
@@ -111,7 +111,7 @@ def test_signoff_log(post, case, least, expected):
 
 
 def test_as_signoff_runs_it(tmp_path):
-    shutil.copy(CASES / "signoff_tt_vmin.log", tmp_path / "run.log")
+    shutil.copy(CASES / "signoff_tt_vmin.txt", tmp_path / "run.log")
     environment = {name: value for name, value in os.environ.items() if name not in CONDITION}
     environment |= TT_VMIN | {"SIGNOFF_DIR": str(tmp_path)}
     result = subprocess.run([sys.executable, "-m", "pongm.measure.gm_error", "--designs", str(DESIGNS)],

@@ -55,15 +55,15 @@ def test_bench_currents_pair_each_figure_with_its_current():
 
 
 def test_logged_reads_only_the_named_figures_and_refuses_garbage():
-    text = "Doing analysis at TEMP = 27\ngain_db_ib_min = 86.5377\ngain_db_ib_2n = 86.79\n"
-    assert prediction_check.logged(text, "ac", r"gain_db_\w+") == {"gain_db_ib_2n": 86.79, "gain_db_ib_min": 86.5377}
+    text = "Doing analysis at TEMP = 27\ngain_db_1 = 86.5377\ngain_db_2 = 86.79\ngain_db = 86.5377\n"
+    assert prediction_check.logged(text, "ac", r"gain_db_\d+") == {"gain_db_1": 86.5377, "gain_db_2": 86.79}
     with pytest.raises(CheckError, match="not a number"):
-        prediction_check.logged("gain_db_ib_min = 86.5x7\n", "ac", r"gain_db_\w+")
+        prediction_check.logged("gain_db_1 = 86.5x7\n", "ac", r"gain_db_\d+")
     with pytest.raises(CheckError, match="different values"):
         prediction_check.logged("gm_1 = 1n\ngm_1 = 2n\n", "gm", r"(?:gm|ib)_\d+")
     for empty in ("", "garbled line\n"):
         with pytest.raises(CheckError, match="no figure"):
-            prediction_check.logged(empty, "ac", r"gain_db_\w+")
+            prediction_check.logged(empty, "ac", r"gain_db_\d+")
 
 
 def test_signed_asymmetry_by_hand():

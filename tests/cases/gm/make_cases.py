@@ -105,7 +105,7 @@ def main():
     path.write_text(json.dumps(record, indent=1) + "\n")
 
     for name, text in CASES.items():
-        (HERE / f"{name}.log").write_text(text)
+        (HERE / f"{name}.txt").write_text(text)
 
 
 if __name__ == "__main__":
