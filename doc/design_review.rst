@@ -5,7 +5,9 @@ The plan had one design review before any design work (R1 to R13), a
 review of the rewritten sizer plan (R14 to R18) and a second reading later
 (S1 onward). The landed tables, fit, mismatch records and asymmetry script
 were then tried with bad inputs and against direct ngspice runs (T1 to
-T8). Each finding is listed with the case that fails, its severity, the fix,
+T9), the hand-sized OTA was measured for the sizer (H1 to H4), and the
+prediction check and its benches were tried with planted faults (P1 to
+P5). Each finding is listed with the case that fails, its severity, the fix,
 and what in the project covers it now. "Not covered yet" names the part
 that will.
 
@@ -47,10 +49,14 @@ First review
      - serious
      - Deterministic sigma in CI from a stepped series gate source per
        device; 500 samples in ``make yield``.
-     - Partly: ``designs/<kit>/mismatch.json`` gives each device's sigma(VT)
-       and sigma(dbeta/beta) per W and L, looked up by ``mismatch.sigma``,
-       for the stepped gate sources (``doc/mismatch.rst``). The prediction
-       check and the ``mc`` bench come later.
+     - Partly: ``pongm/stepped.py`` steps a 0 V series gate source on each
+       of M1, M2, MP1 to MP4, MN4 and MN5 by its own sigma(VT) (the pair
+       sigma of ``mismatch.device_sigma`` over sqrt(2)) in one ngspice run
+       of about 5 s. At tt, 1.62 V and 1 nA it gives 1.487 mV and 0.948 %,
+       1.050 and 1.043 times the sizer, and ``make check-prediction`` holds
+       both within 15 % in CI. The ``offset`` bench's 40 samples gave
+       1.402 mV against 1.416 mV predicted. The ``mc`` bench and ``make
+       yield`` come later.
    * - R4
      - Mismatch at ss and ff at the minimum supply was not gated.
      - serious
@@ -76,8 +82,13 @@ First review
      - serious
      - Largest absolute error over Ib; predictions keyed by process,
        temperature, supply and Ib; SPICE suffixes parsed.
-     - Partly: ``tests/test_spice_numbers.py`` covers suffix parsing. The
-       ``gm`` bench and predictions come with the sizer.
+     - ``benches/gm.sch`` and ``pongm/measure/gm_error.py`` take the
+       largest absolute error over Ib and read each prediction by process,
+       temperature, supply and Ib through ``sizer.prediction_at``.
+       ``tests/test_gm_error.py`` covers 19.99 % and 20.01 % above and
+       below the prediction, the larger error first and last, a missing or
+       unsolved prediction, a garbled or empty log and a signoff log;
+       ``tests/test_spice_numbers.py`` covers suffix parsing.
    * - R8
      - One Early voltage per device misses gain by more than 15 % below
        Vds = 0.2 V.
@@ -151,7 +162,11 @@ the rewrite was read again (R14 to R18).
      - The stepped run checks the sensitivities, and the predicted sigma is
        also held against the kit's Monte Carlo (40 samples inside their
        chi-square band, 500 within 15 %).
-     - Not covered yet: the prediction check and ``make yield``.
+     - Partly: ``make check-prediction`` holds the predicted sigmas against
+       40 fixed-seed samples of the kit's Monte Carlo at tt and 1.62 V
+       (0.990 for the offset and 0.985 for the asymmetry, against the band
+       of 0.78 to 1.22), beside the stepped run, which checks only the
+       sensitivities. ``make yield`` (500 samples within 15 %) comes later.
    * - R16
      - The CI budget counted one run per ``mc`` sample on the hand-sized
        OTA; a sample is about four bench runs.
@@ -398,10 +413,9 @@ commit 5698380, before the sizer was built (H1 to H4).
        -40 C, as the pair left weak inversion.
      - serious
      - The sizer predicts Gm from the pair's own gm/id at its current.
-     - Iout at +50 mV, which the pair law ties to gm/id and B, is within
-       2.1 % of the extracted layout at every corner from the model and
-       1.7 % from the tables (``doc/sizer.rst``). The ``gm`` bench comes
-       later.
+     - The ``gm`` bench is within 3.56 % of the prediction at every corner
+       after extraction, from 1 to 50 nA (``doc/sizer.rst``), and the
+       prediction check holds Gm within 15 % at tt and 1.62 V in CI.
    * - H3
      - MT and MR sat at 3.2 to 3.5 Vt at tt and ss; at ss, 1.62 V and
        100 pA the NMOS cascode MN4C was in triode.
@@ -421,3 +435,69 @@ commit 5698380, before the sizer was built (H1 to H4).
        extraction. The schematic still carries the symbol's default areas,
        and the sizer does not model junction leakage (the nominal
        asymmetry at 85 C and 1 nA is 0.20 % measured, 0.04 % predicted).
+
+Review of the prediction check and its benches
+----------------------------------------------
+
+The ``gm`` and ``offset`` benches, the stepped series-gate method and the
+prediction check were tried with planted faults and against second
+simulations when they were built (P1 to P5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - A prediction check that reads ``prediction.json`` compares ngspice
+       with figures written once, so a fault in the sizer's model (its
+       slope factor replaced by 1) would pass it.
+     - serious
+     - The check works the predictions out again from the committed design
+       with the code as it stands, and a planted fault guards it.
+     - The ``slope_factor_one`` fault of ``signoff/ota_sky130.toml``
+       (``tests/faults/slope_factor_one.patch``, gm/id = 1/Vt in
+       ``pongm/model.py``) makes the predicted Gm 1.41 to 1.52 times too
+       high, and ``make check-prediction-gm`` fails in the patched copy
+       (``signoff run --only faults``: pass).
+       ``tests/test_prediction_check.py::test_the_check_works_out_the_committed_predictions_again``
+       holds the recomputed figures to the record within 1e-6.
+   * - P2
+     - An offset bench can print a number when Iout never crosses zero in
+       its sweep, or have its sign or scale wrong.
+     - moderate
+     - ``meas ... when i(vout)=0`` over +-50 mV with nothing derived when it
+       fails.
+     - ``tests/test_offset_bench.py``: +2 mV in series with the gate of M1
+       moves the offset by -2.0000 mV and on M2 by +2.0000 mV; 49 mV is
+       found at both ends, 51 and 100 mV give no value; a missing or
+       garbled netlist fails.
+   * - P3
+     - With ``ib_min = 100p`` the ``ac`` bench ran 100 pA, 2, 5, 10, 20 and
+       50 nA, so ``dc_gain_100p`` never judged 1 nA.
+     - minor
+     - The ``ac`` bench builds its Ib list as the ``gm`` bench does and
+       prints each gain with its Ib (``ib_K``, ``gain_db_K``).
+     - ``signoff sim signoff/ota_sky130.toml ac --corner tt_vmin
+       --schematic`` prints seven gains at ``ib_min=100p``, 1 nA among them.
+   * - P4
+     - ``mismatch.device_sigma`` gives the spread of the difference of two
+       equal devices; stepping each device by it makes both stepped sigmas
+       sqrt(2) too high.
+     - serious
+     - Each device is stepped by the pair sigma over sqrt(2), so the two
+       devices of a pair add back to the pair sigma the sizer uses.
+     - ``tests/test_stepped.py``: M1 stepped by 2 mV moves the offset by
+       -2.000 mV, MP3 stepped by 2 mV moves the asymmetry by -0.987 %
+       against B gm/id dVT = -1.028 % from an op point; the stepped sigmas
+       are 1.050 and 1.043 times the sizer's at tt and 1.62 V.
+   * - P5
+     - The ``gm`` post script's test logs were named ``.log``, which the
+       repository ignores, so its tests failed on a clean clone.
+     - moderate
+     - The cases are ``.txt`` files copied in as ``run.log``.
+     - ``tests/test_gm_error.py`` on a clean clone in ``.ci/run``.

@@ -145,9 +145,9 @@ Predicted against measured
 with ``parasitics = "rc"``, at commit 176405a (these sizes, the layout
 script of 12bbdd4, and signoff at gmin = 1e-16). The predictions are at the
 same corner and Ib as the bench, from the model (cf08f8f) and from the
-tables (50f920c). Iout at +50 mV stands in for Gm until the ``gm`` bench
-exists: the pair law gives Iout = B Ib tanh(50 mV/a) from the pair's gm/id,
-so it checks Gm's gm/id and B together.
+tables (50f920c). Iout at +50 mV is listed beside Gm: the pair law gives Iout = B Ib
+tanh(50 mV/a) from the pair's gm/id, so it checks Gm's gm/id and B
+together away from Vd = 0.
 
 ========  ===================  =====================  =====================  =====================
 corner    Iq/Ib at 10 nA       least gain (dB)        Iout(+50 mV) (pA)      asymmetry at 1 nA (%)
@@ -179,6 +179,27 @@ the box was 13,027 um2, because one PMOS mirror row of 13 fingers of
 2/16 um set the width; the script now places MP1 with MP3 and MP2 with MP4
 in two rows and MB1 beside the reference.
 
+The ``gm`` bench (Gm = dIout/dVd at Vd = 0 from a 1 mHz ``ac`` run with
+``OUT`` held at vdd/2) gave these largest errors against the prediction
+from 1 to 50 nA, with ``signoff sim signoff/ota_sky130.toml gm --corner
+C`` at commit 6831607, on the schematic (``--schematic``) and on the
+extracted layout. The worst single current is named.
+
+========  ===================  ===================  ============================
+corner    schematic err (%)    extracted err (%)    worst current (schematic)
+========  ===================  ===================  ============================
+tt        2.49                 2.49                 50 nA
+tt_vmin   2.23                 2.23                 10 nA
+ss_vmin   2.29                 2.23                 10 nA
+ff_vmin   3.45                 3.45                 50 nA
+ss_vmax   2.71                 2.72                 50 nA
+ff_vmax   3.56                 3.56                 50 nA
+========  ===================  ===================  ============================
+
+From 100 pA (the stretch row) the error stays below 0.4 % at 100 pA at tt and
+ff; at ss the sizer has no 100 pA solution and the post script gives no
+figure.
+
 Mismatch
 --------
 
@@ -201,9 +222,60 @@ sigma of 0.895 %, which is 0.98 times the predicted 0.909 % (0.92 times the
 tables' 0.970 %) and inside the band of 0.78 to 1.22 that 40 samples allow.
 Every sample was within 3 % (the largest 1.94 %).
 
-No bench prints the input offset yet, so the predicted sigma(offset) has not
-been held against Monte Carlo. That waits for the ``mc`` bench and stands in
-``signoff/pending``.
+The ``offset`` bench finds the Vd at which Iout is zero with ``OUT`` at
+vdd/2, from a 50 uV sweep over +-50 mV. ``signoff sim
+signoff/ota_sky130.toml offset --corner tt_vmin --schematic --samples 40``
+(commit 322f428, seeds 1 to 40, 49 s on 2 cores) gave a value in every
+sample, with a mean of -0.276 mV and a sample sigma of 1.402 mV. That is
+0.99 times the predicted 1.416 mV, inside the band of 0.78 to 1.22, and the
+mean is 1.2 standard errors from the predicted nominal -0.005 mV. The
+largest offset was 3.07 mV, so mean +- 3 sigma spans -4.48 to +3.93 mV
+against the row's +-15 mV. The nominal offset at each corner (``--samples
+0``, same commit) was:
+
+========  ===============  =================
+corner    measured (mV)    predicted (mV)
+========  ===============  =================
+tt        +0.036           -0.005
+tt_vmin   +0.032           -0.005
+ss_vmin   +0.083           +0.017
+ff_vmin   +0.024           +0.019
+ss_vmax   +0.090           +0.017
+ff_vmax   +0.031           +0.026
+========  ===============  =================
+
+The prediction check
+--------------------
+
+``make check-prediction`` (run in CI) works the sizer's figures out again
+from the committed design with the code as it stands, at tt, 1.62 V and
+27 C, and holds them against ngspice on the sized schematic through
+``signoff sim``. Gm at each bench current (``gm`` bench), the gain in V/V
+(``ac`` bench), and sigma(offset) and sigma(asymmetry) from the stepped
+series-gate method (``pongm/stepped.py``) must each lie within 15 %. The
+stepped method uses the sizer's own mismatch coefficients, so the two
+sigmas are also held against 40 fixed-seed samples of the kit's Monte
+Carlo (``offset`` and ``iout`` benches), whose sample sigma must lie
+between 0.78 and 1.22 times the prediction. At commit 07a5c44 it gave:
+
+=============================  ==========  ==========  ==============
+figure                         predicted   measured    ratio
+=============================  ==========  ==========  ==============
+Gm, 1 to 50 nA                                         0.978 to 1.007
+gain, 1 to 50 nA (V/V)                                 0.989 to 1.038
+sigma(offset), stepped         1.416 mV    1.487 mV    1.050
+sigma(asymmetry), stepped      0.909 %     0.948 %     1.043
+sigma(offset), 40 samples      1.416 mV    1.402 mV    0.990
+sigma(asymmetry), 40 samples   0.909 %     0.895 %     0.985
+=============================  ==========  ==========  ==============
+
+Every figure is within the 5 % we aim for. The stepped run splits the
+sigmas by device: the pair agrees exactly, the NMOS mirror is at 0.98 and
+the PMOS mirrors give 1.09 times the sizer's share, because the simulated
+gm/id of MP3 is 20.6 /V where the model gives 18.7 /V (the pfet gm/id
+residuals of ``pongm:fit:sky130``). The whole check took 27 s on 8 cores.
+``make check-prediction-gm`` runs the Gm part alone, which the planted
+fault ``slope_factor_one`` (gm/id = 1/Vt) must fail.
 
 Hand checks
 -----------

@@ -233,7 +233,7 @@ def report(rows):
     lines = [f"{'figure':<34} {'predicted':>11} {'measured':>11} {'ratio':>7}  {'band':<11}  verdict"]
     for entry in rows:
         band = f"{entry.low:.2f}-{entry.high:.2f}"
-        lines.append(f"{entry.name:<34} {entry.predicted:>11.4g} {entry.measured:>11.4g} {entry.ratio:>7.3f}  {band:<11}  "
+        lines.append(f"{entry.name:<34} {entry.predicted:>11.4g} {entry.measured:>11.4g} {entry.ratio:>7.4f}  {band:<11}  "
                      + ("held" if entry.held else "MISSED") + (f" ({entry.unit})" if entry.unit else ""))
     return "\n".join(lines)
 

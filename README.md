@@ -14,7 +14,7 @@ On a fresh machine of the project's kind, two commands do all the set-up:
 
 ```
 make demo    # installs and sizes the alpha-band OTA from the committed records, printing its table
-make test    # installs, builds every netlist and layout, runs pytest and signoff, prints the pending list
+make test    # installs, builds every netlist and layout, runs pytest, the prediction check and signoff, prints the pending list
 ```
 
 The lookup tables of both kits are built apart, since they take about two
@@ -73,6 +73,16 @@ Both read only the committed records, `designs/sky130/model.json` and
 lookup tables of `make lut` instead, which is the sizer's own cross-check.
 The sizing and its checks against simulation are in `doc/sizer.rst`.
 
+```
+make check-prediction     # the sizer's Gm, gain and sigmas at tt and 1.62 V against ngspice on the sized schematic, within 15 %
+make check-prediction-gm  # the Gm part alone, as the slope-factor fault runs it
+```
+
+The prediction check works the sizer's figures out again from the committed
+design and runs the `gm`, `ac`, `offset` and `iout` benches through `signoff
+sim`, the two sigmas both by the stepped series-gate method and by 40
+fixed-seed Monte Carlo samples. It runs in CI as part of `make test`.
+
 ## Tools
 
 pongm needs the installed `signoff` command, which is the project's sign-off.
@@ -89,8 +99,8 @@ The schematic is `xschem/sky130/sym_cascode_ota.sch` (pins `VDD VSS INP INN
 OUT IBIAS`), sized by `make size` as described in `doc/sizer.rst` (B = 1/4,
 143 fingers; the first, hand-sized OTA is in `doc/hand_sizing.rst`). The Magic
 script `layout/sky130/sym_cascode_ota.tcl` reads the sizes from the netlist and
-draws the layout. The benches `op`, `iout` and `ac` are xschem testbenches in
-`benches/`. `signoff/ota_sky130.toml` holds the sign-off configuration, which
+draws the layout. The benches `op`, `iout`, `ac`, `gm` and `offset` are xschem
+testbenches in `benches/`. `signoff/ota_sky130.toml` holds the sign-off configuration, which
 includes the locked limits.
 
 ## Results
