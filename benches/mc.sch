@@ -50,12 +50,13 @@ C {devices/code_shown.sym} 400 -300 0 0 {name=control only_toplevel=false value=
 
 let lowest = @ibias[dc]
 
-* asymmetry at 1 nA, swept upward and then downward
+* asymmetry at 1 nA, swept upward and then downward; three points a
+* sweep, since every point of the extracted netlist needs gmin stepping
 alter ibias dc = 1n
-dc vd -100m 100m 50m
+dc vd -50m 50m 50m
 meas dc iout_up_p50 find i(vout) at=0.05
 meas dc iout_up_m50 find i(vout) at=-0.05
-dc vd 100m -100m -50m
+dc vd 50m -50m -50m
 meas dc iout_down_p50 find i(vout) at=0.05
 meas dc iout_down_m50 find i(vout) at=-0.05
 let ib_used = @ibias[dc]
