@@ -9,7 +9,7 @@ XSCHEM := xschem -q -x -n -s --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 BENCHES := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/*.sch))
 CONFIGS := ota_sky130
 
-.PHONY: all netlists layouts install demo size test pytest signoff pending clean hand lut fit thesis mismatch check-prediction check-prediction-gm
+.PHONY: all netlists layouts install demo size test pytest signoff pending clean hand lut fit thesis mismatch check-prediction check-prediction-gm yield yield-schematic
 
 all: netlists layouts
 
@@ -69,6 +69,14 @@ check-prediction: netlists
 # Gm alone, which the slope-factor fault runs
 check-prediction-gm: netlists
 	$(PYTHON) -m pongm check-prediction --kit sky130 --part gm
+
+# 500 mismatch samples of the mc bench at tt, ss and ff at the minimum supply; exits non-zero below 95 %
+yield: netlists layouts
+	$(PYTHON) -m pongm yield --kit sky130 $(if $(JOBS),--jobs $(JOBS))
+
+# The same on the schematic, for iterating
+yield-schematic: netlists
+	$(PYTHON) -m pongm yield --kit sky130 --schematic $(if $(JOBS),--jobs $(JOBS))
 
 signoff: netlists layouts
 	@status=0; for config in $(CONFIGS); do \

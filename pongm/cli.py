@@ -119,7 +119,20 @@ def main(argv=None):
                               help=f"only this part (repeatable): {', '.join(prediction_check.PARTS)}")
     check_parser.set_defaults(handler=prediction_check.run)
 
+    # Yield over mismatch
+    from pongm import yields
+
+    yield_parser = commands.add_parser("yield", help="the mc bench over mismatch samples at the minimum-supply corners, with the yield of each")
+    yield_parser.add_argument("--kit", default="sky130", help="kit of the sized OTA (default sky130)")
+    yield_parser.add_argument("--samples", type=int, default=yields.SAMPLES, help=f"samples a corner (default {yields.SAMPLES})")
+    yield_parser.add_argument("--corner", dest="corners", action="append", help=f"only this corner (repeatable; default {', '.join(yields.CORNERS)})")
+    yield_parser.add_argument("--schematic", action="store_true", help="simulate the schematic instead of the extracted layout")
+    yield_parser.add_argument("--jobs", type=int, default=cores(), help="parallel runs (default: every core)")
+    yield_parser.set_defaults(handler=yields.run)
+
     arguments = parser.parse_args(argv)
+    if arguments.command == "yield" and not arguments.corners:
+        arguments.corners = list(yields.CORNERS)
     try:
         return arguments.handler(arguments)
     except (kits.KitError, lut.LutError) as error:
