@@ -1,6 +1,6 @@
 # Cases of the mc post script
 
-`signoff_tt_vmin_sample_1.txt` is the run.log of mismatch sample 1 of the mc bench, copied unchanged from a signoff run on the schematic at commit 767f846.
+`signoff_tt_vmin_sample_1.txt` is the run.log of mismatch sample 1 of the mc bench, copied unchanged from a signoff run on the schematic at commit 9e548ce (three points a sweep direction).
 It was made with `make netlists` and then `signoff sim signoff/ota_sky130.toml mc --corner tt_vmin --schematic -j 2`, and taken from `build/signoff/ota_sky130.sim.mc/spec/mc/tt_vmin_sample_1/run.log`.
 The post script of that run printed asym_pct = 1.92643, err_pct = 2.38026, gain_db = 87.4591 and pass_all = 1, against designs/sky130/prediction.json as written by `pongm size` at commit cf08f8f.
 By hand, (159.1048 - 139.8405) pA over 1 nA gives the 1.92643 % of asymmetry.
