@@ -7,7 +7,7 @@ review of the rewritten sizer plan (R14 to R18) and a second reading later
 were then tried with bad inputs and against direct ngspice runs (T1 to
 T9), the hand-sized OTA was measured for the sizer (H1 to H4), and the
 prediction check and its benches were tried with planted faults (P1 to
-P5). Each finding is listed with the case that fails, its severity, the fix,
+P5), and so was the ``mc`` bench (M1 to M3). Each finding is listed with the case that fails, its severity, the fix,
 and what in the project covers it now. "Not covered yet" names the part
 that will.
 
@@ -162,21 +162,27 @@ the rewrite was read again (R14 to R18).
      - The stepped run checks the sensitivities, and the predicted sigma is
        also held against the kit's Monte Carlo (40 samples inside their
        chi-square band, 500 within 15 %).
-     - Partly: ``make check-prediction`` holds the predicted sigmas against
-       40 fixed-seed samples of the kit's Monte Carlo at tt and 1.62 V
-       (0.990 for the offset and 0.985 for the asymmetry, against the band
-       of 0.78 to 1.22), beside the stepped run, which checks only the
-       sensitivities. ``make yield`` (500 samples within 15 %) comes later.
+     - ``make check-prediction`` holds the predicted sigmas against 40
+       fixed-seed samples of the kit's Monte Carlo at tt and 1.62 V (0.990
+       for the offset and 0.985 for the asymmetry, against the band of 0.78
+       to 1.22), beside the stepped run, which checks only the
+       sensitivities. ``make yield-schematic`` gave 500-sample sigmas of
+       1.020 to 1.056 times the prediction at tt, ss and ff
+       (``doc/yield.rst``); the same run on the extracted layout is not
+       made (``runs:yield``).
    * - R16
      - The CI budget counted one run per ``mc`` sample on the hand-sized
        OTA; a sample is about four bench runs.
      - serious
      - The sizer prefers long fingers; one extracted ``mc`` sample is timed
        before a sized design is committed.
-     - Partly: the sized OTA has 143 fingers (160 devices with dummies
-       after extraction); one extracted ``op`` run took 1 s and one
-       ``iout`` run 128 s, and ``doc/ci_budget.rst`` estimates the ``mc``
-       bench from them. The ``mc`` bench comes later.
+     - The sized OTA has 143 fingers (160 devices with dummies after
+       extraction). One extracted ``mc`` sample takes 45 to 90 s on one
+       core, since every operating point of the RC-extracted netlist needs
+       gmin stepping, so the ``mc`` bench reads the asymmetry from three
+       points a sweep direction and the offset from two chord steps, and the
+       ``iout`` bench steps 25 mV (about 50 s a run, from 137 s). The CI
+       time on 2 cores is in ``doc/ci_budget.rst``.
    * - R17
      - The sky130 mismatch factor follows the finger, not the device, so
        one A_VT is 16 % low for 1/4 um fingers.
@@ -405,9 +411,10 @@ commit 5698380, before the sizer was built (H1 to H4).
      - serious
      - ``pongm size`` spreads fingers by yield per area over the pair and
        both mirrors at the worst corner.
-     - The sized OTA: 40 samples on its schematic gave a signed asymmetry
-       sigma of 0.895 % against 0.909 % predicted, every sample within 3 %
-       (``doc/sizer.rst``). The ``mc`` bench and ``make yield`` come later.
+     - The sized OTA: ``make yield-schematic`` passed 500 of 500 samples at
+       each of tt, ss and ff at 1.62 V, with sigma of the asymmetry 0.954,
+       0.875 and 1.029 % (``doc/yield.rst``); the ``yield`` row runs 40
+       extracted samples at tt_vmin in ``signoff run``.
    * - H2
      - Gm/Ib fell 6.8 % below B/(2nVt) at 50 nA at tt and 11.5 % at ff and
        -40 C, as the pair left weak inversion.
@@ -501,3 +508,42 @@ simulations when they were built (P1 to P5).
      - moderate
      - The cases are ``.txt`` files copied in as ``run.log``.
      - ``tests/test_gm_error.py`` on a clean clone in ``.ci/run``.
+
+Review of the mc bench
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - A sample whose measure fails (no offset, a garbled figure, a missing
+       prediction or limit) could be given a ``pass_all`` of 0 or 1 made up.
+     - serious
+     - ``pongm/measure/mc.py`` prints no ``pass_all`` then and exits 1;
+       ``make yield`` counts such a sample as a failed one.
+     - ``tests/test_mc_post.py`` (11 bad logs, missing log, 4 bad limits
+       files, missing prediction), ``tests/test_yields.py``
+       (``test_only_a_clean_pass_all_of_1_passes``).
+   * - M2
+     - The ``offset`` bench's 2,001-point sweep costs too much on the
+       extracted netlist, where every point needs gmin stepping.
+     - moderate
+     - Two chord steps on Vd from the Gm at Vd = 0, with the Iout left
+       after them held below 1 uV worth of Vd.
+     - ``tests/test_mc_post.py::test_second_simulation``: the chord offset
+       equals the ``offset`` bench's sweep within 0.44 uV on the faulted
+       copy and 2e-5 mV over 40 samples.
+   * - M3
+     - A pass_all that reads each limit from a number in the code would
+       not follow the locked limits file.
+     - moderate
+     - The post script reads every limit by row name from
+       ``signoff/ota_sky130.limits.toml``.
+     - ``tests/test_mc_post.py``: a limits file without a row, with a
+       garbled bound, or missing, gives no ``pass_all``.

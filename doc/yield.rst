@@ -1,0 +1,75 @@
+Yield over mismatch
+===================
+
+The ``mc`` bench (``benches/mc.sch``) runs one mismatch sample of every
+binding row in one deck, and the circuit is only altered between analyses,
+so the sample holds throughout. At 1 nA it reads Iout at +-50 mV swept up
+and then down (three points a direction), finds the offset with ``OUT`` at
+vdd/2 by two chord steps from the Gm at Vd = 0 (it prints nothing when the
+Iout left after them is worth more than 1 uV), then sweeps Ib from
+``ib_min`` for Gm and the gain, and ends with the quiescent current at
+10 nA. Its post script ``pongm/measure/mc.py`` reads each limit from
+``signoff/ota_sky130.limits.toml`` and the predictions from
+``designs/sky130/prediction.json``, and prints ``pass_all = 1`` when every
+binding row holds in the sample (asymmetry, Gm/Ib error, least gain,
+quiescent current and |offset| at most 15 mV), 0 when one fails, and
+nothing when a measure fails.
+
+``make yield`` runs ``python3 -m pongm yield``, which runs ``signoff sim
+signoff/ota_sky130.toml mc`` with 500 samples at tt, ss and ff at the
+minimum supply (sample K runs with ``.option seed=K``), counts a sample that
+gives no ``pass_all`` as a failed one, prints each yield with its 95 %
+Wilson interval and the sample sigmas against the sizer's, and exits
+non-zero when a yield is below 95 %. ``make yield-schematic`` does the same
+on the schematic.
+
+Schematic, 500 samples
+----------------------
+
+``make yield-schematic JOBS=5`` at commit 6311ad8 (seeds 1 to 500, 212 s on
+5 cores) gave:
+
+========  ===========  ==================  ===========================  ===========================
+corner    yield        95 % interval       sigma(offset), meas./pred.   sigma(asymmetry), meas./pred.
+========  ===========  ==================  ===========================  ===========================
+tt_vmin   500 of 500   0.9924 to 1.0000    1.496 / 1.416 mV (1.056)     0.954 / 0.909 % (1.049)
+ss_vmin   500 of 500   0.9924 to 1.0000    1.582 / 1.539 mV (1.028)     0.875 / 0.848 % (1.032)
+ff_vmin   500 of 500   0.9924 to 1.0000    1.317 / 1.292 mV (1.020)     1.029 / 1.031 % (0.998)
+========  ===========  ==================  ===========================  ===========================
+
+The sizer predicted a yield of 0.9990 at tt, 0.9996 at ss and 0.9964 at ff
+(``prediction.json``), so about two failing samples were expected over the
+1,500; none failed. Every sigma is within 6 % of the prediction, inside the
+15 % acceptance figure. The sample closest to a limit over the three
+corners was ff_vmin seed 41, with a Gm/Ib error of 19.58 % against 20 %
+(its Gm at 1 nA is low through the pair's own mismatch, which the sizer
+does not weigh in the Gm row). At tt_vmin the largest asymmetry was 2.61 %
+and the largest offset -4.13 mV (seed 386). No attempt to mend the sizer
+was needed.
+
+Extracted layout
+----------------
+
+One ``mc`` sample of the extracted layout takes 45 to 90 s on one core
+(every operating point of the RC-extracted netlist, 7,594 resistors, needs
+ngspice's gmin stepping), against about 0.5 s on the schematic. The 1,500
+samples of ``make yield`` would take about 20 to 35 core hours, so that run
+has not been made; it stands in ``signoff/pending`` as ``runs:yield``. CI
+runs 40 extracted samples at tt_vmin through ``signoff run`` for the
+``offset_3sigma`` and ``yield`` rows.
+
+Checks of the bench
+-------------------
+
+``tests/test_mc_post.py`` holds the post script to each row just past its
+limit on each side, two rows failing in both orders, missing, garbled and
+empty logs, missing and garbled limits files and a missing prediction.
+Its second simulation runs the ``mc`` deck and the separate ``op``,
+``iout``, ``offset``, ``gm`` and ``ac`` decks with the same seed, for a
+passing sample (tt_vmin seed 386), the sample closest to a limit (ff_vmin
+seed 41) and a failing one. No seed among the 1,500 fails, so the failing
+case is a copy of the schematic with MP3 at twice its width (asymmetry
+6.03 %, ``pass_all = 0``). Over 40 samples at tt_vmin run with ``signoff
+sim`` on each bench, the two routes agree within 8e-5 % in Iout, 2e-5 mV
+in the offset, 2e-4 % in Gm, 0.001 dB in gain and 4e-6 % in the quiescent
+current, and ``pass_all`` agrees in every sample.
