@@ -58,6 +58,32 @@ has not been made; it stands in ``signoff/pending`` as ``runs:yield``. CI
 runs 40 extracted samples at tt_vmin through ``signoff run`` for the
 ``offset_3sigma`` and ``yield`` rows.
 
+Two shorter runs on the extracted layout were made instead, at commit
+6311ad8. ``python3 -m pongm yield --samples 40 --corner ss_vmin --corner
+ff_vmin --jobs 4`` (seeds 1 to 40, 20 minutes on 4 cores) passed 40 of 40
+samples at each corner, with these sigmas:
+
+========  ===========================  ===========================
+corner    sigma(offset), meas./pred.   sigma(asymmetry), meas./pred.
+========  ===========================  ===========================
+ss_vmin   1.920 / 1.539 mV (1.248)     1.054 / 0.848 % (1.243)
+ff_vmin   1.496 / 1.292 mV (1.158)     1.166 / 1.031 % (1.131)
+========  ===========================  ===========================
+
+Each seed draws the same numbers at every corner, so the two rows are one
+draw of 40 samples seen at two corners, not two draws. To tell a high draw
+from a real excess, a copy of the ``mc`` bench without the Ib sweep (the
+asymmetry and the offset only, in a scratch worktree, not committed) ran
+200 extracted samples at tt_vmin (``signoff sim ... --samples 200 -j 5``,
+19 minutes): sigma(offset) 1.558 mV (1.100 times the prediction) and
+sigma(asymmetry) 1.004 % (1.105 times), within 15 %, while its first 40
+samples alone gave 1.732 mV (1.22 times). Seeds 1 to 40 are a high draw,
+and the extracted layout spreads about 10 % more than the sizer predicts
+against about 5 % on the schematic. The extracted layout gives every
+finger its own draw where the schematic gives each device one draw scaled
+by its ``mult``, which is the same spread in theory; the remaining 5 % is
+not explained yet.
+
 Checks of the bench
 -------------------
 
