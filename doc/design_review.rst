@@ -7,7 +7,7 @@ review of the rewritten sizer plan (R14 to R18) and a second reading later
 were then tried with bad inputs and against direct ngspice runs (T1 to
 T9), the hand-sized OTA was measured for the sizer (H1 to H4), and the
 prediction check and its benches were tried with planted faults (P1 to
-P5), and so was the ``mc`` bench (M1 to M3). Each finding is listed with the case that fails, its severity, the fix,
+P5), and so were the ``mc`` bench and the double-W fault (M1 to M4). Each finding is listed with the case that fails, its severity, the fix,
 and what in the project covers it now. "Not covered yet" names the part
 that will.
 
@@ -547,3 +547,15 @@ Review of the mc bench
        ``signoff/ota_sky130.limits.toml``.
      - ``tests/test_mc_post.py``: a limits file without a row, with a
        garbled bound, or missing, gives no ``pass_all``.
+   * - M4
+     - The double-W fault on MP3 (a 4 um finger in place of 2 um) is not
+       caught by ``gm_over_ib_error``: the kit's 4/16 um pfet finger has a
+       |VT| 25 mV higher than the 2/16 um one, so MP3 carries only about
+       1.16 times its current and Gm rises 15 to 18 %, under the 20 %
+       limit.
+     - minor
+     - None in the design. The same fault is caught by ``asymmetry``
+       (6.49 % at ff_vmin, 4 of 6 corners past 3 %).
+     - The ``double_w_output_mirror_asymmetry`` fault of
+       ``signoff/ota_sky130.toml``; the Gm entry stands in
+       ``signoff/pending`` as not caught.

@@ -15,9 +15,10 @@ SWEEPS = {
 BIAS = "ib_used"
 NAMES = [name for pair in SWEEPS.values() for name in pair] + [BIAS]
 
-# A healthy OTA gives |Iout| = B Ib tanh(50 mV / 2nVt), about 0.3 Ib with
-# B = 0.5, at +-50 mV. We ask for more than 0.05 Ib of the right sign, six
-# times below that, so a dead, stuck or reversed output gives no asym_pct.
+# A healthy OTA gives |Iout| = B Ib tanh(50 mV / 2nVt) at +-50 mV, about
+# 0.15 Ib for the sized OTA's B = 1/4 (0.3 Ib at B = 1/2). We ask for more
+# than 0.05 Ib of the right sign, so a dead, stuck or reversed output gives
+# no asym_pct.
 LEAST_SWING = 0.05
 
 
