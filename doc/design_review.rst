@@ -555,7 +555,9 @@ Review of the mc bench
        limit.
      - minor
      - None in the design. The same fault is caught by ``asymmetry``
-       (6.49 % at ff_vmin, 4 of 6 corners past 3 %).
+       (6.49 % at ff_vmin, 4 of 6 corners past 3 %). Drawn as a second
+       2/16 um finger (``mult=2``), the doubling gives a Gm error of
+       50.6 % and 24.8 % asymmetry on the schematic at tt_vmin.
      - The ``double_w_output_mirror_asymmetry`` fault of
        ``signoff/ota_sky130.toml``; the Gm entry stands in
        ``signoff/pending`` as not caught.
