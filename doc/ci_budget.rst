@@ -125,3 +125,30 @@ total                                603 s       1,085 s
 
 On 2 cores CI now takes 18 minutes, against 5 with the hand-sized OTA, and
 the spec check's 12 ``iout`` runs are most of it.
+
+With the mc bench and the faults
+--------------------------------
+
+The ``mc`` bench runs 40 extracted samples at tt_vmin in ``signoff run``,
+about 45 to 60 s of one core each, and the double-W faults rerun the
+asymmetry and Gm rows on a patched layout. To stay inside the budget the
+``iout`` bench steps 25 mV instead of 10 mV (about 50 s a run on the
+extracted netlist instead of 137 s; it still lands on +-50 mV) and the
+``mc`` bench reads the asymmetry from three points a direction and the
+offset from two chord steps. A clean clone of commit bb28fd2 ran
+``.ci/run`` under ``taskset -c 0,1`` with an empty HOME and ``CI=true``:
+
+===================================  ==========
+stage                                2 cores
+===================================  ==========
+install (pip, editable)              6 s
+netlists and layout                  1 s
+pytest (982 tests, 8 xfails)         247 s
+``make check-prediction``            56 s
+``signoff run``: spec                1,670 s
+``signoff run``: faults              387 s
+total                                2,374 s
+===================================  ==========
+
+CI now takes 40 minutes on 2 cores. The clone of commit 651f637 (the gm
+bench and the prediction check, before the ``mc`` bench) took 1,306 s.

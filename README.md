@@ -105,25 +105,29 @@ includes the locked limits.
 
 ## Results
 
-The figures below are from `signoff run signoff/ota_sky130.toml` in the work
-tree at commit 176405a (2026-12-24), on the extracted layout of the sized OTA
-(`parasitics = "rc"`) at all six corners of the locked specification. The
-verdict was `SIGNOFF OPEN`: drc, lvs and pex passed, and the rows that fail
-stand in `signoff/pending` because their benches are not built yet.
+The figures below are from `signoff run signoff/ota_sky130.toml` in the CI
+run of a clean clone of commit bb28fd2 (2026-12-24, `taskset -c 0,1`), on the
+extracted layout of the sized OTA (`parasitics = "rc"`) at all six corners
+of the locked specification. The verdict was `SIGNOFF OPEN`: drc, lvs, pex
+and every binding row passed; the faults check is open because the
+double-W fault is not caught by the Gm row (it stands in `signoff/pending`).
 
 | row | limit | worst | where | margin |
 |---|---|---|---|---|
+| gm_over_ib_error | at most 20 % | 3.56 % | ff_vmax | 16.4 % |
 | asymmetry | at most 3 % | 0.203 % | ss_vmin, Ib = 1 nA | 2.80 % |
 | dc_gain | at least 60 dB | 85.59 dB | ss_vmin | 25.6 dB |
 | quiescent | at most 3 | 2.472 | ff_vmax, Ib = 10 nA | 0.528 |
-| gm_over_ib_error | at most 20 % | not measured | | the `gm` bench comes next |
-| offset_3sigma | within 15 mV | not measured | | the `mc` bench comes later |
-| yield | at least 0.95 | not measured | | the `mc` bench comes later |
+| offset_3sigma | within 15 mV | -5.55 mV | tt_vmin, 40 samples | 9.45 mV |
+| yield | at least 0.95 | 1 (40 of 40) | tt_vmin, 40 samples | 0.05 |
+| gm_over_ib_error_100p (stretch) | at most 20 % | 3.56 % at 4 corners | no figure at ss (no 100 pA prediction) | |
 | asymmetry_100p (stretch) | at most 3 % | 0.626 % | ss_vmax, Ib = 100 pA | 2.37 % |
 | dc_gain_100p (stretch) | at least 60 dB | 78.88 dB | ss_vmin | 18.9 dB |
 | area (stretch) | at most 10,000 um2 | 7,985.6 um2 | bounding box | 2,014 um2 |
 
-The same run at each corner (asymmetry in % at Ib = 1 nA and 100 pA, least
+The 500-sample yield runs are in `doc/yield.rst`.
+
+An earlier run at commit 176405a, at each corner (asymmetry in % at Ib = 1 nA and 100 pA, least
 gain in dB over the Ib sweep from 1 nA and from 100 pA, quiescent current
 over Ib at 10 nA):
 
