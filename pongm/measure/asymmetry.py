@@ -84,16 +84,20 @@ def asymmetry(figures):
     }
 
 
-def main():
+def run_log():
+    """The text of run.log in the run folder that signoff names in SIGNOFF_DIR."""
     folder = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set, so there is no run.log to read")
-        log = Path(folder) / "run.log"
-        if not log.is_file():
-            raise MeasureError(f"{log} is missing")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set, so there is no run.log to read")
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log} is missing")
+    return log.read_text(errors="replace")
 
-        figures = read_figures(log.read_text(errors="replace"), NAMES)
+
+def main():
+    try:
+        figures = read_figures(run_log(), NAMES)
         result = asymmetry(figures)
     except MeasureError as error:
         print(f"asymmetry: {error}; no asym_pct", file=sys.stderr)

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from pongm.measure.asymmetry import MeasureError, read_figures
+from pongm.measure.asymmetry import MeasureError, read_figures, run_log
 from pongm.sizer import SizingError, load_prediction, prediction_at
 from pongm.spice_numbers import parse
 
@@ -106,16 +106,11 @@ def main(arguments=None):
     parser.add_argument("--designs", type=Path, help="folder that holds sky130/prediction.json (default: the project's designs)")
     options = parser.parse_args(arguments)
 
-    folder = os.environ.get("SIGNOFF_DIR")
     try:
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set, so there is no run.log to read")
-        log = Path(folder) / "run.log"
-        if not log.is_file():
-            raise MeasureError(f"{log} is missing")
+        text = run_log()
 
         process, temp_c, vdd = condition()
-        pairs = measured_pairs(log.read_text(errors="replace"))
+        pairs = measured_pairs(text)
         check_currents(pairs, least_current())
         try:
             record = load_prediction(KIT, options.designs)

@@ -1,13 +1,12 @@
 import argparse
 import math
-import os
 import re
 import sys
 import tomllib
 from pathlib import Path
 
 from pongm.measure import asymmetry, gm_error
-from pongm.measure.asymmetry import MeasureError, read_figures
+from pongm.measure.asymmetry import MeasureError, read_figures, run_log
 from pongm.sizer import ROOT, SizingError, load_prediction
 
 LIMITS = ROOT / "signoff" / "ota_sky130.limits.toml"
@@ -113,13 +112,8 @@ def main(arguments=None):
     parser.add_argument("--limits", type=Path, default=LIMITS, help=f"limits file (default: {LIMITS})")
     options = parser.parse_args(arguments)
 
-    folder = os.environ.get("SIGNOFF_DIR")
     try:
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set, so there is no run.log to read")
-        log = Path(folder) / "run.log"
-        if not log.is_file():
-            raise MeasureError(f"{log} is missing")
+        text = run_log()
 
         limits = read_limits(options.limits)
         process, temp_c, vdd = gm_error.condition()
@@ -127,7 +121,7 @@ def main(arguments=None):
             record = load_prediction(gm_error.KIT, options.designs)
         except SizingError as error:
             raise MeasureError(str(error)) from None
-        figures = measure(log.read_text(errors="replace"), record, process, temp_c, vdd, gm_error.least_current())
+        figures = measure(text, record, process, temp_c, vdd, gm_error.least_current())
     except MeasureError as error:
         print(f"mc: {error}; no pass_all", file=sys.stderr)
         return 1
