@@ -552,12 +552,13 @@ Review of the mc bench
        caught by ``gm_over_ib_error``: the kit's 4/16 um pfet finger has a
        |VT| 25 mV higher than the 2/16 um one, so MP3 carries only about
        1.16 times its current and Gm rises 15 to 18 %, under the 20 %
-       limit.
+       limit (``signoff run`` in the CI run of bb28fd2).
      - minor
      - None in the design. The same fault is caught by ``asymmetry``
        (6.49 % at ff_vmin, 4 of 6 corners past 3 %). Drawn as a second
        2/16 um finger (``mult=2``), the doubling gives a Gm error of
-       50.6 % and 24.8 % asymmetry on the schematic at tt_vmin.
+       50.6 % and 24.8 % asymmetry on the schematic at tt_vmin (``signoff
+       sim`` on a patched copy of bb28fd2).
      - The ``double_w_output_mirror_asymmetry`` fault of
        ``signoff/ota_sky130.toml``; the Gm entry stands in
        ``signoff/pending`` as not caught.

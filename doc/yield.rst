@@ -74,8 +74,8 @@ Each seed draws the same numbers at every corner, so the two rows are one
 draw of 40 samples seen at two corners, not two draws. To tell a high draw
 from a real excess, a copy of the ``mc`` bench without the Ib sweep (the
 asymmetry and the offset only, in a scratch worktree, not committed) ran
-200 extracted samples at tt_vmin (``signoff sim ... --samples 200 -j 5``,
-19 minutes): sigma(offset) 1.558 mV (1.100 times the prediction) and
+200 extracted samples at tt_vmin (``signoff sim ... --samples 200 -j 5``
+at commit 654c73e, 19 minutes): sigma(offset) 1.558 mV (1.100 times the prediction) and
 sigma(asymmetry) 1.004 % (1.105 times), within 15 %, while its first 40
 samples alone gave 1.732 mV (1.22 times). Seeds 1 to 40 are a high draw,
 and the extracted layout spreads about 10 % more than the sizer predicts
