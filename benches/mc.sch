@@ -48,6 +48,11 @@ C {devices/code_shown.sym} 400 -300 0 0 {name=control only_toplevel=false value=
 * One mismatch sample for every binding row: the circuit is only altered
 * between analyses, so the sample holds throughout.
 
+* every operating point of the extracted netlist fails Newton's direct
+* iteration and converges by gmin stepping; noopiter goes to the stepping
+* at once (same figures, about a third less time a sample)
+option noopiter
+
 let lowest = @ibias[dc]
 
 * asymmetry at 1 nA, swept upward and then downward; three points a
