@@ -558,7 +558,10 @@ Review of the mc bench
        (6.49 % at ff_vmin, 4 of 6 corners past 3 %). Drawn as a second
        2/16 um finger (``mult=2``), the doubling gives a Gm error of
        50.6 % and 24.8 % asymmetry on the schematic at tt_vmin (``signoff
-       sim`` on a patched copy of bb28fd2).
+       sim`` on a patched copy of bb28fd2), and 50.6 % after extraction
+       (``signoff sim`` of the gm bench on a patched copy of 8916dd6).
      - The ``double_w_output_mirror_asymmetry`` fault of
-       ``signoff/ota_sky130.toml``; the Gm entry stands in
+       ``signoff/ota_sky130.toml``; the second-finger form is a fourth
+       entry, ``double_w_output_mirror_gm_finger``, beside the 4 um one
+       and not in its place; the 4 um Gm entry stands in
        ``signoff/pending`` as not caught.
