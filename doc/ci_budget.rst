@@ -152,3 +152,35 @@ total                                2,374 s
 
 CI now takes 40 minutes on 2 cores. The clone of commit 651f637 (the gm
 bench and the prediction check, before the ``mc`` bench) took 1,306 s.
+
+With noopiter and a fourth fault
+--------------------------------
+
+Every operating point of the extracted netlist fails Newton's direct
+iteration before gmin stepping converges it. Commit 8916dd6 sets
+``option noopiter`` in the ``mc`` deck, so each point goes to the stepping at
+once: one extracted sample at tt_vmin took 27.9 s instead of 36.7 s on one
+core, with the same printed figures (a scratch copy of the sample's deck run
+by hand both ways). In the ``signoff sim`` of two samples on the committed
+bench, two figures moved in their last digits (gain at 10 nA by 0.0008 dB,
+quiescent current by 3e-7 of itself). Commit 19397a4 adds a fourth fault
+entry, so the faults check rebuilds and reruns the spec once more.
+
+A clean clone of commit 19397a4 ran ``.ci/run`` under ``taskset -c 0,1``
+with an empty HOME and ``CI=true`` on 2026-12-24, while ``make yield`` ran
+on the other six cores of the machine:
+
+===================================  ==========
+stage                                2 cores
+===================================  ==========
+install (pip, editable)              6 s
+pytest (982 tests, 8 xfails)         195 s
+``make check-prediction``            45 s
+``signoff run``: spec                1,557 s
+``signoff run``: faults (4)          479 s
+total                                2,289 s
+===================================  ==========
+
+CI takes 38 minutes on 2 cores, 22 minutes inside the budget. The
+``noopiter`` option is set only in the ``mc`` deck; the ``iout``, ``gm`` and
+``ac`` decks were not changed or timed with it.

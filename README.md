@@ -106,11 +106,13 @@ includes the locked limits.
 ## Results
 
 The figures below are from `signoff run signoff/ota_sky130.toml` in the CI
-run of a clean clone of commit bb28fd2 (2026-12-24, `taskset -c 0,1`), on the
-extracted layout of the sized OTA (`parasitics = "rc"`) at all six corners
-of the locked specification. The verdict was `SIGNOFF OPEN`: drc, lvs, pex
-and every binding row passed; the faults check is open because the
-double-W fault is not caught by the Gm row (it stands in `signoff/pending`).
+run of a clean clone of commit 19397a4 (2026-12-24, `taskset -c 0,1`; the
+clone of bb28fd2 gave the same rows), on the extracted layout of the sized
+OTA (`parasitics = "rc"`) at all six corners of the locked specification.
+The verdict was `SIGNOFF OPEN`: drc, lvs, pex and every binding row passed;
+the faults check caught 3 of its 4 entries and is open because the double-W
+fault drawn as a 4 um finger is not caught by the Gm row (it stands in
+`signoff/pending`); drawn as a second finger it is (54.79 % at ff_vmax).
 
 | row | limit | worst | where | margin |
 |---|---|---|---|---|
