@@ -50,15 +50,47 @@ was needed.
 Extracted layout
 ----------------
 
-One ``mc`` sample of the extracted layout takes 45 to 90 s on one core
+One ``mc`` sample of the extracted layout took 45 to 90 s on one core
 (every operating point of the RC-extracted netlist, 7,594 resistors, needs
-ngspice's gmin stepping), against about 0.5 s on the schematic. The 1,500
-samples of ``make yield`` would take about 20 to 35 core hours, so that run
-has not been made; it stands in ``signoff/pending`` as ``runs:yield``. CI
-runs 40 extracted samples at tt_vmin through ``signoff run`` for the
-``offset_3sigma`` and ``yield`` rows.
+ngspice's gmin stepping), against about 0.5 s on the schematic. Commit
+8916dd6 sets ``option noopiter`` in the deck, so each operating point goes
+to the stepping without first failing Newton's direct iteration: 27.9 s
+instead of 36.7 s for one sample at tt_vmin, same figures
+(``doc/ci_budget.rst``). CI runs 40 extracted samples at tt_vmin through
+``signoff run`` for the ``offset_3sigma`` and ``yield`` rows.
 
-Two shorter runs on the extracted layout were made instead, at commit
+``make yield JOBS=6`` ran at commit 8916dd6 on 2026-12-24 in a worktree of
+its own (seeds 1 to 500 a corner, six cores). tt_vmin took 64 minutes:
+
+========  ===========  ==================  ===========================  ===========================
+corner    yield        95 % interval       sigma(offset), meas./pred.   sigma(asymmetry), meas./pred.
+========  ===========  ==================  ===========================  ===========================
+tt_vmin   498 of 500   0.9855 to 0.9989    1.560 / 1.416 mV (1.102)     0.9896 / 0.9087 % (1.089)
+========  ===========  ==================  ===========================  ===========================
+
+Samples 113 and 445 failed, each on the asymmetry row alone (3.14 % and
+3.34 % against 3 %; their offsets 4.65 and 4.98 mV, Gm/Ib errors 2.40 and
+1.70 %, gains 85.82 and 85.48 dB). The sizer predicted 0.9990 at tt; with
+the measured sigma(asymmetry) the 3 % limit sits 3.03 sigma out, where about
+1.2 failures in 500 are expected, so two is no sign of a second cause. The
+yield is above 95 % (and above the 99 % the headline sizing aims at), and
+both sigmas are within the 15 % acceptance figure, at 1.10 and 1.09 times
+the prediction (200 samples of a scratch bench at 654c73e gave 1.100 and
+1.105; the standard error of a 500-sample sigma is about 3 %).
+
+The same run went on to ss_vmin and was stopped after 21 minutes, at the
+end of the session's time, with seeds 1 to 178 finished (their figures read
+from the run folders by ``pongm.yields.samples_of`` and ``summary``, the
+code that ``make yield`` prints with): 178 of 178 passed (95 % interval
+0.9789 to 1.0000), sigma(offset) 1.725 mV against 1.539 mV predicted
+(1.121), sigma(signed asymmetry) 0.9609 % against 0.8481 % (1.133), both
+within 15 % but with a standard error of about 5 % at 178 samples. ff_vmin
+was not reached, and ss_vmin's seeds 179 to 500 were not run, so the
+extracted run at 500 samples a corner is made only at tt_vmin; it stands in
+``signoff/pending`` as ``runs:yield``. At 27.9 s a sample on one core, the
+rest needs about 6.5 core hours.
+
+Two shorter runs on the extracted layout were made before, at commit
 6311ad8. ``python3 -m pongm yield --samples 40 --corner ss_vmin --corner
 ff_vmin --jobs 4`` (seeds 1 to 40, 20 minutes on 4 cores) passed 40 of 40
 samples at each corner, with these sigmas:
@@ -81,8 +113,12 @@ samples alone gave 1.732 mV (1.22 times). Seeds 1 to 40 are a high draw,
 and the extracted layout spreads about 10 % more than the sizer predicts
 against about 5 % on the schematic. The extracted layout gives every
 finger its own draw where the schematic gives each device one draw scaled
-by its ``mult``, which is the same spread in theory; the remaining 5 % is
-not explained yet.
+by its ``mult``, which is the same spread in theory: the kit's pfet_01v8 and
+nfet_01v8 draw only a threshold shift, scaled by ``1/sqrt(l*w*mult)``. The
+500 samples at tt_vmin (1.102 and 1.089 extracted, 1.056 and 1.049 on the
+schematic, seeds 1 to 500 each, which draw differently on the two
+netlists) leave an excess of about 4 % after extraction,
+near the 3 % standard error of each sigma; it is not explained yet.
 
 Checks of the bench
 -------------------
