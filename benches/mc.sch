@@ -50,7 +50,8 @@ C {devices/code_shown.sym} 400 -300 0 0 {name=control only_toplevel=false value=
 
 * every operating point of the extracted netlist fails Newton's direct
 * iteration and converges by gmin stepping; noopiter goes to the stepping
-* at once (same figures, about a third less time a sample)
+* at once (figures the same to about 1e-5 of themselves, 24 % less time
+* for a sample at tt_vmin)
 option noopiter
 
 let lowest = @ibias[dc]

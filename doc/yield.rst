@@ -73,7 +73,8 @@ Samples 113 and 445 failed, each on the asymmetry row alone (3.14 % and
 1.70 %, gains 85.82 and 85.48 dB). The sizer predicted 0.9990 at tt; with
 the measured sigma(asymmetry) the 3 % limit sits 3.03 sigma out, where about
 1.2 failures in 500 are expected, so two is no sign of a second cause. The
-yield is above 95 % (and above the 99 % the headline sizing aims at), and
+yield is above 95 %; its point estimate is also above the 99 % the headline
+sizing aims at, but the interval's lower end (0.9855) is not, and
 both sigmas are within the 15 % acceptance figure, at 1.10 and 1.09 times
 the prediction (200 samples of a scratch bench at 654c73e gave 1.100 and
 1.105; the standard error of a 500-sample sigma is about 3 %).
