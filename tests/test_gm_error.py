@@ -120,6 +120,17 @@ def test_as_signoff_runs_it(tmp_path):
     assert re.search(r"^err_pct = 2\.23229$", result.stdout, re.MULTILINE)
 
 
+def test_refused_as_signoff_runs_it(tmp_path):
+    shutil.copy(CASES / "garbled.txt", tmp_path / "run.log")
+    environment = {name: value for name, value in os.environ.items() if name not in CONDITION}
+    environment |= SYNTHETIC | {"SIGNOFF_DIR": str(tmp_path)}
+    result = subprocess.run([sys.executable, "-m", "pongm.measure.gm_error", "--designs", str(DESIGNS)],
+                            cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "err_pct" not in result.stdout
+    assert "run.log prints gm_3 as '1.7E-O8', not a number" in result.stderr
+
+
 # Prediction
 
 def test_missing_prediction(post):

@@ -193,6 +193,7 @@ def test_as_signoff_runs_it(tmp_path):
         ("iq_negative", "iq_over_ib is -2.4, but the OTA must draw current"),
         ("gain_missing", "run.log lacks gain_db_3"),
         ("gain_extra", "run.log prints gain_db_7, but the Gm sweep has 6 steps"),
+        ("gain_0", "run.log prints gain_db_0, but the Gm sweep has 6 steps"),
         ("gm_missing", "run.log lacks gm_4"),
         ("dead", "so the output is dead, weak or of the wrong sign"),
     ],
@@ -227,6 +228,7 @@ def test_project_limits_read():
         ("garbled.toml", "garbled.toml is not valid TOML"),
         ("without_dc_gain.toml", "without_dc_gain.toml holds 0 rows named dc_gain, not one"),
         ("offset_without_min.toml", "row offset_3sigma of"),
+        ("without_spec.toml", "without_spec.toml holds no [[spec]] rows"),
     ],
 )
 def test_unusable_limits(post, limits, reason):

@@ -64,6 +64,16 @@ def test_signed_asymmetry_of_a_sample_by_hand(tmp_path):
     assert sample.offset_mv == 0.5
 
 
+@pytest.mark.parametrize("name", ["iout_up_p50", "iout_up_m50", "ib_used"])
+def test_a_run_log_without_a_current_gives_no_asymmetry(tmp_path, name):
+    write_sample(tmp_path, "tt_vmin", 1)
+    run = tmp_path / "tt_vmin_sample_1" / "run.log"
+    run.write_text("".join(line for line in run.read_text().splitlines(keepends=True) if not line.startswith(name)))
+    sample = yields.sample_of(tmp_path / "tt_vmin_sample_1", 1)
+    assert sample.asymmetry_pct is None
+    assert sample.offset_mv == 0.5
+
+
 # A corner
 
 def test_the_sigmas_are_held_within_15_percent_either_way():
@@ -72,6 +82,15 @@ def test_the_sigmas_are_held_within_15_percent_either_way():
         value = ratio / 2 ** 0.5
         _, within = yields.sigma_line("offset", [value, -value], 1.0, "mV")
         assert within is held
+
+
+@pytest.mark.parametrize("predicted", [2.0, 0.5])
+@pytest.mark.parametrize("ratio, held", [(1.149, True), (1.151, False), (0.851, True), (0.849, False)])
+def test_the_sigma_is_held_against_a_prediction_other_than_1(predicted, ratio, held):
+    value = ratio * predicted / 2 ** 0.5
+    text, within = yields.sigma_line("offset", [value, -value], predicted, "mV")
+    assert within is held
+    assert f"ratio {ratio:.3f}" in text
 
 
 def test_the_summary_names_each_failed_sample(tmp_path):

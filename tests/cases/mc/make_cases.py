@@ -119,6 +119,7 @@ CASES = {
     "iq_negative": log(iq_over_ib=-2.4),
     "gain_missing": log(drop=("gain_db_3",)),
     "gain_extra": log(extra=ANALYSIS + "gain_db_7 = 80\n"),
+    "gain_0": log(extra=ANALYSIS + "gain_db_0 = 50\n"),
     "gm_missing": log(drop=("gm_4",)),
     "dead": log(replace={"iout_up_p50": "0", "iout_up_m50": "0", "iout_down_p50": "0", "iout_down_m50": "0"}),
 }
@@ -137,7 +138,9 @@ def limits_files():
         re.sub(r"(?m)^min = -15\n", "", part) if re.search(r'(?m)^name = "offset_3sigma"$', part) else part for part in parts)
     garbled = "".join(
         re.sub(r"(?m)^max = 3$", "max = 3 %", part) if re.search(r'(?m)^name = "asymmetry"$', part) else part for part in parts)
-    files = {"without_dc_gain": without_gain, "offset_without_min": offset_without_min, "garbled": garbled}
+    without_spec = "".join(part for part in parts if not part.startswith("[[spec]]"))
+    files = {"without_dc_gain": without_gain, "offset_without_min": offset_without_min, "garbled": garbled,
+             "without_spec": without_spec}
     for name, changed in files.items():
         assert changed != text, name
     return files
