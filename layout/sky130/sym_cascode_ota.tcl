@@ -45,12 +45,13 @@ set groups {
     main {kind n rows {
         {segments {{{dummy MN4} {mix MN4 MN5} {dummy MN4}}}
          up {n4 n5} down {VSS d4}}
-        {segments {{{dummy MN4C} {all MN4C} {all MN5C} {dummy MN4C}}
-                   {{dummy MRC} {all MRC} {all MTC} {dummy MRC}}}
-         up {d4 OUT IBIAS tail ref tc} down {n4 n5 vcn VSS}}
+        {segments {{{dummy MN4C} {all MN4C} {all MN5C} {dummy MN4C}}}
+         up {d4 OUT} down {n4 n5 vcn VSS}}
+        {segments {{{dummy MRC} {all MRC} {all MTC} {dummy MRC}}}
+         up {IBIAS tail ref tc} down {vcn VSS}}
         {segments {{{dummy MR} {mix MR MT} {dummy MR}} {{all MB1}}}
          up {VSS IBIAS vcp} down {ref tc}}
-        {segments {{{all MBNA} {all MBNB}}}
+        {segments {{{all MBNB} {all MBNA}}}
          up {VSS} down {vcn} local {xbn}}
     }}
     pair {kind n rows {
@@ -84,6 +85,14 @@ set cell_half_height {n 0.44 p 0.5}
 set cell_side_margin {n 0 p 0.18}
 
 set island_gap 0.5
+
+# Magic lists a finger's right terminal as its drain. Every finger keeps its
+# drain on that side, so the extraction lists each device in the schematic's
+# orientation; a reversed device made every Newton iteration of the RC
+# netlist fall back to gmin stepping. Fingers then share a diffusion only
+# along a series stack.
+set drain_side 1
+
 set segment_gap 1.0
 set stub_width 0.26
 set via_size 0.26
@@ -301,11 +310,12 @@ proc same_size {first second} {
     return 1
 }
 
-# Neighbouring fingers share a diffusion where their nets allow. A break costs
-# far more than a drain at an island end, so drains stay inside. Ties go to
+# Neighbouring fingers share a diffusion where their nets and the drain side
+# allow. A break costs far more than a drain at an island end. Ties go to
 # breaks further out, which keeps symmetric rows symmetric, and then to a
 # dummy sharing its diffusion with the device beside it.
 proc split_islands {fingers} {
+    global drain_side
     set count [llength $fingers]
     set cost {}
     set back {}
@@ -334,6 +344,7 @@ proc split_islands {fingers} {
                 }
             }
             if {$index == $count - 1} {set best [expr {$best + [drain_penalty $finger $right]}]}
+            if {![dict get $finger dummy] && $orientation != $drain_side} {set best 1e9}
             lappend row_cost $best
             lappend row_back $from
         }
