@@ -46,53 +46,25 @@ C {devices/code_shown.sym} 400 -300 0 0 {name=control only_toplevel=false value=
 .param vdd=1.8 ib_min=1n
 .control
 * One mismatch sample for every binding row: the circuit is only altered
-* between analyses, so the sample holds throughout.
-
-* every operating point of the extracted netlist fails Newton's direct
-* iteration and converges by gmin stepping; noopiter goes to the stepping
-* at once (figures the same to about 1e-5 of themselves, 24 % less time
-* for a sample at tt_vmin)
-option noopiter
+* between analyses, so the sample holds throughout. Every op, ac and first
+* dc point starts ngspice's Newton iteration from its own initial guess, so
+* the offset reuses Iout at Vd = 0 from the first sweep and Gm at 1 nA from
+* the Gm loop rather than solving those points again.
 
 let lowest = @ibias[dc]
 
-* asymmetry at 1 nA, swept upward and then downward; three points a
-* sweep, since every point of the extracted netlist needs gmin stepping
+* asymmetry at 1 nA, swept upward and then downward; three points a sweep
 alter ibias dc = 1n
 dc vd -50m 50m 50m
 meas dc iout_up_p50 find i(vout) at=0.05
 meas dc iout_up_m50 find i(vout) at=-0.05
+meas dc iout_zero find i(vout) at=0
+set iout_zero = \\"$&iout_zero\\"
 dc vd 50m -50m -50m
 meas dc iout_down_p50 find i(vout) at=0.05
 meas dc iout_down_m50 find i(vout) at=-0.05
 let ib_used = @ibias[dc]
 print ib_used
-
-* offset at 1 nA: two chord steps on Vd with the Gm at Vd = 0; values
-* pass between analyses as variables, since each analysis has its own plot
-alter vd dc = 0
-alter vd ac = 1
-alter vout ac = 0
-ac lin 1 1m 1m
-let chord = real(i(vout))
-set chord = \\"$&chord\\"
-op
-let first = -i(vout) / $chord
-set first = \\"$&first\\"
-alter vd dc = $first
-op
-let second = $first - i(vout) / $chord
-set second = \\"$&second\\"
-alter vd dc = $second
-op
-let residual = abs(i(vout) / $chord)
-if residual < 1u
-  let offset_mv = $second * 1000
-  print offset_mv
-else
-  echo \\"offset: Iout left after two steps is worth $&residual V\\"
-end
-alter vd dc = 0
 
 * Gm and gain at ib_min, then each listed current above it
 let floor = lowest * 1.000001
@@ -116,12 +88,35 @@ foreach current $currents
   echo \\"ib_$step = $&ib_now\\"
   echo \\"gm_$step = $&gm\\"
   set gm_now = \\"$&gm\\"
+  if abs(ib_now / 1n - 1) < 1u
+    set chord = \\"$&gm\\"
+  end
   alter vd ac = 0
   alter vout ac = 1
   ac lin 1 1m 1m
   let gain = 20 * log10(abs($gm_now) / abs(i(vout)))
   echo \\"gain_db_$step = $&gain\\"
 end
+
+* offset at 1 nA: two chord steps on Vd with the Gm at Vd = 0; values
+* pass between analyses as variables, since each analysis has its own plot
+alter ibias dc = 1n
+let first = -$iout_zero / $chord
+set first = \\"$&first\\"
+alter vd dc = $first
+op
+let second = $first - i(vout) / $chord
+set second = \\"$&second\\"
+alter vd dc = $second
+op
+let residual = abs(i(vout) / $chord)
+if residual < 1u
+  let offset_mv = $second * 1000
+  print offset_mv
+else
+  echo \\"offset: Iout left after two steps is worth $&residual V\\"
+end
+alter vd dc = 0
 
 * quiescent current at 10 nA
 alter ibias dc = 10n
