@@ -56,21 +56,20 @@ foreach current $currents
   set step = \\"$&next\\"
   alter ibias dc = $current
 
-  * transconductance
+  * Gm and output conductance from one analysis: Vd drives in phase and
+  * OUT in quadrature, so the real part of I(Vout) is Gm and the imaginary
+  * part the output conductance. At 1 uHz the phase of Gm through the
+  * internal poles (near 1 kHz at 1 nA) adds about 1e-5 of the output
+  * conductance to the imaginary part.
   alter vd ac = 1
-  alter vout ac = 0
-  ac lin 1 1m 1m
+  alter vout ac = 1
+  alter vout acphase = 90
+  ac lin 1 1u 1u
   let ib_used = @ibias[dc]
   echo \\"ib_$step = $&ib_used\\"
-  let gm = abs(i(vout))
-  set gm_now = \\"$&gm\\"
-
-  * output conductance
-  alter vd ac = 0
-  alter vout ac = 1
-  ac lin 1 1m 1m
-  let gout = abs(i(vout))
-  let gain = 20 * log10($gm_now / gout)
+  let gm = real(i(vout))
+  let gout = abs(imag(i(vout)))
+  let gain = 20 * log10(abs(gm) / gout)
   echo \\"gain_db_$step = $&gain\\"
   if $step = 1
     set least = \\"$&gain\\"

@@ -39,11 +39,14 @@ C {devices/lab_pin.sym} 250 130 0 0 {name=l24 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} 400 -300 0 0 {name=control only_toplevel=false value="
 .param vdd=1.8 ib=1n
 .control
-dc vd -0.1 0.1 25m
+* each sweep starts at +-50 mV, since a cold operating point at +-100 mV,
+* with the pair fully steered, fails Newton's direct iteration on the
+* extracted netlist
+dc vd -50m 50m 25m
 meas dc iout_up_p50 find i(vout) at=0.05
 meas dc iout_up_m50 find i(vout) at=-0.05
 
-dc vd 0.1 -0.1 -25m
+dc vd 50m -50m -25m
 meas dc iout_down_p50 find i(vout) at=0.05
 meas dc iout_down_m50 find i(vout) at=-0.05
 

@@ -66,7 +66,8 @@ meas dc iout_down_m50 find i(vout) at=-0.05
 let ib_used = @ibias[dc]
 print ib_used
 
-* Gm and gain at ib_min, then each listed current above it
+* Gm and gain at ib_min, then each listed current above it, from one
+* analysis each: Vd drives in phase and OUT in quadrature, as in the ac bench
 let floor = lowest * 1.000001
 set currents = ( $&lowest )
 foreach listed 1n 2n 5n 10n 20n 50n
@@ -81,20 +82,17 @@ foreach current $currents
   set step = \\"$&next\\"
   alter ibias dc = $current
   alter vd ac = 1
-  alter vout ac = 0
-  ac lin 1 1m 1m
+  alter vout ac = 1
+  alter vout acphase = 90
+  ac lin 1 1u 1u
   let ib_now = @ibias[dc]
   let gm = real(i(vout))
   echo \\"ib_$step = $&ib_now\\"
   echo \\"gm_$step = $&gm\\"
-  set gm_now = \\"$&gm\\"
   if abs(ib_now / 1n - 1) < 1u
     set chord = \\"$&gm\\"
   end
-  alter vd ac = 0
-  alter vout ac = 1
-  ac lin 1 1m 1m
-  let gain = 20 * log10(abs($gm_now) / abs(i(vout)))
+  let gain = 20 * log10(abs(gm) / abs(imag(i(vout))))
   echo \\"gain_db_$step = $&gain\\"
 end
 

@@ -124,9 +124,10 @@ def netlist_at(bench, revision, out):
 
 
 def config_with(bench, deck, out):
-    """The sign-off configuration with the earlier deck added as a bench of its own, without a post script."""
+    """The sign-off configuration with both decks added as benches of their own, without post scripts."""
     text = (ROOT / CONFIG).read_text()
-    text += f'\n[[bench]]\nname = "{bench}_before"\ndeck = "{deck.relative_to(ROOT)}"\n'
+    for name, path in ((f"{bench}_before", deck.relative_to(ROOT)), (f"{bench}_now", f"build/benches/{bench}.spice")):
+        text += f'\n[[bench]]\nname = "{name}"\ndeck = "{path}"\n'
     path = out / "compare.toml"
     path.write_text(text)
     return path
@@ -170,7 +171,7 @@ def main(arguments=None):
         config = config_with(options.bench, deck, out)
         before, after = {}, {}
         for corner in options.corners:
-            for name, found in ((f"{options.bench}_before", before), (options.bench, after)):
+            for name, found in ((f"{options.bench}_before", before), (f"{options.bench}_now", after)):
                 runs = out / name / corner
                 print(f"$ {simulate(config, name, corner, options.samples, options.jobs, runs)}", flush=True)
                 found.update(samples_in(runs, name, corner, options.samples))
