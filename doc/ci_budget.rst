@@ -184,3 +184,161 @@ total                                2,289 s
 CI takes 38 minutes on 2 cores, 22 minutes inside the budget. The
 ``noopiter`` option is set only in the ``mc`` deck; the ``iout``, ``gm`` and
 ``ac`` decks were not changed or timed with it.
+
+Extracted operating points
+--------------------------
+
+Until commit bae3d60 almost every operating point of the RC-extracted
+netlist failed Newton's direct iteration and converged only through
+ngspice's gmin stepping, at about 30 times the cost of one iteration of the
+schematic. The resistor network sets the cost of an iteration (1,771
+equations against the schematic's 156); the failures came from the
+orientation of the devices. Magic lists the terminal of a finger with the larger x as its
+drain, so in a diffusion shared by fingers of one device every other
+finger came out with drain and source exchanged, 73 of the 143 fingers.
+
+One ``mc`` deck of the old layout (tt_vmin, seed 1, commit aae1c78), cut to
+two operating points at Ib = 1 and 2 nA, run on one core:
+
+==================================================  ==========  =========  =============
+netlist                                             iterations  analysis   gmin stepping
+==================================================  ==========  =========  =============
+as extracted                                        601         6.28 s     both points
+the 73 reversed fingers listed the other way round  29          0.56 s     none
+all of them put back but NMOS, or but PMOS          590, 593               both
+all put back but one device's fingers, each of 21   28 to 651
+==================================================  ==========  =========  =============
+
+Left reversed alone, eight devices cost nothing (MN5, MN5C, MB1, MBNB, MP3,
+MP4, MT, MTC: 28 to 30 iterations), MP3C, MN4 and MP4C cost 44 to 109, MN4C,
+MRC and MP2C 330 to 449, and each of M1, M2, MP1, MP2, MP1C, MR and MBNA
+570 to 651, as many as all 73. An 11-point DC sweep of Vd at 10 mV steps,
+where each point starts from the last, took 4,071 iterations and 40.6 s (gmin
+stepping at every point) as extracted and 165 iterations and 1.8 s with the
+fingers put back; the currents agreed within 1e-6 of themselves. KLU
+(``.option klu``) on the mended netlist failed dynamic gmin, true gmin and
+source stepping at the first point, and ``option noopiter`` on it took
+3,698 iterations and 40.8 s for one ``mc`` sample against 652 and 8.4 s
+without.
+
+The layout script (``layout/sky130/sym_cascode_ota.tcl``) now draws every
+finger with its drain on the side Magic lists as drain, so fingers share a
+diffusion only along a series stack (the cascode-bias stacks) and next to a
+dummy on the rail. The MRC and MTC cascodes get a row of their own. The
+area grew from 7,986 to 8,746 um2, the drain junctions at an island end
+from 0.29 to 0.58 um2 a finger. At 85 C and Ib = 100 pA the extra
+junction leakage at OUT shifts Iout by about -6.4 pA, so the 100 pA
+stretch rows lose ground at ss (``README.md``, ``signoff/pending``). ``python3 -m pongm.orientation`` counts
+the orientation on ``signoff extract``'s netlist; ``tests/test_orientation.py``
+holds the layout to 143 forward fingers and none reversed, and on the old
+layout the same check finds 73 reversed.
+
+Cold operating points
+---------------------
+
+ngspice starts every ``op`` and ``ac`` analysis, and the first point of
+every ``dc`` sweep, from the devices' own initial guess, so only the points
+inside one DC sweep carry the last solution. With the orientation mended,
+a cold operating point of the extracted OTA takes 11 to 21 iterations at
+most biases, but some still fail or wander: with the pair fully steered at
+Vd = +-100 mV (about 300 iterations, gmin stepping), and at some corners and
+currents for no visible reason (tt_vmin at 20 nA: 266 iterations; ss_vmin
+at 50 nA: 162; ss_vmax at 50 nA: 167). Continuation does not always help:
+a DC sweep of the bias from 10 to 20 nA at tt_vmin needed gmin stepping at
+five of its ten steps. So the benches cut the number of analyses:
+
+=========  ==========================================  ==================================
+bench      before (aae1c78)                            now
+=========  ==========================================  ==================================
+``iout``   two sweeps from +-100 mV, 9 points each     two sweeps from +-50 mV, 5 points
+``ac``     two analyses at each Ib (Gm, then gout)     one: Vd in phase, OUT in quadrature
+``mc``     19 analyses, ``noopiter``                   11 analyses
+``gm``     one analysis at each Ib                     unchanged
+``op``     one operating point                         unchanged
+=========  ==========================================  ==================================
+
+One AC analysis gives both Gm and the output conductance when Vd drives in
+phase and OUT in quadrature: the real part of I(Vout) is Gm and the
+imaginary part the output conductance. At 1 mHz the phase of Gm through the
+internal poles (near 1 kHz at 1 nA) put 1.3 % of the output conductance
+into the imaginary part (85.84 dB against 85.97 dB); at 1 uHz it is about
+1e-5, and the gain agreed with the two-analysis figure within 0.0004 dB.
+The ``mc`` bench takes the offset's first chord step from Iout at Vd = 0
+of its upward sweep and the Gm at 1 nA of its Gm loop, which saves two
+more cold points.
+
+Second simulation of the changed benches
+----------------------------------------
+
+``python3 -m pongm.bench_compare BENCH --before aae1c78 --corner tt_vmin
+--corner ss_vmin --samples 10`` runs a bench's deck of commit aae1c78 and
+the deck as committed through ``signoff sim`` on the same extracted layout
+and seeds, and holds each figure to its tolerance: currents, Gm and the
+quiescent current within 0.1 %, gains within 0.05 dB, the offset within
+1 uV. The ``iout`` runs are at Ib = 1 nA. On commit 46988fc, worst over the
+20 samples of each bench:
+
+=========  ==========================  ==============  =============  ============
+bench      currents and Gm             gain            offset         verdict
+=========  ==========================  ==============  =============  ============
+``iout``   6.7e-5 %                                                   within
+``ac``     (Ib only) 0 %               0.0008 dB                      within
+``mc``     2.7e-4 %                    0.0047 dB       0.18 uV        within
+=========  ==========================  ==============  =============  ============
+
+Run times
+---------
+
+``python3 -m pongm.deck_time`` reruns a signoff run folder's deck on one
+core and reports ngspice's own load time (netlist reading, subcircuit and
+parameter expansion, parsing) apart from the analysis. The runs below are
+folders of the two CI runs on 2 cores, before (aae1c78) and after
+(d695f87), each rerun on one otherwise idle core:
+
+============================  ========  ========  =========  =========  ==========
+run                           load      before    after      before     after
+                                        analysis  analysis   iter.      iter.
+============================  ========  ========  =========  =========  ==========
+``op`` tt_vmin, 10 nA         1.5 s     1.00 s    0.27 s     100        13
+``iout`` tt_vmin, 1 nA        1.0 s     58.8 s    2.10 s     5,854      150
+``iout`` ss_vmin, 1 nA        1.1 s     47.4 s    1.91 s     4,778      140
+``gm`` tt_vmin                1.0 s     10.3 s    4.74 s     1,155      332
+``gm`` ss_vmin                1.0 s     14.5 s    5.03 s     1,449      321
+``ac`` tt_vmin                1.1 s     20.7 s    5.53 s     2,310      332
+``ac`` ss_vmin                1.0 s     32.0 s    5.16 s     2,898      321
+``mc`` tt_vmin, sample 1      1.1 s     44.7 s    6.53 s     4,676      377
+``mc`` tt_vmin, sample 2      1.0 s     42.1 s    7.52 s     4,408      376
+============================  ========  ========  =========  =========  ==========
+
+The load time is the same before and after, 1.0 to 1.6 s a run. One
+extracted ``mc`` sample went from 43 to 46 s of a core to 7.6 to 8.7 s,
+its load included. A few operating points still need gmin stepping (one in
+each ``gm``, ``ac`` and ``mc`` run above, two in the ``iout`` run at ss_vmin
+and 100 pA, which takes 10.1 s).
+
+``.ci/run`` on a clean clone with an empty HOME and ``CI=true`` on two
+cores, before at commit aae1c78 (``taskset -c 0,1``) and after at commit
+d695f87 (``taskset -c 3,4``), on 2026-12-24; other work ran on the
+machine's other cores both times:
+
+===================================  ==========  ==========
+stage                                before      after
+===================================  ==========  ==========
+install (pip, editable)              6 s         7 s
+netlists and layout                  1 s         2 s
+pytest                               199 s       258 s
+``make check-prediction``            57 s        51 s
+``signoff run``: drc, lvs, pex       13 s        13 s
+``signoff run``: spec                1,531 s     375 s
+``signoff run``: faults (4)          380 s       90 s
+``signoff run`` in all               1,912 s     466 s
+total                                2,179 s     789 s
+===================================  ==========  ==========
+
+The sky130 ``signoff run`` now takes 7.8 minutes on 2 cores, inside the 10
+minutes that the SG13G2 layout waits for. pytest grew by the orientation
+test, which runs ``signoff extract``, and by the tests of this change
+(1,046 tests and 8 listed xfails). The first clean clone after the
+orientation repair alone (d7cada2, ``iout`` from +-100 mV and two AC
+analyses a current) took 1,028 s, of which ``signoff run`` 725 s (spec
+552 s, faults 172 s).

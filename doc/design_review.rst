@@ -7,7 +7,9 @@ review of the rewritten sizer plan (R14 to R18) and a second reading later
 were then tried with bad inputs and against direct ngspice runs (T1 to
 T9), the hand-sized OTA was measured for the sizer (H1 to H4), and the
 prediction check and its benches were tried with planted faults (P1 to
-P5), and so were the ``mc`` bench and the double-W fault (M1 to M4). Each finding is listed with the case that fails, its severity, the fix,
+P5), and so were the ``mc`` bench and the double-W fault (M1 to M4). Of the
+third reading of the plan, R22 (the CI budget) is taken up here; R19 to R21
+come with the SG13G2 OTA. Each finding is listed with the case that fails, its severity, the fix,
 and what in the project covers it now. "Not covered yet" names the part
 that will.
 
@@ -565,3 +567,32 @@ Review of the mc bench
        entry, ``double_w_output_mirror_gm_finger``, beside the 4 um one
        and not in its place; the 4 um Gm entry stands in
        ``signoff/pending`` as not caught.
+
+Third reading
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R22
+     - The two-kit CI budget rests on a speed-up that nothing requires: the
+       sky130 ``signoff run`` took 1,912 s on 2 cores (clean clone of
+       aae1c78, ``taskset -c 0,1``) against a 10-minute line, and an
+       extracted SG13G2 run at the same rate would not fit.
+     - moderate
+     - Magic listed every other finger of a shared diffusion with drain and
+       source exchanged, and every operating point of the RC netlist fell
+       back to gmin stepping. The layout draws every finger in the
+       schematic's orientation; the benches run fewer analyses (``iout``
+       from +-50 mV, one AC analysis for Gm and gain).
+     - The CI run of a clean clone of d695f87 on 2 cores (``taskset -c
+       3,4``): ``signoff run`` 466 s (spec 375 s, faults 90 s), ``.ci/run``
+       789 s. ``tests/test_orientation.py`` holds the
+       orientation (143 forward, none reversed); ``doc/ci_budget.rst``
+       records the runs before and after.

@@ -50,14 +50,43 @@ was needed.
 Extracted layout
 ----------------
 
-One ``mc`` sample of the extracted layout took 45 to 90 s on one core
-(every operating point of the RC-extracted netlist, 7,594 resistors, needs
-ngspice's gmin stepping), against about 0.5 s on the schematic. Commit
-8916dd6 sets ``option noopiter`` in the deck, so each operating point goes
-to the stepping without first failing Newton's direct iteration: 27.9 s
-instead of 36.7 s for one sample at tt_vmin, same figures
-(``doc/ci_budget.rst``). CI runs 40 extracted samples at tt_vmin through
-``signoff run`` for the ``offset_3sigma`` and ``yield`` rows.
+Until commit bae3d60 Magic listed 73 of the 143 fingers with drain and
+source exchanged, and every operating point of the RC-extracted netlist
+needed ngspice's gmin stepping, so one ``mc`` sample took 28 to 90 s of a
+core. The layout now draws every finger in the schematic's orientation
+(``doc/ci_budget.rst``), and one sample takes about 8 s of a core (11 s
+with the deck of df63910, which made the run below). CI runs 40
+extracted samples at tt_vmin through ``signoff run`` for the
+``offset_3sigma`` and ``yield`` rows.
+
+``make yield JOBS=5`` ran at commit df63910 on 2026-12-24 (seeds 1 to 500 a
+corner, five cores, 5,163 s for the 1,500 samples), on the layout of
+bae3d60:
+
+========  ===========  ==================  ===========================  ===========================
+corner    yield        95 % interval       sigma(offset), meas./pred.   sigma(asymmetry), meas./pred.
+========  ===========  ==================  ===========================  ===========================
+tt_vmin   498 of 500   0.9855 to 0.9989    1.582 / 1.416 mV (1.117)     1.013 / 0.9087 % (1.115)
+ss_vmin   500 of 500   0.9924 to 1.0000    1.676 / 1.539 mV (1.089)     0.9299 / 0.8481 % (1.096)
+ff_vmin   497 of 500   0.9825 to 0.9980    1.386 / 1.292 mV (1.073)     1.093 / 1.031 % (1.060)
+========  ===========  ==================  ===========================  ===========================
+
+Every failed sample failed on the asymmetry row alone: seeds 52 and 391 at
+tt_vmin (3.01 and 3.18 %) and seeds 52, 277 and 391 at ff_vmin (3.39, 3.11
+and 3.59 %). Each seed draws the same numbers at every corner, so seeds 52
+and 391 are one draw seen twice. All three yields are above 95 %, and each
+sigma is within the 15 % acceptance figure. The point estimates at tt and
+ff are below the sizer's 0.9990 and 0.9964, and the lower ends of their
+intervals are below the 99 % that the headline sizing aims at.
+
+The deck of df63910 took its gain from two AC analyses at each Ib. Commit
+46988fc takes Gm and the output conductance from one analysis; over 10
+samples at tt_vmin and ss_vmin the two decks agree within the tolerances
+of ``pongm.bench_compare`` (see ``doc/ci_budget.rst``), so the run stands
+for the bench as committed.
+
+The layout of commit 8916dd6, before the orientation was mended, gave
+these figures:
 
 ``make yield JOBS=6`` ran at commit 8916dd6 on 2026-12-24 in a worktree of
 its own (seeds 1 to 500 a corner, six cores). tt_vmin took 64 minutes:
@@ -86,10 +115,7 @@ code that ``make yield`` prints with): 178 of 178 passed (95 % interval
 0.9789 to 1.0000), sigma(offset) 1.725 mV against 1.539 mV predicted
 (1.121), sigma(signed asymmetry) 0.9609 % against 0.8481 % (1.133), both
 within 15 % but with a standard error of about 5 % at 178 samples. ff_vmin
-was not reached, and ss_vmin's seeds 179 to 500 were not run, so the
-extracted run at 500 samples a corner is made only at tt_vmin; it stands in
-``signoff/pending`` as ``runs:yield``. At 27.9 s a sample on one core, the
-rest needs about 6.5 core hours.
+was not reached on that layout.
 
 Two shorter runs on the extracted layout were made before, at commit
 6311ad8. ``python3 -m pongm yield --samples 40 --corner ss_vmin --corner

@@ -106,41 +106,40 @@ includes the locked limits.
 ## Results
 
 The figures below are from `signoff run signoff/ota_sky130.toml` in the CI
-run of a clean clone of commit 19397a4 (2026-12-24, `taskset -c 0,1`; the
-clone of bb28fd2 gave the same rows), on the extracted layout of the sized
-OTA (`parasitics = "rc"`) at all six corners of the locked specification.
-The verdict was `SIGNOFF OPEN`: drc, lvs, pex and every binding row passed;
-the faults check caught 3 of its 4 entries and is open because the double-W
-fault drawn as a 4 um finger is not caught by the Gm row (it stands in
+run of a clean clone of commit d695f87 (2026-12-24, `taskset -c 3,4`), on
+the extracted layout of the sized OTA (`parasitics = "rc"`) at all six
+corners of the locked specification. The verdict was `SIGNOFF OPEN`: drc,
+lvs, pex and every binding row passed; the faults check caught 3 of its 4
+entries and is open because the double-W fault drawn as a 4 um finger is
+not caught by the Gm row (17.96 % at ff_vmax; it stands in
 `signoff/pending`); drawn as a second finger it is (54.79 % at ff_vmax).
 
 | row | limit | worst | where | margin |
 |---|---|---|---|---|
-| gm_over_ib_error | at most 20 % | 3.56 % | ff_vmax | 16.4 % |
-| asymmetry | at most 3 % | 0.203 % | ss_vmin, Ib = 1 nA | 2.80 % |
-| dc_gain | at least 60 dB | 85.59 dB | ss_vmin | 25.6 dB |
+| gm_over_ib_error | at most 20 % | 3.565 % | ff_vmax | 16.4 % |
+| asymmetry | at most 3 % | 0.0779 % | ss_vmax, Ib = 1 nA | 2.92 % |
+| dc_gain | at least 60 dB | 85.47 dB | ss_vmin | 25.5 dB |
 | quiescent | at most 3 | 2.472 | ff_vmax, Ib = 10 nA | 0.528 |
-| offset_3sigma | within 15 mV | -5.55 mV | tt_vmin, 40 samples | 9.45 mV |
+| offset_3sigma | within 15 mV | 5.66 mV | tt_vmin, 40 samples | 9.34 mV |
 | yield | at least 0.95 | 1 (40 of 40) | tt_vmin, 40 samples | 0.05 |
-| gm_over_ib_error_100p (stretch) | at most 20 % | 3.56 % at 4 corners | no figure at ss (no 100 pA prediction) | |
-| asymmetry_100p (stretch) | at most 3 % | 0.626 % | ss_vmax, Ib = 100 pA | 2.37 % |
-| dc_gain_100p (stretch) | at least 60 dB | 78.88 dB | ss_vmin | 18.9 dB |
-| area (stretch) | at most 10,000 um2 | 7,985.6 um2 | bounding box | 2,014 um2 |
+| gm_over_ib_error_100p (stretch) | at most 20 % | 3.565 % at 4 corners | no figure at ss (no 100 pA prediction) | |
+| asymmetry_100p (stretch) | at most 3 % | 0.0536 % at 4 corners | no figure at ss (output junction leakage, see `signoff/pending`) | |
+| dc_gain_100p (stretch) | at least 60 dB | 70.76 dB | ss_vmin | 10.8 dB |
+| area (stretch) | at most 10,000 um2 | 8,745.5 um2 | bounding box | 1,254 um2 |
 
-The 500-sample yield runs are in `doc/yield.rst`.
+The layout draws every finger with its drain on the side that Magic
+extracts as drain, so the extracted netlist lists each device as the
+schematic does, and ngspice's Newton iteration converges on it without
+gmin stepping at most points (`doc/ci_budget.rst`). That took the
+layout from 7,986 to 8,746 um2 and doubled the drain junctions at island
+ends, which costs the 100 pA stretch rows at 85 C: the least gain from
+100 pA fell from 78.88 to 70.76 dB at ss_vmin, and the asymmetry at 100 pA
+has no figure there. The asymmetry at 1 nA fell from 0.203 % (ss_vmin) to
+0.078 %.
 
-An earlier run at commit 176405a, at each corner (asymmetry in % at Ib = 1 nA and 100 pA, least
-gain in dB over the Ib sweep from 1 nA and from 100 pA, quiescent current
-over Ib at 10 nA):
-
-| corner | asymmetry | dc_gain | quiescent | asymmetry_100p | dc_gain_100p |
-|---|---|---|---|---|---|
-| tt | 0.0270 | 87.07 | 2.420 | 0.0496 | 85.22 |
-| tt_vmin | 0.0242 | 86.47 | 2.416 | 0.0453 | 84.63 |
-| ss_vmin | 0.2030 | 85.59 | 2.392 | 0.551 | 78.88 |
-| ff_vmin | 0.0239 | 86.60 | 2.461 | 0.0347 | 85.33 |
-| ss_vmax | 0.1975 | 86.80 | 2.397 | 0.626 | 80.07 |
-| ff_vmax | 0.0313 | 87.67 | 2.472 | 0.0433 | 86.22 |
+The 500-sample yield runs are in `doc/yield.rst`: on the extracted
+layout, 498, 500 and 497 of 500 samples passed at tt, ss and ff at
+1.62 V.
 
 ## Layout of the repository
 
