@@ -193,8 +193,8 @@ netlist failed Newton's direct iteration and converged only through
 ngspice's gmin stepping, at about 30 times the cost of one iteration of the
 schematic. The resistor network sets the cost of an iteration (1,771
 equations against the schematic's 156); the failures came from the
-orientation of the devices. Magic lists the terminal of a finger with the larger x as its
-drain, so in a diffusion shared by fingers of one device every other
+orientation of the devices. Magic lists the terminal of a finger with the
+larger x as its drain, so in a diffusion shared by fingers of one device every other
 finger came out with drain and source exchanged, 73 of the 143 fingers.
 
 One ``mc`` deck of the old layout (tt_vmin, seed 1, commit aae1c78), cut to
@@ -228,9 +228,9 @@ dummy on the rail. The MRC and MTC cascodes get a row of their own. The
 area grew from 7,986 to 8,746 um2, the drain junctions at an island end
 from 0.29 to 0.58 um2 a finger. At 85 C and Ib = 100 pA the extra
 junction leakage at OUT shifts Iout by about -6.4 pA, so the 100 pA
-stretch rows lose ground at ss (``README.md``, ``signoff/pending``). ``python3 -m pongm.orientation`` counts
-the orientation on ``signoff extract``'s netlist; ``tests/test_orientation.py``
-holds the layout to 143 forward fingers and none reversed, and on the old
+stretch rows lose ground at ss (``README.md``, ``signoff/pending``).
+``python3 -m pongm.orientation`` counts the orientation on ``signoff
+extract``'s netlist; ``tests/test_orientation.py`` holds the layout to 143 forward fingers and none reversed, and on the old
 layout the same check finds 73 reversed.
 
 Cold operating points
@@ -262,7 +262,8 @@ phase and OUT in quadrature: the real part of I(Vout) is Gm and the
 imaginary part the output conductance. At 1 mHz the phase of Gm through the
 internal poles (near 1 kHz at 1 nA) put 1.3 % of the output conductance
 into the imaginary part (85.84 dB against 85.97 dB); at 1 uHz it is about
-1e-5, and the gain agreed with the two-analysis figure within 0.0004 dB.
+1e-5, and in one sample the gain agreed with the two-analysis figure
+within 0.0004 dB.
 The ``mc`` bench takes the offset's first chord step from Iout at Vd = 0
 of its upward sweep and the Gm at 1 nA of its Gm loop, which saves two
 more cold points.
@@ -293,7 +294,7 @@ Run times
 core and reports ngspice's own load time (netlist reading, subcircuit and
 parameter expansion, parsing) apart from the analysis. The runs below are
 folders of the two CI runs on 2 cores, before (aae1c78) and after
-(d695f87), each rerun on one otherwise idle core:
+(d695f87), each rerun on one core of its own (``taskset -c 0``):
 
 ============================  ========  ========  =========  =========  ==========
 run                           load      before    after      before     after
