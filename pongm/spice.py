@@ -38,7 +38,7 @@ def find_ngspice(environment=None):
     return executable
 
 
-def make_deck(netlist_text, process="tt", temp=27, vdd=1.8, params=None, gmin=1e-15):
+def make_deck(netlist_text, process="tt", temp=27, vdd=1.8, params=None, gmin=1e-16):
     lines = netlist_text.splitlines()
     if lines and lines[0].startswith("*"):
         lines = lines[1:]
@@ -75,7 +75,7 @@ def read_figures(log):
     return figures
 
 
-def run(netlist, process="tt", temp=27, vdd=1.8, params=None, gmin=1e-15):
+def run(netlist, process="tt", temp=27, vdd=1.8, params=None, gmin=1e-16):
     """Simulate a bench netlist with ngspice on one thread and return its log and figures."""
     executable = find_ngspice()
     deck = make_deck(Path(netlist).read_text(), process, temp, vdd, params, gmin)

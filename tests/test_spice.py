@@ -20,7 +20,7 @@ def test_deck_layout():
     lines = deck.splitlines()
     assert lines[0].startswith("*")
     assert lines[1].endswith("/sky130A/libs.tech/combined/sky130.lib.spice ss")
-    assert ".option gmin=1e-15 abstol=1e-15" in lines
+    assert ".option gmin=1e-16 abstol=1e-15" in lines
     assert ".temp 85" in lines
     assert "** sch_path: bench.sch" not in lines
     assert lines.count(".end") == 1 and lines[-1] == ".end"
