@@ -8,6 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from pongm import signoff_sim
 from pongm.spice_numbers import parse
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -134,15 +135,10 @@ def config_with(bench, deck, out):
 
 
 def simulate(config, bench, corner, samples, jobs, out):
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner, "--samples", str(samples),
-               "-j", str(jobs), "--out", str(out)]
     try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise CompareError("the signoff command is not installed") from None
-    if result.returncode:
-        raise CompareError(f"{' '.join(command)} failed: {(result.stdout + result.stderr).strip()[-400:]}")
-    return " ".join(command)
+        return signoff_sim.sim(config.relative_to(ROOT), bench, corner, samples=samples, jobs=jobs, out=out)[0]
+    except signoff_sim.SimError as error:
+        raise CompareError(str(error)) from None
 
 
 def samples_in(out, bench, corner, samples):

@@ -2,13 +2,12 @@ import math
 import os
 import re
 import statistics
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from pongm import sizer
+from pongm import signoff_sim, sizer
 from pongm.measure.asymmetry import MeasureError
 from pongm.measure.asymmetry import read_figures as read_named
 from pongm.spice_numbers import parse
@@ -111,16 +110,10 @@ def predicted(kit, parts, designs=None, limits=None):
 
 def simulate(kit, bench, corner, samples=0, at=None):
     """signoff sim of one bench on the schematic; its printed lines, or an error when it fails."""
-    command = ["signoff", "sim", CONFIG[kit], bench, "--corner", corner, "--schematic", "--samples", str(samples)]
-    if at:
-        command += ["--at", ",".join(f"{key}={value}" for key, value in at.items())]
     try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, errors="replace")
-    except FileNotFoundError:
-        raise CheckError("the signoff command is not installed, so no bench can run") from None
-    if result.returncode != 0:
-        raise CheckError(f"{' '.join(command)} exited with {result.returncode}:\n{(result.stdout + result.stderr)[-2000:]}")
-    return result.stdout
+        return signoff_sim.sim(CONFIG[kit], bench, corner, samples=samples, schematic=True, at=at)[1]
+    except signoff_sim.SimError as error:
+        raise CheckError(str(error)) from None
 
 
 def run_log(kit, bench, folder):

@@ -1,12 +1,11 @@
 import math
 import statistics
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from pongm import sizer
+from pongm import signoff_sim, sizer
 from pongm.spice_numbers import parse
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -95,16 +94,10 @@ def samples_of(folder, corner, count):
 
 def simulate(kit, corner, count, schematic, jobs, out):
     """signoff sim of the mc bench; sample K runs with .option seed=K."""
-    command = ["signoff", "sim", CONFIG[kit], "mc", "--corner", corner, "--samples", str(count), "-j", str(jobs), "--out", str(out)]
-    if schematic:
-        command.append("--schematic")
     try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, errors="replace")
-    except FileNotFoundError:
-        raise YieldError("the signoff command is not installed, so no sample can run") from None
-    if result.returncode != 0:
-        raise YieldError(f"{' '.join(command)} exited with {result.returncode}:\n{(result.stdout + result.stderr)[-2000:]}")
-    return " ".join(command)
+        return signoff_sim.sim(CONFIG[kit], "mc", corner, samples=count, schematic=schematic, jobs=jobs, out=out)[0]
+    except signoff_sim.SimError as error:
+        raise YieldError(str(error)) from None
 
 
 def sample_folder(out):
