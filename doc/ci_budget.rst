@@ -215,8 +215,9 @@ MRC and MP2C 330 to 449, and each of M1, M2, MP1, MP2, MP1C, MR and MBNA
 570 to 651, as many as all 73. An 11-point DC sweep of Vd at 10 mV steps,
 where each point starts from the last, took 4,071 iterations and 40.6 s (gmin
 stepping at every point) as extracted and 165 iterations and 1.8 s with the
-fingers put back; the currents agreed within 1e-6 of themselves. KLU
-(``.option klu``) on the mended netlist failed dynamic gmin, true gmin and
+fingers put back; the currents agreed within 1e-6 of themselves. On the
+mended layout (the deck of ``mc`` sample 1 at tt_vmin from ``signoff sim``
+at commit bae3d60), KLU (``.option klu``) failed dynamic gmin, true gmin and
 source stepping at the first point, and ``option noopiter`` on it took
 3,698 iterations and 40.8 s for one ``mc`` sample against 652 and 8.4 s
 without.
@@ -238,8 +239,10 @@ Cold operating points
 
 ngspice starts every ``op`` and ``ac`` analysis, and the first point of
 every ``dc`` sweep, from the devices' own initial guess, so only the points
-inside one DC sweep carry the last solution. With the orientation mended,
-a cold operating point of the extracted OTA takes 11 to 21 iterations at
+inside one DC sweep carry the last solution. With the orientation mended
+(the ``op`` and ``iout`` decks of the CI run of d7cada2, rerun with a cold
+operating point at each Ib, and a DC sweep of a pwl bias source added to
+the ``mc`` deck of sample 1), a cold operating point of the extracted OTA takes 11 to 21 iterations at
 most biases, but some still fail or wander: with the pair fully steered at
 Vd = +-100 mV (about 300 iterations, gmin stepping), and at some corners and
 currents for no visible reason (tt_vmin at 20 nA: 266 iterations; ss_vmin
@@ -262,7 +265,8 @@ phase and OUT in quadrature: the real part of I(Vout) is Gm and the
 imaginary part the output conductance. At 1 mHz the phase of Gm through the
 internal poles (near 1 kHz at 1 nA) put 1.3 % of the output conductance
 into the imaginary part (85.84 dB against 85.97 dB); at 1 uHz it is about
-1e-5, and in one sample the gain agreed with the two-analysis figure
+1e-5, and in one sample (``mc`` sample 1 at tt_vmin, the layout of
+bae3d60) the gain agreed with the two-analysis figure
 within 0.0004 dB.
 The ``mc`` bench takes the offset's first chord step from Iout at Vd = 0
 of its upward sweep and the Gm at 1 nA of its Gm loop, which saves two
