@@ -29,7 +29,7 @@ CURRENTS = tuple(float(f"{10 ** (-12 + step / 4):.4g}") for step in range(21))
 
 # Gate sweep, as a magnitude (Vsg for PMOS)
 VGS_START = -0.4
-VGS_STOP = 1.4
+VGS_STOP = 1.8
 VGS_STEP = 0.002
 
 DIGITS = 4
@@ -146,7 +146,9 @@ def at_currents(vgs, current, gm, targets, where):
         if len(above) == 0:
             raise WeightsError(f"{where}: the channel current never reaches {target:.4g} A; widen the gate sweep")
         upper = above[0]
-        if upper < 2 or upper + 1 >= len(vgs):
+        if upper + 1 >= len(vgs):
+            raise WeightsError(f"{where}: the channel current reaches {target:.4g} A only at the end of the gate sweep; widen it")
+        if upper < 2:
             raise WeightsError(f"{where}: the channel current is already {current[0]:.4g} A at the start of the gate sweep, above {target:.4g} A")
         lower = upper - 1
         if current[lower - 1] <= 0:
