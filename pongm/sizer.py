@@ -11,15 +11,19 @@ from pathlib import Path
 
 import numpy as np
 
-from pongm import fit, kits, lookup, lut, mismatch, model, point
+from pongm import fit, joint_yield, kits, lookup, lut, mismatch, model, point
 
 ROOT = Path(__file__).resolve().parent.parent
 FORMAT = 1
 
-# Tail currents the benches sweep, and the stretch rows' lowest one
+# Tail currents the benches sweep, and the stretch rows' lowest one. The
+# binding rows hold from 1 to 50 nA, and a Gm target may set Ib from the
+# stretch current up.
 BENCH_IB = (1e-9, 2e-9, 5e-9, 10e-9, 20e-9, 50e-9)
 STRETCH_IB = 100e-12
 IB_RANGE = (BENCH_IB[0], BENCH_IB[-1])
+TARGET_IB_RANGE = (STRETCH_IB, BENCH_IB[-1])
+YIELD_PROCESSES = ("tt", "ss", "ff")
 
 # The iout bench reads Iout at +-50 mV, and the mc bench judges the
 # asymmetry at 1 nA and the quiescent current at 10 nA
@@ -29,6 +33,9 @@ QUIESCENT_IB = 10e-9
 
 # A mirror device below this many Vt at any corner and bench current is refused
 LEAST_MIRROR_VDS = 4.0
+
+# Least Vds of a cascode in the triode region, below the model's floor
+LEAST_VDS = 1e-4
 RATIOS = (1 / 2, 1 / 3, 1 / 4)
 BISECTION_STEPS = 60
 ROOT_TOLERANCE = 1e-7
@@ -46,6 +53,27 @@ SIZED_KITS = ("sky130",)
 
 class SizingError(Exception):
     pass
+
+
+class BiasError(SizingError):
+    """A mirror device that stays below LEAST_MIRROR_VDS with every cascode at its cap."""
+
+    def __init__(self, text, problem):
+        self.problem = problem
+        super().__init__(text)
+
+
+class HeadroomError(SizingError):
+    """A mirror device left with less than LEAST_MIRROR_VDS by the pair above it; its Vds over Vt is at most vds_over_vt."""
+
+    def __init__(self, device, vds_over_vt, corner, ib):
+        self.device = device
+        self.vds_over_vt = vds_over_vt
+        self.where = (corner, ib)
+        super().__init__(f"{device} has at most {vds_over_vt:.2f} Vt at {corner}" + (f" and {ib:.3g} A" if ib else ""))
+
+    def __reduce__(self):
+        return HeadroomError, (self.device, self.vds_over_vt, *self.where)
 
 
 @dataclass(frozen=True)
@@ -116,6 +144,48 @@ class Specification:
     gain_db: float
     quiescent: float
     area_um2: float
+    gm_error_pct: float = 20.0
+    # Corners at a supply the lock does not hold, predicted beside the lock's
+    extra: tuple = ()
+
+    @property
+    def every_corner(self):
+        return self.corners + self.crossings + self.extra
+
+
+def supply_name(vdd):
+    return format(vdd, "g").replace(".", "v")
+
+
+def at_supply(specification, vdd):
+    """The specification with tt, ss and ff at this supply, and those yield corners.
+
+    A process takes the temperatures of its locked corners; a locked corner
+    at this supply is used as it stands. Where the supply is not one of the
+    lock's, the crossings are repeated at it too.
+    """
+    if not (isinstance(vdd, (int, float)) and math.isfinite(vdd) and vdd > 0):
+        raise SizingError(f"the supply must be a positive number of volts, not {vdd!r}")
+    yield_corners, extra = [], []
+    for process in YIELD_PROCESSES:
+        temperatures = sorted({corner.temp_c for corner in specification.corners if corner.process == process})
+        if not temperatures:
+            raise SizingError(f"the specification has no {process} corner to take a temperature from")
+        for temp_c in temperatures:
+            locked = [corner for corner in specification.corners
+                      if corner.process == process and corner.temp_c == temp_c and abs(corner.vdd - vdd) < 1e-9]
+            if locked:
+                yield_corners.append(locked[0])
+                continue
+            name = process if len(temperatures) == 1 else lut.corner_name(process, temp_c)
+            corner = Corner(f"{name}_{supply_name(vdd)}", process, float(vdd), temp_c)
+            yield_corners.append(corner)
+            extra.append(corner)
+    if extra:
+        extra += [Corner(f"{lut.corner_name(crossing.process, crossing.temp_c)}_{supply_name(vdd)}", crossing.process, float(vdd),
+                         crossing.temp_c)
+                  for crossing in specification.crossings if abs(crossing.vdd - vdd) >= 1e-9]
+    return replace(specification, extra=tuple(extra)), yield_corners
 
 
 def read_specification(kit, folder=None):
@@ -137,6 +207,7 @@ def read_specification(kit, folder=None):
             gain_db=float(rows["dc_gain"]["min"]),
             quiescent=float(rows["quiescent"]["max"]),
             area_um2=float(rows["area"]["max"]),
+            gm_error_pct=float(rows["gm_over_ib_error"]["max"]),
         )
     except (KeyError, TypeError, ValueError) as error:
         raise SizingError(f"{path} lacks a corner or a row the sizer needs ({error})") from None
@@ -221,6 +292,10 @@ class Records:
 
 # Devices at one corner
 
+def below_floor(vds):
+    return 0.5 * LEAST_VDS <= vds < fit.VDS_FLOOR - 1e-12
+
+
 class Bench:
     """The model of every device at one corner; PMOS biases are magnitudes."""
 
@@ -237,7 +312,21 @@ class Bench:
         device = self.device(name)
         return (self.records.devices[device.polarity], self.corner.model_corner, device.length_um, device.width_um, device.fingers)
 
+    def drain_share(self, vds):
+        """id at vds below the model's floor over id at the floor, by the weak-inversion drain factor."""
+        return math.expm1(-vds / self.vt) / math.expm1(-fit.VDS_FLOOR / self.vt)
+
     def evaluate(self, name, vgs, vds, vsb=0.0):
+        # A cascode in the triode region can sit below the model's Vds floor.
+        # Its current there scales by the weak-inversion drain factor, which
+        # is the model's own form in every band below the top one.
+        if below_floor(vds):
+            values = dict(self.evaluate(name, vgs, fit.VDS_FLOOR, vsb))
+            share = self.drain_share(vds)
+            for quantity in ("id", "gm", "gmb"):
+                values[quantity] *= share
+            values["gds"] = values["id"] / (self.vt * math.expm1(vds / self.vt))
+            return values
         try:
             if self.records.tables:
                 return self.records.tables.evaluate(*self.arguments(name), vgs, vds, vsb)
@@ -249,6 +338,8 @@ class Bench:
         return self.evaluate(name, vgs, vds, vsb)["id"]
 
     def gate(self, name, current, vds, vsb=0.0):
+        if below_floor(vds):
+            return self.gate(name, current / self.drain_share(vds), fit.VDS_FLOOR, vsb)
         try:
             if self.records.tables:
                 return self.records.tables.gate_voltage(*self.arguments(name), current, vds, vsb)
@@ -318,13 +409,21 @@ def fixed_point(step, start, label):
 # Sub-circuits, all in magnitudes from the device's own rail
 
 def cascode_source(bench, name, current, gate, drain):
-    """Source of a cascode at gate and drain voltages (from its rail) that carries current."""
-    floor = fit.VDS_FLOOR
+    """Source of a cascode at gate and drain voltages (from its rail) that carries current.
 
+    At low currents the cascode of a diode-connected input can leave
+    saturation, so its Vds is let fall to LEAST_VDS.
+    """
     def excess(source):
         return bench.gate(name, current, drain - source, source) - (gate - source)
 
-    return bisect(excess, 0.0, min(gate, drain - floor), f"{name} source")
+    top = min(gate, drain - fit.VDS_FLOOR)
+    try:
+        return bisect(excess, 0.0, top, f"{name} source")
+    except SizingError:
+        if top < drain - fit.VDS_FLOOR or excess(top) > 0:
+            raise
+    return bisect(excess, top, min(gate, drain - LEAST_VDS), f"{name} source in the triode region")
 
 
 def stack_gate(bench, upper, lower, current):
@@ -364,7 +463,11 @@ def mirror_output(bench, mirror, cascode, gate, cascode_gate, drain):
         above = bench.current(cascode, cascode_gate - node, drain - node, node)
         return below - above
 
-    node = bisect(difference, floor, min(cascode_gate, drain) - floor, f"{mirror}/{cascode} node")
+    try:
+        node = bisect(difference, floor, min(cascode_gate, drain) - floor, f"{mirror}/{cascode} node")
+    except SizingError:
+        # Too little room under the drain for the two of them
+        raise HeadroomError(mirror, (min(cascode_gate, drain) - floor) / bench.vt, bench.corner.name, None) from None
     return bench.current(mirror, gate, node), node
 
 
@@ -380,6 +483,23 @@ def mirror_input(bench, mirror, cascode, current, cascode_gate):
 
 
 # Operating point
+
+def pair_source(bench, common, drain, current, where, ib):
+    """The pair's source node where the fixed point does not settle, which it fails to near the pair's triode edge."""
+    def excess(node):
+        return common - bench.gate("M1", current, drain - node, node) - node
+
+    try:
+        return bisect(excess, 0.0, drain - fit.VDS_FLOOR, "tail node")
+    except SizingError:
+        pass
+
+    # No room for the pair: its sources would sit near VSS, or above its drains
+    room = common - bench.gate("M1", current, max(drain, fit.SATURATED_VDS), 0.0)
+    if room < LEAST_MIRROR_VDS * bench.vt:
+        raise HeadroomError("MT", room / bench.vt, where, ib)
+    raise HeadroomError("M1", (drain - room) / bench.vt, where, ib)
+
 
 def operating_point(records, design, corner, ib):
     """Node voltages, device currents and small-signal figures of the OTA at one corner and Ib, inputs at vdd/2."""
@@ -410,8 +530,11 @@ def operating_point(records, design, corner, ib):
     def pair_step(d1):
         def tail_step(tail_current):
             half = tail_current / 2
-            tail = fixed_point(lambda node: common - bench.gate("M1", half, d1 - node, node),
-                               common - 0.4, f"tail node at {corner.name}")
+            try:
+                tail = fixed_point(lambda node: common - bench.gate("M1", half, d1 - node, node),
+                                   common - 0.4, f"tail node at {corner.name}")
+            except SizingError:
+                tail = pair_source(bench, common, d1, half, corner.name, ib)
             current, tc = mirror_output(bench, "MT", "MTC", ibias, vcn, tail)
             state.update(tail=tail, tc=tc)
             return current
@@ -471,6 +594,7 @@ def operating_point(records, design, corner, ib):
                   "xbn": state["xbn"], "xbp": vdd - state["xbp"], "xbq": vdd - state["xbq"]},
         "currents": {"tail": tail_current, "MP3": i3, "MP4": i4, "MN5": i5, "MB1": state["first"], "MBQ": state["second"]},
         "mirror_vds_over_vt": {name: value / bench.vt for name, value in vds.items()},
+        "pair_vds_over_vt": (d1 - tail) / bench.vt,
         "gm": gm,
         "gm_over_ib": gm / ib,
         "pair_gm_over_id": pair["gm_over_id"],
@@ -483,7 +607,8 @@ def operating_point(records, design, corner, ib):
         "slope": slope,
         "offset_nominal_mv": -1e3 * (slope / 2) * (error_first - error_second),
         "asymmetry_nominal_pct": 100 * design.ratio * abs(error_first - error_second),
-        "weights": {"pair": pair["gm_over_id"], "pmos": upper["gm_over_id"], "nmos": lower["gm_over_id"]},
+        "weights": {"pair": pair["gm_over_id"], "pmos": upper["gm_over_id"], "nmos": lower["gm_over_id"],
+                    "tail": bench.evaluate("MT", ibias, tc)["gm_over_id"]},
         "output_devices": {
             "MP3": {"gds": upper["gds"]},
             "MP3C": {key: upper_cascode[key] for key in ("gm", "gmb", "gds")},
@@ -500,25 +625,36 @@ def normal_cdf(values):
     return 0.5 * (1 + np.vectorize(math.erf)(np.asarray(values) / math.sqrt(2)))
 
 
-def matching(records, design, point, specification):
-    """Sigma of the offset and of the asymmetry at one operating point, and the share of samples meeting both rows."""
-    kit = records.kit
+def matching_sigmas(records, design):
+    """sigma(dVT) in mV of the pair and of the two devices of each mirror."""
     nfet, pfet = records.devices["n"], records.devices["p"]
     pair, upper, lower = design.devices["M1"], design.devices["MP3"], design.devices["MN4"]
-    diode = design.devices["MP1"]
+    diode, reference, tail = design.devices["MP1"], design.devices["MR"], design.devices["MT"]
     try:
-        offset_pair = mismatch.pair_sigma(records.mismatch, nfet, pair.width_um, pair.length_um, pair.fingers, pair.fingers).dvt_mv
-        mirror_p = mismatch.pair_sigma(records.mismatch, pfet, upper.width_um, upper.length_um, diode.fingers, upper.fingers).dvt_mv
-        mirror_n = mismatch.pair_sigma(records.mismatch, nfet, lower.width_um, lower.length_um, lower.fingers, lower.fingers).dvt_mv
+        return {
+            "pair": mismatch.pair_sigma(records.mismatch, nfet, pair.width_um, pair.length_um, pair.fingers, pair.fingers).dvt_mv,
+            "pmos": mismatch.pair_sigma(records.mismatch, pfet, upper.width_um, upper.length_um, diode.fingers, upper.fingers).dvt_mv,
+            "nmos": mismatch.pair_sigma(records.mismatch, nfet, lower.width_um, lower.length_um, lower.fingers, lower.fingers).dvt_mv,
+            "tail": mismatch.pair_sigma(records.mismatch, nfet, tail.width_um, tail.length_um, reference.fingers, tail.fingers).dvt_mv,
+        }
     except mismatch.MismatchError as error:
-        raise SizingError(f"{kit} mismatch: {error}") from None
+        raise SizingError(f"{records.kit} mismatch: {error}") from None
 
+
+def matching(records, design, point, specification, joint=True):
+    """Sigmas of the offset, the asymmetry and the Gm error at one operating point, and the share of samples meeting their rows.
+
+    With joint, the share is integrated over the three rows together; without,
+    it is the offset and asymmetry share less the Gm row's own failures, which
+    is never above the joint share and is quick enough for the search.
+    """
+    sigmas = matching_sigmas(records, design)
     weights = point["weights"]
     a = 2 / weights["pair"]
     swing = 2 / math.cosh(SWING / a) ** 2 / a
     # Variances in V and in relative gain error
-    vos = (1e-3 * offset_pair) ** 2
-    errors = 2 * (weights["pmos"] * 1e-3 * mirror_p) ** 2 + (weights["nmos"] * 1e-3 * mirror_n) ** 2
+    vos = (1e-3 * sigmas["pair"]) ** 2
+    errors = 2 * (weights["pmos"] * 1e-3 * sigmas["pmos"]) ** 2 + (weights["nmos"] * 1e-3 * sigmas["nmos"]) ** 2
     systematic = point["error_first"] - point["error_second"]
 
     variance_offset = vos + (a / 2) ** 2 * errors
@@ -527,24 +663,31 @@ def matching(records, design, point, specification):
     sigma_offset = math.sqrt(variance_offset)
     sigma_error = math.sqrt(variance_error)
     correlation = covariance / (sigma_offset * sigma_error)
+    sigma_gm = joint_yield.gm_error_sigma(weights, sigmas)
 
-    # Share inside both limits: integrate over the offset, the asymmetry given it
+    # Share inside the offset and asymmetry rows: over the offset, the asymmetry given it
     mean_offset = -(a / 2) * systematic
     offset_limit = 1e-3 * specification.offset_mv
     error_limit = specification.asymmetry_pct / 100 / design.ratio
-    grid = np.linspace(-offset_limit, offset_limit, 801)
-    density = np.exp(-0.5 * ((grid - mean_offset) / sigma_offset) ** 2) / (sigma_offset * math.sqrt(2 * math.pi))
-    conditional_mean = systematic + correlation * sigma_error / sigma_offset * (grid - mean_offset)
-    conditional_sigma = sigma_error * math.sqrt(max(1 - correlation**2, 1e-12))
-    inside = normal_cdf((error_limit - conditional_mean) / conditional_sigma) - normal_cdf((-error_limit - conditional_mean) / conditional_sigma)
-    share = float(np.trapezoid(density * inside, grid))
+    gm_limit = specification.gm_error_pct / 100
+    if joint:
+        share = joint_yield.joint_yield(weights, sigmas, design.ratio, [mean_offset, design.ratio * systematic, 0.0],
+                                        [offset_limit, error_limit * design.ratio, gm_limit])
+    else:
+        grid = np.linspace(-offset_limit, offset_limit, 801)
+        density = np.exp(-0.5 * ((grid - mean_offset) / sigma_offset) ** 2) / (sigma_offset * math.sqrt(2 * math.pi))
+        conditional_mean = systematic + correlation * sigma_error / sigma_offset * (grid - mean_offset)
+        conditional_sigma = sigma_error * math.sqrt(max(1 - correlation**2, 1e-12))
+        inside = normal_cdf((error_limit - conditional_mean) / conditional_sigma) - normal_cdf((-error_limit - conditional_mean) / conditional_sigma)
+        share = float(np.trapezoid(density * inside, grid)) - (1 - float(joint_yield.normal_share(-gm_limit / sigma_gm, gm_limit / sigma_gm)))
     return {
         "corner": point["corner"],
         "sigma_offset_mv": 1e3 * sigma_offset,
         "sigma_asymmetry_pct": 100 * design.ratio * sigma_error,
+        "sigma_gm_error_pct": 100 * sigma_gm,
         "correlation": correlation,
         "yield": share,
-        "sigma_vt_mv": {"pair": offset_pair, "pmos_mirror": mirror_p, "nmos_mirror": mirror_n},
+        "sigma_vt_mv": {"pair": sigmas["pair"], "pmos_mirror": sigmas["pmos"], "nmos_mirror": sigmas["nmos"], "tail_mirror": sigmas["tail"]},
         "weights": dict(weights),
         "systematic_error": systematic,
     }
@@ -632,7 +775,7 @@ def set_output_cascode(design, fingers):
 # Bias: every mirror device at LEAST_MIRROR_VDS Vt or more
 
 def conditions(specification, currents=BENCH_IB + (STRETCH_IB,)):
-    return [(corner, ib) for corner in specification.corners + specification.crossings for ib in currents]
+    return [(corner, ib) for corner in specification.every_corner for ib in currents]
 
 
 SHARED = {}
@@ -686,15 +829,20 @@ def survey(records, design, pairs, jobs=1):
     """Operating points at the given (corner, Ib), and what went wrong where."""
     points, problems = [], []
     for (corner, ib), point in zip(pairs, points_of(records, design, pairs, jobs)):
+        if isinstance(point, HeadroomError) and ib >= IB_RANGE[0]:
+            problems.append({"corner": corner.name, "ib": ib, "kind": "mirror", "device": point.device, "value": point.vds_over_vt,
+                             "text": f"{point.device} at {point.vds_over_vt:.2f} Vt at most, below {LEAST_MIRROR_VDS:g} Vt, "
+                                     f"at {corner.name} and {ib:.3g} A"})
+            continue
         if isinstance(point, SizingError):
             problems.append({"corner": corner.name, "process": corner.process, "temp_c": corner.temp_c, "vdd": corner.vdd,
                              "ib": ib, "kind": "solve", "text": f"at {corner.name} and {ib:.3g} A: {point}"})
             continue
         points.append(point)
         if ib >= IB_RANGE[0]:
-            for name, value in point["mirror_vds_over_vt"].items():
+            for name, value in point["mirror_vds_over_vt"].items() | {"M1": point["pair_vds_over_vt"]}.items():
                 if value < LEAST_MIRROR_VDS:
-                    problems.append({"corner": corner.name, "ib": ib, "kind": "mirror", "device": name,
+                    problems.append({"corner": corner.name, "ib": ib, "kind": "mirror", "device": name, "value": value,
                                      "text": f"{name} at {value:.2f} Vt, below {LEAST_MIRROR_VDS:g} Vt, at {corner.name} and {ib:.3g} A"})
     return points, problems
 
@@ -724,6 +872,11 @@ def size_bias(records, design, pairs, log, jobs=1):
         low = {problem["device"] for problem in problems}
         if not low:
             return design, points
+        fixed = [problem for problem in problems if problem["device"] not in CASCODE_OF]
+        if fixed:
+            # The pair has no cascode, and a larger bias current only costs it more room
+            worst = min(fixed, key=lambda problem: problem["value"])
+            raise BiasError(f"with no cascode to grow, {worst['text']}", worst["text"])
         grown = design
         for cascode in sorted({CASCODE_OF[name] for name in low}):
             candidate = grow_cascode(grown, cascode)
@@ -731,8 +884,8 @@ def size_bias(records, design, pairs, log, jobs=1):
                 # Cascodes at their cap: more current in both bias branches
                 fingers = grown.devices["MB1"].fingers + 1
                 if fingers > MOST_BIAS_FINGERS:
-                    raise SizingError("mirror devices stay below "
-                                      f"{LEAST_MIRROR_VDS:g} Vt with every cascode at its cap: " + problems[0]["text"])
+                    worst = min(problems, key=lambda problem: problem["value"])
+                    raise BiasError(f"with every cascode at its cap, {worst['text']}", worst["text"])
                 candidate = grown.resized("MB1", fingers=fingers)
             grown = candidate
         log(f"  bias: {', '.join(sorted(low))} low; cascodes "
@@ -749,7 +902,7 @@ MOST_STEPS = 400
 
 
 def shares(records, design, points, specification):
-    return [matching(records, design, point, specification) for point in points]
+    return [matching(records, design, point, specification, joint=False) for point in points]
 
 
 def grow_matching(records, design, points, specification, target):
@@ -758,6 +911,7 @@ def grow_matching(records, design, points, specification, target):
         "pair": lambda d: d.resized("M1", fingers=d.devices["M1"].fingers + 2),
         "pmos": lambda d: set_output_mirror(d, d.devices["MP3"].width_um, d.devices["MP3"].length_um, d.devices["MP3"].fingers + 1),
         "nmos": lambda d: d.resized("MN4", fingers=d.devices["MN4"].fingers + 1),
+        "tail": lambda d: d.resized("MR", fingers=d.devices["MR"].fingers + 1),
     }
 
     def worst(candidate):
@@ -811,19 +965,38 @@ def group_of(text):
     return None
 
 
+class OutOfReach(SizingError):
+    """A Gm target that the design meets only with Ib outside the target range; reach is its Gm at the range's ends."""
+
+    def __init__(self, gm_target, reach):
+        self.gm_target = gm_target
+        self.reach = reach
+        low, high = TARGET_IB_RANGE
+        super().__init__(f"a Gm of {gm_target:.4g} A/V needs Ib outside {low:.3g} to {high:.3g} A; "
+                         f"this design gives {reach[0]:.4g} to {reach[1]:.4g} A/V there")
+
+
 def current_for(gm_of, gm_target):
-    """The Ib in IB_RANGE at which gm_of(Ib) meets the target; Gm rises with Ib."""
-    low, high = IB_RANGE
+    """The Ib in TARGET_IB_RANGE at which gm_of(Ib) meets the target; Gm rises with Ib."""
+    low, high = TARGET_IB_RANGE
     gm_low, gm_high = gm_of(low), gm_of(high)
     if not gm_low <= gm_target <= gm_high:
-        raise SizingError(f"a Gm of {gm_target:.4g} A/V needs Ib outside {low:.3g} to {high:.3g} A; "
-                          f"this design gives {gm_low:.4g} to {gm_high:.4g} A/V there")
+        raise OutOfReach(gm_target, (gm_low, gm_high))
     return math.exp(bisect(lambda value: gm_of(math.exp(value)) - gm_target, math.log(low), math.log(high), "Ib for the Gm target"))
 
 
 def bias_current_for(records, design, corner, gm_target):
     """The Ib at which the design's Gm meets the target at this corner."""
     return current_for(lambda ib: operating_point(records, design, corner, ib)["gm"], gm_target)
+
+
+def out_of_reach(options, gm_target, corner):
+    """One sentence for a target that no sized B reaches, with the Gm range of each."""
+    low, high = TARGET_IB_RANGE
+    reaches = [f"B = 1/{round(1 / option['ratio'])} {option['reach'][0] * 1e9:.3g} to {option['reach'][1] * 1e9:.4g} nA/V"
+               for option in options if "reach" in option]
+    return SizingError(f"a Gm of {gm_target * 1e9:.4g} nA/V needs Ib outside {low * 1e9:g} to {high * 1e9:g} nA at every B; "
+                       f"at {corner.name} " + ", ".join(reaches))
 
 
 def least_area(options, area_cap):
@@ -846,7 +1019,7 @@ def size_ratio(records, specification, ratio, target, yield_corners, log, jobs=1
         "nmos": finger_choice(records, "n", MIRROR_OPTIONS),
     }
     chosen = {group: 0 for group in options}
-    quick = [(corner, ib) for corner in specification.corners + specification.crossings for ib in IB_RANGE]
+    quick = [(corner, ib) for corner in specification.every_corner for ib in IB_RANGE]
     while True:
         choice = [options[group][chosen[group]] for group in ("pair", "pmos", "nmos")]
         design = with_groups(starting_design(ratio), choice)
@@ -893,17 +1066,33 @@ def predictions(records, design, specification, target, yield_corners, jobs=1):
         rows.append({key: point[key] for key in ("corner", "process", "temp_c", "vdd", "ib", "gm", "gm_over_ib", "gain", "gain_db",
                                                   "iq_over_ib", "asymmetry_nominal_pct", "offset_nominal_mv", "pair_gm_over_id",
                                                   "pair_gm", "mirror_vds_over_vt", "bias_branches_over_ib", "currents",
-                                                  "output_devices", "nodes")})
+                                                  "output_devices", "nodes", "weights")})
+    signed_off = {corner.name for corner in specification.corners}
+    for row in rows:
+        row["signed_off"] = row["corner"] in signed_off
     statistics = []
     for corner in yield_corners:
         point = next(point for point in points if point["corner"] == corner.name and point["ib"] == MATCHING_IB)
         result = matching(records, design, point, specification)
+        result |= worst_gm_error(records, design, [point for point in points if point["corner"] == corner.name and point["ib"] in BENCH_IB])
         mean = 100 * design.ratio * (point["error_first"] - point["error_second"])
         result["asymmetry_at_target_pct"] = folded_quantile(mean, result["sigma_asymmetry_pct"], target)
         result["offset_at_target_mv"] = folded_quantile(point["offset_nominal_mv"], result["sigma_offset_mv"], target)
         result |= {"process": corner.process, "temp_c": corner.temp_c, "vdd": corner.vdd, "ib": MATCHING_IB}
         statistics.append(result)
     return rows, statistics
+
+
+def worst_gm_error(records, design, points):
+    """Spread of the worst Gm/Ib error over the bench currents, the errors at each current sharing one set of draws."""
+    loadings = []
+    for point in sorted(points, key=lambda point: point["ib"]):
+        sigmas = matching_sigmas(records, design)
+        loadings.append(joint_yield.gm_error_loadings(point["weights"], sigmas))
+    spread = joint_yield.worst_error_spread([0.0] * len(loadings), loadings)
+    return {"gm_error_worst_mean_pct": 100 * spread["mean_worst"], "gm_error_worst_sigma_pct": 100 * spread["sigma_worst"],
+            "gm_error_sigma_by_ib_pct": {f"{point['ib']:.3g}": 100 * float(np.sqrt(np.sum(row**2)))
+                                         for point, row in zip(sorted(points, key=lambda point: point["ib"]), loadings)}}
 
 
 def prediction_at(record, process, temp_c, vdd, ib):
@@ -929,32 +1118,61 @@ def size(kit, gm_target, vdd_min, target, area_cap=None, designs=None, limits=No
     if area_cap is not None and not area_cap > 0:
         raise SizingError(f"the area cap must be positive, not {area_cap!r}")
     records = Records.load(kit, designs, tables)
-    specification = read_specification(kit, limits)
-    yield_corners = [corner for corner in specification.corners if abs(corner.vdd - vdd_min) < 1e-9]
-    if not yield_corners:
-        supplies = sorted({corner.vdd for corner in specification.corners})
-        raise SizingError(f"no corner of the specification runs at {vdd_min:g} V; its supplies are {supplies}")
-    typical = next((corner for corner in yield_corners if corner.process == "tt"), None)
-    if typical is None:
-        raise SizingError(f"the specification has no tt corner at {vdd_min:g} V")
+    specification, yield_corners = at_supply(read_specification(kit, limits), vdd_min)
+    typical = next(corner for corner in yield_corners if corner.process == "tt")
 
     options = []
     with Workers(records, jobs):
         for ratio in RATIOS:
             try:
                 design, worst = size_ratio(records, specification, ratio, target, yield_corners, log, jobs)
+            except SizingError as error:
+                log(f"B = 1/{round(1 / ratio)}: {error}")
+                options.append({"ratio": ratio, "error": str(error)} | ({"bias": error.problem} if isinstance(error, BiasError) else {}))
+                continue
+            try:
                 ib = bias_current_for(records, design, typical, gm_target)
                 point = operating_point(records, design, typical, ib)
+            except OutOfReach as error:
+                log(f"B = 1/{round(1 / ratio)}: {error}")
+                options.append({"ratio": ratio, "error": f"Gm {error.reach[0] * 1e9:.3g} to {error.reach[1] * 1e9:.4g} nA/V "
+                                                         f"from {TARGET_IB_RANGE[0] * 1e9:g} to {TARGET_IB_RANGE[1] * 1e9:g} nA",
+                                "reach": error.reach})
+                continue
             except SizingError as error:
                 log(f"B = 1/{round(1 / ratio)}: {error}")
                 options.append({"ratio": ratio, "error": str(error)})
                 continue
             options.append({"ratio": ratio, "design": design, "ib": ib, "worst_yield": worst, "area_um2": design.area_um2,
                             "fingers": design.finger_count, "quiescent_a": point["iq_over_ib"] * ib})
+        if not any("design" in option for option in options):
+            lowest = min(corner.vdd for corner in specification.corners)
+            if all(option.get("bias") for option in options) or (vdd_min < lowest and not any("reach" in option for option in options)):
+                raise SizingError(f"a supply of {vdd_min:g} V is too low to size: "
+                                  + "; ".join(f"{option.get('bias') or option['error'].split('; ')[0]} (B = 1/{round(1 / option['ratio'])})"
+                                              for option in options))
+            if any("reach" in option for option in options) and all("reach" in option or option.get("bias") for option in options):
+                raise out_of_reach(options, gm_target, typical)
         best = least_area(options, area_cap)
         rows, statistics = predictions(records, best["design"], specification, target, yield_corners, jobs)
-    return {"records": records, "specification": specification, "options": options, "best": best,
-            "conditions": rows, "statistics": statistics, "target": target, "gm_target": gm_target, "vdd_min": vdd_min}
+        chosen = at_current(records, best["design"], yield_corners, best["ib"], jobs)
+    return {"records": records, "specification": specification, "options": options, "best": best, "yield_corners": yield_corners,
+            "conditions": rows, "statistics": statistics, "chosen": chosen, "target": target, "gm_target": gm_target,
+            "vdd_min": vdd_min}
+
+
+def at_current(records, design, corners, ib, jobs=1):
+    """Gm and the cascode bias voltages at the chosen Ib at each yield corner, or why it does not solve."""
+    found = []
+    for corner, point in zip(corners, points_of(records, design, [(corner, ib) for corner in corners], jobs)):
+        entry = {"corner": corner.name, "process": corner.process, "temp_c": corner.temp_c, "vdd": corner.vdd, "ib": ib}
+        if isinstance(point, SizingError):
+            entry["unsolved"] = str(point)
+        else:
+            entry |= {"gm": point["gm"], "vcn": point["nodes"]["vcn"], "vcp": point["nodes"]["vcp"],
+                      "vcp_below_vdd": corner.vdd - point["nodes"]["vcp"]}
+        found.append(entry)
+    return found
 
 
 # Outputs
@@ -976,6 +1194,10 @@ def record_of(result, command):
                                   f"designs/{result['records'].kit}/model.json", f"designs/{result['records'].kit}/mismatch.json")),
         "kit": result["records"].kit,
         "inputs": {"gm_target": result["gm_target"], "vdd_min": result["vdd_min"], "yield_target": result["target"]},
+        "signed_off_corners": [corner.name for corner in result["specification"].corners],
+        "predicted_only_corners": [corner.name for corner in result["specification"].crossings + result["specification"].extra],
+        "yield_corners": [corner.name for corner in result["yield_corners"]],
+        "at_chosen_ib": result["chosen"],
         "ratio": design.ratio,
         "ib": best["ib"],
         "area_um2": design.area_um2,
@@ -1044,8 +1266,30 @@ def table(result):
             continue
         lines.append(f"{name:>4} {option['ib'] * 1e9:>8.3f} {option['quiescent_a'] * 1e9:>8.3f} {option['area_um2']:>10.0f} "
                      f"{option['fingers']:>7} {option['worst_yield']:>11.4f}")
-    lines += ["", f"chosen B = 1/{round(1 / design.ratio)}, Ib = {best['ib'] * 1e9:.3f} nA for Gm = {result['gm_target'] * 1e9:g} nA/V",
-              "", f"{'device':<6} {'W (um)':>6} {'L (um)':>6} {'fingers':>7} {'worst Vds/Vt':>12} {'at':<22}"]
+    lines += ["", f"chosen B = 1/{round(1 / design.ratio)}, Ib = {best['ib'] * 1e9:.3f} nA for Gm = {result['gm_target'] * 1e9:g} nA/V"]
+    if best["ib"] < IB_RANGE[0]:
+        lines.append(f"Ib is below {IB_RANGE[0] * 1e9:g} nA: the binding rows hold from {IB_RANGE[0] * 1e9:g} to {IB_RANGE[1] * 1e9:g} nA, "
+                     f"and the stretch rows judge {STRETCH_IB * 1e12:g} pA")
+    locked = [corner.name for corner in specification.corners]
+    lines.append(f"the lock signs off {', '.join(locked)}; "
+                 + (f"{', '.join(corner.name for corner in specification.extra)} are predicted beside them and are not signed off"
+                    if specification.extra else "the yield corners are the lock's"))
+
+    # At the chosen Ib
+    lines += ["", f"{'yield corner':<14} {'Gm (nA/V)':>9} {'vcn (V)':>8} {'VDD-vcp (V)':>11} "
+                  f"{'sigma offset (mV)':>17} {'sigma asym (%)':>14} {'sigma Gm (%)':>12}"]
+    statistics = {entry["corner"]: entry for entry in result["statistics"]}
+    for entry in result["chosen"]:
+        spread = statistics[entry["corner"]]
+        sigmas = (f"{spread['sigma_offset_mv']:>17.3f} {spread['sigma_asymmetry_pct']:>14.3f} "
+                  f"{spread['sigma_gm_error_pct']:>12.2f}")
+        if "unsolved" in entry:
+            lines.append(f"{entry['corner']:<14} no solution at {entry['ib'] * 1e9:.3f} nA ({entry['unsolved']}) {sigmas}")
+            continue
+        lines.append(f"{entry['corner']:<14} {entry['gm'] * 1e9:>9.3f} {entry['vcn']:>8.3f} {entry['vcp_below_vdd']:>11.3f} {sigmas}")
+    lines += [f"vcn is made by MB1's copy MBQA/MBQB into the stack MBNA/MBNB, vcp by MB1 into the stack MBPA/MBPB; "
+              f"Gm at the chosen Ib, sigmas at {MATCHING_IB * 1e9:g} nA"]
+    lines += ["", f"{'device':<6} {'W (um)':>6} {'L (um)':>6} {'fingers':>7} {'worst Vds/Vt':>12} {'at':<22}"]
     rows = [row for row in result["conditions"] if "unsolved" not in row]
     for name, device in design.devices.items():
         worst = ""
@@ -1060,6 +1304,7 @@ def table(result):
     gain = min(bench_rows, key=lambda row: row["gain_db"])
     quiescent = max((row for row in rows if row["ib"] == QUIESCENT_IB), key=lambda row: row["iq_over_ib"])
     statistics = result["statistics"]
+    gm_spread = max(statistics, key=lambda entry: entry["sigma_gm_error_pct"])
     offset = max(statistics, key=lambda entry: entry["offset_at_target_mv"])
     spread = max(statistics, key=lambda entry: entry["asymmetry_at_target_pct"])
     low_yield = min(statistics, key=lambda entry: entry["yield"])
@@ -1080,7 +1325,9 @@ def table(result):
              f"{specification.offset_mv - 3 * offset['sigma_offset_mv']:.2f}", offset["corner"])
     row_line(f"offset at {result['target']:g} (mV)", f"{specification.offset_mv:g}", f"{offset['offset_at_target_mv']:.2f}",
              f"{specification.offset_mv - offset['offset_at_target_mv']:.2f}", offset["corner"])
-    row_line("yield", f"{result['target']:g}", f"{low_yield['yield']:.4f}", f"{low_yield['yield'] - result['target']:.4f}",
+    row_line("Gm/Ib error 3 sigma (%)", f"{specification.gm_error_pct:g}", f"{3 * gm_spread['sigma_gm_error_pct']:.2f}",
+             f"{specification.gm_error_pct - 3 * gm_spread['sigma_gm_error_pct']:.2f}", gm_spread["corner"])
+    row_line("yield, three rows", f"{result['target']:g}", f"{low_yield['yield']:.4f}", f"{low_yield['yield'] - result['target']:.4f}",
              low_yield["corner"])
     row_line("area (um2)", f"{specification.area_um2:g}", f"{design.area_um2:.0f}", f"{specification.area_um2 - design.area_um2:.0f}",
              "bounding box")

@@ -37,9 +37,10 @@ def test_yield_target_outside_zero_to_one(target):
                    "the yield target must lie between 0 and 1")
 
 
-def test_yield_target_just_inside_is_taken():
-    with pytest.raises(sizer.SizingError, match="no corner of the specification runs at 1.7 V"):
-        sizer.size("sky130", 8.8e-9, 1.7, 0.999999)
+def test_yield_target_just_inside_is_taken(tmp_path):
+    # Past the target's own check, the sizer asks for its records
+    with pytest.raises(sizer.SizingError, match="model: no model at"):
+        sizer.size("sky130", 8.8e-9, 1.62, 0.999999, designs=tmp_path)
 
 
 def test_garbled_gm_target():
@@ -48,9 +49,10 @@ def test_garbled_gm_target():
     assert "is not a number" in result.stderr
 
 
-def test_supply_not_in_the_specification():
-    assert_refused(size_command("--kit", "sky130", "--gm", "8.8n", "--vdd", "1.7", "--yield", "0.99"),
-                   "no corner of the specification runs at 1.7 V")
+@pytest.mark.parametrize("supply", ["0", "-1.62"])
+def test_supply_that_is_no_supply(supply):
+    assert_refused(size_command("--kit", "sky130", "--gm", "8.8n", "--vdd", supply, "--yield", "0.99"),
+                   "the supply must be a positive number of volts")
 
 
 def copy_records(tmp_path):
@@ -117,10 +119,25 @@ def test_gm_target_inside_the_current_range():
     assert ib == pytest.approx(7e-9, rel=1e-6, abs=0)
 
 
-@pytest.mark.parametrize("gm_target", [5 * 0.99e-9, 5 * 50.5e-9])
-def test_gm_target_that_needs_ib_outside_1_to_50_na(gm_target):
-    with pytest.raises(sizer.SizingError, match="needs Ib outside 1e-09 to 5e-08 A; this design gives 5e-09 to 2.5e-07 A/V"):
+def test_gm_target_below_1_na_of_ib():
+    assert sizer.current_for(lambda ib: 5 * ib, 5 * 101e-12) == pytest.approx(101e-12, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("gm_target", [5 * 99e-12, 5 * 50.5e-9])
+def test_gm_target_that_needs_ib_outside_100_pa_to_50_na(gm_target):
+    with pytest.raises(sizer.OutOfReach, match="needs Ib outside 1e-10 to 5e-08 A; this design gives 5e-10 to 2.5e-07 A/V") as caught:
         sizer.current_for(lambda ib: 5 * ib, gm_target)
+    assert caught.value.reach == pytest.approx((5e-10, 2.5e-7))
+
+
+def test_a_target_out_of_reach_is_one_sentence_with_each_reach():
+    corner = sizer.Corner("tt_vmin", "tt", 1.62, 27.0)
+    options = [{"ratio": 1 / 2, "error": "", "reach": (0.7e-9, 317e-9)}, {"ratio": 1 / 3, "error": "", "reach": (0.47e-9, 207e-9)},
+               {"ratio": 1 / 4, "error": "", "reach": (0.35e-9, 155e-9)}]
+    text = str(sizer.out_of_reach(options, 0.05e-9, corner))
+    assert text == ("a Gm of 0.05 nA/V needs Ib outside 0.1 to 50 nA at every B; at tt_vmin B = 1/2 0.7 to 317 nA/V, "
+                    "B = 1/3 0.47 to 207 nA/V, B = 1/4 0.35 to 155 nA/V")
+    assert text.count("needs Ib") == 1
 
 
 def options_of(*areas):
