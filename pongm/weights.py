@@ -288,16 +288,16 @@ def check_axis(values, name, where, positive=False):
         raise WeightsError(f"{where}: {name} must not be negative{' or zero' if positive else ''}")
 
 
-def check_table(table, shape, where):
+def check_table(table, shape, where, depth=0):
     """Nested lists of the given shape holding gm/id values above zero."""
-    if not shape:
+    if depth == len(shape):
         if not is_real(table) or table <= 0:
             raise WeightsError(f"{where}: gm/id must be a finite number above zero, not {table!r}")
         return
-    if not isinstance(table, list) or len(table) != shape[0]:
+    if not isinstance(table, list) or len(table) != shape[depth]:
         raise WeightsError(f"{where}: gm_over_id must have the shape {' x '.join(map(str, shape))} (corners, Vds, Vsb, currents)")
     for entry in table:
-        check_table(entry, shape[1:], where)
+        check_table(entry, shape, where, depth + 1)
 
 
 def load(kit, folder=None):
