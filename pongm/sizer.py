@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pongm import fit, joint_yield, kits, lookup, lut, mismatch, model, point
+from pongm import fit, joint_yield, kits, lookup, lut, mismatch, model, point, weights
 
 ROOT = Path(__file__).resolve().parent.parent
 FORMAT = 1
@@ -267,6 +267,7 @@ class Records:
     mismatch: dict
     devices: dict
     tables: object = None
+    weights: dict = None
 
     def __post_init__(self):
         self.points = point.PointModel(self.fitted)
@@ -286,8 +287,12 @@ class Records:
             record = mismatch.load(kit, folder)
         except mismatch.MismatchError as error:
             raise SizingError(f"mismatch record: {error}") from None
+        try:
+            measured = weights.load(kit, folder)
+        except weights.WeightsError as error:
+            raise SizingError(f"weights record: {error}") from None
         by_polarity = {device.polarity: device.name for device in kit_data.devices}
-        return cls(kit, fitted, record, by_polarity, TableModel(kit, tables) if tables else None)
+        return cls(kit, fitted, record, by_polarity, TableModel(kit, tables) if tables else None, measured)
 
 
 # Devices at one corner
@@ -332,6 +337,15 @@ class Bench:
                 return self.records.tables.evaluate(*self.arguments(name), vgs, vds, vsb)
             return self.records.points.evaluate(*self.arguments(name), vgs, vds, vsb)
         except fit.ModelError as error:
+            raise SizingError(f"{name} at {self.corner.name}: {error}") from None
+
+    def measured_gm_over_id(self, name, current, vds, vsb=0.0):
+        """gm/id of a device from the weights record, at its current spread over its fingers."""
+        device = self.device(name)
+        try:
+            return weights.gm_over_id(self.records.weights, self.records.devices[device.polarity], device.width_um, device.length_um,
+                                      self.corner.process, self.corner.temp_c, current / device.fingers, vds, vsb)
+        except weights.WeightsError as error:
             raise SizingError(f"{name} at {self.corner.name}: {error}") from None
 
     def current(self, name, vgs, vds, vsb=0.0):
@@ -607,8 +621,11 @@ def operating_point(records, design, corner, ib):
         "slope": slope,
         "offset_nominal_mv": -1e3 * (slope / 2) * (error_first - error_second),
         "asymmetry_nominal_pct": 100 * design.ratio * abs(error_first - error_second),
-        "weights": {"pair": pair["gm_over_id"], "pmos": upper["gm_over_id"], "nmos": lower["gm_over_id"],
-                    "tail": bench.evaluate("MT", ibias, tc)["gm_over_id"]},
+        "weights": {"pair": bench.measured_gm_over_id("M1", half, d1 - tail, tail),
+                    "pmos": bench.measured_gm_over_id("MP3", i3, s3),
+                    "nmos": bench.measured_gm_over_id("MN5", i5, n5),
+                    "tail": bench.measured_gm_over_id("MT", tail_current, tc)},
+        "model_weights": {"pair": pair["gm_over_id"], "pmos": upper["gm_over_id"], "nmos": lower["gm_over_id"]},
         "output_devices": {
             "MP3": {"gds": upper["gds"]},
             "MP3C": {key: upper_cascode[key] for key in ("gm", "gmb", "gds")},
@@ -1066,7 +1083,7 @@ def predictions(records, design, specification, target, yield_corners, jobs=1):
         rows.append({key: point[key] for key in ("corner", "process", "temp_c", "vdd", "ib", "gm", "gm_over_ib", "gain", "gain_db",
                                                   "iq_over_ib", "asymmetry_nominal_pct", "offset_nominal_mv", "pair_gm_over_id",
                                                   "pair_gm", "mirror_vds_over_vt", "bias_branches_over_ib", "currents",
-                                                  "output_devices", "nodes", "weights")})
+                                                  "output_devices", "nodes", "weights", "model_weights")})
     signed_off = {corner.name for corner in specification.corners}
     for row in rows:
         row["signed_off"] = row["corner"] in signed_off
@@ -1190,8 +1207,9 @@ def record_of(result, command):
         "generator": "pongm size",
         "command": command,
         "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"),
-        "commit": lut.git_commit(("pongm/sizer.py", "pongm/fit.py", "pongm/mismatch.py", "pongm/model.py",
-                                  f"designs/{result['records'].kit}/model.json", f"designs/{result['records'].kit}/mismatch.json")),
+        "commit": lut.git_commit(("pongm/sizer.py", "pongm/fit.py", "pongm/mismatch.py", "pongm/model.py", "pongm/weights.py",
+                                  "pongm/joint_yield.py", f"designs/{result['records'].kit}/model.json",
+                                  f"designs/{result['records'].kit}/mismatch.json", f"designs/{result['records'].kit}/weights.json")),
         "kit": result["records"].kit,
         "inputs": {"gm_target": result["gm_target"], "vdd_min": result["vdd_min"], "yield_target": result["target"]},
         "signed_off_corners": [corner.name for corner in result["specification"].corners],

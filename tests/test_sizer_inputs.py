@@ -163,3 +163,18 @@ def test_no_ratio_gives_a_design():
     options = [{"ratio": ratio, "error": f"failed at 1/{round(1 / ratio)}"} for ratio in sizer.RATIOS]
     with pytest.raises(sizer.SizingError, match="no mirror ratio gives a design: failed at 1/2; failed at 1/3; failed at 1/4"):
         sizer.least_area(options, None)
+
+
+def test_missing_weights_record(tmp_path):
+    folder = copy_records(tmp_path)
+    (folder / "sky130" / "weights.json").unlink()
+    assert_refused(size_command("--kit", "sky130", "--gm", "8.8n", "--vdd", "1.62", "--yield", "0.99", "--designs", str(folder)),
+                   "weights record:")
+
+
+def test_garbled_weights_record(tmp_path):
+    folder = copy_records(tmp_path)
+    path = folder / "sky130" / "weights.json"
+    path.write_text(path.read_text()[:3000])
+    assert_refused(size_command("--kit", "sky130", "--gm", "8.8n", "--vdd", "1.62", "--yield", "0.99", "--designs", str(folder)),
+                   "weights record:")
