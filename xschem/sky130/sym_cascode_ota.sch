@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Cascoded symmetric OTA, thesis section 3.3. Sizes written by pongm size (python3 -m pongm size --kit sky130 --gm 8.8n --vdd 1.62 --yield 0.99 --write --jobs 6, commit cf08f8f); predictions in designs/sky130/prediction.json.} 0 -280 0 0 0.4 0.4 {}
+T {Cascoded symmetric OTA, thesis section 3.3. Sizes written by pongm size (python3 -m pongm size --kit sky130 --gm 8.8n --vdd 1.62 --yield 0.99 --write --jobs 2 --quiet, commit 23fa53d); predictions in designs/sky130/prediction.json.} 0 -280 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
 W=2
 L=8
