@@ -9,7 +9,7 @@ XSCHEM := xschem -q -x -n -s --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 BENCHES := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/*.sch))
 CONFIGS := ota_sky130
 
-.PHONY: all netlists layouts install demo size test pytest signoff pending clean hand lut fit thesis mismatch check-prediction check-prediction-gm yield yield-schematic
+.PHONY: all netlists layouts install demo size test pytest signoff pending clean hand lut fit thesis mismatch check-prediction check-prediction-gm yield yield-schematic weights
 
 all: netlists layouts
 
@@ -106,6 +106,10 @@ lut: install
 # sigma(dVT) and sigma(dbeta/beta) of every device on a W by L grid from the kits' mismatch models; JOBS=n limits the parallel ngspice runs
 mismatch: install
 	$(PYTHON) -m pongm mismatch $(if $(JOBS),--jobs $(JOBS))
+
+# gm/id of single fingers at weak currents at every corner, the sizer's mismatch weights
+weights: install
+	$(PYTHON) -m pongm weights --kit sky130 $(if $(JOBS),--jobs $(JOBS))
 
 # Model fit from the full tables of make lut, with its figures
 fit: install

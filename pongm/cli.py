@@ -71,6 +71,16 @@ def main(argv=None):
     lut_parser.add_argument("--quiet", action="store_true", help="no progress bar")
     lut_parser.set_defaults(handler=run_lut)
 
+    # Measured gm/id of single fingers, the sizer's mismatch weights
+    from pongm import weights
+
+    weights_parser = commands.add_parser("weights", help="single-finger gm/id at weak currents from ngspice, written to designs/<kit>/weights.json")
+    weights_parser.add_argument("--kit", default="sky130", help="kit (default sky130)")
+    weights_parser.add_argument("--jobs", type=int, default=cores(), help="parallel ngspice runs (default: every core)")
+    weights_parser.add_argument("--out", help="record folder (default designs)")
+    weights_parser.set_defaults(handler=lambda arguments: weights.main(
+        ["--kit", arguments.kit, "--jobs", str(arguments.jobs)] + (["--out", arguments.out] if arguments.out else [])))
+
     # Model fit and the thesis's delta-band point
     from pongm import fit, thesis
 

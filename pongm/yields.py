@@ -32,6 +32,7 @@ class Sample:
     offset_mv: float = None
     asymmetry_pct: float = None
     note: str = ""
+    gm_at_matching: float = None
 
 
 def wilson(passed, count):
@@ -81,11 +82,22 @@ def sample_of(folder, number):
     currents = [one(run, name) for name in ("iout_up_p50", "iout_up_m50", "ib_used")]
     if None not in currents and currents[2] > 0:
         asymmetry = 100 * (currents[0] + currents[1]) / currents[2]
+    gm = gm_at(run, sizer.MATCHING_IB)
     verdict = one(post, "pass_all")
     if verdict not in (0.0, 1.0):
         shown = post.get("pass_all", ["nothing"])
-        return Sample(number, False, offset, asymmetry, note=f"pass_all is {shown}, counted as a failed sample")
-    return Sample(number, verdict == 1.0, offset, asymmetry)
+        return Sample(number, False, offset, asymmetry, note=f"pass_all is {shown}, counted as a failed sample", gm_at_matching=gm)
+    return Sample(number, verdict == 1.0, offset, asymmetry, gm_at_matching=gm)
+
+
+def gm_at(found, ib):
+    """gm_K of the one step K whose ib_K is ib, or None."""
+    steps = [name[3:] for name in found if name.startswith("ib_") and name[3:].isdigit()]
+    matched = [step for step in steps if (value := one(found, f"ib_{step}")) is not None and abs(value - ib) <= 1e-6 * ib]
+    if len(matched) != 1:
+        return None
+    gm = one(found, f"gm_{matched[0]}")
+    return gm if gm is not None and gm > 0 else None
 
 
 def samples_of(folder, corner, count):
@@ -130,6 +142,13 @@ def summary(corner, samples, prediction):
                 ("signed asymmetry", [s.asymmetry_pct for s in samples if s.asymmetry_pct is not None],
                  prediction["sigma_asymmetry_pct"], "%")):
             text, within = sigma_line(name, values, predicted, unit)
+            lines.append(text)
+            held = held and within
+        if "sigma_gm_error_pct" in prediction:
+            gms = [sample.gm_at_matching for sample in samples if sample.gm_at_matching is not None]
+            mean = statistics.fmean(gms) if gms else 0.0
+            text, within = sigma_line(f"Gm at {sizer.MATCHING_IB * 1e9:g} nA over its mean", [100 * (gm / mean - 1) for gm in gms],
+                                      prediction["sigma_gm_error_pct"], "%")
             lines.append(text)
             held = held and within
     return share, "\n".join(lines), held

@@ -135,3 +135,32 @@ def test_an_unknown_kit_is_refused(capsys):
     arguments = argparse.Namespace(kit="nokit", samples=3, corners=["tt_vmin"], schematic=True, jobs=1)
     assert yields.run(arguments) == 2
     assert "nokit" in capsys.readouterr().err
+
+
+def write_gm(folder, corner, number, steps):
+    run = folder / f"{corner}_sample_{number}" / "run.log"
+    run.write_text(run.read_text() + "".join(f"ib_{step} = {ib}\ngm_{step} = {gm}\n" for step, (ib, gm) in enumerate(steps, 1)))
+
+
+def test_the_gm_at_1_na_is_read_by_its_current(tmp_path):
+    write_sample(tmp_path, "tt_vmin", 1)
+    write_gm(tmp_path, "tt_vmin", 1, [(1e-10, 3e-10), (1e-9, 3.4e-9), (2e-9, 6.9e-9)])
+    assert yields.sample_of(tmp_path / "tt_vmin_sample_1", 1).gm_at_matching == 3.4e-9
+
+
+@pytest.mark.parametrize("steps", [[(2e-9, 6.9e-9)], [(1e-9, 3.4e-9), (1e-9, 3.5e-9)], [(1e-9, -3.4e-9)], [(1e-9, "x")]])
+def test_a_missing_repeated_or_garbled_gm_gives_none(tmp_path, steps):
+    write_sample(tmp_path, "tt_vmin", 1)
+    write_gm(tmp_path, "tt_vmin", 1, steps)
+    assert yields.sample_of(tmp_path / "tt_vmin_sample_1", 1).gm_at_matching is None
+
+
+def test_the_gm_spread_is_printed_against_the_sizer(tmp_path):
+    # Gm of 0.99 and 1.01 nA/V: a sample sigma of 1.414 % of the mean
+    for number, gm in ((1, 0.99e-9), (2, 1.01e-9)):
+        write_sample(tmp_path, "tt_vmin", number)
+        write_gm(tmp_path, "tt_vmin", number, [(1e-9, gm)])
+    samples = yields.samples_of(tmp_path, "tt_vmin", 2)
+    prediction = {"sigma_offset_mv": 1e-9, "sigma_asymmetry_pct": 1e-9, "sigma_gm_error_pct": 1.5}
+    _, text, _ = yields.summary("tt_vmin", samples, prediction)
+    assert "Gm at 1 nA over its mean: sigma 1.414 % of 2 samples against 1.5 % predicted, ratio 0.943 (within 15 %)" in text
