@@ -37,21 +37,105 @@ The sizer works in three steps.
    offset = Vos - (a/2) E and asymmetry = B (E - 2 sech^2(50 mV/a) Vos / a),
 
    with E = g_P (dP1 - dP2) - g_N dN and each g the gm/id of that mirror at
-   its own current. Each sigma comes from ``mismatch.pair_sigma`` for the
-   finger size and the two finger counts. The share of samples with
-   |offset| at most 15 mV and asymmetry at most 3 % is integrated from the
-   joint normal, mean included, at tt, ss and ff at the minimum supply and
-   1 nA. Fingers are added where they buy the most yield per area until the
-   worst of the three reaches the target. The finger size of each group is
-   the one with the least mismatch variance times drawn area, which is also
-   the longest finger, as the extracted netlist prefers.
+   its own current. The Gm at Vd = 0 moves with the tail mirror (MR/MT) and
+   the output mirrors, and its relative error is e_T + (e_1 + e_2 + e_N)/2,
+   with each e the mirror's gm/id times its threshold difference. The tail
+   mirror sets most of it (3.3 of the 3.8 % at tt), and the pair's own
+   offset enters only in second order. Each sigma comes from
+   ``mismatch.pair_sigma`` for the finger size and the two finger counts,
+   and each gm/id from ``designs/sky130/weights.json``, the single-finger
+   gm/id that ``make weights`` measures with ngspice at each corner, at the
+   device's own current per finger, Vds and Vsb. The share of samples with
+   |offset| at most 15 mV, asymmetry at most 3 % and Gm error at most 20 %
+   is integrated from the joint normal of the three, mean included
+   (``pongm/joint_yield.py``), at tt, ss and ff at the given supply and
+   1 nA. Fingers are added to the pair, to either mirror or to the tail
+   mirror where they buy the most yield per area until the worst of the
+   three corners reaches the target. While it searches, the sizer takes the
+   offset and asymmetry share less the Gm row's own failures, which is never
+   above the joint share. The finger size of each group is the one with the
+   least mismatch variance times drawn area, which is also the longest
+   finger, as the extracted netlist prefers.
 3. Predictions. Gm, gain (from each output device's gds, gm and gmb at its
    own bias), quiescent current, nominal offset and asymmetry (from the Vds
    difference between mirror input and output devices), the mirrors' Vds
-   over Vt, and at the yield corners the two sigmas, the yield and the
-   offset and asymmetry that 99 % of samples stay below.
+   over Vt, and at the yield corners the three sigmas, the yield, the
+   offset and asymmetry that 99 % of samples stay below, and the spread of
+   the worst Gm error over the bench currents. At the chosen Ib it also
+   gives Gm and the cascode bias voltages at each yield corner.
 
 All three ratios B = 1/2, 1/3 and 1/4 are sized, and the least area wins.
+
+What the Gm target sets
+-----------------------
+
+The Gm target sets Ib and nothing else. The binding rows hold from 1 to
+50 nA, so the devices are sized for every current in that range whatever
+the target is, and in weak inversion Gm is B times the pair's gm/id times
+Ib/2, a fixed share of Ib. Once the devices are chosen, the sizer solves
+for the Ib at which the design's Gm meets the target at tt and the given
+supply. Two targets therefore give the same devices and differ only in Ib:
+the thesis's alpha, beta and theta bands (8.8, 14.3 and 4.4 nA/V, Table 4.4)
+give the design above at Ib of 2.587, 4.241 and 1.287 nA. What the target
+does not set is the area, the mismatch, the gain or the quiescent current
+in units of Ib, which come from the rows and the yield target.
+
+Ib may lie anywhere from 100 pA (the stretch rows' current) to 50 nA. A
+target whose Ib falls below 1 nA is sized, and the output says that the
+binding rows hold from 1 nA and the stretch rows judge 100 pA. A target that
+no B reaches within that range is refused in one sentence that gives the Gm
+range of each B. The thesis's delta band (1.1 nA/V) gives Ib = 0.312 nA at
+B = 1/4 and tt, 1.62 V. The thesis reaches 1.1 nA/V at 92 pA with its simple
+symmetric OTA at B = 0.925 (Table 4.4), which is about the same output
+current, B Ib, as ours (85 against 78 pA). The comparison is only a sanity
+check, since the two OTAs differ in B and in the pair.
+
+Supplies
+--------
+
+``--vdd`` is the design's minimum supply. The yield corners are tt, ss and
+ff at that supply, each at the temperatures of the lock's corners of that
+process (27, 85 and -40 C). A lock corner at that supply stands as it is, so
+1.62 V gives the lock's ``tt_vmin``, ``ss_vmin`` and ``ff_vmin`` and the
+committed design. Another supply adds corners named by process and supply
+(``ss_1v7``), with the two crossings repeated at it (``ss_m40_1v7``). They
+are solved and checked for 4 Vt beside the lock's corners, and the output
+and ``prediction.json`` (``signed_off_corners``,
+``predicted_only_corners``, and ``signed_off`` on each condition) say
+which corners the lock signs off. Only the lock's corners are signed off.
+
+Between 1.3 and 1.98 V the sizer gives the same devices as at 1.62 V. As the
+supply falls, the first device to lose its 4 Vt is the input pair, not a
+mirror, since the cascodes of every mirror grow to keep their mirror at
+4 Vt. The pair's drain sits one PMOS Vsg below VDD and its source one NMOS
+Vgs below the common mode at VDD/2, and at ff, -40 C and 50 nA the PMOS Vsg
+is largest. At 1.3 V only B = 1/4 is sized. At 1.25 V the pair M1 keeps
+2.45, 3.12 and 3.75 Vt at ``ff_1v25`` and 50 nA at B = 1/2, 1/3 and 1/4,
+and the supply is refused with those figures. A headroom loss under the
+pair or under a mirror's cascode is reported the same way, naming the device,
+the corner and its Vds over Vt.
+
+The stretch current
+-------------------
+
+At 100 pA and 85 C (``ss_vmin``, ``ss_vmax`` and the ``ff_85_vmin``
+crossing) MN4C leaves saturation. MN4 carries only 12.5 pA there, so its
+gate ``d4`` falls to about 110 mV while ``vcn`` stays near 200 mV, and MN4C
+ends with 3 to 8 mV across it. The model holds no figures below 10 mV, so
+below that floor the sizer scales a device's current by the weak-inversion
+drain factor (1 - exp(-Vds/Vt)), the model's own form in every band below
+the top one, down to 0.1 mV. Every corner then solves at 100 pA. MN4 keeps
+3.36 Vt at ``ss_vmin`` and 2.51 Vt at ``ff_85_vmin``, which the 4 Vt rule
+does not judge below 1 nA.
+
+The schematic's operating point at ``ss_vmin`` and 100 pA (the ``op``
+bench's deck from ``signoff sim signoff/ota_sky130.toml op --corner ss_vmin
+--schematic`` at commit faa86ad, with Ib set to 100 pA by hand) puts
+``d4`` at 50.3 mV and ``n4`` at 48.0 mV, so MN4C has 2.3 mV, against the
+sizer's 111.6 and 103.7 mV. At 1 nA the two agree within 4 mV (213.8
+against 217.7 mV). At 85 C the drain junctions leak a share of the
+12.5 pA branch, which the single-device model does not hold, so the
+100 pA figures at 85 C are the sizer's best estimate and not more.
 
 Device data
 -----------
@@ -203,15 +287,92 @@ figure.
 Mismatch
 --------
 
-The sizer predicts, at 1 nA and 1.62 V, from the model:
+The sizer predicts, at 1 nA and 1.62 V (``make size`` at commit 03331d4,
+``designs/sky130/prediction.json``):
 
-========  ================  ===================  ======  ============================
-corner    sigma(offset)     sigma(asymmetry)     yield   asymmetry 99 % stay below
-========  ================  ===================  ======  ============================
-tt        1.416 mV          0.909 %              0.9990  2.34 %
-ss        1.539 mV          0.848 %              0.9996  2.18 %
-ff        1.292 mV          1.031 %              0.9964  2.66 %
-========  ================  ===================  ======  ============================
+========  ================  ===================  ==============  ======  ============================
+corner    sigma(offset)     sigma(asymmetry)     sigma(Gm err.)  yield   asymmetry 99 % stay below
+========  ================  ===================  ==============  ======  ============================
+tt        1.484 mV          0.970 %              3.80 %          0.9980  2.50 %
+ss        1.635 mV          0.922 %              3.29 %          0.9989  2.37 %
+ff        1.309 mV          1.042 %              4.69 %          0.9960  2.68 %
+========  ================  ===================  ==============  ======  ============================
+
+The yield is that of the three rows together. Until commit 03331d4 the
+gm/id weights came from the fitted model and the yield left the Gm row
+out, and the table read 1.416, 1.539 and 1.292 mV, 0.909, 0.848 and
+1.031 %, and yields of 0.9990, 0.9996 and 0.9964. The design is the same.
+
+Why Monte Carlo spread more than predicted
+------------------------------------------
+
+The 500-sample schematic run (``make yield-schematic JOBS=5`` at faa86ad,
+seeds 1 to 500) gave sample sigmas 1.02 to 1.06 times the sizer's, and the
+extracted run 1.06 to 1.12 times. ``tests/cases/spread/spread_study.py``
+(at baf8046, result in ``tests/cases/spread/spread_sky130.json``) split
+the excess. It steps a 2 mV source in series with each gate for the
+sensitivities, prints the kit's own threshold draw of every instance for
+seeds 1 to 500, and rebuilds each sample's offset and asymmetry from the
+two (correlation 0.9998 and 0.999 with the runs). So the kit's mismatch is
+a threshold shift alone, which the sky130 ``pfet_01v8`` and ``nfet_01v8``
+confirm (their mobility and oxide draws are commented out).
+
+* The model's pfet gm/id near 125 pA per 2/16 um finger is 9 to 11 % low
+  at 27 and 85 C (18.68 against ngspice's 20.55 /V at tt, 18.12 against
+  20.20 at ss, 20.55 against 20.94 at ff, -40 C). The PMOS mirrors carry
+  most of the asymmetry, so this alone made the prediction 6 to 8 % low at
+  tt and ss.
+* The record's threshold sigmas hold at each device's own Vds and at 85
+  and -40 C within about 1 %, and lie within the record's 2.2 % sampling
+  error of the kit's own figures.
+* The extracted layout spreads as the schematic does: every device has its
+  ``mult`` fingers of its own W and L, the 18 dummies have all four
+  terminals on a rail (a step on their gates moves Iout by nothing), and
+  the expected sigmas of the two netlists agree within 0.6 %. Seeds 1 to
+  500 happen to draw 1.04 times the expected sigma on the extracted
+  netlist, about 1.4 standard errors. The earlier lead on the dummies
+  compared samples whose draws were unrelated, since removing the dummies
+  reassigns every finger's draw.
+* At 85 C the drain junctions take part of the mirror currents (MP3
+  120.8 pA, MN4 110 pA and the tail 948 pA against 125, 125 and
+  1000 pA), which lowers the asymmetry in units of Ib by about 4 %.
+
+The fix is in the records. ``pongm/weights.py`` measures the gm/id of each
+finger size the sizer can choose, at each corner of the limits files, at
+1 pA to 100 nA per finger, Vds of 0.125 and 0.5 V and Vsb of 0, 0.3 and
+0.6 V, from ngspice's own gm over id (the derivative of ln id agrees within
+0.07 %). At the OTA's bias it reads within 0.2 % of the schematic's
+operating point for every weighted device. Against the 500-sample
+schematic run (``tests/cases/yield/schematic_500.json``):
+
+========  =========================  ============================  ===================================
+corner    sigma(offset), meas./pred.  sigma(asymmetry), meas./pred.  sigma(Gm err.) at 1 nA, meas./pred.
+========  =========================  ============================  ===================================
+tt_vmin   1.496 / 1.484 mV (1.008)   0.954 / 0.970 % (0.983)       3.86 / 3.80 % (1.017)
+ss_vmin   1.582 / 1.635 mV (0.968)   0.875 / 0.922 % (0.950)       3.26 / 3.29 % (0.990)
+ff_vmin   1.317 / 1.309 mV (1.006)   1.029 / 1.042 % (0.988)       4.71 / 4.69 % (1.005)
+========  =========================  ============================  ===================================
+
+Before, with the model's weights, the same run gave 1.056 / 1.049, 1.028 /
+1.032 and 1.020 / 0.998. Every sigma is now within 5 % except the
+asymmetry at ss, which the sizer puts 5.0 % high because it does not see
+the 85 C leakage (``pongm:sizer:spread`` in ``signoff/pending``). That
+error is on the safe side for the yield. ``tests/test_sizer_spread.py``
+holds the committed prediction to these figures.
+
+The Gm/Ib row is judged at every bench current, so a sample's figure is
+its worst error over 1 to 50 nA. The errors at the six currents come from
+the same draws and are correlated at 0.999, and the sizer integrates their
+largest magnitude on a grid of the three mirrors' draws. It predicts a
+sigma of that worst figure of 2.27, 1.96 and 2.80 % at tt, ss and ff,
+against 2.34, 1.94 and 2.77 % measured, and the sigma at each current
+within 3.5 % of the run's at every current and corner
+(``tests/cases/joint_yield/spread.json`` has the study). The sample's
+worst error also carries the model's own nominal Gm error at each
+current (-3.5 to +2.3 %), which only simulation gives, and which the
+sizer takes as zero. The 500 samples came closest to the 20 % limit at
+ff_vmin seed 41 (19.58 %), whose Gm is high by 12.5 to 19.6 % at every
+current, a tail mirror draw of about 4 sigma.
 
 ``signoff sim signoff/ota_sky130.toml iout --corner tt_vmin --schematic
 --samples 40`` ran the ``iout`` bench on the sized schematic (these sizes,
@@ -256,25 +417,26 @@ series-gate method (``pongm/stepped.py``) must each lie within 15 %. The
 stepped method uses the sizer's own mismatch coefficients, so the two
 sigmas are also held against 40 fixed-seed samples of the kit's Monte
 Carlo (``offset`` and ``iout`` benches), whose sample sigma must lie
-between 0.78 and 1.22 times the prediction. At commit 07a5c44 it gave:
+between 0.78 and 1.22 times the prediction. At commit 03331d4 (29 s on
+4 cores) it gave:
 
 =============================  ==========  ==========  ==============
 figure                         predicted   measured    ratio
 =============================  ==========  ==========  ==============
 Gm, 1 to 50 nA                                         0.978 to 1.007
 gain, 1 to 50 nA (V/V)                                 0.989 to 1.038
-sigma(offset), stepped         1.416 mV    1.487 mV    1.050
-sigma(asymmetry), stepped      0.909 %     0.948 %     1.043
-sigma(offset), 40 samples      1.416 mV    1.402 mV    0.990
-sigma(asymmetry), 40 samples   0.909 %     0.895 %     0.985
+sigma(offset), stepped         1.484 mV    1.487 mV    1.002
+sigma(asymmetry), stepped      0.970 %     0.948 %     0.978
+sigma(offset), 40 samples      1.484 mV    1.402 mV    0.945
+sigma(asymmetry), 40 samples   0.970 %     0.895 %     0.923
 =============================  ==========  ==========  ==============
 
-Every figure is within the 5 % we aim for. The stepped run splits the
-sigmas by device: the pair agrees exactly, the NMOS mirror is at 0.98 and
-the PMOS mirrors give 1.09 times the sizer's share, because the simulated
-gm/id of MP3 is 20.6 /V where the model gives 18.7 /V (the pfet gm/id
-residuals of ``pongm:fit:sky130``). The whole check took 27 s on 8 cores.
-``make check-prediction-gm`` runs the Gm part alone, which the planted
+At commit 07a5c44, with the model's gm/id weights, the stepped sigmas were
+1.050 and 1.043 times the sizer's, the PMOS mirrors' share 1.09 times,
+since the model gave MP3 a gm/id of 18.7 /V where the simulation gives
+20.6 /V. The 40-sample figures are one high draw's worth below the stepped
+ones (seeds 1 to 40). ``make check-prediction-gm`` runs the Gm part alone,
+which the planted
 fault ``slope_factor_one`` (gm/id = 1/Vt) must fail.
 
 Hand checks

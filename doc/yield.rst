@@ -41,11 +41,29 @@ The sizer predicted a yield of 0.9990 at tt, 0.9996 at ss and 0.9964 at ff
 (``prediction.json``), so about two failing samples were expected over the
 1,500; none failed. Every sigma is within 6 % of the prediction, inside the
 15 % acceptance figure. The sample closest to a limit over the three
-corners was ff_vmin seed 41, with a Gm/Ib error of 19.58 % against 20 %
-(its Gm at 1 nA is low through the pair's own mismatch, which the sizer
-does not weigh in the Gm row). At tt_vmin the largest asymmetry was 2.61 %
-and the largest offset -4.13 mV (seed 386). No attempt to mend the sizer
-was needed.
+corners was ff_vmin seed 41, with a Gm/Ib error of 19.58 % against 20 %.
+Its Gm is high by 12.5 to 19.6 % at every current while its offset is
+0.40 mV and its asymmetry 0.20 %, which fits a draw of about 4 sigma in the
+tail mirror (MR/MT), not the pair. At tt_vmin the largest asymmetry was
+2.61 % and the largest offset -4.13 mV (seed 386).
+
+``make yield-schematic JOBS=5`` at commit faa86ad gave the same figures,
+sample for sample. The sizer now takes its mismatch weights from the
+measured gm/id record and its yield over the Gm row as well
+(``doc/sizer.rst``), and against the same 1,500 samples it stands as
+follows (``tests/cases/yield/schematic_500.json``; the Gm figure is the
+sigma of Gm at 1 nA over its mean):
+
+========  ===========================  ===========================  ===========================
+corner    sigma(offset), meas./pred.   sigma(asymmetry), meas./pred.  sigma(Gm at 1 nA), meas./pred.
+========  ===========================  ===========================  ===========================
+tt_vmin   1.496 / 1.484 mV (1.008)     0.9536 / 0.9700 % (0.983)    3.86 / 3.80 % (1.017)
+ss_vmin   1.582 / 1.635 mV (0.968)     0.8753 / 0.9215 % (0.950)    3.26 / 3.29 % (0.990)
+ff_vmin   1.317 / 1.309 mV (1.006)     1.029 / 1.042 % (0.988)      4.71 / 4.69 % (1.005)
+========  ===========================  ===========================  ===========================
+
+The sizer's yields of the three rows together are 0.9980, 0.9989 and
+0.9960.
 
 Extracted layout
 ----------------
@@ -70,6 +88,13 @@ tt_vmin   498 of 500   0.9855 to 0.9989    1.582 / 1.416 mV (1.117)     1.013 / 
 ss_vmin   500 of 500   0.9924 to 1.0000    1.676 / 1.539 mV (1.089)     0.9299 / 0.8481 % (1.096)
 ff_vmin   497 of 500   0.9825 to 0.9980    1.386 / 1.292 mV (1.073)     1.093 / 1.031 % (1.060)
 ========  ===========  ==================  ===========================  ===========================
+
+Against the sizer's present weights (commit 03331d4) the same samples give
+1.066 / 1.044 at tt_vmin, 1.025 / 1.009 at ss_vmin and 1.059 / 1.049 at
+ff_vmin. The spread study (``doc/sizer.rst``) found that the extracted
+netlist and the schematic have the same expected sigmas within 0.6 %, and
+that seeds 1 to 500 draw about 1.04 times the expected sigma on the
+extracted netlist, so what is left is the draw and not the layout.
 
 Every failed sample failed on the asymmetry row alone: seeds 52 and 391 at
 tt_vmin (3.01 and 3.18 %) and seeds 52, 277 and 391 at ff_vmin (3.39, 3.11
@@ -145,7 +170,9 @@ nfet_01v8 draw only a threshold shift, scaled by ``1/sqrt(l*w*mult)``. The
 500 samples at tt_vmin (1.102 and 1.089 extracted, 1.056 and 1.049 on the
 schematic, seeds 1 to 500 each, which draw differently on the two
 netlists) leave an excess of about 4 % after extraction,
-near the 3 % standard error of each sigma; it is not explained yet.
+near the 3 % standard error of each sigma. The spread study later put
+it down to the draw of seeds 1 to 500 on the extracted netlist (about
+1.04 times its expected sigma), as above.
 
 Checks of the bench
 -------------------

@@ -79,14 +79,22 @@ def test_correlation_of_a_zero_sigma():
 
 # Share inside the limits
 
-def test_without_gm_spread_the_share_is_the_sizers(record):
+def test_the_sizers_yield_is_the_joint_share(record):
     for entry in record["statistics"]:
         systematic = entry["systematic_error"]
         means = [-systematic / entry["weights"]["pair"], record["ratio"] * systematic, 0.0]
+        vt = entry["sigma_vt_mv"]
+        sigmas_mv = {"pair": vt["pair"], "tail": vt["tail_mirror"], "pmos": vt["pmos_mirror"], "nmos": vt["nmos_mirror"]}
+        joint = joint_yield.joint_yield(entry["weights"], sigmas_mv, record["ratio"], means, LIMITS)
+        assert joint == pytest.approx(entry["yield"], abs=1e-8)
+
+        # Without the Gm spread, the sizer's offset and asymmetry share, which the Gm row can only lower
         sigmas = [1e-3 * entry["sigma_offset_mv"], entry["sigma_asymmetry_pct"] / 100, 0.0]
         rho = entry["correlation"]
         correlation = [[1, rho, 0], [rho, 1, 0], [0, 0, 1]]
-        assert joint_yield.share(means, sigmas, correlation, LIMITS) == pytest.approx(entry["yield"], abs=1e-8)
+        two_rows = joint_yield.share(means, sigmas, correlation, LIMITS)
+        gm_alone = 2 * phi(LIMITS[2] / (entry["sigma_gm_error_pct"] / 100)) - 1
+        assert two_rows - (1 - gm_alone) - 1e-9 <= joint < two_rows
 
 
 def test_wide_offset_and_asymmetry_limits_leave_the_gm_row():

@@ -25,6 +25,7 @@ make lut       # tables in build/lut/<kit>/<device>.npz (JOBS=n limits the cores
 make fit       # the thesis's subthreshold model fitted to the tables, designs/<kit>/model.json
 make thesis    # the thesis's delta-band point recomputed from the fitted n, for comparison only
 make mismatch  # sigma(dVT) and sigma(dbeta/beta) per W and L from the kits' statistical models, designs/<kit>/mismatch.json
+make weights   # single-finger gm/id at 1 pA to 100 nA per finger at every corner, designs/sky130/weights.json (the sizer's mismatch weights)
 ```
 
 Each of these commands rewrites its own outputs and nothing else:
@@ -34,6 +35,7 @@ Each of these commands rewrites its own outputs and nothing else:
 | `make lut` | `build/lut/<kit>/<device>.npz` | no |
 | `make fit` | `designs/<kit>/model.json` of both kits and `doc/figures/fit_*.png` | yes |
 | `make mismatch` | `designs/<kit>/mismatch.json` of both kits | yes |
+| `make weights` | `designs/sky130/weights.json` | yes |
 | `make thesis` | nothing, it prints | |
 
 `make fit` writes both models and then exits non-zero, because the SG13G2
@@ -56,20 +58,26 @@ fitted.
 `pongm size` sizes the cascoded symmetric OTA for a Gm target, the design's
 minimum supply and a yield target (`--area-cap` bounds the area). It solves
 every node of the OTA device by device at every corner of the locked limits
-and their crossings, at tail currents from 100 pA to 50 nA, grows the
-cascodes until every mirror device sits at 4 Vt or more, and grows the
-matched devices where they buy the most yield per area until the offset and
-asymmetry rows hold at the yield target at tt, ss and ff at the minimum
-supply. It does this for B = 1/2, 1/3 and 1/4 and keeps the least area.
+and their crossings, and at tt, ss and ff at the given supply where the lock
+has no corner there, at tail currents from 100 pA to 50 nA. It grows the
+cascodes until every mirror device and the pair sit at 4 Vt or more, and
+grows the matched devices where they buy the most yield per area until the
+offset, asymmetry and Gm/Ib rows hold together at the yield target at tt, ss
+and ff at that supply. It does this for B = 1/2, 1/3 and 1/4 and keeps the
+least area, and prints the devices, the Ib that meets the Gm target (from
+100 pA up), the Gm and the cascode bias voltages at that Ib, and the three
+sigmas at each yield corner. The Gm target sets Ib alone, so two targets
+give the same devices. Only the lock's corners are signed off.
 
 ```
 make size      # the headline sizing: Gm = 8.8 nA/V, 1.62 V, 99 % yield; writes the schematic and designs/sky130/prediction.json
 make demo      # the same sizing, printed only
 ```
 
-Both read only the committed records, `designs/sky130/model.json` and
-`designs/sky130/mismatch.json`; the sizing that wrote the committed design
-(commit cf08f8f) runs again in about 13 s on 6 processes and 17 s on one (commit 95ebd22; `JOBS=n` sets the count). With `--tables build/lut` the same solver reads the
+Both read only the committed records, `designs/sky130/model.json`,
+`designs/sky130/mismatch.json` and `designs/sky130/weights.json`; the
+sizing runs in about 15 to 23 s on 2 processes (commit 03331d4; `JOBS=n`
+sets the count). With `--tables build/lut` the same solver reads the
 lookup tables of `make lut` instead, which is the sizer's own cross-check.
 The sizing and its checks against simulation are in `doc/sizer.rst`.
 
@@ -122,7 +130,7 @@ not caught by the Gm row (17.96 % at ff_vmax; it stands in
 | quiescent | at most 3 | 2.472 | ff_vmax, Ib = 10 nA | 0.528 |
 | offset_3sigma | within 15 mV | 5.66 mV | tt_vmin, 40 samples | 9.34 mV |
 | yield | at least 0.95 | 1 (40 of 40) | tt_vmin, 40 samples | 0.05 |
-| gm_over_ib_error_100p (stretch) | at most 20 % | 3.565 % at 4 corners | no figure at ss (no 100 pA prediction) | |
+| gm_over_ib_error_100p (stretch) | at most 20 % | 26.97 % | ss_vmin, 100 pA (85 C junction leakage, see `signoff/pending`) | -6.97 % |
 | asymmetry_100p (stretch) | at most 3 % | 0.0536 % at 4 corners | no figure at ss (output junction leakage, see `signoff/pending`) | |
 | dc_gain_100p (stretch) | at least 60 dB | 70.76 dB | ss_vmin | 10.8 dB |
 | area (stretch) | at most 10,000 um2 | 8,745.5 um2 | bounding box | 1,254 um2 |
