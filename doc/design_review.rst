@@ -9,7 +9,8 @@ T9), the hand-sized OTA was measured for the sizer (H1 to H4), and the
 prediction check and its benches were tried with planted faults (P1 to
 P5), and so were the ``mc`` bench and the double-W fault (M1 to M4). Of the
 third reading of the plan, R22 (the CI budget) is taken up here; R19 to R21
-come with the SG13G2 OTA. Each finding is listed with the case that fails, its severity, the fix,
+come with the SG13G2 OTA. The sizer was then tried as a new user would
+(U1 to U4). Each finding is listed with the case that fails, its severity, the fix,
 and what in the project covers it now. "Not covered yet" names the part
 that will.
 
@@ -596,3 +597,65 @@ Third reading
        789 s. ``tests/test_orientation.py`` holds the
        orientation (143 forward, none reversed); ``doc/ci_budget.rst``
        records the runs before and after.
+
+Tried as a new user
+-------------------
+
+The sizer was tried at main aae1c78 with targets and supplies other than
+the headline's (U1 to U4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - ``pongm size --vdd 1.5`` is refused, since only the lock's supplies
+       had corners.
+     - serious
+     - tt, ss and ff at the given supply at the lock's temperatures, with
+       the crossings, solved and checked for 4 Vt beside the lock's
+       corners; the output and ``prediction.json`` name the corners the
+       lock signs off. A supply where a device keeps under 4 Vt is refused
+       with the device, the corner and its Vds over Vt (the pair M1 at
+       1.25 V).
+     - ``tests/test_sizer_supply.py`` (1.7 V sized, 1.25 V refused naming
+       M1 at ``ff_1v25``, 1.62 V giving the committed design).
+   * - U2
+     - A Gm target whose Ib is below 1 nA (the delta band's 1.1 nA/V) is
+       refused at every B in three copies of one sentence, and MN4C has no
+       solution at 100 pA at ss and at ff, 85 C.
+     - moderate
+     - Ib from 100 pA to 50 nA, a line saying where the binding and the
+       stretch rows hold, one refusal sentence with each B's Gm range, and
+       a cascode let into the triode region below the model's 10 mV floor
+       by the weak-inversion drain factor.
+     - ``tests/test_sizer_supply.py`` and ``tests/test_sizer_inputs.py``;
+       the 100 pA Gm figure at ss now exists and misses the stretch row
+       (``signoff/pending``).
+   * - U3
+     - Monte Carlo spreads 2 to 14 % more than predicted on the schematic
+       and 10 to 21 % more after extraction.
+     - moderate
+     - The model's pfet gm/id near 125 pA per finger was 9 to 11 % low;
+       the weights now come from ``designs/sky130/weights.json``, measured
+       with ngspice. The extracted excess is the draw of seeds 1 to 500,
+       not the layout or its dummies.
+     - ``tests/test_sizer_spread.py`` and ``tests/test_weights.py``; the
+       asymmetry at ss stays 5.0 % high (``pongm:sizer:spread``).
+   * - U4
+     - The sizer's yield leaves out the Gm/Ib row, whose sigma is 3 to 5 %
+       at 1 nA, and the printed result lacks ``vcn``, ``vcp``, the Gm at
+       the chosen Ib and the sigmas.
+     - moderate
+     - The Gm error from the tail and output mirrors, the yield integrated
+       over the offset, asymmetry and Gm rows together
+       (``pongm/joint_yield.py``), and the bias, Gm and sigmas printed at
+       each yield corner.
+     - ``tests/test_joint_yield.py``, ``tests/test_sizer_spread.py``
+       (within 3.5 % of the 500-sample run at every current) and
+       ``tests/test_sizer_supply.py`` (read from the printed output).
