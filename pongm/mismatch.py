@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pongm import kits, lut, model, spice
+from pongm import kits, lut, model, record_file, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 FORMAT = 2
@@ -131,25 +131,9 @@ def simulate(run, folder, pdk_root):
     text = spiceinit.read_text() if spiceinit else ""
     (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
     (folder / "run.sp").write_text(make_deck(run, pdk_root))
-    sweep = folder / "sweep.txt"
-    sweep.unlink(missing_ok=True)
-
-    log = folder / "run.log"
     environment = {**os.environ, **kit_data.run_environment(pdk_root)}
-    try:
-        text = spice.run_in_folder(folder, "run.sp", environment)
-    except spice.SpiceError as error:
-        raise MismatchError(str(error)) from None
-    if not sweep.is_file():
-        raise MismatchError(f"ngspice wrote no sweep.txt; see {log}")
-
-    data = np.loadtxt(sweep, ndmin=2)
     expected = round((STRONG_VGS[run.kit] + VGS_STEP - VGS_START) / VGS_STEP) + 1
-    if data.shape != (expected, 2 + 2 * run.pairs):
-        raise MismatchError(f"sweep.txt holds {data.shape[0]} x {data.shape[1]} values, expected {expected} x {2 + 2 * run.pairs}; see {log}")
-    shift = np.abs(data[:, 1] - data[:, 0]).max()
-    if shift > 1e-6:
-        raise MismatchError(f"the gate current moved the gate by {shift:.3g} V; see {log}")
+    text, data = spice.gate_sweep(folder, environment, expected, 2 + 2 * run.pairs, MismatchError)
     return sign * data[:, 1], -sign * data[:, 2:], len(lut.HELP.findall(text))
 
 
@@ -508,18 +492,7 @@ def load(kit, folder=None):
     """Read and check a kit's mismatch.json; any missing, extra or out-of-range part is an error."""
     kit_data = kits.kit(kit)
     path = path_of(kit, folder)
-    if not path.is_file():
-        raise MismatchError(f"{path} is missing; run make mismatch")
-    try:
-        record = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise MismatchError(f"{path} is not valid JSON (truncated or garbled): {error}") from None
-    if not isinstance(record, dict):
-        raise MismatchError(f"{path} does not hold a JSON object")
-    if record.get("format") != FORMAT or isinstance(record.get("format"), bool):
-        raise MismatchError(f"{path} has format {record.get('format')!r}, expected {FORMAT}; run make mismatch")
-    if record.get("kit") != kit:
-        raise MismatchError(f"{path} is for kit {record.get('kit')!r}, not {kit}")
+    record = record_file.read(path, kit, FORMAT, MismatchError, "run make mismatch")
     check_fields(record, RECORD_FIELDS, str(path))
     hashes = record["model_hashes"]
     if not isinstance(hashes, dict) or not hashes or not all(isinstance(key, str) and KINDS["text"][0](value) for key, value in hashes.items()):

@@ -6,6 +6,8 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from pongm.spice_numbers import parse
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -113,3 +115,27 @@ def run_in_folder(folder, deck_name, environment):
     if trouble:
         raise SpiceError(f"ngspice reported {trouble[0].strip()!r}; see {log}")
     return text
+
+
+def gate_sweep(folder, environment, rows, columns, error):
+    """Run a gate sweep's run.sp in folder and return its log text and sweep.txt (gate source, gate, then the rest).
+
+    A failed run, a sweep.txt of another shape, or a gate that its driving
+    conductance let move by more than 1 uV is refused as error(text).
+    """
+    sweep = folder / "sweep.txt"
+    sweep.unlink(missing_ok=True)
+    log = folder / "run.log"
+    try:
+        text = run_in_folder(folder, "run.sp", environment)
+    except SpiceError as problem:
+        raise error(str(problem)) from None
+    if not sweep.is_file():
+        raise error(f"ngspice wrote no sweep.txt; see {log}")
+    data = np.loadtxt(sweep, ndmin=2)
+    if data.shape != (rows, columns):
+        raise error(f"sweep.txt holds {data.shape[0]} x {data.shape[1]} values, expected {rows} x {columns}; see {log}")
+    shift = np.abs(data[:, 1] - data[:, 0]).max()
+    if shift > 1e-6:
+        raise error(f"the gate current moved the gate by {shift:.3g} V; see {log}")
+    return text, data

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pongm import kits, lut, spice
+from pongm import kits, lut, record_file, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 FORMAT = 1
@@ -109,25 +109,9 @@ def simulate(kit_data, device, corner, folder, pdk_root):
     sign = lut.SIGN[kit_data.device(device).polarity]
     deck, count = make_deck(kit_data, device, corner, pdk_root)
     (folder / "run.sp").write_text(deck)
-    sweep = folder / "sweep.txt"
-    sweep.unlink(missing_ok=True)
-    log = folder / "run.log"
-
     environment = {**os.environ, **kit_data.run_environment(pdk_root)}
-    try:
-        text = spice.run_in_folder(folder, "run.sp", environment)
-    except spice.SpiceError as error:
-        raise WeightsError(str(error)) from None
-    if not sweep.is_file():
-        raise WeightsError(f"ngspice wrote no sweep.txt; see {log}")
-    data = np.loadtxt(sweep, ndmin=2)
-    if data.shape != (sweep_points(), 2 + 2 * count):
-        raise WeightsError(f"sweep.txt holds {data.shape[0]} x {data.shape[1]} values, expected {sweep_points()} x {2 + 2 * count}; see {log}")
-
+    text, data = spice.gate_sweep(folder, environment, sweep_points(), 2 + 2 * count, WeightsError)
     vgs = sign * data[:, 0]
-    shift = np.abs(data[:, 1] - data[:, 0]).max()
-    if shift > 1e-6:
-        raise WeightsError(f"the gate current moved the gate by {shift:.3g} V; see {log}")
     current = data[:, 2::2]
     gm = data[:, 3::2]
     return vgs, current, gm, len(lut.HELP.findall(text))
@@ -307,18 +291,7 @@ def load(kit, folder=None):
     except kits.KitError as error:
         raise WeightsError(str(error)) from None
     path = path_of(kit, folder)
-    if not path.is_file():
-        raise WeightsError(f"{path} is missing; run python3 -m pongm.weights --kit {kit}")
-    try:
-        record = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise WeightsError(f"{path} is not valid JSON (truncated or garbled): {error}") from None
-    if not isinstance(record, dict):
-        raise WeightsError(f"{path} does not hold a JSON object")
-    if record.get("format") != FORMAT or isinstance(record.get("format"), bool):
-        raise WeightsError(f"{path} has format {record.get('format')!r}, expected {FORMAT}")
-    if record.get("kit") != kit:
-        raise WeightsError(f"{path} is for kit {record.get('kit')!r}, not {kit}")
+    record = record_file.read(path, kit, FORMAT, WeightsError, "run make weights")
     missing = [name for name in ("corners", "vds_v", "vsb_v", "current_a", "devices") if name not in record]
     if missing:
         raise WeightsError(f"{path} has no {', '.join(missing)}")

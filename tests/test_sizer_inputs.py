@@ -61,26 +61,20 @@ def copy_records(tmp_path):
     return folder
 
 
-def test_missing_model(tmp_path):
+@pytest.mark.parametrize("name, text", [("model.json", "model: no model at"), ("mismatch.json", "mismatch record:"),
+                                        ("weights.json", "weights record:")])
+def test_missing_record(tmp_path, name, text):
     folder = copy_records(tmp_path)
-    (folder / "sky130" / "model.json").unlink()
-    assert_refused(size_command("--kit", "sky130", "--gm", "8.8n", "--vdd", "1.62", "--yield", "0.99", "--designs", str(folder)),
-                   "model: no model at")
+    (folder / "sky130" / name).unlink()
+    assert_refused(size_command("--kit", "sky130", "--gm", "8.8n", "--vdd", "1.62", "--yield", "0.99", "--designs", str(folder)), text)
 
 
-def test_garbled_model(tmp_path):
+@pytest.mark.parametrize("name, text", [("model.json", "is not valid JSON"), ("weights.json", "weights record:")])
+def test_garbled_record(tmp_path, name, text):
     folder = copy_records(tmp_path)
-    path = folder / "sky130" / "model.json"
-    path.write_text(path.read_text()[:5000])
-    assert_refused(size_command("--kit", "sky130", "--gm", "8.8n", "--vdd", "1.62", "--yield", "0.99", "--designs", str(folder)),
-                   "is not valid JSON")
-
-
-def test_missing_mismatch_record(tmp_path):
-    folder = copy_records(tmp_path)
-    (folder / "sky130" / "mismatch.json").unlink()
-    assert_refused(size_command("--kit", "sky130", "--gm", "8.8n", "--vdd", "1.62", "--yield", "0.99", "--designs", str(folder)),
-                   "mismatch record:")
+    path = folder / "sky130" / name
+    path.write_text(path.read_text()[:3000])
+    assert_refused(size_command("--kit", "sky130", "--gm", "8.8n", "--vdd", "1.62", "--yield", "0.99", "--designs", str(folder)), text)
 
 
 def test_garbled_mismatch_record(tmp_path):
@@ -163,18 +157,3 @@ def test_no_ratio_gives_a_design():
     options = [{"ratio": ratio, "error": f"failed at 1/{round(1 / ratio)}"} for ratio in sizer.RATIOS]
     with pytest.raises(sizer.SizingError, match="no mirror ratio gives a design: failed at 1/2; failed at 1/3; failed at 1/4"):
         sizer.least_area(options, None)
-
-
-def test_missing_weights_record(tmp_path):
-    folder = copy_records(tmp_path)
-    (folder / "sky130" / "weights.json").unlink()
-    assert_refused(size_command("--kit", "sky130", "--gm", "8.8n", "--vdd", "1.62", "--yield", "0.99", "--designs", str(folder)),
-                   "weights record:")
-
-
-def test_garbled_weights_record(tmp_path):
-    folder = copy_records(tmp_path)
-    path = folder / "sky130" / "weights.json"
-    path.write_text(path.read_text()[:3000])
-    assert_refused(size_command("--kit", "sky130", "--gm", "8.8n", "--vdd", "1.62", "--yield", "0.99", "--designs", str(folder)),
-                   "weights record:")
