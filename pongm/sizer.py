@@ -64,7 +64,7 @@ class BiasError(SizingError):
 
 
 class HeadroomError(SizingError):
-    """A mirror device left with less than LEAST_MIRROR_VDS by the pair above it; its Vds over Vt is at most vds_over_vt."""
+    """A device with no operating point for want of room; its Vds over Vt would be at most vds_over_vt."""
 
     def __init__(self, device, vds_over_vt, corner, ib):
         self.device = device
@@ -848,8 +848,8 @@ def survey(records, design, pairs, jobs=1):
     for (corner, ib), point in zip(pairs, points_of(records, design, pairs, jobs)):
         if isinstance(point, HeadroomError) and ib >= IB_RANGE[0]:
             problems.append({"corner": corner.name, "ib": ib, "kind": "mirror", "device": point.device, "value": point.vds_over_vt,
-                             "text": f"{point.device} at {point.vds_over_vt:.2f} Vt at most, below {LEAST_MIRROR_VDS:g} Vt, "
-                                     f"at {corner.name} and {ib:.3g} A"})
+                             "text": f"{point.device} has no operating point with {LEAST_MIRROR_VDS:g} Vt "
+                                     f"(at most {point.vds_over_vt:.2f} Vt) at {corner.name} and {ib:.3g} A"})
             continue
         if isinstance(point, SizingError):
             problems.append({"corner": corner.name, "process": corner.process, "temp_c": corner.temp_c, "vdd": corner.vdd,
@@ -1102,10 +1102,8 @@ def predictions(records, design, specification, target, yield_corners, jobs=1):
 
 def worst_gm_error(records, design, points):
     """Spread of the worst Gm/Ib error over the bench currents, the errors at each current sharing one set of draws."""
-    loadings = []
-    for point in sorted(points, key=lambda point: point["ib"]):
-        sigmas = matching_sigmas(records, design)
-        loadings.append(joint_yield.gm_error_loadings(point["weights"], sigmas))
+    sigmas = matching_sigmas(records, design)
+    loadings = [joint_yield.gm_error_loadings(point["weights"], sigmas) for point in sorted(points, key=lambda point: point["ib"])]
     spread = joint_yield.worst_error_spread([0.0] * len(loadings), loadings)
     return {"gm_error_worst_mean_pct": 100 * spread["mean_worst"], "gm_error_worst_sigma_pct": 100 * spread["sigma_worst"],
             "gm_error_sigma_by_ib_pct": {f"{point['ib']:.3g}": 100 * float(np.sqrt(np.sum(row**2)))
