@@ -65,6 +65,28 @@ ff_vmin   1.317 / 1.309 mV (1.006)     1.029 / 1.042 % (0.988)      4.71 / 4.69 
 The sizer's yields of the three rows together are 0.9980, 0.9989 and
 0.9960.
 
+``python3 -m pongm yield --kit sky130 --schematic --samples 1000 --jobs 5``
+at commit fdaff98 (seeds 1 to 1,000, 378 s on 5 cores;
+``tests/cases/yield/schematic_1000.json``) passed 1,000 of 1,000 samples
+at tt and ss and 998 at ff (seeds 651 and 921, asymmetry 3.17 and
+3.01 %), against the 4 the sizer's 0.9960 expects. Its sigmas against the
+sizer's:
+
+========  ===================  ======================  ======================
+corner    sigma(offset)        sigma(asymmetry)        sigma(Gm at 1 nA)
+========  ===================  ======================  ======================
+tt_vmin   1.482 mV (0.999)     0.951 % (0.980)         3.861 % (1.017)
+ss_vmin   1.562 mV (0.955)     0.868 % (0.942)         3.218 % (0.978)
+ff_vmin   1.310 mV (1.000)     1.033 % (0.991)         4.821 % (1.029)
+========  ===================  ======================  ======================
+
+With twice the samples the ss figures move further below the sizer's, so
+the gap there is the 85 C leakage and not the draw. The two rows the
+yield integral leaves out hold with room over the same 3,000 samples: the
+quiescent current is at most 2.655 Ib (ff_vmin, sample sigma 0.057 Ib
+against the 3 Ib limit) and the least gain at least 84.68 dB (ss_vmin,
+sample sigma 0.25 dB against the 60 dB limit).
+
 Extracted layout
 ----------------
 

@@ -114,7 +114,8 @@ includes the locked limits.
 ## Results
 
 The figures below are from `signoff run signoff/ota_sky130.toml` in the CI
-run of a clean clone of commit d695f87 (2026-12-24, `taskset -c 3,4`), on
+run of a clean clone of commit 25d54e5 (2026-12-24, `taskset -c 0,1`; the
+binding rows read the same at d695f87), on
 the extracted layout of the sized OTA (`parasitics = "rc"`) at all six
 corners of the locked specification. The verdict was `SIGNOFF OPEN`: drc,
 lvs, pex and every binding row passed; the faults check caught 3 of its 4
@@ -147,7 +148,13 @@ has no figure there. The asymmetry at 1 nA fell from 0.203 % (ss_vmin) to
 
 The 500-sample yield runs are in `doc/yield.rst`: on the extracted
 layout, 498, 500 and 497 of 500 samples passed at tt, ss and ff at
-1.62 V.
+1.62 V. On the schematic, 1,000 samples a corner gave sigmas within 3 %
+of the sizer's at tt and ff and up to 5.8 % below them at ss, where the
+sizer does not see the 85 C junction leakage (`signoff/pending`).
+
+Since the sizer now solves 100 pA at 85 C, the `gm_over_ib_error_100p`
+stretch row has a figure at ss and misses it: the same leakage takes a
+share of the 12.5 pA mirror branches there.
 
 ## Layout of the repository
 
