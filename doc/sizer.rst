@@ -104,7 +104,9 @@ and ``prediction.json`` (``signed_off_corners``,
 ``predicted_only_corners``, and ``signed_off`` on each condition) say
 which corners the lock signs off. Only the lock's corners are signed off.
 
-Between 1.3 and 1.98 V the sizer gives the same devices as at 1.62 V. As the
+At 1.3 and 1.98 V (commit 4286b70) the sizer gives the same devices as at
+1.62 V, and so it did at 1.4, 1.5, 1.7 and 1.8 V in runs made while the
+supply code was written, before the weights record came in. As the
 supply falls, the first device to lose its 4 Vt is the input pair, not a
 mirror, since the cascodes of every mirror grow to keep their mirror at
 4 Vt. The pair's drain sits one PMOS Vsg below VDD and its source one NMOS
