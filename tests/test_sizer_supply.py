@@ -155,3 +155,37 @@ def test_below_the_floor_the_current_follows_the_drain_factor(record):
     assert bench.gate("MN4C", low["id"], 0.002) == pytest.approx(0.2, abs=1e-6)
     with pytest.raises(sizer.SizingError, match="outside the fitted range"):
         bench.evaluate("MN4C", 0.2, 0.4 * sizer.LEAST_VDS)
+
+
+# Headroom
+
+def committed_bench(record, corner):
+    return sizer.Bench(sizer.Records.load("sky130"), committed_design(record), corner)
+
+
+def test_a_mirror_without_room_under_its_drain_names_itself(record):
+    corner = sizer.Corner("ss_m40_1v3", "ss", 1.3, -40.0)
+    bench = committed_bench(record, corner)
+    with pytest.raises(sizer.HeadroomError) as caught:
+        sizer.mirror_output(bench, "MT", "MTC", 0.4, 0.5, 0.05)
+    # The drain less the cascode's least Vds, over Vt at -40 C
+    assert caught.value.device == "MT"
+    assert caught.value.vds_over_vt == pytest.approx((0.05 - fit.VDS_FLOOR) / bench.vt, rel=1e-9)
+
+
+@pytest.mark.parametrize("common, drain, device", [(0.3, 0.9, "MT"), (0.8, 0.02, "M1")])
+def test_a_pair_without_room_names_the_tail_or_itself(record, common, drain, device):
+    corner = sizer.Corner("ff_1v25", "ff", 1.25, -40.0)
+    bench = committed_bench(record, corner)
+    with pytest.raises(sizer.HeadroomError, match=f"^{device} has at most -?\\d+\\.\\d+ Vt at ff_1v25 and 5e-08 A$") as caught:
+        sizer.pair_source(bench, common, drain, 25e-9, "ff_1v25", 5e-8)
+    assert caught.value.vds_over_vt < sizer.LEAST_MIRROR_VDS
+
+
+def test_an_unsolved_yield_corner_is_kept_with_its_reason(record):
+    records = sizer.Records.load("sky130")
+    corners = [sizer.Corner("tt_0v6", "tt", 0.6, 27.0), sizer.Corner("tt_vmin", "tt", 1.62, 27.0)]
+    found = sizer.at_current(records, committed_design(record), corners, 2.587e-9)
+    assert "unsolved" in found[0] and "gm" not in found[0]
+    assert found[1]["gm"] == pytest.approx(8.8e-9, rel=1e-3)
+    assert found[1]["vcp_below_vdd"] == pytest.approx(1.62 - found[1]["vcp"], abs=1e-12)
