@@ -148,6 +148,13 @@ against 217.7 mV). At 85 C the drain junctions leak a share of the
 12.5 pA branch, which the single-device model does not hold, so the
 100 pA figures at 85 C are the sizer's best estimate and not more.
 
+The ``gm`` bench shows the same. The sizer predicts Gm/Ib = 2.965 at
+``ss_vmin`` and 100 pA, and the schematic gives 2.165 (26.97 % low, past
+the stretch row's 20 %). The same deck (``signoff sim ... gm --corner
+ss_vmin --schematic`` at commit aa956a8) with the area and perimeter of
+every junction set to zero gives 2.988, 0.8 % from the prediction. So the
+transistors are predicted well there, and the miss is the leakage.
+
 Device data
 -----------
 
