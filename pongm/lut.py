@@ -316,6 +316,16 @@ def make_deck(kit_data, device, grid, corner, length_um, width_um, pdk_root):
     return "\n".join(lines)
 
 
+def run_folder(folder, kit_data, pdk_root):
+    """A folder for one worker's ngspice runs, with the kit's .spiceinit on one thread."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit = kit_data.spiceinit_path(pdk_root)
+    text = spiceinit.read_text() if spiceinit else ""
+    (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+    return folder
+
+
 def read_sweep(path, grid, sign, log):
     """Return the columns of one sweep as an array (nD, nG, columns) after checking every bias."""
     if not path.is_file():
@@ -411,14 +421,7 @@ def build(kit, device, grid, path, jobs=1, progress=False):
     path.parent.mkdir(parents=True, exist_ok=True)
     runs = path.parent / f"{path.stem}.runs"
     shutil.rmtree(runs, ignore_errors=True)
-    folders = []
-    spiceinit = kit_data.spiceinit_path(pdk_root)
-    for worker in range(jobs):
-        folder = runs / f"worker{worker}"
-        folder.mkdir(parents=True)
-        text = spiceinit.read_text() if spiceinit else ""
-        (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
-        folders.append(folder)
+    folders = [run_folder(runs / f"worker{worker}", kit_data, pdk_root) for worker in range(jobs)]
 
     tables = {quantity: np.empty(grid.shape) for quantity in QUANTITIES}
     positions = list(itertools.product(range(len(grid.corners)), range(len(grid.length_um)), range(len(grid.width_um))))

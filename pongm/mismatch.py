@@ -106,18 +106,7 @@ def make_deck(run, pdk_root):
         lines += [f"X{member} d{member} g 0 0 member", f"vd{member} d{member} 0 {sign * VDS:g}"]
     # The gate is driven through 1 kS, as in the lookup decks, because the summed gate tunnelling current
     # in a voltage source's branch does not settle to abstol on large SG13G2 PMOS and forces stepping
-    lines += [
-        "vgate gs 0 0",
-        f"bgate 0 g i={lut.GATE_SIEMENS:g}*(v(gs)-v(g))",
-        ".control",
-        "set wr_singlescale",
-        "save v(g) " + " ".join(drains),
-        f"dc vgate {sign * VGS_START:g} {sign * (strong + VGS_STEP):g} {sign * VGS_STEP:g}",
-        "wrdata sweep.txt v(g) " + " ".join(drains),
-        ".endc",
-        ".end",
-        "",
-    ]
+    lines += spice.gate_sweep_lines(lut.GATE_SIEMENS, sign * VGS_START, sign * (strong + VGS_STEP), sign * VGS_STEP, ["v(g)"] + drains)
     return "\n".join(lines)
 
 
@@ -125,11 +114,7 @@ def simulate(run, folder, pdk_root):
     """Run one deck in its own folder; return gate voltages and drain currents as magnitudes, and the stepping count."""
     kit_data = kits.kit(run.kit)
     sign = lut.SIGN[kit_data.device(run.device).polarity]
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit = kit_data.spiceinit_path(pdk_root)
-    text = spiceinit.read_text() if spiceinit else ""
-    (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+    folder = lut.run_folder(folder, kit_data, pdk_root)
     (folder / "run.sp").write_text(make_deck(run, pdk_root))
     environment = {**os.environ, **kit_data.run_environment(pdk_root)}
     expected = round((STRONG_VGS[run.kit] + VGS_STEP - VGS_START) / VGS_STEP) + 1

@@ -117,6 +117,22 @@ def run_in_folder(folder, deck_name, environment):
     return text
 
 
+def gate_sweep_lines(siemens, start, stop, step, vectors):
+    """The end of a gate-sweep deck: the gate driven from gs through a conductance, swept, and the vectors written to sweep.txt."""
+    return [
+        "vgate gs 0 0",
+        f"bgate 0 g i={siemens:g}*(v(gs)-v(g))",
+        ".control",
+        "set wr_singlescale",
+        "save " + " ".join(vectors),
+        f"dc vgate {start:g} {stop:g} {step:g}",
+        "wrdata sweep.txt " + " ".join(vectors),
+        ".endc",
+        ".end",
+        "",
+    ]
+
+
 def gate_sweep(folder, environment, rows, columns, error):
     """Run a gate sweep's run.sp in folder and return its log text and sweep.txt (gate source, gate, then the rest).
 

@@ -85,18 +85,7 @@ def make_deck(kit_data, device, corner, pdk_root):
     lines += [f"vb{index} b{index} 0 {-sign * vsb:g}" for index, vsb in enumerate(VSB)]
 
     # The gate is driven through 1 kS, as in the lookup decks
-    lines += [
-        "vgate gs 0 0",
-        f"bgate 0 g i={lut.GATE_SIEMENS:g}*(v(gs)-v(g))",
-        ".control",
-        "set wr_singlescale",
-        "save " + " ".join(vectors),
-        f"dc vgate {sign * VGS_START:g} {sign * VGS_STOP:g} {sign * VGS_STEP:g}",
-        "wrdata sweep.txt " + " ".join(vectors),
-        ".endc",
-        ".end",
-        "",
-    ]
+    lines += spice.gate_sweep_lines(lut.GATE_SIEMENS, sign * VGS_START, sign * VGS_STOP, sign * VGS_STEP, vectors)
     return "\n".join(lines), count
 
 
@@ -182,13 +171,8 @@ def build(kit, folder=None, jobs=1, command=None):
     # One run folder per worker
     jobs = max(1, int(jobs))
     free = queue.Queue()
-    spiceinit = kit_data.spiceinit_path(pdk_root)
     for worker in range(jobs):
-        place = work / f"worker{worker}"
-        place.mkdir(parents=True)
-        text = spiceinit.read_text() if spiceinit else ""
-        (place / ".spiceinit").write_text(text + "\nset num_threads=1\n")
-        free.put(place)
+        free.put(lut.run_folder(work / f"worker{worker}", kit_data, pdk_root))
 
     tasks = [(device.name, corner) for device in kit_data.devices for corner in corners]
 
