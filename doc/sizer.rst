@@ -77,7 +77,7 @@ for the Ib at which the design's Gm meets the target at tt and the given
 supply. Two targets therefore give the same devices and differ only in Ib:
 the thesis's alpha, beta and theta bands (8.8, 14.3 and 4.4 nA/V, Table 4.4)
 give the design above at Ib of 2.587, 4.241 and 1.287 nA. The ``gm`` bench's deck (``signoff sim signoff/ota_sky130.toml gm
---corner tt_vmin --schematic`` at commit 64f5675, its list of currents set
+--corner tt_vmin --schematic`` at commit 9569d9a, its list of currents set
 to these Ib by hand) gives 14.17, 8.749 and 4.415 nA/V there, within 1 %
 of each target. What the target
 does not set is the area, the mismatch, the gain or the quiescent current
@@ -151,7 +151,7 @@ against 217.7 mV). At 85 C the drain junctions leak a share of the
 The ``gm`` bench shows the same. The sizer predicts Gm/Ib = 2.965 at
 ``ss_vmin`` and 100 pA, and the schematic gives 2.165 (26.97 % low, past
 the stretch row's 20 %). The same deck (``signoff sim ... gm --corner
-ss_vmin --schematic`` at commit aa956a8) with the area and perimeter of
+ss_vmin --schematic`` at commit 8bc95f1) with the area and perimeter of
 every junction set to zero gives 2.988, 0.8 % from the prediction. So the
 transistors are predicted well there, and the miss is the leakage.
 
