@@ -76,21 +76,23 @@ Ib/2, a fixed share of Ib. Once the devices are chosen, the sizer solves
 for the Ib at which the design's Gm meets the target at tt and the given
 supply. Two targets therefore give the same devices and differ only in Ib:
 the thesis's alpha, beta and theta bands (8.8, 14.3 and 4.4 nA/V, Table 4.4)
-give the design above at Ib of 2.587, 4.241 and 1.287 nA. The ``gm`` bench's deck (``signoff sim signoff/ota_sky130.toml gm
---corner tt_vmin --schematic`` at commit 9569d9a, its list of currents set
-to these Ib by hand) gives 14.17, 8.749 and 4.415 nA/V there, within 1 %
-of each target. What the target
-does not set is the area, the mismatch, the gain or the quiescent current
-in units of Ib, which come from the rows and the yield target.
+give the design above at Ib of 2.587, 4.241 and 1.287 nA. The ``gm``
+bench's deck (``signoff sim signoff/ota_sky130.toml gm --corner tt_vmin
+--schematic`` at commit 9569d9a, its list of currents set to these Ib by
+hand) gives 8.749, 14.17 and 4.415 nA/V there, within 1 % of each target.
+What the target does not set is the area, the mismatch, the gain or the
+quiescent current in units of Ib, which come from the rows and the yield
+target.
 
 Ib may lie anywhere from 100 pA (the stretch rows' current) to 50 nA. A
 target whose Ib falls below 1 nA is sized, and the output says that the
 binding rows hold from 1 nA and the stretch rows judge 100 pA. A target that
 no B reaches within that range is refused in one sentence that gives the Gm
 range of each B. The thesis's delta band (1.1 nA/V) gives Ib = 0.312 nA at
-B = 1/4 and tt, 1.62 V, where the same deck gives 1.092 nA/V. The thesis reaches 1.1 nA/V at 92 pA with its simple
-symmetric OTA at B = 0.925 (Table 4.4), which is about the same output
-current, B Ib, as ours (85 against 78 pA). The comparison is only a sanity
+B = 1/4 and tt, 1.62 V, where the same deck gives 1.092 nA/V. The thesis
+reaches 1.1 nA/V at 92 pA with its simple symmetric OTA at B = 0.925
+(Table 4.4), which is about the same output current, B Ib, as ours (85
+against 78 pA). The comparison is only a sanity
 check, since the two OTAs differ in B and in the pair.
 
 At the chosen Ib the sizer also prints Gm and the two cascode bias
