@@ -46,7 +46,7 @@ The sizer works in three steps.
    and each gm/id from ``designs/sky130/weights.json``, the single-finger
    gm/id that ``make weights`` measures with ngspice at each corner, at the
    device's own current per finger, Vds and Vsb. The share of samples with
-   |offset| at most 15 mV, asymmetry at most 3 % and Gm error at most 20 %
+   \|offset\| at most 15 mV, asymmetry at most 3 % and Gm error at most 20 %
    is integrated from the joint normal of the three, mean included
    (``pongm/joint_yield.py``), at tt, ss and ff at the given supply and
    1 nA. Fingers are added to the pair, to either mirror or to the tail
@@ -222,21 +222,21 @@ B    Ib (nA)  Iq (nA)  area (um2)  fingers  worst yield
 B = 1/4 has the least predicted area and was chosen. The same sizing from
 the tables (at commit 50f920c) chose the same devices, with Ib = 2.577 nA.
 
-==============  ======  ======  =========  ===================
-device          W (um)  L (um)  fingers    least Vds over Vt
-==============  ======  ======  =========  ===================
-M1, M2          2       8       4 each
-MR, MT          2       4       2 each     4.31 (ss_vmin, 1 nA)
-MRC, MTC        2       1       27 each
-MN4, MN5        2       16      2 each     4.82 (ff_85_vmin)
-MN4C, MN5C      2       1       8 each
-MP1, MP2        2       16      4 each     5.00 (ss_vmin)
-MP3, MP4        2       16      1 each     5.00 (ss_vmin)
-MP1C, MP2C      2       1       16 each
-MP3C, MP4C      2       1       4 each
-MB1             1       16      1
-bias stacks     1       20      1 a segment
-==============  ======  ======  =========  ===================
+===========  ======  ======  ===========  ====================
+device       W (um)  L (um)  fingers      least Vds over Vt
+===========  ======  ======  ===========  ====================
+M1, M2       2       8       4 each
+MR, MT       2       4       2 each       4.31 (ss_vmin, 1 nA)
+MRC, MTC     2       1       27 each
+MN4, MN5     2       16      2 each       4.82 (ff_85_vmin)
+MN4C, MN5C   2       1       8 each
+MP1, MP2     2       16      4 each       5.00 (ss_vmin)
+MP3, MP4     2       16      1 each       5.00 (ss_vmin)
+MP1C, MP2C   2       1       16 each
+MP3C, MP4C   2       1       4 each
+MB1          1       16      1
+bias stacks  1       20      1 a segment
+===========  ======  ======  ===========  ====================
 
 The reference and the tail sit closest to 4 Vt, and their cascodes grew
 from 8 to 27 fingers to get there: at the starting sizes (those of the
@@ -365,13 +365,13 @@ finger size the sizer can choose, at each corner of the limits files, at
 operating point for every weighted device. Against the 500-sample
 schematic run (``tests/cases/yield/schematic_500.json``):
 
-========  =========================  ============================  ===================================
-corner    sigma(offset), meas./pred.  sigma(asymmetry), meas./pred.  sigma(Gm err.) at 1 nA, meas./pred.
-========  =========================  ============================  ===================================
-tt_vmin   1.496 / 1.484 mV (1.008)   0.954 / 0.970 % (0.983)       3.86 / 3.80 % (1.017)
-ss_vmin   1.582 / 1.635 mV (0.968)   0.875 / 0.922 % (0.950)       3.26 / 3.29 % (0.990)
-ff_vmin   1.317 / 1.309 mV (1.006)   1.029 / 1.042 % (0.988)       4.71 / 4.69 % (1.005)
-========  =========================  ============================  ===================================
+=======  ==========================  =============================  ===================================
+corner   sigma(offset), meas./pred.  sigma(asymmetry), meas./pred.  sigma(Gm err.) at 1 nA, meas./pred.
+=======  ==========================  =============================  ===================================
+tt_vmin  1.496 / 1.484 mV (1.008)    0.954 / 0.970 % (0.983)        3.86 / 3.80 % (1.017)
+ss_vmin  1.582 / 1.635 mV (0.968)    0.875 / 0.922 % (0.950)        3.26 / 3.29 % (0.990)
+ff_vmin  1.317 / 1.309 mV (1.006)    1.029 / 1.042 % (0.988)        4.71 / 4.69 % (1.005)
+=======  ==========================  =============================  ===================================
 
 Before, with the model's weights, the same run gave 1.056 / 1.049, 1.028 /
 1.032 and 1.020 / 0.998. Every sigma is now within 5 % except the

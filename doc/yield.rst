@@ -12,7 +12,7 @@ Iout left after them is worth more than 1 uV), then sweeps Ib from
 ``signoff/ota_sky130.limits.toml`` and the predictions from
 ``designs/sky130/prediction.json``, and prints ``pass_all = 1`` when every
 binding row holds in the sample (asymmetry, Gm/Ib error, least gain,
-quiescent current and |offset| at most 15 mV), 0 when one fails, and
+quiescent current and \|offset\| at most 15 mV), 0 when one fails, and
 nothing when a measure fails.
 
 ``make yield`` runs ``python3 -m pongm yield``, which runs ``signoff sim
@@ -54,13 +54,13 @@ measured gm/id record and its yield over the Gm row as well
 follows (``tests/cases/yield/schematic_500.json``; the Gm figure is the
 sigma of Gm at 1 nA over its mean):
 
-========  ===========================  ===========================  ===========================
-corner    sigma(offset), meas./pred.   sigma(asymmetry), meas./pred.  sigma(Gm at 1 nA), meas./pred.
-========  ===========================  ===========================  ===========================
-tt_vmin   1.496 / 1.484 mV (1.008)     0.9536 / 0.9700 % (0.983)    3.86 / 3.80 % (1.017)
-ss_vmin   1.582 / 1.635 mV (0.968)     0.8753 / 0.9215 % (0.950)    3.26 / 3.29 % (0.990)
-ff_vmin   1.317 / 1.309 mV (1.006)     1.029 / 1.042 % (0.988)      4.71 / 4.69 % (1.005)
-========  ===========================  ===========================  ===========================
+=======  ==========================  =============================  ==============================
+corner   sigma(offset), meas./pred.  sigma(asymmetry), meas./pred.  sigma(Gm at 1 nA), meas./pred.
+=======  ==========================  =============================  ==============================
+tt_vmin  1.496 / 1.484 mV (1.008)    0.9536 / 0.9700 % (0.983)      3.86 / 3.80 % (1.017)
+ss_vmin  1.582 / 1.635 mV (0.968)    0.8753 / 0.9215 % (0.950)      3.26 / 3.29 % (0.990)
+ff_vmin  1.317 / 1.309 mV (1.006)    1.029 / 1.042 % (0.988)        4.71 / 4.69 % (1.005)
+=======  ==========================  =============================  ==============================
 
 The sizer's yields of the three rows together are 0.9980, 0.9989 and
 0.9960.
