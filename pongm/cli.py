@@ -78,8 +78,7 @@ def main(argv=None):
     weights_parser.add_argument("--kit", default="sky130", help="kit (default sky130)")
     weights_parser.add_argument("--jobs", type=int, default=cores(), help="parallel ngspice runs (default: every core)")
     weights_parser.add_argument("--out", help="record folder (default designs)")
-    weights_parser.set_defaults(handler=lambda arguments: weights.main(
-        ["--kit", arguments.kit, "--jobs", str(arguments.jobs)] + (["--out", arguments.out] if arguments.out else [])))
+    weights_parser.set_defaults(handler=lambda arguments: weights.run(arguments, argv))
 
     # Model fit and the thesis's delta-band point
     from pongm import fit, thesis

@@ -667,30 +667,27 @@ def matching(records, design, point, specification, joint=True):
     """
     sigmas = matching_sigmas(records, design)
     weights = point["weights"]
-    a = 2 / weights["pair"]
-    swing = 2 / math.cosh(SWING / a) ** 2 / a
-    # Variances in V and in relative gain error
-    vos = (1e-3 * sigmas["pair"]) ** 2
-    errors = 2 * (weights["pmos"] * 1e-3 * sigmas["pmos"]) ** 2 + (weights["nmos"] * 1e-3 * sigmas["nmos"]) ** 2
     systematic = point["error_first"] - point["error_second"]
 
-    variance_offset = vos + (a / 2) ** 2 * errors
-    variance_error = errors + swing**2 * vos
-    covariance = -(a / 2) * errors - swing * vos
-    sigma_offset = math.sqrt(variance_offset)
-    sigma_error = math.sqrt(variance_error)
-    correlation = covariance / (sigma_offset * sigma_error)
-    sigma_gm = joint_yield.gm_error_sigma(weights, sigmas)
+    # Offset (V), asymmetry (share of Ib) and relative Gm error, jointly normal
+    try:
+        matrix = joint_yield.covariance(weights, sigmas, design.ratio, SWING)
+        spreads, correlations = joint_yield.correlation_of(matrix)
+    except ValueError as error:
+        raise SizingError(f"matching at {point['corner']}: {error}") from None
+    sigma_offset, sigma_asymmetry, sigma_gm = (float(value) for value in spreads)
+    sigma_error = sigma_asymmetry / design.ratio
+    correlation = float(correlations[0, 1])
 
-    # Share inside the offset and asymmetry rows: over the offset, the asymmetry given it
-    mean_offset = -(a / 2) * systematic
+    mean_offset = -systematic / weights["pair"]
     offset_limit = 1e-3 * specification.offset_mv
     error_limit = specification.asymmetry_pct / 100 / design.ratio
     gm_limit = specification.gm_error_pct / 100
     if joint:
-        share = joint_yield.joint_yield(weights, sigmas, design.ratio, [mean_offset, design.ratio * systematic, 0.0],
-                                        [offset_limit, error_limit * design.ratio, gm_limit])
+        share = joint_yield.share([mean_offset, design.ratio * systematic, 0.0], spreads, correlations,
+                                  [offset_limit, error_limit * design.ratio, gm_limit])
     else:
+        # Over the offset, the asymmetry given it
         grid = np.linspace(-offset_limit, offset_limit, 801)
         density = np.exp(-0.5 * ((grid - mean_offset) / sigma_offset) ** 2) / (sigma_offset * math.sqrt(2 * math.pi))
         conditional_mean = systematic + correlation * sigma_error / sigma_offset * (grid - mean_offset)
@@ -1103,11 +1100,12 @@ def predictions(records, design, specification, target, yield_corners, jobs=1):
 def worst_gm_error(records, design, points):
     """Spread of the worst Gm/Ib error over the bench currents, the errors at each current sharing one set of draws."""
     sigmas = matching_sigmas(records, design)
-    loadings = [joint_yield.gm_error_loadings(point["weights"], sigmas) for point in sorted(points, key=lambda point: point["ib"])]
+    points = sorted(points, key=lambda point: point["ib"])
+    loadings = [joint_yield.gm_error_loadings(point["weights"], sigmas) for point in points]
     spread = joint_yield.worst_error_spread([0.0] * len(loadings), loadings)
     return {"gm_error_worst_mean_pct": 100 * spread["mean_worst"], "gm_error_worst_sigma_pct": 100 * spread["sigma_worst"],
             "gm_error_sigma_by_ib_pct": {f"{point['ib']:.3g}": 100 * float(np.sqrt(np.sum(row**2)))
-                                         for point, row in zip(sorted(points, key=lambda point: point["ib"]), loadings)}}
+                                         for point, row in zip(points, loadings)}}
 
 
 def prediction_at(record, process, temp_c, vdd, ib):

@@ -10,6 +10,17 @@ import numpy as np
 
 from pongm.spice_numbers import parse
 
+# Sources around the OTA at a differential input vd about vdd/2, with OUT held at vdd/2
+OTA_SOURCES = (
+    "Vsupply vdd 0 {vdd}",
+    "Ibias vdd ibias {ib}",
+    "Vcm cm 0 {vdd/2}",
+    "Vd vd 0 0",
+    "Einp inp cm vd 0 0.5",
+    "Einn inn cm vd 0 -0.5",
+    "Vout out 0 {vdd/2}",
+)
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 TROUBLE = re.compile(r"\b(error|fatal)\b", re.IGNORECASE)
 

@@ -243,13 +243,7 @@ def make_deck(cell, ports, steps_v):
         f"* stepped gate sources on {' '.join(steps_v)}",
         f".include {COPY_NAME}",
         f"xdut {connections} {cell}",
-        "Vsupply vdd 0 {vdd}",
-        "Ibias vdd ibias {ib}",
-        "Vcm cm 0 {vdd/2}",
-        "Vd vd 0 0",
-        "Einp inp cm vd 0 0.5",
-        "Einn inn cm vd 0 -0.5",
-        "Vout out 0 {vdd/2}",
+        *spice.OTA_SOURCES,
         ".control",
     ]
 

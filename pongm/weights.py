@@ -365,14 +365,10 @@ def weights_of(axis, value):
 
 # Command
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m pongm.weights", description="measure single-finger gm/id into designs/<kit>/weights.json")
-    parser.add_argument("--kit", default="sky130")
-    parser.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs")
-    parser.add_argument("--out", default=None, help="record folder (default designs)")
-    arguments = parser.parse_args(argv)
+def run(arguments, argv=None):
+    """Build and check the record of arguments.kit; the pongm weights command and this module's own entry point."""
     words = list(sys.argv[1:] if argv is None else argv)
-    command = "python3 -m pongm.weights " + " ".join(words)
+    command = "python3 -m pongm " + " ".join(words)
     begin = time.monotonic()
     try:
         path = build(arguments.kit, arguments.out, arguments.jobs, command)
@@ -383,6 +379,15 @@ def main(argv=None):
     print(f"wrote {path} ({path.stat().st_size / 1e3:.0f} kB) in {time.monotonic() - begin:.1f} s with {arguments.jobs} jobs; "
           f"ln-derivative against gm/id at most {record['method']['ln_derivative_max_deviation_pct']:g} %")
     return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m pongm.weights", description="measure single-finger gm/id into designs/<kit>/weights.json")
+    parser.add_argument("--kit", default="sky130")
+    parser.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs")
+    parser.add_argument("--out", default=None, help="record folder (default designs)")
+    words = list(sys.argv[1:] if argv is None else argv)
+    return run(parser.parse_args(words), ["weights"] + words)
 
 
 if __name__ == "__main__":

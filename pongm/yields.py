@@ -6,6 +6,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from pongm import signoff_sim, sizer
+from pongm.measure import gm_error
+from pongm.measure.asymmetry import MeasureError
 from pongm.spice_numbers import parse
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -75,14 +77,15 @@ def sample_of(folder, number):
     run_log, post_log = folder / "run.log", folder / "post.log"
     if not run_log.is_file() or not post_log.is_file():
         return Sample(number, False, note=f"no {'run.log' if not run_log.is_file() else 'post.log'}")
-    run = figures_in(run_log.read_text(errors="replace"))
+    run_text = run_log.read_text(errors="replace")
+    run = figures_in(run_text)
     post = figures_in(post_log.read_text(errors="replace"))
     offset = one(run, "offset_mv")
     asymmetry = None
     currents = [one(run, name) for name in ("iout_up_p50", "iout_up_m50", "ib_used")]
     if None not in currents and currents[2] > 0:
         asymmetry = 100 * (currents[0] + currents[1]) / currents[2]
-    gm = gm_at(run, sizer.MATCHING_IB)
+    gm = gm_at(run_text, sizer.MATCHING_IB)
     verdict = one(post, "pass_all")
     if verdict not in (0.0, 1.0):
         shown = post.get("pass_all", ["nothing"])
@@ -90,14 +93,13 @@ def sample_of(folder, number):
     return Sample(number, verdict == 1.0, offset, asymmetry, gm_at_matching=gm)
 
 
-def gm_at(found, ib):
-    """gm_K of the one step K whose ib_K is ib, or None."""
-    steps = [name[3:] for name in found if name.startswith("ib_") and name[3:].isdigit()]
-    matched = [step for step in steps if (value := one(found, f"ib_{step}")) is not None and abs(value - ib) <= 1e-6 * ib]
-    if len(matched) != 1:
+def gm_at(text, ib):
+    """Gm of a run.log at the one step whose Ib is ib, or None when the sweep is garbled or holds it other than once."""
+    try:
+        found = [gm for bias, gm in gm_error.measured_pairs(text) if gm_error.same_current(bias, ib)]
+    except MeasureError:
         return None
-    gm = one(found, f"gm_{matched[0]}")
-    return gm if gm is not None and gm > 0 else None
+    return found[0] if len(found) == 1 else None
 
 
 def samples_of(folder, corner, count):

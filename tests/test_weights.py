@@ -2,6 +2,7 @@ import json
 import math
 import re
 import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -218,3 +219,10 @@ def test_record_against_a_direct_op(record, tmp_path):
     assert 50e-12 < current < 300e-12
     assert derivative == pytest.approx(direct, rel=0.01)
     assert weights.gm_over_id(record, PFET, 2, 16, "tt", 27.0, current, 0.125, 0) == pytest.approx(direct, rel=0.01)
+
+
+def test_the_command_refuses_an_unknown_kit():
+    result = subprocess.run([sys.executable, "-m", "pongm", "weights", "--kit", "nokit", "--jobs", "1"], cwd=ROOT, capture_output=True,
+                            text=True)
+    assert result.returncode == 1
+    assert "pongm weights: unknown kit 'nokit'" in result.stderr

@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
-from pongm import yields  # noqa: E402
+from pongm import spice, yields  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 RESULT = HERE / "spread_sky130.json"
@@ -192,13 +192,7 @@ def header(corner, seed, mismatch=True):
 BENCH = [
     ".include cells.spice",
     "xdut vdd 0 inp inn out ibias sym_cascode_ota",
-    "Vsupply vdd 0 {vdd}",
-    "Ibias vdd ibias {ib}",
-    "Vcm cm 0 {vdd/2}",
-    "Vd vd 0 0",
-    "Einp inp cm vd 0 0.5",
-    "Einn inn cm vd 0 -0.5",
-    "Vout out 0 {vdd/2}",
+    *spice.OTA_SOURCES,
 ]
 
 
