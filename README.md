@@ -76,8 +76,8 @@ make demo      # the same sizing, printed only
 
 Both read only the committed records, `designs/sky130/model.json`,
 `designs/sky130/mismatch.json` and `designs/sky130/weights.json`; the
-sizing runs in about 15 to 23 s on 2 processes (commit 03331d4; `JOBS=n`
-sets the count). With `--tables build/lut` the same solver reads the
+sizing took 19.1 s on 2 processes in the `make size` run that wrote the
+committed design (commit 03331d4; `JOBS=n` sets the count). With `--tables build/lut` the same solver reads the
 lookup tables of `make lut` instead, which is the sizer's own cross-check.
 The sizing and its checks against simulation are in `doc/sizer.rst`.
 
@@ -148,7 +148,8 @@ has no figure there. The asymmetry at 1 nA fell from 0.203 % (ss_vmin) to
 
 The 500-sample yield runs are in `doc/yield.rst`: on the extracted
 layout, 498, 500 and 497 of 500 samples passed at tt, ss and ff at
-1.62 V. On the schematic, 1,000 samples a corner gave sigmas within 3 %
+1.62 V. On the schematic, 1,000 samples a corner (`python3 -m pongm yield
+--schematic --samples 1000` at fdaff98) gave sigmas within 3 %
 of the sizer's at tt and ff and up to 5.8 % below them at ss, where the
 sizer does not see the 85 C junction leakage (`signoff/pending`).
 
