@@ -11,6 +11,9 @@ class KitError(ValueError):
 class Device:
     name: str
     polarity: str
+    # Model library and section of this device where they differ from the kit's
+    library: str = ""
+    section: str = ""
 
 
 @dataclass(frozen=True)
@@ -36,11 +39,21 @@ class Kit:
         known = ", ".join(device.name for device in self.devices)
         raise KitError(f"kit {self.name} has no device {name!r}; it has {known}")
 
-    def library_path(self, pdk_root=None):
-        return Path(pdk_root or default_pdk_root()) / self.library
+    def library_path(self, pdk_root=None, device=None):
+        library = self.device(device).library if device else ""
+        return Path(pdk_root or default_pdk_root()) / (library or self.library)
 
-    def model_line(self, process, pdk_root=None):
-        return f".lib {self.library_path(pdk_root)} {self.section.format(process=process)}"
+    def section_name(self, process, device=None):
+        section = self.device(device).section if device else ""
+        return (section or self.section).format(process=process)
+
+    def model_line(self, process, pdk_root=None, device=None):
+        return f".lib {self.library_path(pdk_root, device)} {self.section_name(process, device)}"
+
+    def own_library(self, device):
+        """True where the device reads a model library other than the kit's."""
+        entry = self.device(device)
+        return bool(entry.library or entry.section)
 
     def instance_line(self, device, length_um, width_um):
         # Drain and source as the schematic symbol draws one finger, so junction leakage is in id
@@ -95,7 +108,11 @@ IHP_SG13G2 = Kit(
     name="ihp-sg13g2",
     library="ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
     section="mos_{process}",
-    devices=(Device("sg13_lv_nmos", "n"), Device("sg13_lv_pmos", "p")),
+    devices=(
+        Device("sg13_lv_nmos", "n"),
+        Device("sg13_lv_pmos", "p"),
+        Device("sg13_hv_nmos", "n", library="ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib", section="mos_{process}"),
+    ),
     instance_format="X1 d g s b {device} w={width}u l={length}u ng=1",
     op_prefix="n.x1.n{device}",
     op_names={

@@ -85,6 +85,9 @@ LENGTHS_UM = {
     "ihp-sg13g2": (0.13, 0.25, 0.5, 1, 2, 4, 10),
 }
 WIDTHS_UM = {"sky130": (1, 2), "ihp-sg13g2": (1, 4)}
+
+# The thick-oxide NMOS starts at its own minimum L and reaches the long mirrors
+DEVICE_LENGTHS_UM = {"sg13_hv_nmos": (0.45, 1, 2, 5, 10, 20)}
 VSB = (0, 0.2, 0.4, 0.8)
 
 # Vgs span of the full table and of the CI slice (Vsg for PMOS)
@@ -93,8 +96,19 @@ VGS_SPAN = {
     "sky130_fd_pr__pfet_01v8": ((0, 1.4), (0.6, 0.9)),
     "sg13_lv_nmos": ((-0.2, 1.0), (-0.2, 0.1)),
     "sg13_lv_pmos": ((0, 1.2), (0, 0.3)),
+    "sg13_hv_nmos": ((-0.1, 1.2), (0.2, 0.5)),
 }
 SLICE_VDS = (0, 0.05, 0.2, 1.0)
+
+
+def lengths_um(kit, device):
+    kits.kit(kit).device(device)
+    return DEVICE_LENGTHS_UM.get(device, LENGTHS_UM[kit])
+
+
+def widths_um(kit, device):
+    kits.kit(kit).device(device)
+    return WIDTHS_UM[kit]
 
 
 def vds_axis(vdd_max):
@@ -146,8 +160,8 @@ def default_grid(kit, device):
     kit_data.device(device)
     low, high = VGS_SPAN[device][0]
     return Grid(
-        length_um=LENGTHS_UM[kit],
-        width_um=WIDTHS_UM[kit],
+        length_um=lengths_um(kit, device),
+        width_um=widths_um(kit, device),
         corners=read_corners(kit),
         vsb=VSB,
         vds=vds_axis(kit_data.vdd_max),
@@ -214,10 +228,10 @@ def osdi_files(spiceinit, environment):
     return files
 
 
-def model_hashes(kit_data, processes, pdk_root):
+def model_hashes(kit_data, processes, pdk_root, device=None):
     files = []
     for process in processes:
-        for path in model_files(kit_data.library_path(pdk_root), kit_data.section.format(process=process)):
+        for path in model_files(kit_data.library_path(pdk_root, device), kit_data.section_name(process, device)):
             if path not in files:
                 files.append(path)
     spiceinit = kit_data.spiceinit_path(pdk_root)
@@ -291,7 +305,7 @@ def make_deck(kit_data, device, grid, corner, length_um, width_um, pdk_root):
     # stepping or a transient op. The gate voltage moves by Ig/1 kS.
     lines = [
         f"* pongm lut {kit_data.name} {device} {corner_name(process, temp)} L={length_um:g} W={width_um:g}",
-        kit_data.model_line(process, pdk_root),
+        kit_data.model_line(process, pdk_root, device),
         ".option gmin=1e-15 abstol=1e-15",
         f".temp {temp:g}",
         kit_data.instance_line(device, length_um, width_um),
@@ -411,11 +425,12 @@ def build(kit, device, grid, path, jobs=1, progress=False):
     path = Path(path)
     pdk_root = kits.default_pdk_root()
     jobs = max(1, int(jobs))
-    if not kit_data.library_path(pdk_root).is_file():
-        raise LutError(f"model library {kit_data.library_path(pdk_root)} is missing")
+    library = kit_data.library_path(pdk_root, device)
+    if not library.is_file():
+        raise LutError(f"model library {library} is missing")
 
     version = ngspice_version()
-    hashes = model_hashes(kit_data, sorted({process for process, _ in grid.corners}), pdk_root)
+    hashes = model_hashes(kit_data, sorted({process for process, _ in grid.corners}), pdk_root, device)
 
     # Work folders, one per worker
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -243,6 +243,16 @@ def test_sg13g2_nmos_reaches_below_zero():
     assert lut.slice_grid("ihp-sg13g2", "sg13_lv_nmos").vgs[0] < 0
 
 
+def test_sg13g2_thick_oxide_nmos_grid():
+    grid = lut.default_grid("ihp-sg13g2", "sg13_hv_nmos")
+    assert grid.length_um == (0.45, 1, 2, 5, 10, 20) and grid.width_um == (1, 4)
+    assert (grid.vgs[0], grid.vgs[-1]) == (-0.1, 1.2)
+    assert lut.default_grid("ihp-sg13g2", "sg13_lv_nmos").length_um == (0.13, 0.25, 0.5, 1, 2, 4, 10)
+    hashes = json.loads(str(read_case("ihp-sg13g2", "sg13_hv_nmos")["model_hashes"]))
+    assert "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib" in hashes
+    assert not any("moslv" in name or "cornerMOSlv" in name for name in hashes)
+
+
 def test_grid_checks_its_axes():
     grid = lut.slice_grid("sky130", "sky130_fd_pr__nfet_01v8")
     with pytest.raises(lut.LutError, match="vds must be strictly increasing"):

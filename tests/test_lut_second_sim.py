@@ -14,7 +14,10 @@ DEVICES = [
     ("sky130", "sky130_fd_pr__pfet_01v8", "p"),
     ("ihp-sg13g2", "sg13_lv_nmos", "n"),
     ("ihp-sg13g2", "sg13_lv_pmos", "p"),
+    ("ihp-sg13g2", "sg13_hv_nmos", "n"),
 ]
+# SG13G2 libraries by device, found on the sourcepath of the kit's .spiceinit
+SG13G2_LIBRARY = {"sg13_lv_nmos": "cornerMOSlv.lib", "sg13_lv_pmos": "cornerMOSlv.lib", "sg13_hv_nmos": "cornerMOShv.lib"}
 
 # Subthreshold target for the compared point
 TARGET_CURRENT = 3e-9
@@ -83,7 +86,7 @@ def deck(kit, device, polarity, process, temp_c, length_um, width_um, vgs, vds, 
         area, perimeter = 0.29 * width_um, 2 * (width_um + 0.29)
         instance = f"X1 d g 0 b {device} w={width_um:.6g} l={length_um:.6g} ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}"
     else:
-        library = f".lib cornerMOSlv.lib mos_{process}"
+        library = f".lib {SG13G2_LIBRARY[device]} mos_{process}"
         instance = f"X1 d g 0 b {device} w={width_um:.6g}u l={length_um:.6g}u"
     kit_data = kits.kit(kit)
     gm = " + ".join(f"{factor} * {kit_data.op_vector(device, name)}" for factor, name in kit_data.op_names["gm"])
