@@ -37,6 +37,7 @@ GRID = {
     "sky130": {"width_um": (1, 2, 4, 10), "length_um": (0.5, 1, 2, 4, 8, 16, 20)},
     "ihp-sg13g2": {"width_um": (1, 4, 10), "length_um": (0.13, 0.25, 0.5, 1, 2, 4, 10)},
 }
+DEVICE_GRID = {"sg13_hv_nmos": {"width_um": (1, 4, 10), "length_um": lut.DEVICE_LENGTHS_UM["sg13_hv_nmos"]}}
 
 
 class MismatchError(Exception):
@@ -58,9 +59,14 @@ class Plan:
         return f"W{self.width_um:g}_L{self.length_um:g}_seed{self.seed}"
 
 
-def geometries_of(kit, grid=None):
-    """Every (W, L) of a grid, W first, in the record's order."""
-    grid = grid or GRID[kits.kit(kit).name]
+def grid_of(kit, device):
+    kits.kit(kit).device(device)
+    return DEVICE_GRID.get(device, GRID[kit])
+
+
+def geometries_of(kit, grid=None, device=None):
+    """Every (W, L) of a grid, W first, in the record's order; the device's own grid unless one is given."""
+    grid = grid or (grid_of(kit, device) if device else GRID[kits.kit(kit).name])
     return [(width_um, length_um) for width_um in grid["width_um"] for length_um in grid["length_um"]]
 
 
@@ -72,7 +78,7 @@ def plan(kit, device, pairs=PAIRS, seed=SEED, geometries=None, pairs_per_run=PAI
         raise MismatchError(f"{pairs} pairs cannot give a standard deviation; ask for at least 2")
     runs = []
     index = 0
-    for width_um, length_um in geometries or geometries_of(kit):
+    for width_um, length_um in geometries or geometries_of(kit, device=device):
         for first in range(0, pairs, pairs_per_run):
             count = min(pairs_per_run, pairs - first)
             runs.append(Plan(kit, device, width_um, length_um, first, count, seed + SEEDS_PER_DEVICE * device_index + index))
@@ -94,7 +100,7 @@ def make_deck(run, pdk_root):
     drains = [f"i(vd{member})" for member in range(members)]
     lines = [
         f"* pongm mismatch {run.kit} {run.device} W={run.width_um:g} L={run.length_um:g} pairs={run.pairs} seed={run.seed}",
-        kit_data.model_line(MISMATCH_PROCESS[run.kit], pdk_root),
+        kit_data.model_line(MISMATCH_PROCESS[run.kit], pdk_root, run.device),
         f".option seed={run.seed}",
         ".option gmin=1e-15 abstol=1e-15",
         f".temp {TEMP_C:g}",
@@ -252,17 +258,18 @@ def check_repeat(run, first, folder, pdk_root):
 def build(kit, out=None, pairs=PAIRS, seed=SEED, jobs=1, command=None, progress=False, grid=None):
     """Monte Carlo of device pairs for every device of the kit on its grid; writes <out>/<kit>/mismatch.json."""
     kit_data = kits.kit(kit)
-    grid = grid or GRID[kit]
-    geometries = geometries_of(kit, grid)
+    grids = {device.name: grid or grid_of(kit, device.name) for device in kit_data.devices}
     pdk_root = kits.default_pdk_root()
-    if not kit_data.library_path(pdk_root).is_file():
-        raise MismatchError(f"model library {kit_data.library_path(pdk_root)} is missing")
+    for device in kit_data.devices:
+        library = kit_data.library_path(pdk_root, device.name)
+        if not library.is_file():
+            raise MismatchError(f"model library {library} is missing")
     process = MISMATCH_PROCESS[kit]
     out = Path(out or ROOT / "designs")
     work = ROOT / "build" / "mismatch" / kit
     shutil.rmtree(work, ignore_errors=True)
 
-    plans = {device.name: plan(kit, device.name, pairs, seed, geometries) for device in kit_data.devices}
+    plans = {device.name: plan(kit, device.name, pairs, seed, geometries_of(kit, grids[device.name])) for device in kit_data.devices}
     ordered = [run for device in kit_data.devices for run in plans[device.name]]
     results = run_all(ordered, work, jobs, pdk_root, progress)
 
@@ -278,7 +285,7 @@ def build(kit, out=None, pairs=PAIRS, seed=SEED, jobs=1, command=None, progress=
             raise MismatchError(f"{device.name}: seeds {runs[0].seed} and {runs[1].seed} gave the same draws")
 
         rows = []
-        for width_um, length_um in geometries:
+        for width_um, length_um in geometries_of(kit, grids[device.name]):
             members = [(run, result) for run, result in zip(runs, found) if (run.width_um, run.length_um) == (width_um, length_um)]
             delta_vt = np.concatenate([result["delta_vt_mv"] for _, result in members])
             delta_beta = np.concatenate([result["delta_beta_pct"] for _, result in members])
@@ -309,10 +316,14 @@ def build(kit, out=None, pairs=PAIRS, seed=SEED, jobs=1, command=None, progress=
 
         areas = [row["area_um2"] for row in rows]
         counts = [row["pairs"] for row in rows]
+        own = {}
+        if kit_data.own_library(device.name):
+            own = {"model_line": kit_data.model_line(process, "$PDK_ROOT", device.name), "section": kit_data.section_name(process, device.name)}
         devices[device.name] = {
             "polarity": device.polarity,
-            "width_um": list(grid["width_um"]),
-            "length_um": list(grid["length_um"]),
+            **own,
+            "width_um": list(grids[device.name]["width_um"]),
+            "length_um": list(grids[device.name]["length_um"]),
             "geometries": rows,
             "pelgrom_summary": {
                 "a_vt_mv_um": fit_line(areas, [row["sigma_dvt_mv"] for row in rows], counts),
@@ -331,7 +342,7 @@ def build(kit, out=None, pairs=PAIRS, seed=SEED, jobs=1, command=None, progress=
         "model_line": kit_data.model_line(process, "$PDK_ROOT"),
         "section": kit_data.section.format(process=process),
         "ngspice_version": lut.ngspice_version(),
-        "model_hashes": lut.model_hashes(kit_data, [process], pdk_root),
+        "model_hashes": record_hashes(kit_data, process, pdk_root),
         "method": {
             "pairs_per_geometry": pairs,
             "pairs_per_run": PAIRS_PER_RUN,
@@ -356,6 +367,15 @@ def build(kit, out=None, pairs=PAIRS, seed=SEED, jobs=1, command=None, progress=
     os.replace(partial, path)
     shutil.rmtree(work)
     return path
+
+
+def record_hashes(kit_data, process, pdk_root):
+    """Hashes of every model file the kit's devices read, the kit's library first."""
+    hashes = lut.model_hashes(kit_data, [process], pdk_root)
+    for device in kit_data.devices:
+        if kit_data.own_library(device.name):
+            hashes.update(lut.model_hashes(kit_data, [process], pdk_root, device.name))
+    return hashes
 
 
 # Reading
@@ -389,6 +409,7 @@ METHOD_FIELDS = {
     "delta_vt": "text", "delta_beta": "text", "lookup": "text", "summary_fit": "text",
 }
 DEVICE_FIELDS = ("polarity", "width_um", "length_um", "geometries", "pelgrom_summary", "repeat")
+OWN_LIBRARY_FIELDS = {"model_line": "text", "section": "text"}
 ROW_FIELDS = {
     "width_um": "positive", "length_um": "positive", "area_um2": "positive", "pairs": "pairs", "seeds": None,
     "sigma_dvt_mv": "positive", "sigma_dvt_error_mv": "positive", "mean_dvt_mv": "real",
@@ -429,8 +450,8 @@ def check_axis(axis, name, where):
         raise MismatchError(f"{where}: {name} must rise strictly, not {axis!r}")
 
 
-def check_device(entry, device, pairs, where):
-    check_fields(entry, dict.fromkeys(DEVICE_FIELDS), where)
+def check_device(entry, device, pairs, where, own_library=False):
+    check_fields(entry, {**dict.fromkeys(DEVICE_FIELDS), **(OWN_LIBRARY_FIELDS if own_library else {})}, where)
     if entry["polarity"] != device.polarity:
         raise MismatchError(f"{where}: polarity {entry['polarity']!r}, expected {device.polarity!r}")
     widths, lengths = entry["width_um"], entry["length_um"]
@@ -493,7 +514,7 @@ def load(kit, folder=None):
     for device in kit_data.devices:
         if device.name not in devices:
             raise MismatchError(f"{path} has no entry for {device.name}")
-        check_device(devices[device.name], device, record["method"]["pairs_per_geometry"], f"{path}: {device.name}")
+        check_device(devices[device.name], device, record["method"]["pairs_per_geometry"], f"{path}: {device.name}", kit_data.own_library(device.name))
     return record
 
 
@@ -587,7 +608,7 @@ def finger_sigma(record, device, width_um, length_um):
     """
     kit = record["kit"]
     kits.kit(kit).device(device)
-    for value, name, table in ((width_um, "W", lut.WIDTHS_UM[kit]), (length_um, "L", lut.LENGTHS_UM[kit])):
+    for value, name, table in ((width_um, "W", lut.widths_um(kit, device)), (length_um, "L", lut.lengths_um(kit, device))):
         if not is_real(value) or value not in table:
             listed = ", ".join(f"{entry:g}" for entry in table)
             raise MismatchError(f"{device}: a finger of {name} = {value!r} um is not one of the {kit} tables' finger {name} values ({listed} um)")
