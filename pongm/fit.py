@@ -368,11 +368,12 @@ def fit_table(table):
 
 # Kit
 
-def fit_kit(kit, root="build/lut", command="python3 -m pongm fit"):
-    """Fit every device of a kit from its tables and return the model as a dict."""
+def fit_kit(kit, root="build/lut", command="python3 -m pongm fit", names=None):
+    """Fit every device of a kit, or the named ones, from their tables and return the model as a dict."""
     kit_data = kits.kit(kit)
+    chosen = [kit_data.device(name) for name in names] if names else kit_data.devices
     devices = {}
-    for device in kit_data.devices:
+    for device in chosen:
         try:
             table = load(kit, device.name, root)
         except TableError as error:
@@ -396,7 +397,7 @@ def fit_kit(kit, root="build/lut", command="python3 -m pongm fit"):
         "kit": kit,
         "command": command,
         "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"),
-        "commit": lut.git_commit(("pongm/fit.py", "pongm/model.py", "pongm/lookup.py", "pongm/lut.py")),
+        "commit": lut.git_commit(FIT_FILES),
         "region": {
             "gate": f"bands of the current per finger at {SATURATED_VDS:g} V between the band edges, the lowest from the gm/id peak "
                     f"of the columns from {SATURATED_VDS:g} V up; each band fitted on its own",
@@ -413,6 +414,41 @@ def fit_kit(kit, root="build/lut", command="python3 -m pongm fit"):
         "bounds_pct": BOUNDS,
         "devices": devices,
     }
+
+
+FIT_FILES = ("pongm/fit.py", "pongm/model.py", "pongm/lookup.py", "pongm/lut.py", "pongm/kits.py")
+SOURCE_KEYS = ("command", "date", "commit")
+
+
+def add_devices(kit, names, root="build/lut", path=None, command="python3 -m pongm.fit"):
+    """Fit the named devices and put them into the kit's record, whose other devices stay exactly as they are.
+
+    An added device carries its own command, date and commit under "source", since the record's own
+    describe the fit of the others. The record must have been fitted with the same region and bounds.
+    """
+    path = Path(path or model_path(kit))
+    if not path.is_file():
+        raise FitError(f"no model at {path} to add {', '.join(names)} to; fit the whole kit")
+    try:
+        record = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise FitError(f"{path} is not valid JSON ({error}); fit the whole kit") from None
+    added = fit_kit(kit, root, command, names)
+    settings = ("format", "kit", "region", "bounds_pct")
+    changed = [key for key in settings if not isinstance(record, dict) or record.get(key) != added[key]]
+    if changed:
+        raise FitError(f"{path} was fitted with another {', '.join(changed)}; fit the whole kit")
+
+    devices = {}
+    for device in kits.kit(kit).devices:
+        if device.name in added["devices"]:
+            fresh = added["devices"][device.name]
+            devices[device.name] = {key: fresh[key] for key in fresh if key not in ("skipped", "entries")}
+            devices[device.name]["source"] = {key: added[key] for key in SOURCE_KEYS}
+            devices[device.name].update(skipped=fresh["skipped"], entries=fresh["entries"])
+        elif device.name in record["devices"]:
+            devices[device.name] = record["devices"][device.name]
+    return {**record, "devices": devices}
 
 
 def rounded_band(band):
@@ -583,6 +619,9 @@ def check_device(data, where, polarity, region_fields):
     if va_vds[0] != floor or saturated not in va_vds[1:-1]:
         raise ModelError(f"{where}: va_vds must start at the Vds floor of {floor:g} V and hold {saturated:g} V below its last point, "
                          f"not {va_vds!r}")
+    if "source" in data and (not isinstance(data["source"], dict) or sorted(data["source"]) != sorted(SOURCE_KEYS)
+                             or not all(text(value) for value in data["source"].values())):
+        raise ModelError(f"{where}: source must give the command, date and commit that fitted the device, as texts")
     table = data["table"]
     if not isinstance(table, dict) or not all(text(table.get(key)) for key in ("path", "sha256", "ngspice_version")) \
             or not isinstance(table.get("model_hashes"), dict):
@@ -1344,15 +1383,25 @@ def plot_device(fitted, table, device, path, lengths_um, corner="tt_27", label="
 FIGURE_LENGTHS_UM = {"sky130": (1, 4, 20), "ihp-sg13g2": (1, 2, 10)}
 
 
-def run(arguments, argv=None):
+def run(arguments, argv=None, program="python3 -m pongm"):
     words = sys.argv[1:] if argv is None else list(argv)
-    command = "python3 -m pongm " + " ".join(words)
+    command = f"{program} " + " ".join(words)
+    names = getattr(arguments, "device", None)
     status = 0
     for kit in arguments.kit or list(kits.KITS):
         try:
-            kits.kit(kit)
-            fitted = fit_kit(kit, arguments.lut, command)
-            path = write_model(fitted, model_path(kit, arguments.out))
+            kit_data = kits.kit(kit)
+            if names:
+                own = [name for name in names if name in [device.name for device in kit_data.devices]]
+                if not own:
+                    continue
+                whole = add_devices(kit, own, arguments.lut, model_path(kit, arguments.out), command)
+                path = write_model(whole, model_path(kit, arguments.out))
+                fitted = {**whole, "devices": {name: whole["devices"][name] for name in own},
+                          **{key: whole["devices"][own[0]]["source"][key] for key in SOURCE_KEYS}}
+            else:
+                fitted = fit_kit(kit, arguments.lut, command)
+                path = write_model(fitted, model_path(kit, arguments.out))
         except (FitError, kits.KitError) as error:
             print(f"pongm fit: {error}", file=sys.stderr)
             return 1
@@ -1388,3 +1437,29 @@ def run(arguments, argv=None):
             print(f"pongm fit: {kit}: {error}", file=sys.stderr)
             status = 1
     return status
+
+
+def main(argv=None):
+    """python3 -m pongm.fit: pongm fit with --device, which adds devices to a committed record."""
+    import argparse
+
+    parser = argparse.ArgumentParser(prog="python3 -m pongm.fit")
+    parser.add_argument("--kit", action="append", help="only this kit (repeatable)")
+    parser.add_argument("--device", action="append", required=True,
+                        help="fit only this device and keep the record's other devices as they are (repeatable)")
+    parser.add_argument("--lut", default="build/lut", help="table folder (default build/lut)")
+    parser.add_argument("--out", default="designs", help="model folder (default designs)")
+    parser.add_argument("--figures", default="doc/figures", help="figure folder (default doc/figures)")
+    parser.add_argument("--no-figures", action="store_true", help="write no figures (no matplotlib needed)")
+    words = sys.argv[1:] if argv is None else list(argv)
+    arguments = parser.parse_args(words)
+    known = {device.name for kit in (arguments.kit or kits.KITS) for device in kits.kit(kit).devices}
+    unknown = [name for name in arguments.device if name not in known]
+    if unknown:
+        print(f"python3 -m pongm.fit: no kit of {', '.join(arguments.kit or kits.KITS)} has {', '.join(unknown)}", file=sys.stderr)
+        return 1
+    return run(arguments, words, program="python3 -m pongm.fit")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
