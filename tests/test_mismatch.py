@@ -99,22 +99,42 @@ def test_committed_record_is_complete(kit):
     assert record["command"].startswith("python3 -m pongm mismatch")
     assert not record["commit"].endswith("-dirty"), "the record was made from a tree with uncommitted changes"
     assert record["ngspice_version"].startswith("ngspice-")
-    assert record["model_hashes"] == lut.model_hashes(kits.kit(kit), [mismatch.MISMATCH_PROCESS[kit]], kits.default_pdk_root()), "the model files changed"
+    assert record["model_hashes"] == mismatch.record_hashes(kits.kit(kit), mismatch.MISMATCH_PROCESS[kit], kits.default_pdk_root()), "the model files changed"
     for device in kits.kit(kit).devices:
         entry = record["devices"][device.name]
-        assert entry["width_um"] == list(mismatch.GRID[kit]["width_um"])
-        assert entry["length_um"] == list(mismatch.GRID[kit]["length_um"])
+        assert entry["width_um"] == list(mismatch.grid_of(kit, device.name)["width_um"])
+        assert entry["length_um"] == list(mismatch.grid_of(kit, device.name)["length_um"])
         for row in entry["geometries"]:
             assert row["pairs"] == mismatch.PAIRS
             assert row["stepping_notes"] == 0, f"{device.name} W={row['width_um']} L={row['length_um']} needed stepping"
             assert 1.1 < row["weak_slope_factor"] < 2, f"{device.name} W={row['width_um']} L={row['length_um']} is not in weak inversion at its dVT point"
 
 
-@pytest.mark.parametrize("kit", list(kits.KITS))
-def test_grid_holds_the_tables_fingers_and_lengths(kit):
-    grid = mismatch.GRID[kit]
-    assert set(lut.WIDTHS_UM[kit]) <= set(grid["width_um"])
-    assert set(lut.LENGTHS_UM[kit]) <= set(grid["length_um"])
+@pytest.mark.parametrize("kit, device", [(kit.name, device.name) for kit in kits.KITS.values() for device in kit.devices])
+def test_grid_holds_the_tables_fingers_and_lengths(kit, device):
+    grid = mismatch.grid_of(kit, device)
+    assert set(lut.widths_um(kit, device)) <= set(grid["width_um"])
+    assert set(lut.lengths_um(kit, device)) <= set(grid["length_um"])
+
+
+def test_thick_oxide_nmos_record_names_its_own_library():
+    record = mismatch.load("ihp-sg13g2")
+    entry = record["devices"]["sg13_hv_nmos"]
+    assert entry["model_line"] == ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt_mismatch"
+    assert entry["section"] == "mos_tt_mismatch"
+    assert "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib" in record["model_hashes"]
+    assert entry["length_um"][0] == 0.45
+    assert [row["seeds"][0] for row in entry["geometries"]][:2] == [2001, 2006]
+    for name in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        assert "model_line" not in record["devices"][name]
+
+
+def test_thick_oxide_nmos_without_its_model_line_fails(tmp_path):
+    record = committed("ihp-sg13g2")
+    del record["devices"]["sg13_hv_nmos"]["model_line"]
+    folder = place(tmp_path, "ihp-sg13g2", json.dumps(record))
+    with pytest.raises(mismatch.MismatchError, match="sg13_hv_nmos has no model_line"):
+        mismatch.load("ihp-sg13g2", folder)
 
 
 def test_grid_holds_the_hand_sized_input_pair():

@@ -135,6 +135,8 @@ def test_width_that_is_no_finger_width_is_refused(kit, device, width_um):
     ("sky130", NFET, None),
     ("ihp-sg13g2", NMOS, 8),  # a sky130 length
     ("ihp-sg13g2", NMOS, 0.15),
+    ("ihp-sg13g2", "sg13_hv_nmos", 0.13),  # a thin-oxide length, below the thick-oxide minimum
+    ("ihp-sg13g2", "sg13_hv_nmos", 4),
 ])
 def test_length_that_is_no_table_length_is_refused(kit, device, length_um):
     record = mismatch.load(kit)
@@ -148,8 +150,8 @@ def test_length_that_is_no_table_length_is_refused(kit, device, length_um):
 def test_every_table_finger_is_a_node_of_both_records(sky130, ihp):
     for record in (sky130, ihp):
         for device in record["devices"]:
-            for width_um in mismatch.lut.WIDTHS_UM[record["kit"]]:
-                for length_um in mismatch.lut.LENGTHS_UM[record["kit"]]:
+            for width_um in mismatch.lut.widths_um(record["kit"], device):
+                for length_um in mismatch.lut.lengths_um(record["kit"], device):
                     row = row_of(record, device, width_um, length_um)
                     assert mismatch.device_sigma(record, device, width_um, length_um, 1) == (row["sigma_dvt_mv"], row["sigma_dbeta_pct"])
 

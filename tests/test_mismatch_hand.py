@@ -189,7 +189,8 @@ def test_interpolation_against_the_geometry_factor(sky130, tmp_path):
 # factuo = agauss(1, <device>_factuo_mm/sqrt(m*l*w*1e12), 1), and w and l with absolute sigmas of dw_mm
 # and dl_mm. l and w are in metres, so the area is in um2. agauss(nominal, variation, 1) has sigma equal
 # to the variation, and a pair difference has sqrt(2) times it.
-IHP_DEVICES = {"sg13_lv_nmos": "sg13g2_lv_nmos", "sg13_lv_pmos": "sg13g2_lv_pmos"}
+# The thick-oxide device reads cornerMOShv.lib and the sg13g2_moshv files, with the same expressions.
+IHP_DEVICES = {"sg13_lv_nmos": "sg13g2_lv_nmos", "sg13_lv_pmos": "sg13g2_lv_pmos", "sg13_hv_nmos": "sg13g2_hv_nmos"}
 IHP_MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 
 # The kit's instance as the probe copies it, with the four draws turned into parameters
@@ -209,12 +210,16 @@ PROBE_STEPS = {"delvto": 0.005, "factuo": 0.01, "dw": 0.004, "dl": 0.002}
 PROBE_GATE_STEP = 0.001
 
 
+def family(device):
+    return IHP_DEVICES[device].split("_")[1]
+
+
 def ihp_parameters(device):
     prefix = IHP_DEVICES[device]
-    corner = text_of(f"{IHP_MODELS}/cornerMOSlv.lib")
-    assert ".include sg13g2_moslv_mismatch.lib" in section(corner, "mos_tt_mismatch")
-    values = text_of(f"{IHP_MODELS}/sg13g2_moslv_mismatch.lib")
-    body = subcircuit(text_of(f"{IHP_MODELS}/sg13g2_moslv_mod_mismatch.lib"), device)
+    corner = text_of(f"{IHP_MODELS}/cornerMOS{family(device)}.lib")
+    assert f".include sg13g2_mos{family(device)}_mismatch.lib" in section(corner, "mos_tt_mismatch")
+    values = text_of(f"{IHP_MODELS}/sg13g2_mos{family(device)}_mismatch.lib")
+    body = subcircuit(text_of(f"{IHP_MODELS}/sg13g2_mos{family(device)}_mod_mismatch.lib"), device)
     for expression in (
         f"delvto='agauss(0, {prefix}_delvto_mm/sqrt(m*l*w*1e12), (mm_ok != 1 ? 0 : 1))'",
         f"factuo='agauss(1, {prefix}_factuo_mm/sqrt(m*l*w*1e12), (mm_ok != 1 ? 0 : 1))'",
@@ -235,11 +240,11 @@ def probe_deck(device, geometries, method):
     models = Path(kits.default_pdk_root()) / IHP_MODELS
     lines = [
         f"* sensitivities of {device} to its mismatch draws",
-        f".lib {models}/cornerMOSlv.lib mos_tt_mismatch",
+        f".lib {models}/cornerMOS{family(device)}.lib mos_tt_mismatch",
         ".option gmin=1e-15 abstol=1e-15",
         f".temp {method['temp_c']:g}",
         f".subckt probe d g s b w=1u l=1u delvto=0 factuo=1 {IHP_DEFAULTS}",
-        f".include {models}/sg13g2_moslv_parm.lib",
+        f".include {models}/sg13g2_mos{family(device)}_parm.lib",
         f"Nprobe d g s b {IHP_DEVICES[device]}_psp w=w l=l {' '.join(IHP_INSTANCE)} delvto=delvto factuo=factuo",
         ".ends probe",
     ]
