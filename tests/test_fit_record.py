@@ -234,3 +234,73 @@ def test_a_model_at_the_limit_of_a_field_loads(tmp_path, case):
     data = committed()
     LIMIT_CASES[case](data)
     assert fit.load_model(write(data, tmp_path), "sky130")["devices"][NFET]["entries"][0] == first_entry(data)
+
+
+# Adding one device to a committed record (python3 -m pongm.fit --device)
+HV = "sg13_hv_nmos"
+
+
+def refit_of_committed(monkeypatch):
+    """The committed SG13G2 record, and fit_kit replaced by one that gives back its thick-oxide NMOS."""
+    text = fit.model_path("ihp-sg13g2").read_text()
+    record = json.loads(text)
+    source = record["devices"][HV]["source"]
+    fresh = {key: value for key, value in record.items() if key != "devices"}
+    fresh.update(source, devices={HV: {key: value for key, value in record["devices"][HV].items() if key != "source"}})
+    frozen = json.dumps(fresh)
+    monkeypatch.setattr(fit, "fit_kit", lambda kit, root, command, names: json.loads(frozen))
+    return text, record
+
+
+@pytest.mark.parametrize("before", ["with", "without"])
+def test_an_added_device_leaves_the_record_byte_for_byte(tmp_path, monkeypatch, before):
+    text, record = refit_of_committed(monkeypatch)
+    if before == "without":
+        del record["devices"][HV]
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps(record))
+    assert fit.dumps(fit.add_devices("ihp-sg13g2", [HV], "unused", path)) == text
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda record: record["region"].update(saturated_vds=0.1), "was fitted with another region"),
+    (lambda record: record["bounds_pct"]["id"].update(rms=30.0), "was fitted with another bounds_pct"),
+    (lambda record: record.update(format=3), "was fitted with another format"),
+])
+def test_adding_to_a_record_of_other_settings_fails(tmp_path, monkeypatch, change, message):
+    _, record = refit_of_committed(monkeypatch)
+    change(record)
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(fit.FitError, match=f"{message}; fit the whole kit"):
+        fit.add_devices("ihp-sg13g2", [HV], "unused", path)
+
+
+def test_adding_to_a_missing_or_garbled_record_fails(tmp_path, monkeypatch):
+    text, _ = refit_of_committed(monkeypatch)
+    path = tmp_path / "model.json"
+    with pytest.raises(fit.FitError, match="no model at .* to add sg13_hv_nmos to"):
+        fit.add_devices("ihp-sg13g2", [HV], "unused", path)
+    path.write_text(text[:5000])
+    with pytest.raises(fit.FitError, match="is not valid JSON"):
+        fit.add_devices("ihp-sg13g2", [HV], "unused", path)
+
+
+@pytest.mark.parametrize("source", [{"command": "x", "date": "y"}, {"command": "x", "date": "y", "commit": ""}, "x"])
+def test_a_garbled_source_is_refused(tmp_path, source):
+    data = committed("ihp-sg13g2")
+    data["devices"][HV]["source"] = source
+    with pytest.raises(fit.ModelError, match="source must give the command, date and commit"):
+        fit.load_model(write(data, tmp_path), "ihp-sg13g2")
+
+
+def test_the_added_device_names_its_own_fit():
+    data = committed("ihp-sg13g2")
+    assert data["devices"][HV]["source"]["command"] == "python3 -m pongm.fit --kit ihp-sg13g2 --device sg13_hv_nmos"
+    assert all("source" not in data["devices"][name] for name in ("sg13_lv_nmos", "sg13_lv_pmos"))
+    assert data["devices"][HV]["table"]["model_hashes"].keys() >= {"$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib"}
+
+
+def test_the_device_option_refuses_an_unknown_device(capsys):
+    assert fit.main(["--kit", "ihp-sg13g2", "--device", "sg13_hv_pmos"]) == 1
+    assert "no kit of ihp-sg13g2 has sg13_hv_pmos" in capsys.readouterr().err
