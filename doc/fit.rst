@@ -677,6 +677,68 @@ The NMOS gm/id peak lies at 0.2 nA (L = 10 um) to 11 nA (L = 0.13 um) per
 
 .. image:: figures/fit_ihp-sg13g2_sg13_lv_pmos.png
 
+Thick-oxide NMOS
+~~~~~~~~~~~~~~~~
+
+The SG13G2 OTA uses ``sg13_hv_nmos`` for its tail, reference and NMOS
+mirror. It was added to the record later by
+``python3 -m pongm.fit --kit ihp-sg13g2 --device sg13_hv_nmos`` at commit
+66f0591, from the table described in the lookup table benchmark. This
+fits the named device alone and leaves every other device of the record
+exactly as it was, so the two thin-oxide entries above are unchanged byte
+for byte. The added device carries its own command, date and commit under
+``source``, and the record must have the same format, region and bounds as
+the new fit, or the command refuses and the whole kit must be refitted.
+``pongm fit`` itself still refits every device of a kit.
+
+225 of 240 blocks have bands, 596 bands were fitted and 91 skipped, and
+144 residuals are past a bound (129 at W = 1 um, 15 at W = 4 um). All of
+them are in the two top bands (81 in 1 to 10 nA, 63 in 10 to 100 nA):
+
+=================  =====  ==============================================================
+quantity           count  where
+=================  =====  ==============================================================
+gm/id low          54     L = 5 to 20 um (51 at 10 and 20 um), 46 in 1 to 10 nA, every corner
+gds                33     L = 10 and 20 um, 10 to 100 nA
+gm/id              28     L = 10 and 20 um, 1 to 10 nA, W = 1 um
+id                 15     L = 0.45 um, 10 of them in 10 to 100 nA, 7 at tt_27
+gds low            8      L = 10 and 20 um, 10 to 100 nA, −40 °C
+id low             6      L = 0.45 um
+=================  =====  ==============================================================
+
+The long fingers leave weak inversion within these bands (Ispec is 12 nA
+at 1/10 um and 7 nA at 1/20 um), so one n per decade does not hold gm/id
+there. The 15 blocks without a band are all at L = 0.45 um, at −40 °C and
+one at tt_27 with Vsb = 0.8 V. The worst id residual is 1,571 % at
+tt_27, 4/0.45 um, Vsb = 0.8 V in the top band. The 91 skipped bands have
+one or two Vgs points (63) or no positive VA (28).
+
+The gm/id of this device rises slowly through weak inversion, from about
+26 /V near Vgs = 0 to a peak of about 29 /V at 2 to 3 nA on a 1/1 um
+finger at tt_27, and the lowest band starts at that peak. So the model
+starts at 1 nA per finger at L = 1 um, at 0.1 nA at L = 5 um and at 10 pA
+at L = 20 um, and the OTA's low currents must go through long fingers.
+At tt_27 and Vsb = 0:
+
+=================  ======  ======  =======  =======  =======  =======  ========  ==============
+device             W (um)  L (um)  n 1e-11  n 1e-10  n 1e-09  n 1e-08  top n_gm  top Ispec (nA)
+=================  ======  ======  =======  =======  =======  =======  ========  ==============
+``sg13_hv_nmos``   1       0.45                                1.406    1.323     1.63e+03
+``sg13_hv_nmos``   1       1                          1.339    1.440    1.224     307
+``sg13_hv_nmos``   1       2                          1.372    1.671    1.175     66.8
+``sg13_hv_nmos``   1       5                 1.365    1.454    2.153    1.189     21.1
+``sg13_hv_nmos``   1       10                1.377    1.583    2.725    1.269     12.2
+``sg13_hv_nmos``   1       20       1.367    1.408    1.790    3.559    1.368     7.29
+``sg13_hv_nmos``   4       0.45                                1.382    1.357     2.59e+04
+``sg13_hv_nmos``   4       1                          1.339    1.370    1.289     2.05e+03
+``sg13_hv_nmos``   4       2                          1.362    1.439    1.267     473
+``sg13_hv_nmos``   4       5                          1.386    1.622    1.215     100
+``sg13_hv_nmos``   4       10                1.374    1.416    1.841    1.198     43.4
+``sg13_hv_nmos``   4       20                1.379    1.466    2.135    1.214     22.4
+=================  ======  ======  =======  =======  =======  =======  ========  ==============
+
+.. image:: figures/fit_ihp-sg13g2_sg13_hv_nmos.png
+
 Hand checks
 -----------
 
@@ -692,6 +754,16 @@ It gives Gm = 14.25 nA/V against Ib/(2 n Vt) = 14.30 nA/V with the n of the
 band holding Ib/2 = 0.5 nA, 1.352 (0.3 % apart, 15 % allowed), and against
 14.30 nA/V for gm of one device at Ib/2 from ``fit.evaluate``, the way the
 sizer predicts Gm (0.3 % apart, 5 % allowed).
+
+The same file checks ``sg13_hv_nmos``. Its slice gives 1.054 nA at
+Vgs = 0.42 V and 10.67 nA at 0.50 V (tt_27, L = W = 1 um, Vds = 1 V), so
+by hand n = 0.08 V / (25.865 mV × ln 10.12) = 1.336. The band of 1 to
+10 nA has n = 1.440, 7.8 % above, inside the 10 % allowed, because that
+band also holds the gm/id peak. A pair of 1/10 um devices (bulk tied to
+the common source, 1 nA tail, drains at 1.2 V, gates at 0.8 V ± 1 mV) in
+ngspice at tt and 27 °C, with ``cornerMOShv.lib``, gives Gm = 13.97 nA/V
+against 14.04 nA/V from Ib/(2 n Vt) with n = 1.377 and from
+``fit.evaluate`` (0.5 % apart in both cases).
 
 ``tests/test_fit_predict.py`` runs one 4 um ``sg13_lv_nmos`` finger of
 L = 2 um in a direct ``.op`` at ss and 85 °C, with Vgs = 0.1437 V,

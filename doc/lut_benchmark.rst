@@ -34,6 +34,7 @@ device                       L (um)                        W (um)  Vgs (V)      
 ``sky130_fd_pr__pfet_01v8``  0.5, 1, 2, 4, 8, 16, 20       1, 2    0 to 1.4     5×7×2×4×58×141
 ``sg13_lv_nmos``             0.13, 0.25, 0.5, 1, 2, 4, 10  1, 4    −0.2 to 1.0  5×7×2×4×55×121
 ``sg13_lv_pmos``             0.13, 0.25, 0.5, 1, 2, 4, 10  1, 4    0 to 1.2     5×7×2×4×55×121
+``sg13_hv_nmos``             0.45, 1, 2, 5, 10, 20         1, 4    −0.1 to 1.2  5×6×2×4×55×131
 ===========================  ============================  ======  ===========  ===============
 
 The shape is (corner, L, W, Vsb, Vds, Vgs). Vgs steps by 10 mV. Vsb is 0,
@@ -42,6 +43,16 @@ The shape is (corner, L, W, Vsb, Vds, Vgs). Vgs steps by 10 mV. Vsb is 0,
 kit's highest supply, which is the last point (1.98 V on sky130, 1.32 V on
 SG13G2). The sky130 lengths stop at 20 um, where the continuous models end,
 and the SG13G2 lengths span the PCell's 0.13 to 10 um.
+
+The thick-oxide NMOS ``sg13_hv_nmos`` is read from the sections ``mos_tt``,
+``mos_ss`` and ``mos_ff`` of ``cornerMOShv.lib`` rather than
+``cornerMOSlv.lib``. Its lengths start at its minimum of 0.45 um and reach
+20 um for the long mirrors of the OTA. Its threshold is higher than that of
+the thin-oxide NMOS, so the Vgs span is moved up: a 1/10 um diode at 0.5 nA
+sits at 0.44 V at tt_27 and between 0.31 V (ff_85) and 0.58 V (ss_m40) over
+the five corners of the table. It has the same PSP op names as the other
+SG13G2 devices and the same Vds axis, up to the thin-oxide supply of
+1.32 V.
 
 Each table holds eight float64 quantities, id, ib, gm, gds, gmb, cgg, cgs
 and cgd. The capacitances include the overlap, which both models report
@@ -114,3 +125,11 @@ Vsb = 0, Vds of 0, 0.05, 0.2 and 1.0 V, and 31 Vgs points in weak
 inversion) and compares it with ``tests/cases/lut``, written by
 ``python3 -m pongm lut --slice --out tests/cases/lut``. The four slices
 take about 8 s.
+
+The ``sg13_hv_nmos`` table was added later with
+``taskset -c 6,7 python3 -m pongm lut --kit ihp-sg13g2 --device sg13_hv_nmos --jobs 2``
+on 2026-12-25, from the work tree that became commit 49e0a4b. It holds
+1,729,200 points (110.7 MB in memory, 91.7 MB on disk) and took 37.5 s of
+wall time on two cores, with no stepping. Its slice covers Vgs from 0.2 to
+0.5 V and was written by
+``python3 -m pongm lut --slice --out tests/cases/lut --kit ihp-sg13g2 --device sg13_hv_nmos``.

@@ -129,12 +129,13 @@ and 1140 on sky130, to 105 and 1105 on SG13G2), and no seed is used twice.
 The grid holds the tables' finger widths (sky130 1 and 2 um, SG13G2 1 and
 4 um) and lengths, with widths up to 10 um for one-device geometries:
 
-==========  ==================  ==================================
-kit         W (um)              L (um)
-==========  ==================  ==================================
-sky130      1, 2, 4, 10         0.5, 1, 2, 4, 8, 16, 20
-ihp-sg13g2  1, 4, 10            0.13, 0.25, 0.5, 1, 2, 4, 10
-==========  ==================  ==================================
+==============================  ==================  ==================================
+kit and device                  W (um)              L (um)
+==============================  ==================  ==================================
+sky130                          1, 2, 4, 10         0.5, 1, 2, 4, 8, 16, 20
+ihp-sg13g2, thin oxide          1, 4, 10            0.13, 0.25, 0.5, 1, 2, 4, 10
+ihp-sg13g2, ``sg13_hv_nmos``    1, 4, 10            0.45, 1, 2, 5, 10, 20
+==============================  ==================  ==================================
 
 The SG13G2 study of narrow series stacks (section 2.1 of the
 architecture) used 0.15 um widths, which are below this grid and are
@@ -236,6 +237,25 @@ device                         σ·√(WL) of ΔVT   summary A_VT     σ·√(WL
 ``sg13_lv_nmos``               5.24 to 6.30     5.57 ± 0.05      0.69 to 1.82
 ``sg13_lv_pmos``               3.00 to 3.36     3.14 ± 0.02      0.64 to 3.29
 =============================  ===============  ===============  ==================
+
+``sg13_hv_nmos``
+
+======  ======  ======  ======  ======  ======  ======
+W \\ L  0.45    1       2       5       10      20
+======  ======  ======  ======  ======  ======  ======
+1       14.7    9.54    7.01    4.62    3.14    2.30
+4       7.79    4.92    3.52    2.28    1.53    1.11
+10      5.46    3.09    2.29    1.40    1.02    0.722
+======  ======  ======  ======  ======  ======  ======
+
+The thick-oxide NMOS reads the ``mos_tt_mismatch`` section of
+``cornerMOShv.lib``, whose member ``delvto`` has 7 mV·um (3.9 mV·um for the
+thin-oxide NMOS), so its σ·√(WL) of ΔVT is 9.53
+to 11.58 mV·um with a Pelgrom summary of 10.11 ± 0.10 mV·um, nearly twice
+that of ``sg13_lv_nmos``. σ(Δβ/β)·√(WL) runs from 0.84 to 2.51 %·um. At
+1 nA per square its slope factor is 1.34 to 1.38, so every node is in weak
+inversion. Its entry names its own ``model_line`` and ``section``, and the
+record's ``model_hashes`` hold the files of both libraries.
 
 The sky130 NMOS varies most. Its model multiplies the VT mismatch by
 (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(WL) + 0.999), with W and L in
@@ -356,6 +376,15 @@ the command, date and commit, the seeds of every node, the sample counts,
 the per-node sigmas with their errors, ngspice's version and the hashes of
 every model file read. On SG13G2 the OSDI files named in the kit's
 ``.spiceinit`` are hashed as well.
+
+The ``sg13_hv_nmos`` entry was made later by
+``taskset -c 6,7 python3 -m pongm mismatch --kit ihp-sg13g2 --jobs 2 --quiet``
+on 2026-12-25 at commit 66f0591, which the SG13G2 record now names. That
+run remade the whole SG13G2 record (300 runs, 413 s of wall time on two
+cores shared with a fit), and both thin-oxide entries came out identical to
+those of commit 85760a8, field for field. The thick-oxide NMOS has seeds
+from 2001 to 2090, needed no stepping, and lies within 0.96 to 1.06 of the
+hand check for ΔVT and 0.97 to 1.04 for Δβ/β.
 
 CI does not repeat this run. It checks every field of the committed
 records, the lookup against a known surface, the grid's edges and sizes
