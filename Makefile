@@ -3,17 +3,20 @@ PYTHON ?= python3
 export PDK_ROOT
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEMRC_SG13G2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-XSCHEM := xschem -q -x -n -s --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
+XSCHEM_FLAGS := -q -x -n -s --tcl 'set undo_type memory'
+XSCHEM := xschem $(XSCHEM_FLAGS) --rcfile $(XSCHEMRC)
 
 BENCHES := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/*.sch))
-CONFIGS := ota_sky130
+CONFIGS := ota_sky130 ota_sg13g2
 
-.PHONY: all netlists layouts install demo size test pytest signoff pending clean hand lut fit thesis mismatch check-prediction check-prediction-gm yield yield-schematic weights
+.PHONY: schematic-sg13g2 all netlists layouts install demo size test pytest signoff pending clean hand lut fit thesis mismatch check-prediction check-prediction-gm yield yield-schematic weights
 
 all: netlists layouts
 
-netlists: build/sky130/sym_cascode_ota.spice build/sky130/sym_cascode_ota.subckt.spice $(BENCHES)
+netlists: build/sky130/sym_cascode_ota.spice build/sky130/sym_cascode_ota.subckt.spice \
+  build/sg13g2/sym_cascode_ota.spice build/sg13g2/sym_cascode_ota.subckt.spice $(BENCHES)
 
 layouts: build/sky130/sym_cascode_ota.gds
 
@@ -24,8 +27,14 @@ build/sky130/sym_cascode_ota.spice: xschem/sky130/sym_cascode_ota.sch xschem/sky
 	cd $(<D) && $(XSCHEM) -o $(CURDIR)/$(@D) -N $(@F) $(<F) > /dev/null
 	@grep -q '^\*\*\.subckt sym_cascode_ota VDD VSS INP INN OUT IBIAS' $@ || { echo "netlist $@ lacks its ports"; exit 1; }
 
-# The same netlist with its top cell as a plain subcircuit, for decks of our own
-build/sky130/sym_cascode_ota.subckt.spice: build/sky130/sym_cascode_ota.spice
+build/sg13g2/sym_cascode_ota.spice: xschem/sg13g2/sym_cascode_ota.sch xschem/sg13g2/sym_cascode_ota.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	@rm -f $@
+	cd $(<D) && xschem $(XSCHEM_FLAGS) --rcfile $(XSCHEMRC_SG13G2) -o $(CURDIR)/$(@D) -N $(@F) $(<F) > /dev/null
+	@grep -q '^\*\*\.subckt sym_cascode_ota VDD VSS INP INN OUT IBIAS' $@ || { echo "netlist $@ lacks its ports"; exit 1; }
+
+# The same netlists with the top cell as a plain subcircuit, for decks of our own
+build/%/sym_cascode_ota.subckt.spice: build/%/sym_cascode_ota.spice
 	@rm -f $@
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $< > $@.partial
 	@grep -q '^\.subckt sym_cascode_ota ' $@.partial || { echo "$@ lacks its .subckt line"; rm -f $@.partial; exit 1; }
@@ -54,6 +63,10 @@ SIZE_ARGUMENTS := --kit sky130 --gm 8.8n --vdd 1.62 --yield 0.99
 # The demo sizes from the committed records and prints the table; it writes nothing
 demo: install
 	$(PYTHON) -m pongm size $(SIZE_ARGUMENTS) $(if $(JOBS),--jobs $(JOBS))
+
+# The hand-sized SG13G2 schematic from pongm/topology.py
+schematic-sg13g2: install
+	$(PYTHON) -m pongm schematic --kit ihp-sg13g2
 
 # Writes the sizes into the schematic and designs/sky130/prediction.json
 size: install

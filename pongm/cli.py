@@ -89,6 +89,7 @@ def main(argv=None):
     fit_parser.add_argument("--out", default="designs", help="model folder (default designs)")
     fit_parser.add_argument("--figures", default="doc/figures", help="figure folder (default doc/figures)")
     fit_parser.add_argument("--no-figures", action="store_true", help="write no figures (no matplotlib needed)")
+    fit_parser.add_argument("--device", action="append", help="fit only this device and keep the record's other devices as they are (repeatable)")
     fit_parser.set_defaults(handler=lambda arguments: fit.run(arguments, argv))
 
     thesis_parser = commands.add_parser("thesis", help="recompute the thesis's delta-band Gm from the fitted n of each kit")
@@ -139,11 +140,19 @@ def main(argv=None):
     yield_parser.add_argument("--jobs", type=int, default=cores(), help="parallel runs (default: every core)")
     yield_parser.set_defaults(handler=yields.run)
 
+    # Schematic from topology data
+    from pongm import schematic, topology
+
+    schematic_parser = commands.add_parser("schematic", help="write the hand-sized SG13G2 OTA's xschem schematic from pongm/topology.py")
+    schematic_parser.add_argument("--kit", required=True, help="kit of the topology (ihp-sg13g2)")
+    schematic_parser.add_argument("--out", default=str(schematic.SG13G2_SCHEMATIC), help="schematic to write")
+    schematic_parser.set_defaults(handler=schematic.run)
+
     arguments = parser.parse_args(argv)
     if arguments.command == "yield" and not arguments.corners:
         arguments.corners = list(yields.CORNERS)
     try:
         return arguments.handler(arguments)
-    except (kits.KitError, lut.LutError) as error:
+    except (kits.KitError, lut.LutError, topology.TopologyError) as error:
         print(f"pongm {arguments.command}: {error}", file=sys.stderr)
         return 1
