@@ -69,7 +69,7 @@ def corners(limits_path=LIMITS):
     return found
 
 
-def deck(corner, netlist, ib, ramp, pdk_root=None):
+def deck(corner, netlist, ib, ramp, pdk_root=None, nodes=NODES):
     """A deck that prints each node and the supply current, after the ramp or at the operating point."""
     folder = Path(pdk_root or kits.default_pdk_root()) / MODEL_FOLDER
     if ramp:
@@ -86,7 +86,7 @@ def deck(corner, netlist, ib, ramp, pdk_root=None):
         start = ROOM_C if corner.temp != ROOM_C else ROOM_C + 1
         step = 1 if corner.temp >= start else -1
         analysis = [f"dc temp {start:g} {corner.temp:g} {step}"]
-    vectors = [(f"node_{index}", f"v({node})") for index, node in enumerate(NODES)] + [("supply", "-i(vsupply)")]
+    vectors = [(f"node_{index}", f"v({node})") for index, node in enumerate(nodes)] + [("supply", "-i(vsupply)")]
     lines = [
         f"* OTA start-up at {corner.name}",
         f".lib {folder}/cornerMOSlv.lib mos_{corner.process}",
@@ -112,14 +112,32 @@ def deck(corner, netlist, ib, ramp, pdk_root=None):
     return "\n".join(lines)
 
 
-FAILED_ANALYSIS = ("source stepping failed", "timestep too small", "simulation(s) aborted")
+FAILED_ANALYSIS = ("timestep too small", "simulation(s) aborted", "transient op failed")
 
 
-def read_values(log):
+def failed_analysis(log):
+    """The first line that says an analysis failed, or None.
+
+    When Newton, gmin and source stepping all fail, ngspice tries a pseudo-transient
+    operating point, so a failed source stepping counts only if that does not finish.
+    """
+    waiting = None
+    for line in log.splitlines():
+        text = line.lower()
+        if any(words in text for words in FAILED_ANALYSIS):
+            return line.strip()
+        if "source stepping failed" in text:
+            waiting = line.strip()
+        elif "transient op finished successfully" in text:
+            waiting = None
+    return waiting
+
+
+def read_values(log, count=len(NODES)):
     """The printed nodes and supply current; a failed analysis, or a missing or unparsed value, is an error."""
-    failed = [line.strip() for line in log.splitlines() if any(text in line.lower() for text in FAILED_ANALYSIS)]
+    failed = failed_analysis(log)
     if failed:
-        raise StartupError(f"the analysis failed: {failed[0]}")
+        raise StartupError(f"the analysis failed: {failed}")
     values = {}
     for line in log.splitlines():
         match = spice.FIGURE.match(line)
@@ -128,7 +146,7 @@ def read_values(log):
                 values[match.group(1)] = parse(match.group(2))
             except ValueError:
                 raise StartupError(f"unparsed value in line {line.strip()!r}") from None
-    wanted = [f"node_{index}" for index in range(len(NODES))] + ["supply"]
+    wanted = [f"node_{index}" for index in range(count)] + ["supply"]
     missing = [name for name in wanted if name not in values or not math.isfinite(values[name])]
     if missing:
         raise StartupError(f"the run printed no value for {', '.join(missing)}")
