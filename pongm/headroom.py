@@ -75,7 +75,8 @@ def run_corner(corner, netlist, currents=CURRENTS, pdk_root=None):
 
 def check(netlist=startup.NETLIST, limits_path=startup.LIMITS, currents=CURRENTS, jobs=2, pdk_root=None):
     """(corner, ib, figures) at every corner of the limits file and its crossings, and every tail current."""
-    if not Path(netlist).is_file():
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
         raise startup.StartupError(f"netlist {netlist} is missing (make netlists)")
     chosen = startup.corners(limits_path)
     with ThreadPoolExecutor(max(1, jobs)) as pool:

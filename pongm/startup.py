@@ -189,7 +189,8 @@ def run_corner(corner, netlist, ib, pdk_root=None):
 
 def check(netlist=NETLIST, limits_path=LIMITS, ib=LOWEST_IB, jobs=2, pdk_root=None):
     """(corner, operating point, ramped state, misses) at every corner."""
-    if not Path(netlist).is_file():
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
         raise StartupError(f"netlist {netlist} is missing (make netlists)")
     chosen = corners(limits_path)
     with ThreadPoolExecutor(max(1, jobs)) as pool:

@@ -86,3 +86,10 @@ def test_the_ota_starts_from_a_supply_ramp_at_every_corner():
     assert len(results) == 8
     failed = {corner.name: misses for corner, _, _, misses in results if misses}
     assert not failed
+
+
+def test_a_loop_without_a_start_up_path_is_caught_where_leakage_does_not_start_it():
+    """The review's case (R19): an operating point finds this loop working at every corner, and only the ramp at ss, -40 C shows it off."""
+    results = startup.check(ROOT / "tests" / "cases" / "startup" / "loop_without_startup.spice", jobs=2)
+    failed = sorted(corner.name for corner, _, _, misses in results if misses)
+    assert failed == ["ss_m40"]
