@@ -15,8 +15,8 @@ specification = importlib.util.spec_from_file_location("sg13g2_study", SCRIPT)
 study = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(study)
 
-# Printed by signoff on the schematic of SG13G2_HAND at tt_vmin, run at commit bec0270 with the
-# pongm/topology.py of the working tree:
+# Printed by signoff on the schematic of SG13G2_HAND at tt_vmin. The op and ac runs gave the same figures at
+# bec0270 (with the topology not yet committed) and again at 2209ced; gm and iout ran at bec0270.
 #   signoff sim signoff/ota_sg13g2.toml op --corner tt_vmin --schematic    iq_over_ib = 2.7452 (Ib = 10 nA)
 #   signoff sim signoff/ota_sg13g2.toml ac --corner tt_vmin --schematic    gain_db_1 = 86.553 (Ib = 1 nA)
 #   signoff sim signoff/ota_sg13g2.toml gm --corner tt_vmin --schematic    gm_1 = 7.7516E-09 in run.log (Ib = 1 nA)
