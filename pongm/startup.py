@@ -85,7 +85,7 @@ def deck(corner, netlist, ib, ramp, pdk_root=None, nodes=NODES):
         # temperature sweep in 1 C steps, and its last point is the reference.
         start = ROOM_C if corner.temp != ROOM_C else ROOM_C + 1
         step = 1 if corner.temp >= start else -1
-        analysis = [f"dc temp {start:g} {corner.temp:g} {step}"]
+        analysis = ["option itl1=1000 itl2=1000", f"dc temp {start:g} {corner.temp:g} {step}"]
     vectors = [(f"node_{index}", f"v({node})") for index, node in enumerate(nodes)] + [("supply", "-i(vsupply)")]
     lines = [
         f"* OTA start-up at {corner.name}",
@@ -112,25 +112,17 @@ def deck(corner, netlist, ib, ramp, pdk_root=None, nodes=NODES):
     return "\n".join(lines)
 
 
-FAILED_ANALYSIS = ("timestep too small", "simulation(s) aborted", "transient op failed")
+# When gmin and source stepping both fail, ngspice falls back to a transient, which at ss and -40 C
+# can settle in a state other than the working one, so a run that needed it is refused.
+FAILED_ANALYSIS = ("source stepping failed", "timestep too small", "simulation(s) aborted")
 
 
 def failed_analysis(log):
-    """The first line that says an analysis failed, or None.
-
-    When Newton, gmin and source stepping all fail, ngspice tries a pseudo-transient
-    operating point, so a failed source stepping counts only if that does not finish.
-    """
-    waiting = None
+    """The first line that says an analysis failed or fell back to ngspice's transient operating point, or None."""
     for line in log.splitlines():
-        text = line.lower()
-        if any(words in text for words in FAILED_ANALYSIS):
+        if any(words in line.lower() for words in FAILED_ANALYSIS):
             return line.strip()
-        if "source stepping failed" in text:
-            waiting = line.strip()
-        elif "transient op finished successfully" in text:
-            waiting = None
-    return waiting
+    return None
 
 
 def read_values(log, count=len(NODES)):

@@ -79,15 +79,15 @@ LV_N, LV_P, HV_N = "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos"
 # their cascodes and the vcn stack; thin-oxide PMOS mirrors as series stacks, with narrow cascodes so the
 # drain junction on OUT stays small.
 SG13G2_HAND = check((
-    _device("M1", "pair", LV_N, (4, 2), 1, 2, "d1", "INP", "tail"),
-    _device("M2", "pair", LV_N, (4, 2), 1, 2, "d2", "INN", "tail"),
+    _device("M1", "pair", LV_N, (4, 2), 2, 4, "d1", "INP", "tail"),
+    _device("M2", "pair", LV_N, (4, 2), 2, 4, "d2", "INN", "tail"),
     _device("MR", "mirror input", HV_N, (1, 10), 1, 4, "ref", "IBIAS", "VSS"),
     _device("MRC", "cascode", HV_N, (4, 1), 1, 4, "IBIAS", "vcn", "ref"),
     _device("MT", "mirror output", HV_N, (1, 10), 1, 4, "tc", "IBIAS", "VSS"),
     _device("MTC", "cascode", HV_N, (4, 1), 1, 4, "tail", "vcn", "tc"),
-    _device("MN4", "mirror input", HV_N, (1, 10), 1, 1, "n4", "d4", "VSS"),
+    _device("MN4", "mirror input", HV_N, (1, 10), 4, 8, "n4", "d4", "VSS"),
     _device("MN4C", "cascode", HV_N, (4, 1), 1, 1, "d4", "vcn", "n4"),
-    _device("MN5", "mirror output", HV_N, (1, 10), 1, 1, "n5", "d4", "VSS"),
+    _device("MN5", "mirror output", HV_N, (1, 10), 4, 8, "n5", "d4", "VSS"),
     _device("MN5C", "cascode", HV_N, (4, 1), 1, 1, "OUT", "vcn", "n5"),
     _device("MB1", "bias source", HV_N, (1, 10), 2, 1, "vcp", "IBIAS", "VSS"),
     _device("MBN", "bias stack", HV_N, (1, 20), 8, 1, "vcn", "vcn", "VSS"),

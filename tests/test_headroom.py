@@ -31,10 +31,10 @@ def test_the_least_is_found_in_either_order(first, second):
     assert corner == ("tt" if first < second else "ss_vmin")
 
 
-def test_a_stepping_failure_counts_only_without_a_finished_transient_op():
+def test_a_run_that_fell_back_to_the_transient_operating_point_is_refused():
     failed = "Warning: source stepping failed"
-    assert startup.failed_analysis(f"{failed}\nNote: Transient op started\nNote: Transient op finished successfully\n") is None
-    assert startup.failed_analysis(f"{failed}\nNote: Transient op started\n") == failed
+    assert startup.failed_analysis(f"Note: Dynamic gmin stepping completed\n") is None
+    assert startup.failed_analysis(f"{failed}\nNote: Transient op started\nNote: Transient op finished successfully\n") == failed
     assert startup.failed_analysis("doAnalyses: TRAN:  Timestep too small; time = 0.0005") is not None
 
 
