@@ -15,16 +15,15 @@ specification = importlib.util.spec_from_file_location("sg13g2_study", SCRIPT)
 study = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(study)
 
-# Printed by signoff on the schematic of SG13G2_HAND at tt_vmin. The op and ac runs gave the same figures at
-# bec0270 (with the topology not yet committed) and again at 2209ced; gm and iout ran at bec0270.
+# Printed by signoff on the schematic of SG13G2_HAND at tt_vmin, at db87957.
 #   signoff sim signoff/ota_sg13g2.toml op --corner tt_vmin --schematic    iq_over_ib = 2.7452 (Ib = 10 nA)
-#   signoff sim signoff/ota_sg13g2.toml ac --corner tt_vmin --schematic    gain_db_1 = 86.553 (Ib = 1 nA)
-#   signoff sim signoff/ota_sg13g2.toml gm --corner tt_vmin --schematic    gm_1 = 7.7516E-09 in run.log (Ib = 1 nA)
-#   signoff sim signoff/ota_sg13g2.toml iout --corner tt_vmin --schematic  asym_pct = 0.01589 (Ib = 1 nA)
+#   signoff sim signoff/ota_sg13g2.toml ac --corner tt_vmin --schematic    gain_db_1 = 83.026 (Ib = 1 nA)
+#   signoff sim signoff/ota_sg13g2.toml gm --corner tt_vmin --schematic    gm_1 = 7.90222E-09 in run.log (Ib = 1 nA)
+#   signoff sim signoff/ota_sg13g2.toml iout --corner tt_vmin --schematic  asym_pct = 0.02716 (Ib = 1 nA)
 SIGNOFF_IQ_OVER_IB = 2.7452
-SIGNOFF_GAIN_DB = 86.553
-SIGNOFF_GM_OVER_IB = 7.7516
-SIGNOFF_ASYMMETRY_PCT = 0.01589
+SIGNOFF_GAIN_DB = 83.026
+SIGNOFF_GM_OVER_IB = 7.90222
+SIGNOFF_ASYMMETRY_PCT = 0.02716
 
 
 def corner(name):
