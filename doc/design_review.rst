@@ -8,8 +8,8 @@ were then tried with bad inputs and against direct ngspice runs (T1 to
 T9), the hand-sized OTA was measured for the sizer (H1 to H4), and the
 prediction check and its benches were tried with planted faults (P1 to
 P5), and so were the ``mc`` bench and the double-W fault (M1 to M4). Of the
-third reading of the plan, R22 (the CI budget) is taken up here; R19 to R21
-come with the SG13G2 OTA. The sizer was then tried as a new user would
+third reading of the plan, R22 (the CI budget) was taken up first, and R19 to
+R21 came with the SG13G2 OTA. The sizer was then tried as a new user would
 (U1 to U4). Each finding is listed with the case that fails, its severity, the fix,
 and what in the project covers it now. "Not covered yet" names the part
 that will.
@@ -553,7 +553,7 @@ Review of the mc bench
    * - M4
      - The double-W fault on MP3 (a 4 um finger in place of 2 um) is not
        caught by ``gm_over_ib_error``: the kit's 4/16 um pfet finger has a
-       |VT| 25 mV higher than the 2/16 um one, so MP3 carries only about
+       \|VT\| 25 mV higher than the 2/16 um one, so MP3 carries only about
        1.16 times its current and Gm rises 15 to 18 %, under the 20 %
        limit (``signoff run`` in the CI run of bb28fd2).
      - minor
@@ -581,6 +581,46 @@ Third reading
      - severity
      - fix
      - covered by
+   * - R19
+     - The start-up proof cannot fail: an SG13G2 self-biased loop without a
+       start-up path lands in its working state in an operating point at
+       every corner, and leakage starts it in a 1 ms ramp at every locked
+       corner; only ss at -40 C stays off.
+     - serious
+     - The proof is a transient from a 1 ms ramp of the supply and the bias
+       current, 20 ms long, against the operating point, at the six locked
+       corners and both crossings (``pongm/startup.py``). The hand-sized
+       OTA has no zero-current state (its cascode biases are fed from
+       ``IBIAS`` through MB1 and MBQ) and so no start-up device.
+     - ``tests/test_startup.py``: every corner starts on the OTA, and the
+       review's loop (``tests/cases/startup/loop_without_startup.spice``)
+       is caught at ss and -40 C alone. No start-up device means no fault
+       that removes one (``faults:ota_sg13g2:startup`` in
+       ``signoff/pending``).
+   * - R20
+     - A start-up device still draws current once the loop runs: a
+       thin-oxide NMOS at Vgs = 0 leaks 0.3 to 2 nA at 85 C, several times
+       a 125 pA bias branch.
+     - serious
+     - Start-up devices in thick oxide, or thin-oxide PMOS with a stated
+       bound, each below 1 % of the branch it feeds at the lowest Ib.
+     - Nothing to hold in the hand-sized OTA, which has no start-up
+       device (``doc/sg13g2_topology.rst``). A topology that adds one must
+       add the check.
+   * - R21
+     - The 99 % yield target was stated for a zero nominal asymmetry; the
+       first SG13G2 study's 1.6 % at 1 nA would give 88.6 %.
+     - serious
+     - The yield is integrated for \|mu + X\| with mu the nominal
+       asymmetry in the worse sweep direction at each yield corner, and the
+       topology keeps mu small.
+     - The SG13G2 topology study (``doc/sg13g2_study/``) and the
+       schematic-level ``signoff run`` at db87957: the nominal asymmetry
+       at 1 nA is at most 0.088 % at the locked corners and 0.118 % at
+       ff and 85 C.
+       The sizer's integral takes the means (``pongm/joint_yield.py``);
+       its test with a nonzero mean in the worse direction comes with
+       the SG13G2 sizing.
    * - R22
      - The two-kit CI budget rests on a speed-up that nothing requires: the
        sky130 ``signoff run`` took 1,912 s on 2 cores (clean clone of

@@ -154,3 +154,15 @@ def test_a_failed_run_is_failed_in_the_table_never_a_number():
     cells = study.row(corner("tt"), summary)
     assert cells[3] == cells[5] == "failed"
     assert re.fullmatch(r"\d+\.\d", cells[4])
+
+
+def test_every_mirror_headroom_matches_the_headroom_check(tt_vmin):
+    # pongm.headroom writes its own deck (the start-up check's) and carries its own operating point
+    from pongm import headroom
+
+    states, _, _ = tt_vmin
+    (_, _, figures), = headroom.run_corner(corner("tt_vmin"), NETLIST.resolve(), (1e-9,))
+    assert set(states[1e-9]["mirror_vds_over_vt"]) == set(figures) - {"M1"}
+    for name, value in states[1e-9]["mirror_vds_over_vt"].items():
+        assert figures[name] == pytest.approx(value, rel=0.01), name
+    assert figures["M1"] == pytest.approx(states[1e-9]["pair_vds_over_vt"], rel=0.01)

@@ -98,8 +98,8 @@ Only `SIGNOFF PASS` on the last line of `signoff run` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, the one list of what is not met or not built yet.
 
-It also uses ngspice, xschem, Magic, Netgen and KLayout, and the sky130A kit
-under `$PDK_ROOT`, as installed on the machine.
+It also uses ngspice, xschem, Magic, Netgen and KLayout, and the sky130A and
+ihp-sg13g2 kits under `$PDK_ROOT`, as installed on the machine.
 
 ## The sky130 OTA
 
@@ -157,15 +157,52 @@ Since the sizer now solves 100 pA at 85 C, the `gm_over_ib_error_100p`
 stretch row has a figure at ss and misses it: the same leakage takes a
 share of the 12.5 pA mirror branches there.
 
+## The SG13G2 OTA
+
+The SG13G2 OTA has the same pins and benches as the sky130 one, with
+thick-oxide `sg13_hv_nmos` for its reference, tail, NMOS mirror and their
+cascodes, and thin-oxide PMOS mirrors as series stacks (B = 1/2). It is
+hand-sized for now: its devices are data in `pongm/topology.py`, and
+`make schematic-sg13g2` writes them into `xschem/sg13g2/sym_cascode_ota.sch`.
+`doc/sg13g2_topology.rst` explains the choice, with the five candidates of
+`doc/sg13g2_study/` measured at every locked corner and both crossings. The
+layout is a later issue, so `signoff run signoff/ota_sg13g2.toml` judges
+every row on the schematic.
+
+Two checks of our own run in CI on its schematic. `python3 -m pongm.startup`
+ramps the supply over 1 ms and requires every bias node to reach its
+operating point within 1 mV at the six locked corners and at ss, -40 C and
+ff, 85 C. `python3 -m pongm.headroom` requires every mirror device and the
+input pair to hold a Vds of 4 Vt from 1 to 50 nA at the same eight
+conditions.
+
+From `signoff run signoff/ota_sg13g2.toml` at db87957, on the schematic
+(`SIGNOFF OPEN`; the layout rows and those that need the sizer's
+prediction stand in `signoff/pending`):
+
+| row | limit | worst | where | margin |
+|---|---|---|---|---|
+| asymmetry | at most 3 % | 0.0875 % | ss_vmax, Ib = 1 nA | 2.91 % |
+| dc_gain | at least 60 dB | 75.78 dB | ss_vmin | 15.8 dB |
+| quiescent | at most 3 | 2.7499 | ss_vmax, Ib = 10 nA | 0.250 |
+| gm_over_ib_error, offset_3sigma, yield | | no figure | the sizer's prediction comes with the next issue | |
+| asymmetry_100p (stretch) | at most 3 % | 0.658 % | ss_vmax, 100 pA | 2.34 % |
+| dc_gain_100p (stretch) | at least 60 dB | 60.03 dB | ss_vmin | 0.03 dB |
+| area (stretch) | at most 10,000 um2 | no figure | no layout yet | |
+
+The least mirror Vds is 4.26 Vt (MP1 at ff, 85 C and 1 nA), and the 200-sample
+asymmetry sigma is 1.16 %, 1.01 % and 1.45 % at tt, ss and ff at 1.08 V
+(`doc/sg13g2_topology.rst`).
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `xschem/sky130/` | OTA schematic and symbol |
+| `xschem/sky130/`, `xschem/sg13g2/` | OTA schematics and symbols |
 | `benches/` | xschem testbenches shared by both kits |
 | `layout/sky130/` | Magic Tcl layout script |
 | `pongm/` | Python package: kits, lookup tables and their lookup, the thesis's model and its fit, mismatch records, the sizer, bench post scripts, the ngspice runner |
 | `signoff/` | sign-off configurations, copies of the locked limits, the pending list |
 | `designs/<kit>/` | fitted model, mismatch record and the sizer's predictions (generated, committed) |
-| `doc/` | sizer and hand sizing, design review table, CI budget, table benchmark, fit and mismatch reports |
+| `doc/` | sizer and hand sizing, the SG13G2 topology and its study (`doc/sg13g2_study/`), design review table, CI budget, table benchmark, fit and mismatch reports |
 | `tests/` | pytest, with `cases/` for the project's own inputs |
