@@ -11,6 +11,8 @@ PORT_SYMBOLS = {"VDD": "iopin", "VSS": "iopin", "INP": "ipin", "INN": "ipin", "O
 COLUMN_PITCH = 200
 ROW_PITCH = 120
 
+DIFFUSION_FORMAT = "@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+
 
 def number(value):
     return f"{value:g}"
@@ -25,7 +27,12 @@ def instance_text(device, name, drain, gate, source, x, y, labels):
     drain_y, source_y = (y - 30, y + 30) if device.polarity == "n" else (y + 30, y - 30)
     lines = [f"C {{sg13g2_pr/{device.model}.sym}} {x} {y} 0 0 {{name={name}",
              f"l={number(device.length_um)}u", f"w={number(device.width_um)}u", "ng=1", f"m={device.parallel}",
-             f"model={device.model}", "spiceprefix=X", "}"]
+             f"model={device.model}", "spiceprefix=X"]
+    # The model takes all four or none, so a narrow device gets its drawn source and drain both
+    if device.diffusion:
+        area, perimeter = device.diffusion
+        lines += [f"as={area:g}p", f"ad={area:g}p", f"ps={perimeter:g}u", f"pd={perimeter:g}u", f'format="{DIFFUSION_FORMAT}"']
+    lines.append("}")
     for pin_x, pin_y, flip, net in ((x + 20, drain_y, 1, drain), (x - 20, y, 0, gate), (x + 20, source_y, 1, source),
                                     (x + 20, y, 1, device.bulk)):
         labels.append(None)

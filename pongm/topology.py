@@ -6,8 +6,29 @@ MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p", "sg13_hv_nmos": "n", "sg13_h
 PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")
 
 
+# The kit's MOS PCell (sg13g2_pycell_lib/ihp/nmos_code.py and pmos_code.py, rules Cnt_a, Cnt_c and Gat_d)
+CONTACT_UM = 0.16
+CONTACT_ENCLOSURE_UM = 0.07
+NARROW_GATE_TO_CONTACT_UM = 0.14
+CONTACT_REGION_UM = CONTACT_UM + 2 * CONTACT_ENCLOSURE_UM
+
+
 class TopologyError(ValueError):
     pass
+
+
+def narrow_diffusion(width_um):
+    """Area (um2) and perimeter (um) of one source or drain of a single-finger PCell narrower than its contact.
+
+    Below 0.3 um the PCell widens the diffusion around the contact to 0.3 um and
+    leaves a neck of the device's width to the gate, where the model would take
+    W times 0.34 um. The perimeter includes the gate edge, as the model's own does;
+    the neck's opening into the contact region and its gate edge are both W long.
+    """
+    neck = NARROW_GATE_TO_CONTACT_UM - CONTACT_ENCLOSURE_UM
+    area = CONTACT_REGION_UM ** 2 + neck * width_um
+    perimeter = 4 * CONTACT_REGION_UM + 2 * neck
+    return round(area, 6), round(perimeter, 6)
 
 
 @dataclass(frozen=True)
@@ -30,6 +51,20 @@ class Device:
     @property
     def bulk(self):
         return "VDD" if self.polarity == "p" else "VSS"
+
+    @property
+    def diffusion(self):
+        """Drawn source and drain (area um2, perimeter um) where the model's own would differ, else None."""
+        if self.width_um < CONTACT_REGION_UM and self.segments == 1:
+            return narrow_diffusion(self.width_um)
+        return None
+
+    def spice_parameters(self):
+        text = f"w={self.width_um:g}u l={self.length_um:g}u ng=1 m={self.parallel}"
+        if self.diffusion:
+            area, perimeter = self.diffusion
+            text += f" as={area:g}p ad={area:g}p ps={perimeter:g}u pd={perimeter:g}u"
+        return text
 
     @property
     def gate_area_um2(self):

@@ -10,7 +10,7 @@ from pongm import schematic, topology
 from conftest import ROOT
 
 NETLIST = ROOT / "build" / "sg13g2" / "sym_cascode_ota.spice"
-INSTANCE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (sg13_\w+) w=(\S+)u l=(\S+)u ng=1 m=(\d+)$")
+INSTANCE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (sg13_\w+) w=(\S+)u l=(\S+)u ng=1 m=(\d+)( as=\S+ ad=\S+ ps=\S+ pd=\S+)?$")
 
 
 def test_the_committed_schematic_is_what_the_topology_writes():
@@ -25,12 +25,14 @@ def test_the_netlist_holds_every_segment_of_every_device_and_nothing_else():
         if line.startswith("X"):
             match = INSTANCE.match(line)
             assert match, f"unparsed instance line {line!r}"
-            name, drain, gate, source, bulk, model, width, length, parallel = match.groups()
-            found[name] = (drain, gate, source, bulk, model, float(width), float(length), int(parallel))
+            name, drain, gate, source, bulk, model, width, length, parallel, diffusion = match.groups()
+            found[name] = (drain, gate, source, bulk, model, float(width), float(length), int(parallel), diffusion)
     expected = {}
     for device in topology.SG13G2_HAND:
         for name, drain, gate, source in device.instances():
-            expected[name] = (drain, gate, source, device.bulk, device.model, device.width_um, device.length_um, device.parallel)
+            narrow = device.width_um < 0.3 and device.segments == 1
+            diffusion = " as=0.1005p ad=0.1005p ps=1.34u pd=1.34u" if narrow else None
+            expected[name] = (drain, gate, source, device.bulk, device.model, device.width_um, device.length_um, device.parallel, diffusion)
     assert found == expected
 
 
@@ -70,3 +72,10 @@ def test_an_unknown_kit_is_refused_by_the_command():
     result = subprocess.run([sys.executable, "-m", "pongm", "schematic", "--kit", "nokit"], capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 1
     assert "nokit" in result.stderr
+
+
+def test_a_narrow_pcell_diffusion_by_hand():
+    # 0.3 x 0.3 um around the contact and a 0.07 um neck of the device's width to the gate
+    area, perimeter = topology.narrow_diffusion(0.15)
+    assert area == pytest.approx(0.09 + 0.07 * 0.15)
+    assert perimeter == pytest.approx(1.2 + 0.14)

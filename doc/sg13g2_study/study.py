@@ -104,8 +104,7 @@ def subcircuit(devices):
     lines = [".subckt sym_cascode_ota VDD VSS INP INN OUT IBIAS"]
     for device in devices:
         for name, drain, gate, source in device.instances():
-            lines.append(f"X{name} {drain} {gate} {source} {device.bulk} {device.model} "
-                         f"w={device.width_um:g}u l={device.length_um:g}u ng=1 m={device.parallel}")
+            lines.append(f"X{name} {drain} {gate} {source} {device.bulk} {device.model} {device.spice_parameters()}")
     lines.append(".ends sym_cascode_ota")
     return "\n".join(lines)
 

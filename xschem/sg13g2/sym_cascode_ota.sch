@@ -444,6 +444,11 @@ ng=1
 m=2
 model=sg13_lv_pmos
 spiceprefix=X
+as=0.1005p
+ad=0.1005p
+ps=1.34u
+pd=1.34u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {devices/lab_pin.sym} 2620 30 0 1 {name=l145 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 2580 0 0 0 {name=l146 sig_type=std_logic lab=vcp}
@@ -552,6 +557,11 @@ ng=1
 m=2
 model=sg13_lv_pmos
 spiceprefix=X
+as=0.1005p
+ad=0.1005p
+ps=1.34u
+pd=1.34u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {devices/lab_pin.sym} 3020 30 0 1 {name=l181 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=l182 sig_type=std_logic lab=vcp}
@@ -660,6 +670,11 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
+as=0.1005p
+ad=0.1005p
+ps=1.34u
+pd=1.34u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {devices/lab_pin.sym} 3420 30 0 1 {name=l217 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 3380 0 0 0 {name=l218 sig_type=std_logic lab=vcp}
@@ -768,6 +783,11 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
+as=0.1005p
+ad=0.1005p
+ps=1.34u
+pd=1.34u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {devices/lab_pin.sym} 3820 30 0 1 {name=l253 sig_type=std_logic lab=d4}
 C {devices/lab_pin.sym} 3780 0 0 0 {name=l254 sig_type=std_logic lab=vcp}
