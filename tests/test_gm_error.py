@@ -216,3 +216,18 @@ def test_folder_missing(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert gm_error.main(["--designs", str(DESIGNS)]) != 0
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_the_kit_chooses_the_prediction(tmp_path, monkeypatch, capsys):
+    # The sky130 record sits in DESIGNS; an SG13G2 run must not read it
+    for name, value in SYNTHETIC.items():
+        monkeypatch.setenv(name, value)
+    shutil.copy(CASES / "exact.txt", tmp_path / "run.log")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert gm_error.main(["--designs", str(DESIGNS), "--kit", "ihp-sg13g2"]) == 1
+    assert "ihp-sg13g2/prediction.json is missing" in capsys.readouterr().err
+
+
+def test_an_unknown_kit_is_refused():
+    with pytest.raises(SystemExit):
+        gm_error.main(["--kit", "nokit"])

@@ -382,3 +382,14 @@ def test_second_simulation(sample, sample_logs):
 
     missed = [text.split(" ")[0] for text in mc.failures(measured, mc.read_limits(LOCKED))]
     assert tuple(missed) == missed_rows(separate) == sample.failing
+
+
+def test_the_kit_chooses_the_prediction(tmp_path, monkeypatch, capsys):
+    # The sky130 record sits in DESIGNS; an SG13G2 sample must not read it
+    for name, value in SYNTHETIC.items():
+        monkeypatch.setenv(name, value)
+    shutil.copy(CASES / "asym_up_299.txt", tmp_path / "run.log")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    limits = ROOT / "signoff" / "ota_sg13g2.limits.toml"
+    assert mc.main(["--designs", str(DESIGNS), "--kit", "ihp-sg13g2", "--limits", str(limits)]) == 1
+    assert "ihp-sg13g2/prediction.json is missing" in capsys.readouterr().err

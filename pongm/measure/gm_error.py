@@ -5,6 +5,7 @@ import re
 import sys
 from pathlib import Path
 
+from pongm import kits
 from pongm.measure.asymmetry import MeasureError, read_figures, run_log
 from pongm.sizer import SizingError, load_prediction, prediction_at
 from pongm.spice_numbers import parse
@@ -103,7 +104,8 @@ def least_current():
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m pongm.measure.gm_error")
-    parser.add_argument("--designs", type=Path, help="folder that holds sky130/prediction.json (default: the project's designs)")
+    parser.add_argument("--kit", default=KIT, choices=sorted(kits.KITS), help=f"kit whose prediction is read (default {KIT})")
+    parser.add_argument("--designs", type=Path, help="folder that holds <kit>/prediction.json (default: the project's designs)")
     options = parser.parse_args(arguments)
 
     try:
@@ -113,7 +115,7 @@ def main(arguments=None):
         pairs = measured_pairs(text)
         check_currents(pairs, least_current())
         try:
-            record = load_prediction(KIT, options.designs)
+            record = load_prediction(options.kit, options.designs)
         except SizingError as error:
             raise MeasureError(str(error)) from None
         result = errors(pairs, record, process, temp_c, vdd)

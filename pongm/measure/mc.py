@@ -5,6 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from pongm import kits
 from pongm.measure import asymmetry, gm_error
 from pongm.measure.asymmetry import MeasureError, read_figures, run_log
 from pongm.sizer import ROOT, SizingError, load_prediction
@@ -108,7 +109,8 @@ def failures(figures, limits):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m pongm.measure.mc")
-    parser.add_argument("--designs", type=Path, help="folder that holds sky130/prediction.json (default: the project's designs)")
+    parser.add_argument("--kit", default=gm_error.KIT, choices=sorted(kits.KITS), help=f"kit whose prediction is read (default {gm_error.KIT})")
+    parser.add_argument("--designs", type=Path, help="folder that holds <kit>/prediction.json (default: the project's designs)")
     parser.add_argument("--limits", type=Path, default=LIMITS, help=f"limits file (default: {LIMITS})")
     options = parser.parse_args(arguments)
 
@@ -118,7 +120,7 @@ def main(arguments=None):
         limits = read_limits(options.limits)
         process, temp_c, vdd = gm_error.condition()
         try:
-            record = load_prediction(gm_error.KIT, options.designs)
+            record = load_prediction(options.kit, options.designs)
         except SizingError as error:
             raise MeasureError(str(error)) from None
         figures = measure(text, record, process, temp_c, vdd, gm_error.least_current())
