@@ -23,36 +23,36 @@ def sky130_model():
     return fit.load_model(fit.model_path("sky130"), "sky130")
 
 
-def test_slope_factor_by_hand_from_one_slice_column(sky130_model):
-    table = Table.load(SLICE)
+# Two points of the Vds = 1 V column of each slice, about a decade apart in id, both in the band of 1 to 10 nA:
+# n = dVgs / (Vt ln(id ratio)), 0.09 / (25.865 mV x ln 11.27) = 1.437 and 0.08 / (25.865 mV x ln 10.12) = 1.336
+@pytest.mark.parametrize("kit, device, slice_path, low, high, by_hand_n", [
+    ("sky130", DEVICE, SLICE, (0.36, 1.071e-9), (0.45, 1.207e-8), 1.437),
+    ("ihp-sg13g2", "sg13_hv_nmos", ROOT / "tests" / "cases" / "lut" / "ihp-sg13g2" / "sg13_hv_nmos.npz", (0.42, 1.054e-9), (0.50, 1.067e-8), 1.336),
+])
+def test_slope_factor_by_hand_from_one_slice_column(kit, device, slice_path, low, high, by_hand_n):
+    table = Table.load(slice_path)
     assert (table.corner, list(table.length_um), list(table.width_um), list(table.vsb)) == (["tt_27"], [1.0], [1.0], [0.0])
 
-    # Two points of the Vds = 1 V column, about a decade apart in id
     column = table.sweep("id", "tt_27", 1.0, 1.0)[0, list(table.vds).index(1.0)]
-    low_gate, low_current = 0.36, 1.071e-9
-    high_gate, high_current = 0.45, 1.207e-8
+    (low_gate, low_current), (high_gate, high_current) = low, high
     assert column[round((low_gate - table.vgs[0]) / 0.01)] == pytest.approx(low_current, rel=1e-3, abs=0)
     assert column[round((high_gate - table.vgs[0]) / 0.01)] == pytest.approx(high_current, rel=1e-3, abs=0)
 
-    # n = dVgs / (Vt ln(id ratio)) = 0.09 / (25.865 mV x ln 11.27) = 1.437
     vt = float(model.thermal_voltage(27.0))
     by_hand = (high_gate - low_gate) / (vt * math.log(high_current / low_current))
-    assert by_hand == pytest.approx(1.437, abs=0.001)
+    assert by_hand == pytest.approx(by_hand_n, abs=0.001)
 
-    # Both points lie in the band of 1 to 10 nA
-    chosen = fit.entry(sky130_model, DEVICE, "tt_27", 1.0, width_um=1.0)
-    fitted = fit.band_at(sky130_model, chosen, 3e-9)["n"]
-    assert fitted == pytest.approx(by_hand, rel=HAND_TOLERANCE)
+    record = fit.load_model(fit.model_path(kit), kit)
+    chosen = fit.entry(record, device, "tt_27", 1.0, width_um=1.0)
+    assert fit.band_at(record, chosen, 3e-9)["n"] == pytest.approx(by_hand, rel=HAND_TOLERANCE)
 
 
-PAIR_DECK = """* nfet differential pair, ideal tail and drain sources
-X1 d1 g1 s s sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-X2 d2 g2 s s sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-itail s 0 {ib}
+# Sources and the Gm measurement around two devices X1 and X2, common mode COMMON
+PAIR_SOURCES = """itail s 0 {ib}
 vsupply supply 0 1.2
 vd1 supply d1 0
 vd2 supply d2 0
-vcommon common 0 0.6
+vcommon common 0 COMMON
 vdiff difference 0 0
 e1 g1 common difference 0 0.5
 e2 g2 common difference 0 -0.5
@@ -64,6 +64,11 @@ print gm_pair
 .endc
 .end
 """
+
+PAIR_DECK = """* nfet differential pair, ideal tail and drain sources
+X1 d1 g1 s s sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+X2 d2 g2 s s sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+""" + PAIR_SOURCES.replace("COMMON", "0.6")
 
 
 def test_pair_transconductance_in_ngspice_against_the_fitted_n(sky130_model, tmp_path):
@@ -95,47 +100,13 @@ def sg13g2_model():
     return fit.load_model(fit.model_path("ihp-sg13g2"), "ihp-sg13g2")
 
 
-def test_thick_oxide_slope_factor_by_hand(sg13g2_model):
-    table = Table.load(HV_SLICE)
-    assert (table.corner, list(table.length_um), list(table.width_um), list(table.vsb)) == (["tt_27"], [1.0], [1.0], [0.0])
-
-    column = table.sweep("id", "tt_27", 1.0, 1.0)[0, list(table.vds).index(1.0)]
-    low_gate, low_current = 0.42, 1.054e-9
-    high_gate, high_current = 0.50, 1.067e-8
-    assert column[round((low_gate - table.vgs[0]) / 0.01)] == pytest.approx(low_current, rel=1e-3, abs=0)
-    assert column[round((high_gate - table.vgs[0]) / 0.01)] == pytest.approx(high_current, rel=1e-3, abs=0)
-
-    # n = 0.08 / (25.865 mV x ln 10.12) = 1.336
-    vt = float(model.thermal_voltage(27.0))
-    by_hand = (high_gate - low_gate) / (vt * math.log(high_current / low_current))
-    assert by_hand == pytest.approx(1.336, abs=0.001)
-
-    chosen = fit.entry(sg13g2_model, HV_DEVICE, "tt_27", 1.0, width_um=1.0)
-    assert fit.band_at(sg13g2_model, chosen, 3e-9)["n"] == pytest.approx(by_hand, rel=HAND_TOLERANCE)
-
-
 HV_PAIR_DECK = """* sg13_hv_nmos differential pair, ideal tail and drain sources
 .lib cornerMOShv.lib mos_tt
 .option gmin=1e-16 abstol=1e-15
 .temp 27
 X1 d1 g1 s s sg13_hv_nmos w=1u l=10u ng=1
 X2 d2 g2 s s sg13_hv_nmos w=1u l=10u ng=1
-itail s 0 {ib}
-vsupply supply 0 1.2
-vd1 supply d1 0
-vd2 supply d2 0
-vcommon common 0 0.8
-vdiff difference 0 0
-e1 g1 common difference 0 0.5
-e2 g2 common difference 0 -0.5
-.control
-dc vdiff -1m 1m 1m
-let split = i(vd1) - i(vd2)
-let gm_pair = (split[2] - split[0]) / 2m
-print gm_pair
-.endc
-.end
-"""
+""" + PAIR_SOURCES.replace("COMMON", "0.8")
 
 
 def test_thick_oxide_pair_in_ngspice_against_the_model(sg13g2_model, tmp_path):
