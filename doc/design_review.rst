@@ -615,8 +615,8 @@ Third reading
        asymmetry in the worse sweep direction at each yield corner, and the
        topology keeps mu small.
      - The SG13G2 topology study (``doc/sg13g2_study/``) and the
-       schematic-level ``signoff run`` at db87957: the nominal asymmetry
-       at 1 nA is at most 0.088 % at the locked corners and 0.118 % at
+       schematic-level ``signoff run`` at 51df19b: the nominal asymmetry
+       at 1 nA is at most 0.087 % at the locked corners and 0.119 % at
        ff and 85 C.
        The sizer's integral takes the means (``pongm/joint_yield.py``);
        its test with a nonzero mean in the worse direction comes with

@@ -176,17 +176,17 @@ ff, 85 C. `python3 -m pongm.headroom` requires every mirror device and the
 input pair to hold a Vds of 4 Vt from 1 to 50 nA at the same eight
 conditions.
 
-From `signoff run signoff/ota_sg13g2.toml` at db87957, on the schematic
+From `signoff run signoff/ota_sg13g2.toml` at 51df19b, on the schematic
 (`SIGNOFF OPEN`; the layout rows and those that need the sizer's
 prediction stand in `signoff/pending`):
 
 | row | limit | worst | where | margin |
 |---|---|---|---|---|
-| asymmetry | at most 3 % | 0.0875 % | ss_vmax, Ib = 1 nA | 2.91 % |
+| asymmetry | at most 3 % | 0.0873 % | ss_vmax, Ib = 1 nA | 2.91 % |
 | dc_gain | at least 60 dB | 75.78 dB | ss_vmin | 15.8 dB |
 | quiescent | at most 3 | 2.7499 | ss_vmax, Ib = 10 nA | 0.250 |
 | gm_over_ib_error, offset_3sigma, yield | | no figure | the sizer's prediction comes with the next issue | |
-| asymmetry_100p (stretch) | at most 3 % | 0.658 % | ss_vmax, 100 pA | 2.34 % |
+| asymmetry_100p (stretch) | at most 3 % | 0.649 % | ss_vmax, 100 pA | 2.35 % |
 | dc_gain_100p (stretch) | at least 60 dB | 60.03 dB | ss_vmin | 0.03 dB |
 | area (stretch) | at most 10,000 um2 | no figure | no layout yet | |
 
