@@ -84,7 +84,11 @@ def check(netlist=startup.NETLIST, limits_path=startup.LIMITS, currents=CURRENTS
 
 
 def main(argv=None):
-    points = check(jobs=int(argv[0]) if argv else 2)
+    try:
+        points = check(jobs=int(argv[0]) if argv else 2)
+    except startup.StartupError as error:
+        print(f"headroom check could not run: {error}")
+        return 1
     print(f"{'device':<8} {'least Vds/Vt':>12}  where")
     short = 0
     for name, (value, corner, ib) in sorted(least(points).items()):

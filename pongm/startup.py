@@ -1,10 +1,7 @@
-"""Start-up of the OTA from a supply ramp: the state at the end of a transient against the DC operating point.
-
-An operating point finds the working state whether or not the bias network can reach it, so the
-proof is a transient from a 1 ms ramp of the supply and the bias current, 20 ms long.
-"""
+"""Start-up of the OTA: the state 20 ms after a 1 ms supply ramp against the DC operating point."""
 import argparse
 import math
+import os
 import sys
 import tempfile
 import tomllib
@@ -161,7 +158,7 @@ def judge(steady, ramped):
 
 def run_corner(corner, netlist, ib, pdk_root=None):
     kit_data = kits.kit("ihp-sg13g2")
-    environment = {**__import__("os").environ, **kit_data.run_environment(pdk_root)}
+    environment = {**os.environ, **kit_data.run_environment(pdk_root)}
     results = {}
     with tempfile.TemporaryDirectory(prefix="pongm_startup_") as folder:
         lut.run_folder(folder, kit_data, pdk_root)
