@@ -9,17 +9,17 @@ once under ``taskset -c 0,1``, which holds the whole run to two cores.
 Stage times
 -----------
 
-===================================  ==========  ==========
-stage                                8 cores     2 cores
-===================================  ==========  ==========
-tool check                           0 s         0 s
-install (pip, editable)              7 s         5 s
-netlists (xschem, OTA and 3 benches) under 1 s   under 1 s
-layout (Magic script to GDS)         1 s         1 s
-pytest (38 tests)                    41 s        39 s
-``signoff run`` ota_sky130           92 s        259 s
-total                                148 s       309 s
-===================================  ==========  ==========
+=======================================  ==========  ==========
+stage                                    8 cores     2 cores
+=======================================  ==========  ==========
+tool check                               0 s         0 s
+install (pip, editable)                  7 s         5 s
+netlists (xschem, OTA and 3 benches)     under 1 s   under 1 s
+layout (Magic script to GDS)             1 s         1 s
+pytest (38 tests)                        41 s        39 s
+``signoff run`` ota_sky130               92 s        259 s
+total                                    148 s       309 s
+=======================================  ==========  ==========
 
 In the signoff run, drc took 5 to 6 s (KLayout deck and Magic's full rules),
 lvs 1 s and pex 3 to 4 s. Everything else is the spec check.
@@ -70,15 +70,15 @@ empty HOME and ``CI=true``: on all 8 cores at commit bc30002, and under
 ``taskset -c 0,1`` at commit 541566d, which adds only changes to the
 README, the Makefile's comments and the review table.
 
-===================================  ==========  ==========
-stage                                8 cores     2 cores
-===================================  ==========  ==========
-install (pip, editable)              5 s         5 s
-netlists and layout                  1 s         1 s
-pytest (484 tests, 2 xfails)         87 s        76 s
-``signoff run`` ota_sky130           79 s        219 s
-total                                177 s       306 s
-===================================  ==========  ==========
+=======================================  ==========  ==========
+stage                                    8 cores     2 cores
+=======================================  ==========  ==========
+install (pip, editable)                  5 s         5 s
+netlists and layout                      1 s         1 s
+pytest (484 tests, 2 xfails)             87 s        76 s
+``signoff run`` ota_sky130               79 s        219 s
+total                                    177 s       306 s
+=======================================  ==========  ==========
 
 The 8-core run shared the machine with other work, which is why its pytest
 stage took longer than the 2-core one. Both ended ``SIGNOFF OPEN`` with
@@ -113,15 +113,15 @@ signoff at gmin = 1e-16) ran ``.ci/run`` at the same time on 2026-12-24 with
 an empty HOME and ``CI=true``, one under ``taskset -c 0,1`` and one under
 ``taskset -c 2-7``:
 
-===================================  ==========  ==========
-stage                                6 cores     2 cores
-===================================  ==========  ==========
-install (pip, editable)              5 s         6 s
-netlists and layout                  1 s         1 s
-pytest (777 tests, 4 xfails)         146 s       141 s
-``signoff run`` ota_sky130           446 s       931 s
-total                                603 s       1,085 s
-===================================  ==========  ==========
+=======================================  ==========  ==========
+stage                                    6 cores     2 cores
+=======================================  ==========  ==========
+install (pip, editable)                  5 s         6 s
+netlists and layout                      1 s         1 s
+pytest (777 tests, 4 xfails)             146 s       141 s
+``signoff run`` ota_sky130               446 s       931 s
+total                                    603 s       1,085 s
+=======================================  ==========  ==========
 
 On 2 cores CI now takes 18 minutes, against 5 with the hand-sized OTA, and
 the spec check's 12 ``iout`` runs are most of it.
@@ -138,17 +138,17 @@ extracted netlist instead of 137 s; it still lands on +-50 mV) and the
 offset from two chord steps. A clean clone of commit bb28fd2 ran
 ``.ci/run`` under ``taskset -c 0,1`` with an empty HOME and ``CI=true``:
 
-===================================  ==========
-stage                                2 cores
-===================================  ==========
-install (pip, editable)              6 s
-netlists and layout                  1 s
-pytest (982 tests, 8 xfails)         247 s
-``make check-prediction``            56 s
-``signoff run``: spec                1,670 s
-``signoff run``: faults              387 s
-total                                2,374 s
-===================================  ==========
+=======================================  ==========
+stage                                    2 cores
+=======================================  ==========
+install (pip, editable)                  6 s
+netlists and layout                      1 s
+pytest (982 tests, 8 xfails)             247 s
+``make check-prediction``                56 s
+``signoff run``: spec                    1,670 s
+``signoff run``: faults                  387 s
+total                                    2,374 s
+=======================================  ==========
 
 CI now takes 40 minutes on 2 cores. The clone of commit 651f637 (the gm
 bench and the prediction check, before the ``mc`` bench) took 1,306 s.
@@ -170,16 +170,16 @@ A clean clone of commit 19397a4 ran ``.ci/run`` under ``taskset -c 0,1``
 with an empty HOME and ``CI=true`` on 2026-12-24, while ``make yield`` ran
 on the other six cores of the machine:
 
-===================================  ==========
-stage                                2 cores
-===================================  ==========
-install (pip, editable)              6 s
-pytest (982 tests, 8 xfails)         195 s
-``make check-prediction``            45 s
-``signoff run``: spec                1,557 s
-``signoff run``: faults (4)          479 s
-total                                2,289 s
-===================================  ==========
+=======================================  ==========
+stage                                    2 cores
+=======================================  ==========
+install (pip, editable)                  6 s
+pytest (982 tests, 8 xfails)             195 s
+``make check-prediction``                45 s
+``signoff run``: spec                    1,557 s
+``signoff run``: faults (4)              479 s
+total                                    2,289 s
+=======================================  ==========
 
 CI takes 38 minutes on 2 cores, 22 minutes inside the budget. The
 ``noopiter`` option is set only in the ``mc`` deck; the ``iout``, ``gm`` and
@@ -326,19 +326,19 @@ cores, before at commit aae1c78 (``taskset -c 0,1``) and after at commit
 d695f87 (``taskset -c 3,4``), on 2026-12-24; other work ran on the
 machine's other cores both times:
 
-===================================  ==========  ==========
-stage                                before      after
-===================================  ==========  ==========
-install (pip, editable)              6 s         7 s
-netlists and layout                  1 s         2 s
-pytest                               199 s       258 s
-``make check-prediction``            57 s        51 s
-``signoff run``: drc, lvs, pex       13 s        13 s
-``signoff run``: spec                1,531 s     375 s
-``signoff run``: faults (4)          380 s       90 s
-``signoff run`` in all               1,912 s     466 s
-total                                2,179 s     789 s
-===================================  ==========  ==========
+=======================================  ==========  ==========
+stage                                    before      after
+=======================================  ==========  ==========
+install (pip, editable)                  6 s         7 s
+netlists and layout                      1 s         2 s
+pytest                                   199 s       258 s
+``make check-prediction``                57 s        51 s
+``signoff run``: drc, lvs, pex           13 s        13 s
+``signoff run``: spec                    1,531 s     375 s
+``signoff run``: faults (4)              380 s       90 s
+``signoff run`` in all                   1,912 s     466 s
+total                                    2,179 s     789 s
+=======================================  ==========  ==========
 
 The sky130 ``signoff run`` now takes 7.8 minutes on 2 cores, inside the 10
 minutes that the SG13G2 layout waits for. pytest grew by the orientation
@@ -347,3 +347,31 @@ test, which runs ``signoff extract``, and by the tests of this change
 orientation repair alone (d7cada2, ``iout`` from +-100 mV and two AC
 analyses a current) took 1,028 s, of which ``signoff run`` 725 s (spec
 552 s, faults 172 s).
+
+With the SG13G2 OTA on its schematic
+------------------------------------
+
+The SG13G2 OTA adds a second ``signoff run`` (every row on the schematic,
+no layout yet) and two checks of our own in pytest: the start-up ramp at
+eight conditions, once on the OTA and once on the review's loop, and the
+headroom operating points at eight conditions and six currents. Both carry
+their operating points from 27 C by a temperature sweep in 1 C steps, which
+costs most at the -40 C corners. ``.ci/run`` on a clean clone of 656fac0
+with an empty HOME and ``CI=true`` under ``taskset -c 0,1``, on
+2026-12-25 with other work on the machine's other cores:
+
+=======================================  ==========
+stage                                    time
+=======================================  ==========
+install (pip, editable)                  6 s
+netlists and layout, both kits           1 s
+pytest (1,232 tests, 9 listed xfails)    486 s
+``make check-prediction``                44 s
+``signoff run`` sky130 OTA               367 s
+``signoff run`` SG13G2 OTA               94 s
+total                                    1,002 s
+=======================================  ==========
+
+Of pytest, the headroom check took 116 s and the two start-up tests 105 s
+on 2 cores in a separate run (``--durations``). The SG13G2 ``signoff run``
+will grow with its layout, its ``gm`` and ``mc`` rows and its faults.
