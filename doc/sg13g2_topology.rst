@@ -159,11 +159,13 @@ at ff and 85 C at 1 nA. At ss and 50 nA the same Vsg sets the pair's drain,
 ``d1`` = VDD - Vsg, which must stay 4 Vt above the tail at 1.08 V. A single
 1/10 um segment (candidate E) leaves MP1 at 2.89 Vt at ff and 85 C. Eight
 1/10 um segments in series at Ib/4 per string raise Vsg to 0.174 V there
-(5.6 Vt) and hold the pair at 5.17 Vt or more at ss and 50 nA. MP1C then
-has only 1.4 Vt at ff and 85 C and 1 nA. Nothing is lost by that: a cascode
-at 1.4 Vt raises its own Vsg by about 10 mV and moves MP1's Vds by the same,
-which costs less than 0.1 % of mirror gain error, and the crossings are not
-signed off.
+(5.6 Vt), and at ss_vmin and 50 nA it is 0.501 V, which still leaves the pair
+5.17 Vt. MP1C then has only 1.4 Vt at ff and 85 C and 1 nA. Nothing is lost
+by that: a cascode at 1.4 Vt raises its own Vsg by about 10 mV and moves
+MP1's Vds by the same, which by our estimate costs under 0.1 % of mirror
+gain, and the crossings are not signed off. The bias nodes at 1 and 50 nA
+at every condition are printed by ``python3 doc/sg13g2_study/nodes.py``
+(run at d294427).
 
 The cascode biases come from diode-connected stacks that run at a higher
 current density than the cascodes, so each mirror device's Vds is about nVt
@@ -179,8 +181,8 @@ Output drains and gain
 
 At 85 C the gain at nanoamps is set by the drain junctions on ``OUT`` as
 much as by the cascodes. The plan's first study used 3.3/2 um PMOS cascodes,
-and the same circuit with them (candidate D) gives 48.0 dB at 1 nA at ff and
-85 C and 51.8 dB at ss_vmin. The PMOS cascodes here are 0.15/1 um, the least
+and the same circuit with them (candidate D) gives 48.1 dB at 1 nA at ff and
+85 C and 51.9 dB at ss_vmin. The PMOS cascodes here are 0.15/1 um, the least
 width of the kit, and the gain at 1 nA is 75.8 dB or more at every locked
 corner. The model computes each source and drain from W as the kit's PCell draws
 one finger of 0.3 um or wider: 0.34 um of diffusion beyond the gate (contact
@@ -194,9 +196,10 @@ the gate-edge part of the junction, which follows W, dominates.
 
 At 100 pA and 85 C the narrow PMOS cascode's junction is still most of the
 output conductance, and the stretch row ``dc_gain_100p`` holds with 0.03 dB
-to spare at ss_vmin. A throw-away study run with thick-oxide PMOS cascodes and stacks
-gave 77.5 dB there (on the first sizing, not kept), but it needs the ``sg13_hv_pmos`` records, and its
-operating points at -40 C were not resolved, so it was not taken.
+to spare at ss_vmin. A throw-away run (not committed) with thick-oxide PMOS
+cascodes and stacks on the first sizing gave 77.5 dB there, but that
+variant needs the ``sg13_hv_pmos`` records, and its operating points at
+-40 C were not resolved, so it was not taken.
 
 Start-up
 --------
