@@ -1383,12 +1383,23 @@ def plot_device(fitted, table, device, path, lengths_um, corner="tt_27", label="
 FIGURE_LENGTHS_UM = {"sky130": (1, 4, 20), "ihp-sg13g2": (1, 2, 10)}
 
 
-def run(arguments, argv=None, program="python3 -m pongm"):
+def run(arguments, argv=None):
     words = sys.argv[1:] if argv is None else list(argv)
-    command = f"{program} " + " ".join(words)
+    command = "python3 -m pongm " + " ".join(words)
     names = getattr(arguments, "device", None)
+    chosen_kits = arguments.kit or list(kits.KITS)
+    if names:
+        try:
+            known = {device.name for kit in chosen_kits for device in kits.kit(kit).devices}
+        except kits.KitError as error:
+            print(f"pongm fit: {error}", file=sys.stderr)
+            return 1
+        unknown = [name for name in names if name not in known]
+        if unknown:
+            print(f"pongm fit: no kit of {', '.join(chosen_kits)} has {', '.join(unknown)}", file=sys.stderr)
+            return 1
     status = 0
-    for kit in arguments.kit or list(kits.KITS):
+    for kit in chosen_kits:
         try:
             kit_data = kits.kit(kit)
             if names:
@@ -1440,25 +1451,10 @@ def run(arguments, argv=None, program="python3 -m pongm"):
 
 
 def main(argv=None):
-    """python3 -m pongm.fit: pongm fit with --device, which adds devices to a committed record."""
-    import argparse
+    """python3 -m pongm.fit, the same as pongm fit."""
+    from pongm import cli
 
-    parser = argparse.ArgumentParser(prog="python3 -m pongm.fit")
-    parser.add_argument("--kit", action="append", help="only this kit (repeatable)")
-    parser.add_argument("--device", action="append", required=True,
-                        help="fit only this device and keep the record's other devices as they are (repeatable)")
-    parser.add_argument("--lut", default="build/lut", help="table folder (default build/lut)")
-    parser.add_argument("--out", default="designs", help="model folder (default designs)")
-    parser.add_argument("--figures", default="doc/figures", help="figure folder (default doc/figures)")
-    parser.add_argument("--no-figures", action="store_true", help="write no figures (no matplotlib needed)")
-    words = sys.argv[1:] if argv is None else list(argv)
-    arguments = parser.parse_args(words)
-    known = {device.name for kit in (arguments.kit or kits.KITS) for device in kits.kit(kit).devices}
-    unknown = [name for name in arguments.device if name not in known]
-    if unknown:
-        print(f"python3 -m pongm.fit: no kit of {', '.join(arguments.kit or kits.KITS)} has {', '.join(unknown)}", file=sys.stderr)
-        return 1
-    return run(arguments, words, program="python3 -m pongm.fit")
+    return cli.main(["fit", *(sys.argv[1:] if argv is None else argv)])
 
 
 if __name__ == "__main__":

@@ -304,3 +304,10 @@ def test_the_added_device_names_its_own_fit():
 def test_the_device_option_refuses_an_unknown_device(capsys):
     assert fit.main(["--kit", "ihp-sg13g2", "--device", "sg13_hv_pmos"]) == 1
     assert "no kit of ihp-sg13g2 has sg13_hv_pmos" in capsys.readouterr().err
+
+
+def test_the_pongm_fit_command_refuses_an_unknown_device(capsys):
+    from pongm import cli
+
+    assert cli.main(["fit", "--kit", "ihp-sg13g2", "--device", "nosuch_nmos"]) == 1
+    assert "no kit of ihp-sg13g2 has nosuch_nmos" in capsys.readouterr().err
