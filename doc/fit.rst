@@ -689,7 +689,8 @@ exactly as it was, so the two thin-oxide entries above are unchanged byte
 for byte. The added device carries its own command, date and commit under
 ``source``, and the record must have the same format, region and bounds as
 the new fit, or the command refuses and the whole kit must be refitted.
-``pongm fit`` itself still refits every device of a kit.
+``pongm fit --device`` is the same command; without ``--device``, every
+device of a kit is refitted.
 
 225 of 240 blocks have bands, 596 bands were fitted and 91 skipped, and
 144 residuals are past a bound (129 at W = 1 um, 15 at W = 4 um). All of
