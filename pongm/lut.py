@@ -248,6 +248,15 @@ def model_hashes(kit_data, processes, pdk_root, device=None):
     return hashes
 
 
+def kit_model_hashes(kit_data, processes, pdk_root):
+    """Hashes of every model file the kit's devices read, the kit's library first."""
+    hashes = model_hashes(kit_data, processes, pdk_root)
+    for device in kit_data.devices:
+        if kit_data.own_library(device.name):
+            hashes.update(model_hashes(kit_data, processes, pdk_root, device.name))
+    return hashes
+
+
 def file_hash(path):
     digest = hashlib.sha256()
     with open(path, "rb") as handle:

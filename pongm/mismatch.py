@@ -342,7 +342,7 @@ def build(kit, out=None, pairs=PAIRS, seed=SEED, jobs=1, command=None, progress=
         "model_line": kit_data.model_line(process, "$PDK_ROOT"),
         "section": kit_data.section.format(process=process),
         "ngspice_version": lut.ngspice_version(),
-        "model_hashes": record_hashes(kit_data, process, pdk_root),
+        "model_hashes": lut.kit_model_hashes(kit_data, [process], pdk_root),
         "method": {
             "pairs_per_geometry": pairs,
             "pairs_per_run": PAIRS_PER_RUN,
@@ -367,15 +367,6 @@ def build(kit, out=None, pairs=PAIRS, seed=SEED, jobs=1, command=None, progress=
     os.replace(partial, path)
     shutil.rmtree(work)
     return path
-
-
-def record_hashes(kit_data, process, pdk_root):
-    """Hashes of every model file the kit's devices read, the kit's library first."""
-    hashes = lut.model_hashes(kit_data, [process], pdk_root)
-    for device in kit_data.devices:
-        if kit_data.own_library(device.name):
-            hashes.update(lut.model_hashes(kit_data, [process], pdk_root, device.name))
-    return hashes
 
 
 # Reading

@@ -67,7 +67,7 @@ def make_deck(kit_data, device, corner, pdk_root):
     sign = lut.SIGN[polarity]
     lines = [
         f"* pongm weights {kit_data.name} {device} {lut.corner_name(process, temp)}",
-        kit_data.model_line(process, pdk_root),
+        kit_data.model_line(process, pdk_root, device),
         ".option gmin=1e-16 abstol=1e-15",
         f".temp {temp:g}",
     ]
@@ -210,7 +210,7 @@ def build(kit, folder=None, jobs=1, command=None):
         "kit": kit,
         "model_line": kit_data.model_line("{process}", "$PDK_ROOT"),
         "ngspice_version": lut.ngspice_version(),
-        "model_hashes": lut.model_hashes(kit_data, sorted({process for process, _ in corners}), pdk_root),
+        "model_hashes": lut.kit_model_hashes(kit_data, sorted({process for process, _ in corners}), pdk_root),
         "method": {
             "quantity": "gm/id of one finger (nf=1, mult=1) from the model's own op values @m[gm]/@m[id], the channel current",
             "sweep": f"dc sweep of Vgs from {VGS_START:g} to {VGS_STOP:g} V in {1e3 * VGS_STEP:g} mV steps, gate driven through 1 kS",

@@ -99,7 +99,7 @@ def test_committed_record_is_complete(kit):
     assert record["command"].startswith("python3 -m pongm mismatch")
     assert not record["commit"].endswith("-dirty"), "the record was made from a tree with uncommitted changes"
     assert record["ngspice_version"].startswith("ngspice-")
-    assert record["model_hashes"] == mismatch.record_hashes(kits.kit(kit), mismatch.MISMATCH_PROCESS[kit], kits.default_pdk_root()), "the model files changed"
+    assert record["model_hashes"] == lut.kit_model_hashes(kits.kit(kit), [mismatch.MISMATCH_PROCESS[kit]], kits.default_pdk_root()), "the model files changed"
     for device in kits.kit(kit).devices:
         entry = record["devices"][device.name]
         assert entry["width_um"] == list(mismatch.grid_of(kit, device.name)["width_um"])

@@ -226,3 +226,10 @@ def test_the_command_refuses_an_unknown_kit():
                             text=True)
     assert result.returncode == 1
     assert "pongm weights: unknown kit 'nokit'" in result.stderr
+
+
+def test_a_device_deck_loads_that_device_s_own_library():
+    from pongm import kits, weights
+
+    deck, _ = weights.make_deck(kits.kit("ihp-sg13g2"), "sg13_hv_nmos", ("tt", 27.0), "/pdk")
+    assert ".lib /pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt" in deck.splitlines()
