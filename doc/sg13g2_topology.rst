@@ -106,7 +106,8 @@ Why thick oxide for the NMOS side
 
 At nanoamps the thin-oxide NMOS conducts with its gate near its source. A
 1/10 um diode at 0.5 nA sits at the Vgs below (``python3
-doc/sg13g2_study/diodes.py``, which reproduces the plan's figures):
+doc/sg13g2_study/diodes.py`` at 0bce2b3, which reproduces the plan's
+figures):
 
 .. list-table::
    :header-rows: 1
@@ -229,7 +230,7 @@ Matching
 
 The hand-sized OTA is not sized for yield, which is the sizer's job. Its
 first sizing had 10 um\ :sup:`2` NMOS mirror devices and an asymmetry sigma
-of 4.76 % over 200 samples at tt_vmin, almost all of it from the thick-oxide
+of 4.76 % over 200 samples at tt_vmin (the same ``iout`` run at ac8fff0), almost all of it from the thick-oxide
 NMOS mirror, whose A_VT is about three times the thin-oxide PMOS's. Eight
 strings of four segments for MN4 and MN5 and a pair of four strings of two
 4/2 um segments bring it to the figures below (``signoff sim

@@ -192,7 +192,7 @@ prediction stand in `signoff/pending`):
 
 The least mirror Vds is 4.26 Vt (MP1 at ff, 85 C and 1 nA), and the 200-sample
 asymmetry sigma is 1.16 %, 1.01 % and 1.45 % at tt, ss and ff at 1.08 V
-(`doc/sg13g2_topology.rst`).
+(`signoff sim ... iout --schematic --samples 200` at db87957; `doc/sg13g2_topology.rst`).
 
 ## Layout of the repository
 
