@@ -132,7 +132,7 @@ not caught by the Gm row (17.96 % at ff_vmax; it stands in
 | offset_3sigma | within 15 mV | 5.66 mV | tt_vmin, 40 samples | 9.34 mV |
 | yield | at least 0.95 | 1 (40 of 40) | tt_vmin, 40 samples | 0.05 |
 | gm_over_ib_error_100p (stretch) | at most 20 % | 26.97 % | ss_vmin, 100 pA (85 C junction leakage, see `signoff/pending`) | -6.97 % |
-| asymmetry_100p (stretch) | at most 3 % | 0.0536 % at 4 corners | no figure at ss (output junction leakage, see `signoff/pending`) | |
+| asymmetry_100p (stretch) | at most 3 % | 12.85 % | ss_vmax, 100 pA (85 C junction leakage, see `signoff/pending`; signoff run at 1e28f6d) | -9.85 % |
 | dc_gain_100p (stretch) | at least 60 dB | 70.76 dB | ss_vmin | 10.8 dB |
 | area (stretch) | at most 10,000 um2 | 8,745.5 um2 | bounding box | 1,254 um2 |
 
@@ -143,8 +143,8 @@ gmin stepping at most points (`doc/ci_budget.rst`). That took the
 layout from 7,986 to 8,746 um2 and doubled the drain junctions at island
 ends, which costs the 100 pA stretch rows at 85 C: the least gain from
 100 pA fell from 78.88 to 70.76 dB at ss_vmin, and the asymmetry at 100 pA
-has no figure there. The asymmetry at 1 nA fell from 0.203 % (ss_vmin) to
-0.078 %.
+rose from 0.626 % to 12.85 % at ss_vmax. The asymmetry at 1 nA fell from
+0.203 % (ss_vmin) to 0.078 %.
 
 The 500-sample yield runs are in `doc/yield.rst`: on the extracted
 layout, 498, 500 and 497 of 500 samples passed at tt, ss and ff at
