@@ -144,7 +144,9 @@ layout from 7,986 to 8,746 um2 and doubled the drain junctions at island
 ends, which costs the 100 pA stretch rows at 85 C: the least gain from
 100 pA fell from 78.88 to 70.76 dB at ss_vmin, and the asymmetry at 100 pA
 rose from 0.626 % to 12.85 % at ss_vmax. The asymmetry at 1 nA fell from
-0.203 % (ss_vmin) to 0.078 %.
+0.203 % (ss_vmin) to 0.078 %. The figures before the change are from the
+CI run of a clean clone of 19397a4, the asymmetry of 12.85 % from a
+`signoff run` at 1e28f6d, and the others from the run named above.
 
 The 500-sample yield runs are in `doc/yield.rst`: on the extracted
 layout, 498, 500 and 497 of 500 samples passed at tt, ss and ff at
